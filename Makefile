@@ -1,0 +1,51 @@
+# bobtherm: build, benches and tests.
+#   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
+#   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
+#   make test       the Python tests, the controller's Icarus bench, then signoff run (whole)
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PY ?= python3
+
+all: netlists build/ctrl.vvp
+
+netlists: $(NETLISTS)
+
+# xschem writes the top level as a commented .subckt; make it a real one so that the
+# hand-written levels above (design/*.spice) can instantiate it.
+build/xschem/%.spice: design/xschem/%.sch
+	@mkdir -p build/xschem $${HOME:-/tmp}/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o . ../../$< > $*.xschem.log 2>&1
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@
+
+# The controller for the whole-circuit run: NREF = 100 reference cycles (the product has 1000).
+build/ctrl.vvp: rtl/bobtherm_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=250 $<
+
+build/tb_ctrl_count.vvp: tests/ctrl/tb_ctrl_count.sv rtl/bobtherm_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+ctrl-bench: build/tb_ctrl_count.vvp
+	vvp -n $< | tee build/tb_ctrl_count.log
+	tail -n 1 build/tb_ctrl_count.log | grep -q ' 0 failed$$'
+
+pytest:
+	$(PY) -m pytest -q tests
+
+conv27: all
+	signoff sim signoff/bobtherm.toml conv --corner tt
+
+signoff: all
+	signoff run signoff/bobtherm.toml
+
+test: all pytest ctrl-bench signoff
+
+clean:
+	rm -rf build
+
+.PHONY: all netlists ctrl-bench pytest conv27 signoff test clean

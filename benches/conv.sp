@@ -1,0 +1,81 @@
+* conv: one whole-circuit conversion with NREF = 100 reference cycles.
+* The analog blocks are transistors (design/bobtherm_analog.spice and its leaf cells); the
+* controller is rtl/bobtherm_ctrl.sv itself, compiled by Icarus (build/ctrl.vvp) and run in
+* ngspice's d_cosim. Kit cells stand at the logic/analog boundary: sg13g2_buf_1 drives en_a into
+* the analog and takes fslow out of it, and buffers clk_ref and en into the logic.
+* clk_ref: 50 MHz from 50 ohm with 200 ps edges; en: through 1 kohm with a 200 ps edge at 100 ns
+* (low over the first clock edges, which clear the controller's flops).
+* Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the same
+* reference window|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
+* supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
+* Run time at tt: see docs/design-notes.md (bench run times).
+.include ../design/ts_core.spice
+.include ../design/bobtherm_analog.spice
+
+* Supplies: the analog blocks (measured) and the kit cells of the boundary, each through 0.5 ohm.
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s vdda 0.5
+Vddl vddl_s 0 {vdd}
+Rddl vddl_s vddl 0.5
+
+Vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+Rclk clk_s clk_p 50
+Ven en_s 0 pwl(0 0 100n 0 100.2n {vdd})
+Ren en_s en_p 1k
+XBCLK clk_b clk_p vddl 0 sg13g2_buf_1
+XBEN en_b en_p vddl 0 sg13g2_buf_1
+XBFS fslow_b fslow vddl 0 sg13g2_buf_1
+XBENA en_a ena_d vddl 0 sg13g2_buf_1
+
+XANA vdda 0 en_a fslow bobtherm_analog
+
+* Logic: one threshold at VDD/2 (two thresholds make Icarus see 0 -> x -> 1 as two edges).
+aadc [clk_b en_b fslow_b] [dclk den dfs] adc
+.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* d_cosim vectors, most significant bit first: inputs clk_ref, en, trim_n25[15:0],
+* trim_gain[15:0], fslow; outputs en_a, count[12:0], code[11:0], done. Trim words are 0.
+Vz z 0 0
+aadz [z] [dz] adc
+actl [dclk den dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
++     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
++    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
+adac [dena ddone c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++    [ena_d done q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+* (sg13g2_buf_1 pins: X A VDD VSS)
+* the bridge outputs are loaded by the input of the next kit cell (ena_d) or a probe
+Cdone done 0 2f
+Rq12 q12 0 1meg
+Rq11 q11 0 1meg
+Rq10 q10 0 1meg
+Rq9 q9 0 1meg
+Rq8 q8 0 1meg
+Rq7 q7 0 1meg
+Rq6 q6 0 1meg
+Rq5 q5 0 1meg
+Rq4 q4 0 1meg
+Rq3 q3 0 1meg
+Rq2 q2 0 1meg
+Rq1 q1 0 1meg
+Rq0 q0 0 1meg
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
++ q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+tran 0.1n 7.7u
+wrdata conv_wave.txt clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
+let nlast = length(time) - 1
+let count = 0
+let count = count + 4096*(q12[nlast] > 0.5) + 2048*(q11[nlast] > 0.5) + 1024*(q10[nlast] > 0.5)
+let count = count + 512*(q9[nlast] > 0.5) + 256*(q8[nlast] > 0.5) + 128*(q7[nlast] > 0.5)
+let count = count + 64*(q6[nlast] > 0.5) + 32*(q5[nlast] > 0.5) + 16*(q4[nlast] > 0.5)
+let count = count + 8*(q3[nlast] > 0.5) + 4*(q2[nlast] > 0.5) + 2*(q1[nlast] > 0.5) + (q0[nlast] > 0.5)
+echo "count_read = $&count"
+wrdata conv_count.txt count
+.endc
+.end

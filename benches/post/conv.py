@@ -1,0 +1,66 @@
+"""conv's figures from the run's waveforms (conv_wave.txt, conv_count.txt in $SIGNOFF_DIR).
+
+count_err is |count - edges of RO2's node f2 in the controller's reference window|, and 999 unless
+the loop is in its one correct state over that window: f2 in its band, |vres - vfast| within a few
+mV, PG in its band, done raised, and every measure made. i_conv_ua is the analog supply's mean
+current over the window.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+NSETTLE, NREF, T_REF = 250, 100, 20e-9
+F2_BAND = (20e6, 150e6)        # Hz: R5's band with margin, at any corner
+VRES_VFAST_MAX = 5e-3           # V: the amplifier holds vres = vfast within a few mV
+PG_MARGIN = 0.2                 # V: PG neither near VSS (runaway) nor near VDD (zero current)
+
+
+def figures(wave, count, vdd):
+    """The figures of one conversion, as a dict. wave: columns of conv_wave.txt."""
+    t = wave["time"]
+    # en_a rises on a clk_ref edge; the window opens NSETTLE reference edges after it.
+    t_ena = waves.first_crossing(t, wave["en_a"], vdd / 2)
+    clk = waves.crossings(t, wave["clk_b"], vdd / 2)
+    after = clk[clk > t_ena - T_REF / 2]
+    if after.size < NSETTLE + NREF + 1:
+        raise waves.MeasureError("the run ends before the reference window closes")
+    t_open, t_close = after[NSETTLE], after[NSETTLE + NREF]
+    f2 = wave["v(xana.f2)"]
+    level = waves.midlevel(t, f2, t_open, t_close)
+    edges = waves.edges_between(t, f2, level, t_open, t_close)
+    f_slow = waves.frequency(t, f2, level, t_open, t_close)
+    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_open, t_close)
+    pg = waves.mean(t, wave["v(xana.pg)"], t_open, t_close)
+    i_conv = -waves.mean(t, wave["i(vdda)"], t_open, t_close)
+    t_done = waves.first_crossing(t, wave["done"], vdd / 2, after=t_close)
+    right = (F2_BAND[0] <= f_slow <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
+             and PG_MARGIN <= pg <= vdd - PG_MARGIN and t_done > t_close)
+    return {
+        "count_err": abs(count - edges) if right else 999,
+        "right_state": int(right),
+        "count": count,
+        "edges": edges,
+        "fslow_mhz": f_slow / 1e6,
+        "vres_vfast_mv": dv * 1e3,
+        "pg_v": pg,
+        "i_conv_ua": i_conv * 1e6,
+        "done_us": t_done * 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
+    names = ["clk_b", "en_a", "done", "v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "i(vdda)"]
+    wave = waves.read_wrdata(os.path.join(folder, "conv_wave.txt"), names)
+    counted = waves.read_wrdata(os.path.join(folder, "conv_count.txt"), ["count"])["count"]
+    if counted.size != 1 or counted[0] != int(counted[0]) or counted[0] < 0:
+        raise waves.MeasureError(f"conv_count.txt holds no single count: {counted}")
+    for name, value in figures(wave, int(counted[0]), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

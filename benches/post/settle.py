@@ -1,0 +1,88 @@
+"""settle's figures from settle_wave.txt in $SIGNOFF_DIR.
+
+settle_us: the time from the enable edge (t = 0) after which f_slow, averaged over each run of
+AVG_PERIODS periods of RO2's node f2, stays within 0.05% of its final value (the mean over the
+last FINAL_S of the run). right_state: 1 only if PG, vfast and vres 1 ns after the edge lie within
+50 mV of the start state set by .ic (the start was really exercised) and the run ends in the one
+correct state (f2 in its band, vres = vfast within a few mV, PG in its band).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+TOL = 5e-4            # 0.05 %
+AVG_PERIODS = 8       # f_slow is read as a counter would: over whole periods, not one edge
+FINAL_S = 1e-6
+START_TOL = 50e-3     # V, at 1 ns
+F2_BAND = (20e6, 150e6)
+VRES_VFAST_MAX = 5e-3
+PG_MARGIN = 0.2
+
+
+def intended(start, vdd):
+    """PG, vfast, vres of each start state: 0 zero, 1 overdriven, 2 half-charged."""
+    return {0: (0.0, 0.0, 0.0), 1: (0.0, vdd, vdd), 2: (vdd / 2, vdd / 2, vdd / 2)}[start]
+
+
+def settle_time(edges, final_start):
+    """Time after which the AVG_PERIODS-period frequency stays within TOL of the final value.
+
+    edges: rising-edge times of f2. The final value is the mean frequency of the edges after
+    final_start. Returns (settle time, final frequency)."""
+    edges = np.asarray(edges, float)
+    tail = edges[edges >= final_start]
+    if tail.size < 3:
+        raise waves.MeasureError("too few edges at the end of the run for a final frequency")
+    final = (tail.size - 1) / (tail[-1] - tail[0])
+    if edges.size < AVG_PERIODS + 1:
+        raise waves.MeasureError("too few edges for one averaged period")
+    f = AVG_PERIODS / (edges[AVG_PERIODS:] - edges[:-AVG_PERIODS])
+    ends = edges[AVG_PERIODS:]
+    off = np.nonzero(np.abs(f / final - 1) > TOL)[0]
+    if off.size and ends[off[-1]] >= final_start:
+        raise waves.MeasureError("f_slow is still moving in the final window: the run is too short to settle")
+    return (float(ends[off[-1]]) if off.size else float(edges[AVG_PERIODS])), final
+
+
+def figures(wave, start, vdd):
+    t = wave["time"]
+    t_end = t[-1]
+    at_1ns = [float(np.interp(1e-9, t, wave[name])) for name in ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)")]
+    kept = all(abs(v - w) <= START_TOL for v, w in zip(at_1ns, intended(start, vdd)))
+    f2 = wave["v(xana.f2)"]
+    level = waves.midlevel(t, f2, t_end - FINAL_S, t_end)
+    edges = waves.crossings(t, f2, level)
+    settle, final = settle_time(edges, t_end - FINAL_S)
+    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_end - FINAL_S, t_end)
+    pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
+    right = (kept and F2_BAND[0] <= final <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
+             and PG_MARGIN <= pg <= vdd - PG_MARGIN)
+    return {
+        "settle_us": settle * 1e6,
+        "right_state": int(right),
+        "start_kept": int(kept),
+        "pg_1ns": at_1ns[0],
+        "vfast_1ns": at_1ns[1],
+        "vres_1ns": at_1ns[2],
+        "fslow_mhz": final / 1e6,
+        "vres_vfast_mv": dv * 1e3,
+        "pg_v": pg,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    start = int(float(os.environ["SIGNOFF_START"]))
+    names = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
+    wave = waves.read_wrdata(os.path.join(folder, "settle_wave.txt"), names)
+    for name, value in figures(wave, start, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+* ts_core: the sensing core of bobtherm.
+* MA and MB, a matched PMOS pair on PG, feed equal currents to RO1 (one ring5, supply vfast) and to
+* RO2 (eight ring5 instances with corresponding nodes tied, supply vslow) through R1 (rppd, from vres
+* to vslow). With vres held equal to vfast by ts_amp, I = (vfast - vslow)/R1 and
+* f_slow = I/(8 C_r vslow): the bandgap-like loop with rings in place of the BJTs.
+* Ports: vdd vss pg vfast vres vslow f1 f2 (f1: a node of RO1, f2: a node of RO2).
+* Operating point at tt, 1.2 V, 27 C (run core_ideal in docs/design-notes.md): about 4.3 uA a
+* branch, vfast = vres ~ 0.68 V, vslow ~ 0.45 V, f_slow ~ 58 MHz, f1 ~ 230 MHz.
+.subckt ts_core vdd vss pg vfast vres vslow f1 f2
+* W/L 4/2: saturation at Vsd >= 0.3 V (1.08 V supply, vfast 0.75 V cold); L = 2u for output
+* resistance (the loop gain's R1 + r2 - r1 term needs rds >> 50 kohm) and for matching of MA/MB.
+XMA vfast pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1
+XMB vres pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1
+* RO1: one ring; f1 is its node n1.
+XRO1 vfast vss f1 a2 a3 a4 a5 ring5
+* RO2: eight rings, nodes tied (eight mismatch draws, not m = 8); f2 is the tied node n1.
+XRO2a vslow vss f2 b2 b3 b4 b5 ring5
+XRO2b vslow vss f2 b2 b3 b4 b5 ring5
+XRO2c vslow vss f2 b2 b3 b4 b5 ring5
+XRO2d vslow vss f2 b2 b3 b4 b5 ring5
+XRO2e vslow vss f2 b2 b3 b4 b5 ring5
+XRO2f vslow vss f2 b2 b3 b4 b5 ring5
+XRO2g vslow vss f2 b2 b3 b4 b5 ring5
+XRO2h vslow vss f2 b2 b3 b4 b5 ring5
+* R1: rppd 0.5u x 100u, about 52 kohm (261 ohm/sq with heads); sets I ~ (vfast - vslow)/R1, so
+* f_slow ~ 58 MHz at tt (86u gave 70 MHz, 115u 48 MHz).
+XR1 vres vslow vss rppd w=0.5u l=100u m=1 b=0
+* Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~100 fF, C_slow ~50 fF to VSS, C_pg ~200 fF
+* to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole.
+XCF vfast vss cap_cmim w=8.2u l=8.2u m=1
+XCS vslow vss cap_cmim w=5.8u l=5.8u m=1
+XCPG vdd pg cap_cmim w=11.5u l=11.5u m=1
+* Estimated wire loads (go when the core is drawn): the ties across RO2's 3 x 3 array are about
+* 25 um of Metal2 (about 2.5 fF) each; RO1's nodes are local (0.3 fF).
+CW2a f2 vss 2.5f
+CW2b b2 vss 2.5f
+CW2c b3 vss 2.5f
+CW2d b4 vss 2.5f
+CW2e b5 vss 2.5f
+CW1a f1 vss 0.3f
+CW1b a2 vss 0.3f
+CW1c a3 vss 0.3f
+CW1d a4 vss 0.3f
+CW1e a5 vss 0.3f
+.ends ts_core

@@ -1,0 +1,68 @@
+"""Known-answer tests of settle's figures (benches/post/settle.py)."""
+import numpy as np
+import pytest
+
+import settle
+import waves
+
+
+def edges_with_step(f_early, f_late, t_step, t_end):
+    times, t = [], 0.0
+    while t < t_end:
+        times.append(t)
+        t += 1 / (f_early if t < t_step else f_late)
+    return np.array(times)
+
+
+def test_settle_time_of_a_known_step():
+    edges = edges_with_step(50e6, 56e6, 2e-6, 7e-6)
+    t, final = settle.settle_time(edges, 6e-6)
+    assert final == pytest.approx(56e6, rel=1e-6)
+    # the 8-period average is off until its window has left the 50 MHz part
+    assert 2e-6 <= t <= 2e-6 + 9 / 56e6
+
+
+def test_settle_takes_the_last_excursion_in_either_order():
+    late = edges_with_step(56e6, 56e6, 0, 7e-6)
+    bump = late.copy()
+    bump[50:] += 2e-10      # one period 0.2 ns long near 0.9 us
+    bump[200:] += 2e-10     # and another near 3.6 us
+    t, _ = settle.settle_time(bump, 6e-6)
+    assert t == pytest.approx(bump[207], abs=1e-12)
+    bump2 = late.copy()
+    bump2[200:] += 2e-10
+    bump2[50:] += 2e-10
+    assert settle.settle_time(bump2, 6e-6)[0] == pytest.approx(t, abs=1e-12)
+
+
+def test_within_tolerance_is_settled_at_once():
+    edges = edges_with_step(56e6 * (1 + 2e-4), 56e6, 2e-6, 7e-6)
+    t, _ = settle.settle_time(edges, 6e-6)
+    assert t < 0.2e-6
+
+
+def test_still_moving_at_the_end_fails():
+    edges = edges_with_step(50e6, 56e6, 6.5e-6, 7e-6)
+    with pytest.raises(waves.MeasureError):
+        settle.settle_time(edges, 6e-6)
+
+
+def test_intended_states():
+    assert settle.intended(1, 1.2) == (0.0, 1.2, 1.2)
+    assert settle.intended(2, 1.2) == (0.6, 0.6, 0.6)
+    with pytest.raises(KeyError):
+        settle.intended(3, 1.2)
+
+
+def made_wave(start, pg0, vf0):
+    t = np.linspace(0, 7e-6, 700001)
+    f2 = np.where((t * 56e6) % 1 < 0.5, 0.45, 0.0)
+    pg = np.where(t < 5e-9, pg0, 0.62)
+    vf = np.where(t < 5e-9, vf0, 0.68)
+    return {"time": t, "v(xana.f2)": f2, "v(xana.pg)": pg, "v(xana.vfast)": vf, "v(xana.vres)": vf + 1e-4}
+
+
+def test_start_state_kept_and_lost():
+    assert settle.figures(made_wave(1, 0.0, 1.2), 1, 1.2)["right_state"] == 1
+    # PG already 100 mV off the overdriven state at 1 ns: the start was not exercised
+    assert settle.figures(made_wave(1, 0.1, 1.2), 1, 1.2)["right_state"] == 0
