@@ -22,6 +22,7 @@ Vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rclk clk_s clk_p 50
 Ven en_s 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren en_s en_p 1k
+* sg13g2_buf_1 pins: X A VDD VSS
 XBCLK clk_b clk_p vddl 0 sg13g2_buf_1
 XBEN en_b en_p vddl 0 sg13g2_buf_1
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
@@ -41,41 +42,17 @@ actl [dclk den dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
 +    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 +     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
-adac [dena ddone c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
-+    [ena_d done q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] dac
+adac [dena ddone] [ena_d done] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
-* (sg13g2_buf_1 pins: X A VDD VSS)
-* the bridge outputs are loaded by the input of the next kit cell (ena_d) or a probe
+* done is loaded by a probe's 2 fF; the count stays digital and is read with eprint
 Cdone done 0 2f
-Rq12 q12 0 1meg
-Rq11 q11 0 1meg
-Rq10 q10 0 1meg
-Rq9 q9 0 1meg
-Rq8 q8 0 1meg
-Rq7 q7 0 1meg
-Rq6 q6 0 1meg
-Rq5 q5 0 1meg
-Rq4 q4 0 1meg
-Rq3 q3 0 1meg
-Rq2 q2 0 1meg
-Rq1 q1 0 1meg
-Rq0 q0 0 1meg
 
-.option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
-+ q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 tran 0.1n 7.7u
 wrdata conv_wave.txt clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
-let nlast = length(time) - 1
-let count = 0
-let count = count + 4096*(q12[nlast] > 0.5) + 2048*(q11[nlast] > 0.5) + 1024*(q10[nlast] > 0.5)
-let count = count + 512*(q9[nlast] > 0.5) + 256*(q8[nlast] > 0.5) + 128*(q7[nlast] > 0.5)
-let count = count + 64*(q6[nlast] > 0.5) + 32*(q5[nlast] > 0.5) + 16*(q4[nlast] > 0.5)
-let count = count + 8*(q3[nlast] > 0.5) + 4*(q2[nlast] > 0.5) + 2*(q1[nlast] > 0.5) + (q0[nlast] > 0.5)
-echo "count_read = $&count"
-wrdata conv_count.txt count
+eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc
 .end

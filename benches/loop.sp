@@ -55,7 +55,6 @@ It10 0 x sin(0 {ai} 1.6e+07 0 0 351.5)
 It11 0 x sin(0 {ai} 2.4e+07 0 0 16.8)
 Vmb x pg 0
 
-.option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -38,15 +38,48 @@ def test_count_off_by_a_factor_of_two_is_seen():
 @pytest.mark.parametrize("kwargs", [dict(dv=20e-3), dict(dv=-20e-3), dict(pg=0.05), dict(pg=1.15),
                                     dict(f2=5e6), dict(done=False)])
 def test_wrong_state_gives_999(kwargs):
-    run = made_run(**kwargs)
-    try:
-        out = conv.figures(run, 112, VDD)
-    except waves.MeasureError:
-        return   # no done edge: the measure cannot be made, which also fails
+    out = conv.figures(made_run(**kwargs), 112, VDD)
     assert out["count_err"] == 999 and out["right_state"] == 0
+
+
+def test_dead_ring_gives_999_not_a_crash():
+    run = made_run()
+    run["v(xana.f2)"] = run["v(xana.f2)"] * 0
+    out = conv.figures(run, 0, VDD)
+    assert out["count_err"] == 999 and out["edges"] == 0
 
 
 def test_run_too_short_fails():
     run = made_run(t_end=5e-6, n=200001)
     with pytest.raises(waves.MeasureError):
         conv.figures(run, 112, VDD)
+
+
+EPRINT = """
+**** Results Data ****
+
+Time or Step
+c12
+c1
+c0
+
+
+0.000000000e+00    0s    0s    0s
+8.160451000e-06    1s    0s    1s
+**** Messages ****
+Transient analysis load calls:              71869
+"""
+
+
+def test_read_count_takes_the_last_row_msb_first(tmp_path):
+    path = tmp_path / "c.txt"
+    path.write_text(EPRINT)
+    assert conv.read_count(path, bits=3) == 5
+
+
+@pytest.mark.parametrize("text", ["", "**** Results Data ****\n", EPRINT.replace("1s    0s    1s", "1s    Us    1s")])
+def test_read_count_garbled_or_unknown_fails(tmp_path, text):
+    path = tmp_path / "c.txt"
+    path.write_text(text)
+    with pytest.raises(waves.MeasureError):
+        conv.read_count(path, bits=3)

@@ -51,7 +51,7 @@ def test_intended_states():
     assert settle.intended(1, 1.2) == (0.0, 1.2, 1.2)
     assert settle.intended(2, 1.2) == (0.6, 0.6, 0.6)
     with pytest.raises(KeyError):
-        settle.intended(3, 1.2)
+        settle.intended(4, 1.2)
 
 
 def made_wave(start, pg0, vf0):
@@ -66,3 +66,22 @@ def test_start_state_kept_and_lost():
     assert settle.figures(made_wave(1, 0.0, 1.2), 1, 1.2)["right_state"] == 1
     # PG already 100 mV off the overdriven state at 1 ns: the start was not exercised
     assert settle.figures(made_wave(1, 0.1, 1.2), 1, 1.2)["right_state"] == 0
+
+
+def test_wake_measures_from_its_own_edge():
+    t = np.linspace(0, 7.5e-6, 750001)
+    on = t >= settle.WAKE_EDGE + 3e-9
+    f2 = np.where(on & (((t - settle.WAKE_EDGE) * 56e6) % 1 < 0.5), 0.45, 0.0)
+    wave = {"time": t, "v(xana.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
+            "v(xana.vfast)": np.where(on, 0.68, 0.0), "v(xana.vres)": np.where(on, 0.6801, 0.0)}
+    out = settle.figures(wave, settle.WAKE, 1.2)
+    assert out["right_state"] == 1 and out["start_kept"] == 1
+    # first averaged frequency ends 8 periods after the edge, measured from the edge, not from 0
+    assert out["settle_us"] == pytest.approx(8 / 56e6 * 1e6 + 3e-3, abs=5e-3)
+
+
+def test_dead_ring_is_not_settled_and_wrong():
+    wave = made_wave(1, 0.0, 1.2)
+    wave["v(xana.f2)"] = wave["v(xana.f2)"] * 0
+    out = settle.figures(wave, 1, 1.2)
+    assert out["settle_us"] == settle.NOT_SETTLED and out["right_state"] == 0 and out["loop_right"] == 0

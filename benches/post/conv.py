@@ -1,8 +1,10 @@
-"""conv's figures from the run's waveforms (conv_wave.txt, conv_count.txt in $SIGNOFF_DIR).
+"""conv's figures from the run's waveforms (conv_wave.txt, and conv_count.txt, the eprint of
+the controller's count bits, in $SIGNOFF_DIR).
 
 count_err is |count - edges of RO2's node f2 in the controller's reference window|, and 999 unless
 the loop is in its one correct state over that window: f2 in its band, |vres - vfast| within a few
-mV, PG in its band, done raised, and every measure made. i_conv_ua is the analog supply's mean
+mV, PG in its band, done raised, and every measure made (a dead RO2 or a missing done edge is a
+wrong state, 999; a garbled or short file fails). i_conv_ua is the analog supply's mean
 current over the window.
 """
 import os
@@ -30,13 +32,18 @@ def figures(wave, count, vdd):
     f2 = wave["v(xana.f2)"]
     level = waves.midlevel(t, f2, t_open, t_close)
     edges = waves.edges_between(t, f2, level, t_open, t_close)
-    f_slow = waves.frequency(t, f2, level, t_open, t_close)
+    try:
+        f_slow = waves.frequency(t, f2, level, t_open, t_close)
+    except waves.MeasureError:
+        f_slow = 0.0      # RO2 is not running: the loop is dead, which the state check reports
     dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_open, t_close)
     pg = waves.mean(t, wave["v(xana.pg)"], t_open, t_close)
     i_conv = -waves.mean(t, wave["i(vdda)"], t_open, t_close)
-    t_done = waves.first_crossing(t, wave["done"], vdd / 2, after=t_close)
+    done = waves.crossings(t, wave["done"], vdd / 2)
+    done = done[done > t_close]
+    t_done = float(done[0]) if done.size else float("nan")
     right = (F2_BAND[0] <= f_slow <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
-             and PG_MARGIN <= pg <= vdd - PG_MARGIN and t_done > t_close)
+             and PG_MARGIN <= pg <= vdd - PG_MARGIN and done.size > 0)
     return {
         "count_err": abs(count - edges) if right else 999,
         "right_state": int(right),
@@ -46,8 +53,32 @@ def figures(wave, count, vdd):
         "vres_vfast_mv": dv * 1e3,
         "pg_v": pg,
         "i_conv_ua": i_conv * 1e6,
-        "done_us": t_done * 1e6,
+        "done_us": t_done * 1e6 if done.size else -1,
     }
+
+
+def read_count(path, bits=13):
+    """The controller's count at the end of the run, from ngspice's eprint of its output bits
+    (most significant first): the last row of values, each 0 or 1 with a strength letter."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise waves.MeasureError(f"{path}: {error}") from error
+    rows = []
+    for line in lines:
+        words = line.split()
+        if len(words) == bits + 1:
+            try:
+                float(words[0])
+            except ValueError:
+                continue
+            rows.append(words[1:])
+    if not rows:
+        raise waves.MeasureError(f"{path}: no row of {bits} bits")
+    last = rows[-1]
+    if any(word[:1] not in "01" for word in last):
+        raise waves.MeasureError(f"{path}: the count ends unknown: {' '.join(last)}")
+    return int("".join(word[0] for word in last), 2)
 
 
 def main():
@@ -55,10 +86,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
     names = ["clk_b", "en_a", "done", "v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "i(vdda)"]
     wave = waves.read_wrdata(os.path.join(folder, "conv_wave.txt"), names)
-    counted = waves.read_wrdata(os.path.join(folder, "conv_count.txt"), ["count"])["count"]
-    if counted.size != 1 or counted[0] != int(counted[0]) or counted[0] < 0:
-        raise waves.MeasureError(f"conv_count.txt holds no single count: {counted}")
-    for name, value in figures(wave, int(counted[0]), vdd).items():
+    count = read_count(os.path.join(folder, "conv_count.txt"))
+    for name, value in figures(wave, count, vdd).items():
         print(f"{name} = {value:.6g}")
 
 

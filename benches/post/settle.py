@@ -1,10 +1,11 @@
 """settle's figures from settle_wave.txt in $SIGNOFF_DIR.
 
-settle_us: the time from the enable edge (t = 0) after which f_slow, averaged over each run of
+settle_us: the time from the enable edge (t = 0; 0.3 us in the wake bench, after power-down) after which f_slow, averaged over each run of
 AVG_PERIODS periods of RO2's node f2, stays within 0.05% of its final value (the mean over the
 last FINAL_S of the run). right_state: 1 only if PG, vfast and vres 1 ns after the edge lie within
 50 mV of the start state set by .ic (the start was really exercised) and the run ends in the one
-correct state (f2 in its band, vres = vfast within a few mV, PG in its band).
+correct state (f2 in its band, vres = vfast within a few mV, PG in its band); loop_right is the
+last part alone. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
 """
 import os
 import sys
@@ -16,16 +17,21 @@ import waves  # noqa: E402
 
 TOL = 5e-4            # 0.05 %
 AVG_PERIODS = 8       # f_slow is read as a counter would: over whole periods, not one edge
-FINAL_S = 1e-6
+FINAL_S = 0.5e-6      # the final value: the mean over the last 0.5 us (about 28 periods)
 START_TOL = 50e-3     # V, at 1 ns
 F2_BAND = (20e6, 150e6)
 VRES_VFAST_MAX = 5e-3
 PG_MARGIN = 0.2
+NOT_SETTLED = 999.0   # us: printed when f_slow never settles inside the run (or RO2 is dead)
+
+
+WAKE_EDGE = 0.3e-6   # s: the wake bench's enable edge, after 0.3 us of power-down
+WAKE = 3             # the start code of the wake bench: from power-down, at rest
 
 
 def intended(start, vdd):
-    """PG, vfast, vres of each start state: 0 zero, 1 overdriven, 2 half-charged."""
-    return {0: (0.0, 0.0, 0.0), 1: (0.0, vdd, vdd), 2: (vdd / 2, vdd / 2, vdd / 2)}[start]
+    """PG, vfast, vres of each start state: 0 zero, 1 overdriven, 2 half-charged, 3 power-down."""
+    return {0: (0.0, 0.0, 0.0), 1: (0.0, vdd, vdd), 2: (vdd / 2, vdd / 2, vdd / 2), WAKE: (vdd, 0.0, 0.0)}[start]
 
 
 def settle_time(edges, final_start):
@@ -51,20 +57,27 @@ def settle_time(edges, final_start):
 def figures(wave, start, vdd):
     t = wave["time"]
     t_end = t[-1]
-    at_1ns = [float(np.interp(1e-9, t, wave[name])) for name in ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)")]
+    t_edge = WAKE_EDGE if start == WAKE else 0.0
+    at_1ns = [float(np.interp(t_edge + 1e-9, t, wave[name])) for name in ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)")]
     kept = all(abs(v - w) <= START_TOL for v, w in zip(at_1ns, intended(start, vdd)))
     f2 = wave["v(xana.f2)"]
     level = waves.midlevel(t, f2, t_end - FINAL_S, t_end)
     edges = waves.crossings(t, f2, level)
-    settle, final = settle_time(edges, t_end - FINAL_S)
+    try:
+        settle, final = settle_time(edges, t_end - FINAL_S)
+        settle -= t_edge
+    except waves.MeasureError:
+        settle, final = NOT_SETTLED * 1e-6, 0.0   # RO2 dead or still moving at the end: not settled
     dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_end - FINAL_S, t_end)
     pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
-    right = (kept and F2_BAND[0] <= final <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
-             and PG_MARGIN <= pg <= vdd - PG_MARGIN)
+    loop_right = (F2_BAND[0] <= final <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
+                  and PG_MARGIN <= pg <= vdd - PG_MARGIN)
+    right = kept and loop_right
     return {
         "settle_us": settle * 1e6,
         "right_state": int(right),
         "start_kept": int(kept),
+        "loop_right": int(loop_right),
         "pg_1ns": at_1ns[0],
         "vfast_1ns": at_1ns[1],
         "vres_1ns": at_1ns[2],
@@ -77,7 +90,7 @@ def figures(wave, start, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    start = int(float(os.environ["SIGNOFF_START"]))
+    start = WAKE if "--wake" in sys.argv else int(float(os.environ["SIGNOFF_START"]))
     names = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
     wave = waves.read_wrdata(os.path.join(folder, "settle_wave.txt"), names)
     for name, value in figures(wave, start, vdd).items():

@@ -1,0 +1,37 @@
+"""f_slow and the loop's state at one settled point of tcurve or supply (a wrdata file with f2,
+vres, vfast and PG, run from an enable edge): f_slow over WINDOW, which must agree within
+STILL between its two halves (the point has settled), and the state check of the other benches."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+WINDOW = (1.2e-6, 2.2e-6)
+STILL = 5e-4            # 0.05 %: the two halves of the window agree
+VRES_VFAST_MAX = 5e-3
+PG_MARGIN = 0.2
+F2_BAND = (10e6, 200e6)
+NAMES = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
+
+
+def fslow(wave, vdd):
+    """f_slow of one point, in Hz; fails if the point is in the wrong state or still moving."""
+    t = wave["time"]
+    start, stop = WINDOW
+    mid = (start + stop) / 2
+    f2 = wave["v(xana.f2)"]
+    level = waves.midlevel(t, f2, start, stop)
+    f = waves.frequency(t, f2, level, start, stop)
+    first, second = waves.frequency(t, f2, level, start, mid), waves.frequency(t, f2, level, mid, stop)
+    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], start, stop)
+    pg = waves.mean(t, wave["v(xana.pg)"], start, stop)
+    if not (abs(dv) <= VRES_VFAST_MAX and PG_MARGIN <= pg <= vdd - PG_MARGIN and F2_BAND[0] <= f <= F2_BAND[1]):
+        raise waves.MeasureError(f"not in the correct state: f2 {f/1e6:.3f} MHz, vres - vfast {dv*1e3:.2f} mV, PG {pg:.3f} V")
+    if abs(second / first - 1) > STILL:
+        raise waves.MeasureError(f"f_slow still moving: {first/1e6:.4f} then {second/1e6:.4f} MHz")
+    return f
+
+
+def read(folder, name, vdd):
+    return fslow(waves.read_wrdata(os.path.join(folder, name), NAMES), vdd)

@@ -1,0 +1,84 @@
+# bobtherm: design notes
+
+Each design failure met so far, with its cause and fix, and each attempt at a row still missed
+(what was tried, the figure, the run). Figures name the run that made them. "Exploration" runs are
+hand decks outside the repository (a block or the analog alone, ngspice 45, one thread); the
+benches of the repository are named by bench and corner (`signoff sim signoff/bobtherm.toml
+BENCH --corner C`).
+
+## Bench run times (R6)
+
+- 1 us of the whole analog at ff, 1.32 V, 85 C, loop running: 161 s (exploration run, reltol 1e-4,
+  before any other bench). At tt the analog alone took about 100 s a microsecond at reltol 1e-4
+  and 80 s at 1e-3; with the controller in d_cosim, 96 s at 1e-3.
+- reltol: 1e-3 (ngspice's default) with method=gear is the benches' setting. A 1.5 us run of the
+  whole conversion deck without the controller gave f2 = 49.612 MHz at reltol 1e-4 and 49.678 MHz
+  at 1e-3 (0.13 % apart), each steady to 0.007 % over 0.3 us windows; 1e-3 took 62 % of the
+  iterations. The offset is a scale factor that the two-point trim removes; the settling and
+  supply figures compare a run with itself. Kept at 1e-3 for run time.
+- Each bench header says where its run time is recorded: the table below.
+
+| bench | simulated | tt run time |
+|---|---|---|
+| conv | 7.7 us, d_cosim | see README's results (filled from the CI run) |
+
+## Failures, causes, fixes
+
+### Core and loop
+1. f_slow too high with R1 = 0.5 x 86 um: 70.5 MHz at tt (exploration, ideal behavioural
+   amplifier in place of ts_amp, core only). Cause: the rings run in moderate inversion, so
+   vfast - vslow is 0.27 V, more than n kT/q ln 8. Fix: R1 0.5 x 100 um (115 um gave 48 MHz).
+2. Kick ended too early: with the sense device MS at 2u/0.5u the kick stopped at vfast = 0.28 V,
+   where ts_amp's NMOS input pair is still off; the amplifier drove PG back to VDD and the loop
+   needed four more kicks (1.6 us) to start (exploration, whole analog, tt). Cause: the kit's lv
+   NMOS has a low threshold (0.57 uA at 0.3 V for 0.3/2). Fix: MS 0.3u/20u against ibs/2: the
+   kick ends at vfast ~ 0.5 to 0.6 V.
+3. After the kick the amplifier threw PG to VDD in 40 ns, and the loop cycled kick after kick
+   (exploration, whole analog, tt). Cause: while held, the amplifier's first-stage output o1
+   floats, and the Miller capacitor carries PG's kick (1.2 V down to 0.65 V) into o1, which turns
+   the output PMOS fully on at release. Fix: while hold is high, o1 is clamped through a
+   transmission gate to a replica of the balanced output stage (MRP, 1/3 of M6 at 1 uA), so Cc
+   holds the right charge at release. The loop then regulates 0.3 us after the kick.
+4. The boundary buffers were wired the wrong way round in the first decks. Cause: sg13g2_buf_1's
+   pins are X A VDD VSS, not A X. Fix: every deck, and a comment in benches/harness.spice.
+5. ts_bias's start-up branch was first a long NMOS with its gate on en (a helper's first cut);
+   the architecture asks for a stacked-diode branch. Fix: a PMOS diode and a long NMOS diode
+   (2 x 15 um) in series through an en switch: ibs 0.38 uA at tt, 0.12 uA at ss -20 C 1.08 V,
+   0.69 uA at ff 85 C 1.32 V (benches/blocks/ts_bias_tb.sp); the reference starts at all three.
+6. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
+   with "ambiguous output redirect". Fix: the count is read digitally with eprint.
+
+### ts_amp (first cut by a helper, benches/blocks/ts_amp_tb.sp)
+7. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
+   cascode first stage: 98 dB at tt, 90 dB at ff.
+8. PM 56 degrees: Rz below 1/gm6 left the zero in the right half plane. Fix: output stage 3 uA,
+   Rz 36 kohm: 77 degrees into the 300 fF load.
+9. 75 dB at ff: M4C in triode. Fix: MBPC W/L 1/4: 90 dB.
+10. Idle leakage 15.6 nA at ff (budget 20): two-stacks on every ib-gated NMOS: 13.5 nA.
+
+### ts_bias (first cut by a helper, benches/blocks/ts_bias_tb.sp)
+11. Power-down 25.8 nA at ff from the switch in MR2's drain. Fix: a separate L 0.13u switch: 4.1 nA.
+12. A second, low-current state at ff 85 C (40 nA): the cascode gate collapsed with the reference.
+    Fix: 60 nA into the cascode gate from the start-up branch; MNK 1:1 of MR1.
+13. ib moved 8 % over 1.08..1.32 V. Fix: cascode MCAS: 2 %.
+
+### ts_vmid and ts_lshift (first cut by a helper, benches/blocks/ts_vmid_tb.sp, ts_lshift_tb.sp)
+14. Vmid offset +90..+340 mV: the follower in strong inversion, the replica pair in weak. Fix:
+    pair 0.3u/4u, follower 10u/0.5u at 6 uA: -3 mV at tt.
+15. A DC-coupled isolation inverter on Vmid cannot slice the RO2 node (trip about Vmid/2, the
+    node swings only to vslow): 32 % duty at tt. Fix: AC coupling (60 fF) onto the input of the
+    inverter, held at its trip point by a replica inverter through a weak transmission gate.
+16. The tap loads the ring: a single ring runs 15 % slower at tt with it. On RO2 that is an
+    eighth; RO1 carries an equal tap by design, so the load is part of the core's ratio. Open:
+    a bias device with less gate area on the coupled node.
+
+### Controller (first cut by a helper, tests/ctrl/tb_ctrl_count.sv)
+17. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
+    clear fires on an edge). Fix: en_a and done are also gated by en itself; the first clock edge
+    with en low clears every flop. en must be low for one clk_ref edge after power-up.
+18. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
+    at twice the rate). Fix: one threshold at VDD/2 in every bridge.
+
+## Attempts at rows still missed
+
+(none recorded yet)
