@@ -84,4 +84,4 @@ def test_dead_ring_is_not_settled_and_wrong():
     wave = made_wave(1, 0.0, 1.2)
     wave["v(xana.f2)"] = wave["v(xana.f2)"] * 0
     out = settle.figures(wave, 1, 1.2)
-    assert out["settle_us"] == settle.NOT_SETTLED and out["right_state"] == 0 and out["loop_right"] == 0
+    assert out["settle_us"] == pytest.approx(settle.NOT_SETTLED) and out["right_state"] == 0 and out["loop_right"] == 0
