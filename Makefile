@@ -1,7 +1,8 @@
 # bobtherm: build, benches and tests.
 #   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
-#   make test       the Python tests, the controller's Icarus bench, then signoff run (whole)
+#   make test       installs the Python test packages, runs the Python tests, the controller's
+#                   Icarus bench, then signoff run (whole)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift
@@ -34,7 +35,10 @@ ctrl-bench: build/tb_ctrl_count.vvp
 	vvp -n $< | tee build/tb_ctrl_count.log
 	tail -n 1 build/tb_ctrl_count.log | grep -q ' 0 failed$$'
 
-pytest:
+deps:
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
+
+pytest: deps
 	$(PY) -m pytest -q tests
 
 conv27: all
@@ -48,4 +52,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all netlists ctrl-bench pytest conv27 signoff test clean
+.PHONY: all deps netlists ctrl-bench pytest conv27 signoff test clean

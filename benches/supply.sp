@@ -34,14 +34,14 @@ echo "$tlo $thi" > slope_temps.txt
 destroy all
 save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 foreach vs 1.08 1.2 1.32
-  alter vdda_s dc=$vs
-  alter vddl_s dc=$vs
+  alter vdda dc=$vs
+  alter vddl dc=$vs
   tran 0.1n 2.2u
   wrdata point_v$vs.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
   destroy all
 end
-alter vdda_s dc=$vcorner
-alter vddl_s dc=$vcorner
+alter vdda dc=$vcorner
+alter vddl dc=$vcorner
 option temp = $tlo
 tran 0.1n 2.2u
 wrdata point_tlo.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)

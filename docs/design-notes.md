@@ -81,4 +81,26 @@ BENCH --corner C`).
 
 ## Attempts at rows still missed
 
-(none recorded yet)
+### startup_state (settle.right_state, at least 1)
+
+Attempt 1, run settle at tt (both temperature ends, starts 0, 1, 2), schematic, reltol 1e-3:
+every start ends in the correct state and settles in 0.42 to 0.78 us, but right_state is 0 at
+every start because the 50 mV test 1 ns after the edge fails:
+
+| start | temp | PG, vfast, vres at 1 ns (V) | set by .ic (V) | settle_us |
+|---|---|---|---|---|
+| 0 | 85 | 0.499, 0.077, 0.057 | 0, 0, 0 | 0.42 |
+| 1 | -20 | 0.421, 0.392, 0.051 | 0, 1.2, 1.2 | 0.54 |
+| 1 | 85 | 0.389, 0.532, 0.075 | 0, 1.2, 1.2 | 0.43 |
+| 2 | -20 | 0.777, 0.642, 0.743 | 0.6, 0.6, 0.6 | 0.78 |
+| 2 | 85 | 0.772, 0.641, 0.744 | 0.6, 0.6, 0.6 | 0.74 |
+
+(start 0 at -20 C: the operating point did not converge from .ic alone; the deck now gives the
+same values as .nodeset.) Cause: the operating point holds the .ic nodes while every other node
+settles to DC, so at t = 0+ ts_start is already acting: with vfast low the kick's transmission gate
+ties PG to the pre-bias diode, and with PG low the runaway sense has already set the escape, whose
+switches pull the ring supplies down in well under 1 ns. Start 0 also cannot hold by physics: with
+PG at VSS, MA conducts about 60 uA into C_fast (about 110 fF), so vfast rises about 0.5 V in the
+first nanosecond whatever the start-up circuit does. Next attempt: a kick through a
+current-limited path and an escape that acts through weak devices (power-down keeps the strong
+switches), which can hold starts 1 and 2; start 0 stays out of reach by the analysis above.
