@@ -37,7 +37,7 @@ foreach vs 1.08 1.2 1.32
   alter vdda dc=$vs
   alter vddl dc=$vs
   tran 0.1n 2.2u
-  wrdata point_v$vs.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+  wrdata point_v{$vs}.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
   destroy all
 end
 alter vdda dc=$vcorner

@@ -13,7 +13,7 @@ save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 foreach tc -20 0 25 40 55 70 85
   option temp=$tc
   tran 0.1n 2.2u
-  wrdata point_t$tc.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+  wrdata point_t{$tc}.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
   destroy all
 end
 .endc
