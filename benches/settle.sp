@@ -12,7 +12,9 @@
 Ven en_s 0 {vdd}
 .ic v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
 + v(xana.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
-* the same values as the op's first guess: at -20 C the op did not converge from .ic alone
+* the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
+* a node): at -20 C the op did not converge from .ic alone (tt, start 0) or with .nodeset (ss)
+.option rshunt=1e10
 .nodeset v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
 + v(xana.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
 .control
