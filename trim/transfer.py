@@ -10,8 +10,9 @@ The K2 term vanishes at both trim points, so the trim words do not depend on K2.
 """
 
 # K2, 1/C: the fixed second-order correction, fitted once at the typical corner by the tcurve
-# bench (figure tcurve.k2_fit at tt) and fixed here. See docs/design-notes.md for the run.
-K2 = 0.0
+# bench and fixed here: tcurve at tt (schematic) printed k2_fit = -0.00081243; with it the error
+# at tt is 0.18 C, without it 3.55 C. See docs/design-notes.md.
+K2 = -8.1e-4
 
 T_TRIM_LOW, T_TRIM_HIGH = 25.0, 85.0
 
