@@ -1,7 +1,7 @@
 * supply: f_slow at 1.08, 1.2 and 1.32 V at the corner's own temperature, and at the corner's own
 * supply 5 C either side of its temperature (kept inside -20 to 85 C) for the local slope. Each
-* point wakes the macro from power-down (en edge at 20 ns), settles to 1.2 us and reads f2 over
-* 1.2 to 2.2 us (benches/post/supply.py). Figures: psrr_c_per_v (worst half-interval of the
+* point wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and reads f2 over
+* 2.2 to 2.8 us (benches/post/supply.py). Figures: psrr_c_per_v (worst half-interval of the
 * supply range, as temperature error per volt), slope_mhz_per_c.
 * Run time at tt: see docs/design-notes.md (bench run times).
 .include harness.spice
@@ -36,18 +36,18 @@ save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 foreach vs 1.08 1.2 1.32
   alter vdda dc=$vs
   alter vddl dc=$vs
-  tran 0.1n 2.2u
+  tran 0.1n 2.8u
   wrdata point_v{$vs}.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
   destroy all
 end
 alter vdda dc=$vcorner
 alter vddl dc=$vcorner
 option temp = $tlo
-tran 0.1n 2.2u
+tran 0.1n 2.8u
 wrdata point_tlo.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 destroy all
 option temp = $thi
-tran 0.1n 2.2u
+tran 0.1n 2.8u
 wrdata point_thi.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 .endc
 .end

@@ -89,8 +89,8 @@ def test_supply_temps_file(tmp_path):
 
 
 def point_wave(f=56e6, drift=0.0, dv=0.0):
-    t = np.linspace(0, 2.2e-6, 440001)
-    phase = f * t * (1 + drift * t / 2.2e-6)
+    t = np.linspace(0, 2.8e-6, 560001)
+    phase = f * t * (1 + drift * t / 2.8e-6)
     return {"time": t, "v(xana.f2)": np.where(phase % 1 < 0.5, 0.45, 0.0), "v(xana.vres)": np.full_like(t, 0.68 + dv),
             "v(xana.vfast)": np.full_like(t, 0.68), "v(xana.pg)": np.full_like(t, 0.62)}
 

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
-WINDOW = (1.2e-6, 2.2e-6)
+WINDOW = (2.2e-6, 2.8e-6)   # after the slowest wake-up seen (1.9 us, ss at -20 C)
 STILL = 5e-4            # 0.05 %: the two halves of the window agree
 VRES_VFAST_MAX = 5e-3
 PG_MARGIN = 0.2
