@@ -8,7 +8,7 @@
 * Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the same
 * reference window|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
 * supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
-* Run time at tt: see docs/design-notes.md (bench run times).
+* Run time at tt: about 25 min (1481 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 

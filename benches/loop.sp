@@ -7,7 +7,7 @@
 * 1.5 to 3.5 us, combines T = (Tv Ti - 1)/(Tv + Ti + 2), checks the loop's state first, and prints
 * pm_deg and ugf_mhz (failing when no crossover is found) and amp_ib_ua, the amplifier's bias
 * current (its tail mirrors it 1:1).
-* Run time at tt: see docs/design-notes.md (bench run times).
+* Run time at tt: about 11 min (650 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include ../design/ts_core.spice
 .param av=0.5m ai=0
 Vdda vdda_s 0 {vdd}

@@ -6,7 +6,7 @@
 *   2 half        PG, vfast, vres, vslow at VDD/2
 * The run is 5.5 us: the final value is the mean of the last 0.5 us, so settling up to 5 us shows.
 * Figures (benches/post/settle.py): settle_us, right_state, and PG, vfast, vres at 1 ns.
-* Run time at tt: see docs/design-notes.md (bench run times).
+* Run time at tt: about 7 min a run (412 to 462 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include harness.spice
 .param start=0
 Ven en_s 0 {vdd}

@@ -3,7 +3,7 @@
 * point wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and reads f2 over
 * 2.2 to 2.8 us (benches/post/supply.py). Figures: psrr_c_per_v (worst half-interval of the
 * supply range, as temperature error per volt), slope_mhz_per_c.
-* Run time at tt: see docs/design-notes.md (bench run times).
+* Run time at tt: about 19 min (1161 s, points to 2.2 us; the 2.8 us points add about a quarter), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include harness.spice
 Ven en_s 0 pwl(0 0 20n 0 20.2n {vdd})
 * the corner's temperature, read back in the control block

@@ -2,7 +2,7 @@
 * 0.3 us (PG at VDD, ring supplies at VSS, bias off, all at rest), then rises through 1 kohm with
 * a 200 ps edge. Figures (benches/post/settle.py --wake): settle_us from the edge, right_state
 * (the power-down state at 1 ns after the edge and the correct state at the end), as settle.
-* Run time at tt: see docs/design-notes.md (bench run times).
+* Run time at tt: about 11 min a run (653, 766 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include harness.spice
 Ven en_s 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 .control

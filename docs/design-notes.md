@@ -18,9 +18,22 @@ BENCH --corner C`).
   supply figures compare a run with itself. Kept at 1e-3 for run time.
 - Each bench header says where its run time is recorded: the table below.
 
-| bench | simulated | tt run time |
-|---|---|---|
-| conv | 7.7 us, d_cosim | see README's results (filled from the CI run) |
+Run times of one run, with 8 to 14 runs sharing 8 cores (the first whole `signoff run` and the
+runs beside it, 2026-12-23; each is also in its bench's header):
+
+| bench | simulated | tt | ss | ff |
+|---|---|---|---|---|
+| conv | 7.7 us, d_cosim | 1481 s | 1211 s | 1829 s |
+| settle (each of 6 runs) | 5.5 us | 412..462 s | 370..429 s | 464..544 s |
+| wake (each of 2 runs) | 5.8 us | 653, 766 s | 691, 725 s | 650, 666 s |
+| loop | 2 x 3.5 us | 650 s | 787 s | 1048 s |
+| tcurve | 7 x 2.2 us | 1665 s | 1599 s | 1702 s |
+| supply | 5 x 2.2 us | 1161 s | | 1403 s |
+| pd | 2 us, power-down | | | 9 s |
+
+The points of tcurve and supply now run 2.8 us each (read at 2.2..2.8 us). The whole `signoff run`
+took 3175 s for its rows and 585 s for the two faults: about 63 minutes, over the 30 minutes
+aimed at (R6) and within CI's 120. No single run is over 31 minutes.
 
 ## Failures, causes, fixes
 
