@@ -33,7 +33,8 @@ runs beside it, 2026-12-23; each is also in its bench's header):
 
 The points of tcurve and supply now run 2.8 us each (read at 2.2..2.8 us). The whole `signoff run`
 took 3175 s for its rows and 585 s for the two faults: about 63 minutes, over the 30 minutes
-aimed at (R6) and within CI's 120. No single run is over 31 minutes.
+aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5 minutes under that load
+(R6 asks for none over 30).
 
 ## Failures, causes, fixes
 
