@@ -59,12 +59,12 @@ The CI run's own table is build/signoff/bobtherm/spec/table.md.
 | wake from power-down, -20 / 85 C | 0.70 / 0.66 us | 1.90 / 1.01 us | 0.47 / 0.45 us | <= 5 | wake |
 | smallest slope of f_slow, -20..85 C, 1.2 V | 0.152 MHz/C | 0.127 MHz/C | 0.184 MHz/C | >= 0.1 | tcurve |
 | error after two-point trim and K2 (fixed at tt) | 0.18 C | 0.55 C | 0.98 C | <= 2 | tcurve |
-| supply sensitivity, 1.08..1.32 V | 3.12 C/V | | 2.57 C/V | <= 6 | supply |
-| local slope at the corner's supply and temperature | 0.163 MHz/C | | 0.200 MHz/C | >= 0.1 | supply |
+| supply sensitivity, 1.08..1.32 V | 3.12 C/V | 3.36 C/V | 2.57 C/V | <= 6 | supply |
+| local slope at the corner's supply and temperature | 0.163 MHz/C | 0.126 MHz/C | 0.200 MHz/C | >= 0.1 | supply |
 
 The first tcurve and supply runs read each point at 1.2..2.2 us (tt, ss, ff tcurve; tt, ff
 supply); at ss one supply point was still moving then, so every point is now read at 2.2..2.8 us,
-after the slowest wake-up seen (1.9 us). Empty cells: not run at that corner yet, or the row holds
+after the slowest wake-up seen (1.9 us); the ss supply figures come from that reading. Empty cells: not run at that corner yet, or the row holds
 at one corner only.
 
 ## Set-up and use
