@@ -67,6 +67,15 @@ supply); at ss one supply point was still moving then, so every point is now rea
 after the slowest wake-up seen (1.9 us); the ss supply figures come from that reading. Empty cells: not run at that corner yet, or the row holds
 at one corner only.
 
+## Use
+
+- en: asynchronous. High converts once; low powers the analog down (PG at VDD, ring supplies at
+  VSS, bias off) and clears the controller, en_a and done at once, with or without clk_ref. Hold en
+  low while VDD comes up and for at least one clk_ref edge after it is valid.
+- done rises at the end of the conversion and stays high until en falls; count holds the number of
+  f_slow edges over NREF reference cycles (1000 in the product, 100 in the whole-circuit run) and
+  saturates. code is 0 until the trim arithmetic is built (-2048 when f_slow is dead).
+
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of this project's kind (the tools ngspice, xschem,
