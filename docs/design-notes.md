@@ -115,6 +115,22 @@ settles to DC, so at t = 0+ ts_start is already acting: with vfast low the kick'
 ties PG to the pre-bias diode, and with PG low the runaway sense has already set the escape, whose
 switches pull the ring supplies down in well under 1 ns. Start 0 also cannot hold by physics: with
 PG at VSS, MA conducts about 60 uA into C_fast (about 110 fF), so vfast rises about 0.5 V in the
-first nanosecond whatever the start-up circuit does. Next attempt: a kick through a
-current-limited path and an escape that acts through weak devices (power-down keeps the strong
-switches), which can hold starts 1 and 2; start 0 stays out of reach by the analysis above.
+first nanosecond whatever the start-up circuit does.
+
+Attempt 2, exploration (not adopted; a copy of the settle deck at tt, 85 C, 3 ns long, with
+ts_start changed in the copy only): the kick's transmission gate made weak (0.15u/8u), and the
+escape moved onto weak devices of its own (PG pull-up and ring pull-downs 0.15u/8u, power-down
+keeping the strong switches on en alone). PG, vfast, vres at 1 ns:
+
+| start | attempt 1 | attempt 2 | set by .ic |
+|---|---|---|---|
+| 0 | 0.499, 0.076, 0.057 | 0.032, 0.338, 0.896 | 0, 0, 0 |
+| 1 | 0.389, 0.533, 0.076 | -0.015, 1.102, 1.139 | 0, 1.2, 1.2 |
+| 2 | 0.772, 0.641, 0.744 | 0.772, 0.641, 0.744 | 0.6, 0.6, 0.6 |
+
+PG now holds at starts 0 and 1, but the other nodes still move by more than 50 mV on their own:
+at start 0, MA and MB fully on charge vfast and vres (vres has no decoupling of its own); at start
+1, RO1 at 1.2 V draws more than MA gives in triode (vfast 98 mV low) and vres falls 61 mV as RO2
+pulls current through R1; at start 2 the amplifier, not held there, and MB move PG and vres. The
+change was not taken into the design. A third attempt would have to keep the core's own currents
+from moving these nodes for 1 ns, which the physics above rules out for start 0.
