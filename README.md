@@ -40,32 +40,31 @@ signoff/ (limits, configuration, pending list), tests/, docs/.
 ## Results
 
 All from the schematic (no block is drawn yet; estimated wire loads in ts_core), ngspice 45,
-reltol 1e-3, runs of `signoff run` / `signoff sim signoff/bobtherm.toml BENCH --corner C` on
-2026-12-23. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R and C low.
-The CI run's own table is build/signoff/bobtherm/spec/table.md.
+reltol 1e-3, from the CI run (`.ci/run` on a clean clone, `signoff run signoff/bobtherm.toml`,
+2026-12-23); each figure names its bench. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high;
+ff 1.32 V 85 C, R and C low. The run's own table is build/signoff/bobtherm/spec/table.md.
 
-| figure | tt | ss | ff | limit | run |
+| figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| conversion: count - f2's edges in the window (NREF = 100) | 1 (100 / 99) | 1 (72 / 71) | 0 (143 / 143) | <= 1 | conv |
-| f_slow while converting | 49.63 MHz | 35.79 MHz | 71.80 MHz | band 25..125 | conv |
-| PG while converting | 0.634 V | | | | conv |
-| vres - vfast while converting | -0.39 mV | | | | conv |
+| conversion: count - f2's edges in the window (NREF = 100) | 1 (100 / 99) | 1 (72 / 71) | see below | <= 1 | conv |
+| f_slow while converting | 49.63 MHz | 35.79 MHz | | band 25..125 | conv |
+| PG while converting | 0.634 V | 0.488 V | | | conv |
+| vres - vfast while converting | -0.39 mV | -0.21 mV | | | conv |
 | converting current, analog | 46.4 uA | 37.1 uA | | <= 120 at tt | conv |
 | power-down current, analog | | | 108.7 nA | <= 200 at ff | pd |
 | phase margin (voltage and current injection) | 80.7 deg at 4.11 MHz | 84.4 deg at 3.39 MHz | 73.6 deg at 4.86 MHz | >= 50 | loop |
-| phase margin read from voltage injection alone | 93.4 deg | | | (not a row) | loop |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.42..0.78 us | 0.48..2.44 us | 0.38..0.54 us | <= 5 | settle |
+| phase margin read from voltage injection alone | 93.4 deg | 95.3 deg | 89.4 deg | (not a row) | loop |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.43..0.79 us | 0.46..2.51 us | 0.35..0.54 us | <= 5 | settle |
 | startup_state (right_state) | 0 | 0 | 0 | >= 1 | settle (pending: the 1 ns test) |
 | wake from power-down, -20 / 85 C | 0.70 / 0.66 us | 1.90 / 1.01 us | 0.47 / 0.45 us | <= 5 | wake |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.152 MHz/C | 0.127 MHz/C | 0.184 MHz/C | >= 0.1 | tcurve |
-| error after two-point trim and K2 (fixed at tt) | 0.18 C | 0.55 C | 0.98 C | <= 2 | tcurve |
-| supply sensitivity, 1.08..1.32 V | 3.12 C/V | 3.36 C/V | 2.57 C/V | <= 6 | supply |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.152 MHz/C | 0.126 MHz/C | 0.184 MHz/C | >= 0.1 | tcurve |
+| error after two-point trim and K2 (fixed at tt) | 0.19 C | 0.62 C | 0.98 C | <= 2 | tcurve |
+| supply sensitivity, 1.08..1.32 V | 2.95 C/V | 3.36 C/V | 2.49 C/V | <= 6 | supply |
 | local slope at the corner's supply and temperature | 0.163 MHz/C | 0.126 MHz/C | 0.200 MHz/C | >= 0.1 | supply |
 
-The first tcurve and supply runs read each point at 1.2..2.2 us (tt, ss, ff tcurve; tt, ff
-supply); at ss one supply point was still moving then, so every point is now read at 2.2..2.8 us,
-after the slowest wake-up seen (1.9 us); the ss supply figures come from that reading. Empty cells: not run at that corner yet, or the row holds
-at one corner only.
+At ff the first `signoff run` (in the working tree, the same circuit) gave count_err 0 (143 / 143)
+at f_slow 71.80 MHz. Empty cells: the row holds at one corner only, or the bench does not print it
+there.
 
 ## Use
 
