@@ -89,4 +89,5 @@ Icarus and signoff, and the IHP kit under PDK_ROOT, come with the machine):
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints.
+the pending list, signoff/pending, which CI prints. CI took 3690 s (about an hour) on 8 cores on
+2026-12-23 and ended SIGNOFF OPEN.

@@ -31,7 +31,9 @@ runs beside it, 2026-12-23; each is also in its bench's header):
 | supply | 5 x 2.2 us | 1161 s | | 1403 s |
 | pd | 2 us, power-down | | | 9 s |
 
-The points of tcurve and supply now run 2.8 us each (read at 2.2..2.8 us). The whole `signoff run`
+The points of tcurve and supply now run 2.8 us each (read at 2.2..2.8 us). CI (`.ci/run` on a
+clean clone, 8 cores, nothing else running, 2026-12-23): 3690 s wall in all, of which the rows took
+3022 s and the two faults 664 s; verdict SIGNOFF OPEN, exit 0. The whole `signoff run`
 took 3175 s for its rows and 585 s for the two faults: about 63 minutes, over the 30 minutes
 aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5 minutes under that load
 (R6 asks for none over 30).
