@@ -57,14 +57,14 @@ aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5
    holds the right charge at release. The loop then regulates 0.3 us after the kick.
 4. The boundary buffers were wired the wrong way round in the first decks. Cause: sg13g2_buf_1's
    pins are X A VDD VSS, not A X. Fix: every deck, and a comment in benches/harness.spice.
-5. ts_bias's start-up branch was first a long NMOS with its gate on en (a helper's first cut);
+5. ts_bias's start-up branch was first a long NMOS with its gate on en;
    the architecture asks for a stacked-diode branch. Fix: a PMOS diode and a long NMOS diode
    (2 x 15 um) in series through an en switch: ibs 0.38 uA at tt, 0.12 uA at ss -20 C 1.08 V,
    0.69 uA at ff 85 C 1.32 V (benches/blocks/ts_bias_tb.sp); the reference starts at all three.
 6. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
    with "ambiguous output redirect". Fix: the count is read digitally with eprint.
 
-### ts_amp (first cut by a helper, benches/blocks/ts_amp_tb.sp)
+### ts_amp (first cut, benches/blocks/ts_amp_tb.sp)
 7. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
    cascode first stage: 98 dB at tt, 90 dB at ff.
 8. PM 56 degrees: Rz below 1/gm6 left the zero in the right half plane. Fix: output stage 3 uA,
@@ -72,13 +72,13 @@ aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5
 9. 75 dB at ff: M4C in triode. Fix: MBPC W/L 1/4: 90 dB.
 10. Idle leakage 15.6 nA at ff (budget 20): two-stacks on every ib-gated NMOS: 13.5 nA.
 
-### ts_bias (first cut by a helper, benches/blocks/ts_bias_tb.sp)
+### ts_bias (first cut, benches/blocks/ts_bias_tb.sp)
 11. Power-down 25.8 nA at ff from the switch in MR2's drain. Fix: a separate L 0.13u switch: 4.1 nA.
 12. A second, low-current state at ff 85 C (40 nA): the cascode gate collapsed with the reference.
     Fix: 60 nA into the cascode gate from the start-up branch; MNK 1:1 of MR1.
 13. ib moved 8 % over 1.08..1.32 V. Fix: cascode MCAS: 2 %.
 
-### ts_vmid and ts_lshift (first cut by a helper, benches/blocks/ts_vmid_tb.sp, ts_lshift_tb.sp)
+### ts_vmid and ts_lshift (first cut, benches/blocks/ts_vmid_tb.sp, ts_lshift_tb.sp)
 14. Vmid offset +90..+340 mV: the follower in strong inversion, the replica pair in weak. Fix:
     pair 0.3u/4u, follower 10u/0.5u at 6 uA: -3 mV at tt.
 15. A DC-coupled isolation inverter on Vmid cannot slice the RO2 node (trip about Vmid/2, the
@@ -88,7 +88,7 @@ aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5
     eighth; RO1 carries an equal tap by design, so the load is part of the core's ratio. Open:
     a bias device with less gate area on the coupled node.
 
-### Controller (first cut by a helper, tests/ctrl/tb_ctrl_count.sv)
+### Controller (first cut, tests/ctrl/tb_ctrl_count.sv)
 17. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
     clear fires on an edge). Fix: en_a and done are also gated by en itself; the first clock edge
     with en low clears every flop. en must be low for one clk_ref edge after power-up.
