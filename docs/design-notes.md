@@ -61,38 +61,42 @@ aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5
    the architecture asks for a stacked-diode branch. Fix: a PMOS diode and a long NMOS diode
    (2 x 15 um) in series through an en switch: ibs 0.38 uA at tt, 0.12 uA at ss -20 C 1.08 V,
    0.69 uA at ff 85 C 1.32 V (benches/blocks/ts_bias_tb.sp); the reference starts at all three.
-6. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
+6. trim_error at tt was 3.55 C with K2 = 0 (tcurve at tt, schematic): the curvature of f_slow
+   against temperature. K2 is the specification's fixed second-order correction, fitted once at
+   typical: tcurve printed k2_fit = -0.00081243, and trim/transfer.py fixes K2 = -8.1e-4 /C. With it
+   the CI run gives 0.19 C at tt, 0.62 C at ss and 0.98 C at ff (tcurve).
+7. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
    with "ambiguous output redirect". Fix: the count is read digitally with eprint.
 
 ### ts_amp (first cut, benches/blocks/ts_amp_tb.sp)
-7. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
+8. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
    cascode first stage: 98 dB at tt, 90 dB at ff.
-8. PM 56 degrees: Rz below 1/gm6 left the zero in the right half plane. Fix: output stage 3 uA,
+9. PM 56 degrees: Rz below 1/gm6 left the zero in the right half plane. Fix: output stage 3 uA,
    Rz 36 kohm: 77 degrees into the 300 fF load.
-9. 75 dB at ff: M4C in triode. Fix: MBPC W/L 1/4: 90 dB.
-10. Idle leakage 15.6 nA at ff (budget 20): two-stacks on every ib-gated NMOS: 13.5 nA.
+10. 75 dB at ff: M4C in triode. Fix: MBPC W/L 1/4: 90 dB.
+11. Idle leakage 15.6 nA at ff (budget 20): two-stacks on every ib-gated NMOS: 13.5 nA.
 
 ### ts_bias (first cut, benches/blocks/ts_bias_tb.sp)
-11. Power-down 25.8 nA at ff from the switch in MR2's drain. Fix: a separate L 0.13u switch: 4.1 nA.
-12. A second, low-current state at ff 85 C (40 nA): the cascode gate collapsed with the reference.
+12. Power-down 25.8 nA at ff from the switch in MR2's drain. Fix: a separate L 0.13u switch: 4.1 nA.
+13. A second, low-current state at ff 85 C (40 nA): the cascode gate collapsed with the reference.
     Fix: 60 nA into the cascode gate from the start-up branch; MNK 1:1 of MR1.
-13. ib moved 8 % over 1.08..1.32 V. Fix: cascode MCAS: 2 %.
+14. ib moved 8 % over 1.08..1.32 V. Fix: cascode MCAS: 2 %.
 
 ### ts_vmid and ts_lshift (first cut, benches/blocks/ts_vmid_tb.sp, ts_lshift_tb.sp)
-14. Vmid offset +90..+340 mV: the follower in strong inversion, the replica pair in weak. Fix:
+15. Vmid offset +90..+340 mV: the follower in strong inversion, the replica pair in weak. Fix:
     pair 0.3u/4u, follower 10u/0.5u at 6 uA: -3 mV at tt.
-15. A DC-coupled isolation inverter on Vmid cannot slice the RO2 node (trip about Vmid/2, the
+16. A DC-coupled isolation inverter on Vmid cannot slice the RO2 node (trip about Vmid/2, the
     node swings only to vslow): 32 % duty at tt. Fix: AC coupling (60 fF) onto the input of the
     inverter, held at its trip point by a replica inverter through a weak transmission gate.
-16. The tap loads the ring: a single ring runs 15 % slower at tt with it. On RO2 that is an
+17. The tap loads the ring: a single ring runs 15 % slower at tt with it. On RO2 that is an
     eighth; RO1 carries an equal tap by design, so the load is part of the core's ratio. Open:
     a bias device with less gate area on the coupled node.
 
 ### Controller (first cut, tests/ctrl/tb_ctrl_count.sv)
-17. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
+18. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
     clear fires on an edge). Fix: en_a and done are also gated by en itself; the first clock edge
     with en low clears every flop. en must be low for one clk_ref edge after power-up.
-18. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
+19. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
     at twice the rate). Fix: one threshold at VDD/2 in every bridge.
 
 ## Attempts at rows still missed
