@@ -68,6 +68,17 @@ aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5
 7. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
    with "ambiguous output redirect". Fix: the count is read digitally with eprint.
 
+### Benches
+20. tcurve and supply wrote no point files in the first whole run: ngspice read `point_t$tc.txt`
+    as the variable `tc.txt`, and `alter vdda_s` named a node, not the source. Fix:
+    `point_t{$tc}.txt`, `alter vdda`. Both checked with a 3 ns copy of each deck before rerunning.
+21. supply at ss: one point was still moving when read at 1.2..2.2 us (35.76 then 35.80 MHz);
+    the wake-up at ss, -20 C takes 1.9 us (wake). Fix: every tcurve and supply point is read at
+    2.2..2.8 us.
+22. settle, ss, -20 C, start 0: the operating point with .ic did not converge (gmin and source
+    stepping failed). Fix: the same values as .nodeset, and rshunt = 10 Gohm (at most 0.13 nA a
+    node); settle 1.21 us there since.
+
 ### ts_amp (first cut, benches/blocks/ts_amp_tb.sp)
 8. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
    cascode first stage: 98 dB at tt, 90 dB at ff.
