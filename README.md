@@ -81,7 +81,7 @@ Two commands do all set-up on a fresh machine of this project's kind (the tools 
 Icarus and signoff, and the IHP kit under PDK_ROOT, come with the machine):
 
     make conv27        # builds the netlists and the controller, runs one whole-circuit conversion
-                       # at tt, 27 C, and prints count and fslow_mhz (about 16 minutes)
+                       # at tt, 27 C, and prints count and fslow_mhz (15 to 25 minutes)
     make test          # Python tests, the controller's Icarus bench, then signoff run, whole
 
 `make test` first installs the Python test packages (requirements-test.txt, from PyPI); CI
