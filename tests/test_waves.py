@@ -79,3 +79,11 @@ def test_read_wrdata_missing_file_or_column_fails(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9 2\n")
     with pytest.raises(waves.MeasureError):
         waves.read_wrdata(path, ["v(b)"])
+
+
+@pytest.mark.parametrize("f, dv, pg, ok", [(56e6, 1e-3, 0.62, True), (56e6, -1e-3, 0.62, True),
+                                          (56e6, 6e-3, 0.62, False), (56e6, -6e-3, 0.62, False),
+                                          (56e6, 0.0, 0.1, False), (56e6, 0.0, 1.1, False),
+                                          (10e6, 0.0, 0.62, False), (200e6, 0.0, 0.62, False)])
+def test_loop_right_band_edges_of_each_kind(f, dv, pg, ok):
+    assert waves.loop_right(f, dv, pg, 1.2) is ok

@@ -14,9 +14,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 NSETTLE, NREF, T_REF = 250, 100, 20e-9
-F2_BAND = (20e6, 150e6)        # Hz: R5's band with margin, at any corner
-VRES_VFAST_MAX = 5e-3           # V: the amplifier holds vres = vfast within a few mV
-PG_MARGIN = 0.2                 # V: PG neither near VSS (runaway) nor near VDD (zero current)
 
 
 def figures(wave, count, vdd):
@@ -42,8 +39,7 @@ def figures(wave, count, vdd):
     done = waves.crossings(t, wave["done"], vdd / 2)
     done = done[done > t_close]
     t_done = float(done[0]) if done.size else float("nan")
-    right = (F2_BAND[0] <= f_slow <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
-             and PG_MARGIN <= pg <= vdd - PG_MARGIN and done.size > 0)
+    right = waves.loop_right(f_slow, dv, pg, vdd) and done.size > 0
     return {
         "count_err": abs(count - edges) if right else 999,
         "right_state": int(right),
@@ -83,7 +79,7 @@ def read_count(path, bits=13):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     names = ["clk_b", "en_a", "done", "v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "i(vdda)"]
     wave = waves.read_wrdata(os.path.join(folder, "conv_wave.txt"), names)
     count = read_count(os.path.join(folder, "conv_count.txt"))

@@ -15,8 +15,6 @@ import waves  # noqa: E402
 
 TONES = [0.5e6 * k for k in (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48)]
 WINDOW = (1.5e-6, 3.5e-6)
-VRES_VFAST_MAX = 5e-3
-PG_MARGIN = 0.2
 
 
 def phasor(t, v, f, start, stop):
@@ -71,7 +69,10 @@ def crossover(freqs, gains):
 def state_ok(run, vdd):
     dv = waves.mean(run["time"], run["v(vres)"] - run["v(vfast)"], *WINDOW)
     pg = waves.mean(run["time"], run["v(pg)"], *WINDOW)
-    return abs(dv) <= VRES_VFAST_MAX and PG_MARGIN <= pg <= vdd - PG_MARGIN, dv, pg
+    f2 = run["v(f2)"]
+    level = waves.midlevel(run["time"], f2, *WINDOW)
+    f = waves.frequency(run["time"], f2, level, *WINDOW)
+    return waves.loop_right(f, dv, pg, vdd), dv, pg
 
 
 def figures(vrun, irun, vdd):
@@ -95,7 +96,7 @@ def figures(vrun, irun, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(pg_a)", "v(pg)", "i(vma)", "i(vmb)", "i(vib)", "v(vres)", "v(vfast)"]
+    names = ["v(pg_a)", "v(pg)", "i(vma)", "i(vmb)", "i(vib)", "v(vres)", "v(vfast)", "v(f2)"]
     vrun = waves.read_wrdata(os.path.join(folder, "loop_v.txt"), names)
     irun = waves.read_wrdata(os.path.join(folder, "loop_i.txt"), names)
     for name, value in figures(vrun, irun, vdd).items():

@@ -9,9 +9,6 @@ import waves  # noqa: E402
 
 WINDOW = (2.2e-6, 2.8e-6)   # after the slowest wake-up seen (1.9 us, ss at -20 C)
 STILL = 5e-4            # 0.05 %: the two halves of the window agree
-VRES_VFAST_MAX = 5e-3
-PG_MARGIN = 0.2
-F2_BAND = (10e6, 200e6)
 NAMES = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
 
 
@@ -26,7 +23,7 @@ def fslow(wave, vdd):
     first, second = waves.frequency(t, f2, level, start, mid), waves.frequency(t, f2, level, mid, stop)
     dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], start, stop)
     pg = waves.mean(t, wave["v(xana.pg)"], start, stop)
-    if not (abs(dv) <= VRES_VFAST_MAX and PG_MARGIN <= pg <= vdd - PG_MARGIN and F2_BAND[0] <= f <= F2_BAND[1]):
+    if not waves.loop_right(f, dv, pg, vdd):
         raise waves.MeasureError(f"not in the correct state: f2 {f/1e6:.3f} MHz, vres - vfast {dv*1e3:.2f} mV, PG {pg:.3f} V")
     if abs(second / first - 1) > STILL:
         raise waves.MeasureError(f"f_slow still moving: {first/1e6:.4f} then {second/1e6:.4f} MHz")

@@ -1,8 +1,8 @@
 """settle's figures from settle_wave.txt in $SIGNOFF_DIR.
 
-settle_us: the time from the enable edge (t = 0; 0.3 us in the wake bench, after power-down) after which f_slow, averaged over each run of
-AVG_PERIODS periods of RO2's node f2, stays within 0.05% of its final value (the mean over the
-last FINAL_S of the run). right_state: 1 only if PG, vfast and vres 1 ns after the edge lie within
+settle_us: the time from the enable edge (t = 0; 0.3 us in the wake bench, after power-down)
+after which f_slow, averaged over each run of AVG_PERIODS periods of RO2's node f2, stays within
+0.05% of its final value (the mean over the last FINAL_S of the run). right_state: 1 only if PG, vfast and vres 1 ns after the edge lie within
 50 mV of the start state set by .ic (the start was really exercised) and the run ends in the one
 correct state (f2 in its band, vres = vfast within a few mV, PG in its band); loop_right is the
 last part alone. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
@@ -19,9 +19,6 @@ TOL = 5e-4            # 0.05 %
 AVG_PERIODS = 8       # f_slow is read as a counter would: over whole periods, not one edge
 FINAL_S = 0.5e-6      # the final value: the mean over the last 0.5 us (about 28 periods)
 START_TOL = 50e-3     # V, at 1 ns
-F2_BAND = (20e6, 150e6)
-VRES_VFAST_MAX = 5e-3
-PG_MARGIN = 0.2
 NOT_SETTLED = 999.0   # us: printed when f_slow never settles inside the run (or RO2 is dead)
 
 
@@ -70,8 +67,7 @@ def figures(wave, start, vdd):
         settle, final = NOT_SETTLED * 1e-6, 0.0   # RO2 dead or still moving at the end: not settled
     dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_end - FINAL_S, t_end)
     pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
-    loop_right = (F2_BAND[0] <= final <= F2_BAND[1] and abs(dv) <= VRES_VFAST_MAX
-                  and PG_MARGIN <= pg <= vdd - PG_MARGIN)
+    loop_right = waves.loop_right(final, dv, pg, vdd)
     right = kept and loop_right
     return {
         "settle_us": settle * 1e6,

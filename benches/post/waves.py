@@ -13,6 +13,20 @@ class MeasureError(Exception):
     """A measurement that cannot be made from the data given."""
 
 
+# The loop's one correct state, as every bench checks it: RO2 runs in its band (R5's band with
+# margin, at any corner), the amplifier holds vres = vfast within a few mV, and PG is neither near
+# VSS (runaway) nor near VDD (zero current).
+F2_BAND = (20e6, 150e6)   # Hz
+VRES_VFAST_MAX = 5e-3     # V
+PG_MARGIN = 0.2           # V
+
+
+def loop_right(f_slow, vres_minus_vfast, pg, vdd):
+    """Whether f_slow (Hz), the mean vres - vfast (V) and the mean PG (V) show the correct state."""
+    return (F2_BAND[0] <= f_slow <= F2_BAND[1] and abs(vres_minus_vfast) <= VRES_VFAST_MAX
+            and PG_MARGIN <= pg <= vdd - PG_MARGIN)
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
