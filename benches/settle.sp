@@ -5,7 +5,7 @@
 *   1 overdriven  PG at VSS, vfast, vres, vslow at VDD (the runaway side)
 *   2 half        PG, vfast, vres, vslow at VDD/2
 * The run is 5.5 us: the final value is the mean of the last 0.5 us, so settling up to 5 us shows.
-* Figures (benches/post/settle.py): settle_us, right_state, and PG, vfast, vres at 1 ns.
+* Figures (benches/post/settle.py): settle_us, right_state, and PG, vfast, vres, vslow at t = 0 (the start).
 * Run time at tt: about 7 min a run (412 to 462 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include harness.spice
 .param start=0
@@ -20,8 +20,8 @@ Ven en_s 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
 tran 0.1n 5.5u
-wrdata settle_wave.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+wrdata settle_wave.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
 .endc
 .end

@@ -48,24 +48,45 @@ def test_still_moving_at_the_end_fails():
 
 
 def test_intended_states():
-    assert settle.intended(1, 1.2) == (0.0, 1.2, 1.2)
-    assert settle.intended(2, 1.2) == (0.6, 0.6, 0.6)
+    assert settle.intended(1, 1.2) == (0.0, 1.2, 1.2, 1.2)
+    assert settle.intended(2, 1.2) == (0.6, 0.6, 0.6, 0.6)
+    assert settle.intended(settle.WAKE, 1.2) == (1.2, 0.0, 0.0, 0.0)
     with pytest.raises(KeyError):
         settle.intended(4, 1.2)
 
 
-def made_wave(start, pg0, vf0):
+def made_wave(start, pg0, vf0, vs0=None, t_move=5e-9):
+    """A run whose start state (pg0, vf0, vf0, vs0) holds until t_move, then the correct state."""
     t = np.linspace(0, 7e-6, 700001)
     f2 = np.where((t * 56e6) % 1 < 0.5, 0.45, 0.0)
-    pg = np.where(t < 5e-9, pg0, 0.62)
-    vf = np.where(t < 5e-9, vf0, 0.68)
-    return {"time": t, "v(xana.f2)": f2, "v(xana.pg)": pg, "v(xana.vfast)": vf, "v(xana.vres)": vf + 1e-4}
+    pg = np.where(t < t_move, pg0, 0.62)
+    vf = np.where(t < t_move, vf0, 0.68)
+    vs = np.where(t < t_move, vf0 if vs0 is None else vs0, 0.45)
+    return {"time": t, "v(xana.f2)": f2, "v(xana.pg)": pg, "v(xana.vfast)": vf, "v(xana.vres)": vf + 1e-4,
+            "v(xana.vslow)": vs}
 
 
 def test_start_state_kept_and_lost():
     assert settle.figures(made_wave(1, 0.0, 1.2), 1, 1.2)["right_state"] == 1
-    # PG already 100 mV off the overdriven state at 1 ns: the start was not exercised
+    # PG 100 mV off the overdriven state at the edge: the start was not set
     assert settle.figures(made_wave(1, 0.1, 1.2), 1, 1.2)["right_state"] == 0
+    # vslow 100 mV off the half-charged state at the edge
+    assert settle.figures(made_wave(2, 0.6, 0.6, vs0=0.5), 2, 1.2)["right_state"] == 0
+
+
+def test_start_is_read_at_the_edge_not_later():
+    # the circuit moves every node 0.2 ns after the edge: the start was still set at the edge
+    out = settle.figures(made_wave(1, 0.0, 1.2, t_move=0.2e-9), 1, 1.2)
+    assert out["start_kept"] == 1 and out["pg_start"] == pytest.approx(0.0) and out["vslow_start"] == pytest.approx(1.2)
+    # the same run judged as a zero start: vfast, vres and vslow are 1.2 V off at the edge
+    assert settle.figures(made_wave(1, 0.0, 1.2, t_move=0.2e-9), 0, 1.2)["start_kept"] == 0
+
+
+def test_run_starting_after_the_edge_fails():
+    wave = made_wave(1, 0.0, 1.2)
+    wave = {k: v[10:] for k, v in wave.items()}
+    with pytest.raises(waves.MeasureError):
+        settle.figures(wave, 1, 1.2)
 
 
 def test_wake_measures_from_its_own_edge():
@@ -73,7 +94,8 @@ def test_wake_measures_from_its_own_edge():
     on = t >= settle.WAKE_EDGE + 3e-9
     f2 = np.where(on & (((t - settle.WAKE_EDGE) * 56e6) % 1 < 0.5), 0.45, 0.0)
     wave = {"time": t, "v(xana.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
-            "v(xana.vfast)": np.where(on, 0.68, 0.0), "v(xana.vres)": np.where(on, 0.6801, 0.0)}
+            "v(xana.vfast)": np.where(on, 0.68, 0.0), "v(xana.vres)": np.where(on, 0.6801, 0.0),
+            "v(xana.vslow)": np.where(on, 0.45, 0.0)}
     out = settle.figures(wave, settle.WAKE, 1.2)
     assert out["right_state"] == 1 and out["start_kept"] == 1
     # first averaged frequency ends 8 periods after the edge, measured from the edge, not from 0

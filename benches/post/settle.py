@@ -2,10 +2,12 @@
 
 settle_us: the time from the enable edge (t = 0; 0.3 us in the wake bench, after power-down)
 after which f_slow, averaged over each run of AVG_PERIODS periods of RO2's node f2, stays within
-0.05% of its final value (the mean over the last FINAL_S of the run). right_state: 1 only if PG, vfast and vres 1 ns after the edge lie within
-50 mV of the start state set by .ic (the start was really exercised) and the run ends in the one
-correct state (f2 in its band, vres = vfast within a few mV, PG in its band); loop_right is the
-last part alone. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
+0.05% of its final value (the mean over the last FINAL_S of the run). right_state: 1 only if PG,
+vfast, vres and vslow at the enable edge (the first point of the transient in settle, where the .ic
+holds them; the last point before the edge in wake) lie within 50 mV of the intended start state
+(the start was really set) and the run ends in the one correct state (f2 in its band, vres = vfast
+within a few mV, PG in its band); loop_right is the last part alone. The start is read at the
+edge itself, not later: the circuit legitimately moves PG and the ring supplies within 1 ns. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
 """
 import os
 import sys
@@ -18,17 +20,19 @@ import waves  # noqa: E402
 TOL = 5e-4            # 0.05 %
 AVG_PERIODS = 8       # f_slow is read as a counter would: over whole periods, not one edge
 FINAL_S = 0.5e-6      # the final value: the mean over the last 0.5 us (about 28 periods)
-START_TOL = 50e-3     # V, at 1 ns
+START_TOL = 50e-3     # V, at the edge
 NOT_SETTLED = 999.0   # us: printed when f_slow never settles inside the run (or RO2 is dead)
 
 
 WAKE_EDGE = 0.3e-6   # s: the wake bench's enable edge, after 0.3 us of power-down
 WAKE = 3             # the start code of the wake bench: from power-down, at rest
+START_NODES = ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)", "v(xana.vslow)")
 
 
 def intended(start, vdd):
-    """PG, vfast, vres of each start state: 0 zero, 1 overdriven, 2 half-charged, 3 power-down."""
-    return {0: (0.0, 0.0, 0.0), 1: (0.0, vdd, vdd), 2: (vdd / 2, vdd / 2, vdd / 2), WAKE: (vdd, 0.0, 0.0)}[start]
+    """PG, vfast, vres, vslow of each start state: 0 zero, 1 overdriven, 2 half-charged, 3 power-down."""
+    return {0: (0.0, 0.0, 0.0, 0.0), 1: (0.0, vdd, vdd, vdd), 2: (vdd / 2, vdd / 2, vdd / 2, vdd / 2),
+            WAKE: (vdd, 0.0, 0.0, 0.0)}[start]
 
 
 def settle_time(edges, final_start):
@@ -55,8 +59,10 @@ def figures(wave, start, vdd):
     t = wave["time"]
     t_end = t[-1]
     t_edge = WAKE_EDGE if start == WAKE else 0.0
-    at_1ns = [float(np.interp(t_edge + 1e-9, t, wave[name])) for name in ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)")]
-    kept = all(abs(v - w) <= START_TOL for v, w in zip(at_1ns, intended(start, vdd)))
+    if t[0] > t_edge:
+        raise waves.MeasureError(f"the run starts at {t[0]:g} s, after the enable edge")
+    at_edge = [float(np.interp(t_edge, t, wave[name])) for name in START_NODES]
+    kept = all(abs(v - w) <= START_TOL for v, w in zip(at_edge, intended(start, vdd)))
     f2 = wave["v(xana.f2)"]
     level = waves.midlevel(t, f2, t_end - FINAL_S, t_end)
     edges = waves.crossings(t, f2, level)
@@ -74,9 +80,10 @@ def figures(wave, start, vdd):
         "right_state": int(right),
         "start_kept": int(kept),
         "loop_right": int(loop_right),
-        "pg_1ns": at_1ns[0],
-        "vfast_1ns": at_1ns[1],
-        "vres_1ns": at_1ns[2],
+        "pg_start": at_edge[0],
+        "vfast_start": at_edge[1],
+        "vres_start": at_edge[2],
+        "vslow_start": at_edge[3],
         "fslow_mhz": final / 1e6,
         "vres_vfast_mv": dv * 1e3,
         "pg_v": pg,
@@ -87,7 +94,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = WAKE if "--wake" in sys.argv else int(float(os.environ["SIGNOFF_START"]))
-    names = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
+    names = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "v(xana.vslow)"]
     wave = waves.read_wrdata(os.path.join(folder, "settle_wave.txt"), names)
     for name, value in figures(wave, start, vdd).items():
         print(f"{name} = {value:.6g}")
