@@ -22,10 +22,13 @@ build/xschem/%.spice: design/xschem/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
-# The controller for the whole-circuit run: NREF = 100 reference cycles (the product has 1000).
+# The controller for the whole-circuit run: NREF = 100 reference cycles (the product has 1000)
+# after NSETTLE = 125 (2.5 us; the product has 250, the 5 us of settle_time): the run's count is
+# judged against RO2's own edges in the same window, and the wake rows show the loop settled
+# within 1.9 us at every corner, so the window opens on a settled loop 2.5 us sooner.
 build/ctrl.vvp: rtl/bobtherm_ctrl.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=250 $<
+	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=125 $<
 
 build/tb_ctrl_count.vvp: tests/ctrl/tb_ctrl_count.sv rtl/bobtherm_ctrl.sv
 	@mkdir -p build

@@ -1,4 +1,4 @@
-* conv: one whole-circuit conversion with NREF = 100 reference cycles.
+* conv: one whole-circuit conversion with NREF = 100 reference cycles after NSETTLE = 125.
 * The analog blocks are transistors (design/bobtherm_analog.spice and its leaf cells); the
 * controller is rtl/bobtherm_ctrl.sv itself, compiled by Icarus (build/ctrl.vvp) and run in
 * ngspice's d_cosim. Kit cells stand at the logic/analog boundary: sg13g2_buf_1 drives en_a into
@@ -50,9 +50,9 @@ Cdone done 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
-tran 0.1n 7.7u
-wrdata conv_wave.txt clk_b en_a done v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) i(vdda)
+save clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
+tran 0.1n 5.2u
+wrdata conv_wave.txt clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc
 .end

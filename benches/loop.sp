@@ -1,5 +1,5 @@
 * loop: the regulation loop's gain by Middlebrook injection at PG, in transient.
-* The blocks are wired as in design/bobtherm_analog.spice, with the amplifier's output (pgo)
+* The blocks are design/bobtherm_analog.spice's bobtherm_open, with the amplifier's output (pgo)
 * reaching PG through two 0 V probes (Vma, Vmb) and a chain of eleven tone sources between them.
 * Run 1 injects a voltage of eleven tones (0.5 to 24 MHz, whole multiples of 0.5 MHz, fixed
 * phases) in series: Tv = -V(pg_a)/V(pg). Run 2 injects the same tones as a current into node x:
@@ -9,6 +9,7 @@
 * current (its tail mirrors it 1:1).
 * Run time at tt: about 11 min (650 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
 .include ../design/ts_core.spice
+.include ../design/bobtherm_analog.spice
 .param av=0.5m ai=0
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.5
@@ -18,15 +19,11 @@ Ven en_s 0 pwl(0 0 10n 0 10.2n {vdd})
 Ren en_s en_p 1k
 XBENA en_a en_p vddl 0 sg13g2_buf_1
 
-XBIAS vdda 0 en_a ib ibs ibv ts_bias
-XSTART vdda 0 en_a pg vfast vres vslow ibs hold ts_start
-Vib ib ib_amp 0
-XAMP vdda 0 vres vfast pgo ib_amp hold ts_amp
-XCORE vdda 0 pg vfast vres vslow f1 f2 ts_core
-XVMID vdda 0 en_a vfast vres ibv vmid ts_vmid
-XLS2 vdda 0 en_a vmid f2 fslow ts_lshift
-XLS1 vdda 0 en_a vmid f1 f1ls ts_lshift
-CW1LS f1ls 0 3f
+* The blocks as design/bobtherm_analog.spice wires them (bobtherm_open), with its two ties broken
+* here: the amplifier's output pgo reaches PG through the probes and the tone sources, and the
+* bias output ibo reaches the amplifier's bias input through Vib, which reads its current.
+XO vdda 0 en_a fslow pgo pg ibo iba bobtherm_open
+Vib ibo iba 0
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
 
@@ -58,13 +55,13 @@ Vmb x pg 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(vres) v(vfast) v(f2)
+save v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
 tran 0.1n 3.5u
-wrdata loop_v.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(vres) v(vfast) v(f2)
+wrdata loop_v.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
 alterparam av=0
 alterparam ai=20n
 reset
 tran 0.1n 3.5u
-wrdata loop_i.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(vres) v(vfast) v(f2)
+wrdata loop_i.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
 .endc
 .end

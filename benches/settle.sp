@@ -10,18 +10,18 @@
 .include harness.spice
 .param start=0
 Ven en_s 0 {vdd}
-.ic v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
-+ v(xana.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
+.ic v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.xo.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
++ v(xana.xo.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.xo.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
 * the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
 * a node): at -20 C the op did not converge from .ic alone (tt, start 0) or with .nodeset (ss)
 .option rshunt=1e10
-.nodeset v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
-+ v(xana.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
+.nodeset v(xana.pg)={start == 2 ? vdd/2 : 0} v(xana.xo.vfast)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
++ v(xana.xo.vres)={start == 1 ? vdd : start == 2 ? vdd/2 : 0} v(xana.xo.vslow)={start == 1 ? vdd : start == 2 ? vdd/2 : 0}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
+save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 tran 0.1n 5.5u
-wrdata settle_wave.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
+wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 .endc
 .end

@@ -1,11 +1,18 @@
 * supply: f_slow at 1.08, 1.2 and 1.32 V at the corner's own temperature, and at the corner's own
-* supply 5 C either side of its temperature (kept inside -20 to 85 C) for the local slope. Each
-* point wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and reads f2 over
-* 2.2 to 2.8 us (benches/post/supply.py). Figures: psrr_c_per_v (worst half-interval of the
-* supply range, as temperature error per volt), slope_mhz_per_c.
-* Run time at tt: about 19 min (1161 s, points to 2.2 us; the 2.8 us points add about a quarter), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* supply 5 C either side of its temperature (kept inside -20 to 85 C) for the local slope. The
+* first point (1.08 V) wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and
+* is read over 2.2 to 2.8 us. Each later point starts near the correct state: en high from t = 0,
+* and vfast, vres, vslow set by .ic (without uic) to their means over the last 0.2 us of the point
+* before, PG to its mean moved by the change of supply (PG follows VDD); it runs TCHAIN and is read
+* over its last 0.6 us (benches/post/supply.py, which checks each point's state and that f_slow no
+* longer moves). Figures: psrr_c_per_v (worst half-interval of the supply range, as temperature
+* error per volt), slope_mhz_per_c.
+* Run time at tt: see docs/design-notes.md (CI cost).
 .include harness.spice
-Ven en_s 0 pwl(0 0 20n 0 20.2n {vdd})
+.param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0
+* en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
+Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
+.ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
 * the corner's temperature, read back in the control block
 Btc tcorner 0 V={temper}
 Rtc tcorner 0 1k
@@ -27,27 +34,67 @@ if thi > 85
 end
 set tlo = "$&tlo"
 set thi = "$&thi"
+set tc = "$&tcorner"
 set vcorner = "$&vcorner"
 echo "slope_t_lo = $tlo"
 echo "slope_t_hi = $thi"
 echo "$tlo $thi" > slope_temps.txt
 destroy all
-save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
-foreach vs 1.08 1.2 1.32
-  alter vdda dc=$vs
-  alter vddl dc=$vs
-  tran 0.1n 2.8u
-  wrdata point_v{$vs}.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+* the points, in this order: name, supply, temperature
+let vlist = vector(5)
+let tlist = vector(5)
+let vlist[0] = 1.08
+let vlist[1] = 1.2
+let vlist[2] = 1.32
+let vlist[3] = $vcorner
+let vlist[4] = $vcorner
+let tlist[0] = $tc
+let tlist[1] = $tc
+let tlist[2] = $tc
+let tlist[3] = $tlo
+let tlist[4] = $thi
+set tchain = 1.4u
+let k = 0
+foreach name v1.08 v1.2 v1.32 tlo thi
+  let vs = vlist[k]
+  let ts = tlist[k]
+  set vsup = "$&vs"
+  set tsup = "$&ts"
+  if k > 0
+    let pgnext = $pgraw + $vsup - $vbefore
+    set pgs = "$&pgnext"
+    alterparam chain=1
+    alterparam pg0=$pgs
+    alterparam vf0=$vfs
+    alterparam vr0=$vrs
+    alterparam vs0=$vss
+    reset
+  end
+  alter vdda dc=$vsup
+  alter vddl dc=$vsup
+  option temp=$tsup
+  save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+  if k = 0
+    tran 0.1n 2.8u
+    let tend = 2.8u
+  else
+    tran 0.1n $tchain
+    let tend = $tchain
+  end
+  wrdata point_{$name}.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+  let tfrom = tend - 0.2u
+  meas tran pgm avg v(xana.pg) from=$&tfrom to=$&tend
+  meas tran vfm avg v(xana.xo.vfast) from=$&tfrom to=$&tend
+  meas tran vrm avg v(xana.xo.vres) from=$&tfrom to=$&tend
+  meas tran vsm avg v(xana.xo.vslow) from=$&tfrom to=$&tend
+  set pgraw = "$&pgm"
+  set vfs = "$&vfm"
+  set vrs = "$&vrm"
+  set vss = "$&vsm"
+  echo "point $name at $vsup V, $tsup C: pg $pgraw vfast $vfs vres $vrs vslow $vss"
+  set vbefore = "$vsup"
   destroy all
+  let k = k + 1
 end
-alter vdda dc=$vcorner
-alter vddl dc=$vcorner
-option temp = $tlo
-tran 0.1n 2.8u
-wrdata point_tlo.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
-destroy all
-option temp = $thi
-tran 0.1n 2.8u
-wrdata point_thi.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
 .endc
 .end

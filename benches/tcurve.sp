@@ -1,19 +1,52 @@
 * tcurve: f_slow against temperature at 1.2 V, seven points from -20 to 85 C (the trim points 25
-* and 85 among them). Each point wakes the macro from power-down (en edge at 20 ns), lets it
-* settle to 2.2 us and reads f2 over 2.2 to 2.8 us (benches/post/tcurve.py, which also checks
-* each point's state and that f_slow no longer moves). Figures: slope_min_mhz_per_c, err_max_c
-* (after the two-point trim and the fixed K2 of trim/transfer.py), k2_fit.
-* Run time at tt: about 28 min (1665 s, points read to 2.2 us; the 2.8 us points add about a quarter), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* and 85 among them). The first point (-20 C) wakes the macro from power-down (en edge at 20 ns),
+* settles to 2.2 us and is read over 2.2 to 2.8 us. Each later point starts near the correct
+* state: en high from t = 0 and PG, vfast, vres, vslow set by .ic (without uic) to their means
+* over the last 0.2 us of the point before, 15 to 25 C away; it runs TCHAIN and is read over its
+* last 0.6 us. benches/post/tcurve.py checks each point's state and that f_slow no longer moves
+* (the two halves of the read window agree within 0.05 %). Figures: slope_min_mhz_per_c,
+* err_max_c (after the two-point trim and the fixed K2 of trim/transfer.py), k2_fit.
+* Run time at tt: see docs/design-notes.md (CI cost).
 .include harness.spice
-Ven en_s 0 pwl(0 0 20n 0 20.2n {vdd})
+.param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0
+* en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
+Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
+.ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+set tchain = 1.4u
+set first = 1
 foreach tc -20 0 25 40 55 70 85
+  if $first = 0
+    alterparam chain=1
+    alterparam pg0=$pgs
+    alterparam vf0=$vfs
+    alterparam vr0=$vrs
+    alterparam vs0=$vss
+    reset
+  end
   option temp=$tc
-  tran 0.1n 2.8u
-  wrdata point_t{$tc}.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg)
+  save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+  if $first = 1
+    tran 0.1n 2.8u
+    let tend = 2.8u
+  else
+    tran 0.1n $tchain
+    let tend = $tchain
+  end
+  wrdata point_t{$tc}.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+  let tfrom = tend - 0.2u
+  meas tran pgm avg v(xana.pg) from=$&tfrom to=$&tend
+  meas tran vfm avg v(xana.xo.vfast) from=$&tfrom to=$&tend
+  meas tran vrm avg v(xana.xo.vres) from=$&tfrom to=$&tend
+  meas tran vsm avg v(xana.xo.vslow) from=$&tfrom to=$&tend
+  set pgs = "$&pgm"
+  set vfs = "$&vfm"
+  set vrs = "$&vrm"
+  set vss = "$&vsm"
+  echo "point $tc: pg $pgs vfast $vfs vres $vrs vslow $vss"
+  set first = 0
   destroy all
 end
 .endc

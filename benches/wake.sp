@@ -8,8 +8,8 @@ Ven en_s 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
+save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 tran 0.1n 5.8u
-wrdata settle_wave.txt v(xana.f2) v(xana.vres) v(xana.vfast) v(xana.pg) v(xana.vslow)
+wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 .endc
 .end

@@ -1,18 +1,27 @@
-* bobtherm_analog: the analog part of the bobtherm macro, wiring of its blocks.
+* bobtherm_analog: the analog part of the bobtherm macro.
 * Ports: vdd vss en_a fslow. en_a (from the controller, VDD logic) turns the bias, the start-up,
 * ts_vmid and the level shifters on; fslow is RO2's frequency at VDD level, low when off.
-* Blocks: ts_bias (start-up current ibs, constant-gm currents ib, ibv), ts_start (power-down,
-* kick, escape, hold), ts_amp (holds vres = vfast through PG), ts_core (MA/MB, RO1, RO2, R1,
-* decoupling), ts_vmid (supply of the isolation inverters), two ts_lshift: one on f2 gives fslow,
-* an equal one on f1 gives RO1 the same load.
+* It is bobtherm_open with the regulation loop closed: the amplifier's output (pgo) tied to PG,
+* and the bias output (ibo) tied to the amplifier's bias input (iba). The loop bench
+* (benches/loop.sp) instantiates bobtherm_open itself and breaks both ties with its probes, so the
+* wiring of the blocks is written once, here.
 .subckt bobtherm_analog vdd vss en_a fslow
-XBIAS vdd vss en_a ib ibs ibv ts_bias
+XO vdd vss en_a fslow pg pg ib ib bobtherm_open
+.ends bobtherm_analog
+
+* bobtherm_open: the wiring of the blocks, with the loop's two ties left to the level above.
+* Blocks: ts_bias (start-up current ibs, constant-gm currents ibo, ibv), ts_start (power-down,
+* kick, escape, hold), ts_amp (holds vres = vfast through its output pgo), ts_core (MA/MB on PG,
+* RO1, RO2, R1, decoupling), ts_vmid (supply of the isolation inverters), two ts_lshift: one on f2
+* gives fslow, an equal one on f1 gives RO1 the same load.
+.subckt bobtherm_open vdd vss en_a fslow pgo pg ibo iba
+XBIAS vdd vss en_a ibo ibs ibv ts_bias
 XSTART vdd vss en_a pg vfast vres vslow ibs hold ts_start
-XAMP vdd vss vres vfast pg ib hold ts_amp
+XAMP vdd vss vres vfast pgo iba hold ts_amp
 XCORE vdd vss pg vfast vres vslow f1 f2 ts_core
 XVMID vdd vss en_a vfast vres ibv vmid ts_vmid
 XLS2 vdd vss en_a vmid f2 fslow ts_lshift
 XLS1 vdd vss en_a vmid f1 f1ls ts_lshift
 * f1ls drives nothing: an estimated load of one standard-cell input and its wire (as fslow sees).
 CW1LS f1ls vss 3f
-.ends bobtherm_analog
+.ends bobtherm_open

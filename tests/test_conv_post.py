@@ -8,17 +8,17 @@ import waves
 VDD = 1.2
 
 
-def made_run(f2=56e6, dv=0.5e-3, pg=0.62, t_end=7.6e-6, n=400001, ena_edge=3, done=True, i_ua=60.0):
+def made_run(f2=56e6, dv=0.5e-3, pg=0.62, t_end=5.2e-6, n=280001, ena_edge=3, done=True, i_ua=60.0):
     t = np.linspace(0, t_end, n)
     clk = np.where((t - 5e-9) % 20e-9 < 10e-9, VDD, 0.0) * (t >= 5e-9)
     t_ena = 5e-9 + ena_edge * 20e-9
     en_a = np.where(t >= t_ena + 0.1e-9, VDD, 0.0)
-    t_close = 5e-9 + (ena_edge + 350) * 20e-9
+    t_close = 5e-9 + (ena_edge + conv.NSETTLE + conv.NREF) * 20e-9
     done_w = np.where((t > t_close + 0.2e-6) & done, VDD, 0.0)
     f2w = np.where((t * f2) % 1 < 0.5, 0.45, 0.0)
     vfast = np.full_like(t, 0.68)
-    return {"time": t, "clk_b": clk, "en_a": en_a, "done": done_w, "v(xana.f2)": f2w,
-            "v(xana.vres)": vfast + dv, "v(xana.vfast)": vfast, "v(xana.pg)": np.full_like(t, pg),
+    return {"time": t, "clk_b": clk, "en_a": en_a, "done": done_w, "v(xana.xo.f2)": f2w,
+            "v(xana.xo.vres)": vfast + dv, "v(xana.xo.vfast)": vfast, "v(xana.pg)": np.full_like(t, pg),
             "i(vdda)": np.full_like(t, -i_ua * 1e-6)}
 
 
@@ -44,13 +44,13 @@ def test_wrong_state_gives_999(kwargs):
 
 def test_dead_ring_gives_999_not_a_crash():
     run = made_run()
-    run["v(xana.f2)"] = run["v(xana.f2)"] * 0
+    run["v(xana.xo.f2)"] = run["v(xana.xo.f2)"] * 0
     out = conv.figures(run, 0, VDD)
     assert out["count_err"] == 999 and out["edges"] == 0
 
 
 def test_run_too_short_fails():
-    run = made_run(t_end=5e-6, n=200001)
+    run = made_run(t_end=4.5e-6, n=200001)   # the window would close at 4.57 us
     with pytest.raises(waves.MeasureError):
         conv.figures(run, 112, VDD)
 

@@ -62,8 +62,8 @@ def made_wave(start, pg0, vf0, vs0=None, t_move=5e-9):
     pg = np.where(t < t_move, pg0, 0.62)
     vf = np.where(t < t_move, vf0, 0.68)
     vs = np.where(t < t_move, vf0 if vs0 is None else vs0, 0.45)
-    return {"time": t, "v(xana.f2)": f2, "v(xana.pg)": pg, "v(xana.vfast)": vf, "v(xana.vres)": vf + 1e-4,
-            "v(xana.vslow)": vs}
+    return {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": pg, "v(xana.xo.vfast)": vf, "v(xana.xo.vres)": vf + 1e-4,
+            "v(xana.xo.vslow)": vs}
 
 
 def test_start_state_kept_and_lost():
@@ -93,9 +93,9 @@ def test_wake_measures_from_its_own_edge():
     t = np.linspace(0, 7.5e-6, 750001)
     on = t >= settle.WAKE_EDGE + 3e-9
     f2 = np.where(on & (((t - settle.WAKE_EDGE) * 56e6) % 1 < 0.5), 0.45, 0.0)
-    wave = {"time": t, "v(xana.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
-            "v(xana.vfast)": np.where(on, 0.68, 0.0), "v(xana.vres)": np.where(on, 0.6801, 0.0),
-            "v(xana.vslow)": np.where(on, 0.45, 0.0)}
+    wave = {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
+            "v(xana.xo.vfast)": np.where(on, 0.68, 0.0), "v(xana.xo.vres)": np.where(on, 0.6801, 0.0),
+            "v(xana.xo.vslow)": np.where(on, 0.45, 0.0)}
     out = settle.figures(wave, settle.WAKE, 1.2)
     assert out["right_state"] == 1 and out["start_kept"] == 1
     # first averaged frequency ends 8 periods after the edge, measured from the edge, not from 0
@@ -104,6 +104,6 @@ def test_wake_measures_from_its_own_edge():
 
 def test_dead_ring_is_not_settled_and_wrong():
     wave = made_wave(1, 0.0, 1.2)
-    wave["v(xana.f2)"] = wave["v(xana.f2)"] * 0
+    wave["v(xana.xo.f2)"] = wave["v(xana.xo.f2)"] * 0
     out = settle.figures(wave, 1, 1.2)
     assert out["settle_us"] == pytest.approx(settle.NOT_SETTLED) and out["right_state"] == 0 and out["loop_right"] == 0

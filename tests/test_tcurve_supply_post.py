@@ -91,8 +91,8 @@ def test_supply_temps_file(tmp_path):
 def point_wave(f=56e6, drift=0.0, dv=0.0):
     t = np.linspace(0, 2.8e-6, 560001)
     phase = f * t * (1 + drift * t / 2.8e-6)
-    return {"time": t, "v(xana.f2)": np.where(phase % 1 < 0.5, 0.45, 0.0), "v(xana.vres)": np.full_like(t, 0.68 + dv),
-            "v(xana.vfast)": np.full_like(t, 0.68), "v(xana.pg)": np.full_like(t, 0.62)}
+    return {"time": t, "v(xana.xo.f2)": np.where(phase % 1 < 0.5, 0.45, 0.0), "v(xana.xo.vres)": np.full_like(t, 0.68 + dv),
+            "v(xana.xo.vfast)": np.full_like(t, 0.68), "v(xana.pg)": np.full_like(t, 0.62)}
 
 
 def test_point_reads_its_frequency():

@@ -13,7 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
-NSETTLE, NREF, T_REF = 250, 100, 20e-9
+NSETTLE, NREF, T_REF = 125, 100, 20e-9   # as build/ctrl.vvp is compiled (Makefile)
 
 
 def figures(wave, count, vdd):
@@ -26,14 +26,14 @@ def figures(wave, count, vdd):
     if after.size < NSETTLE + NREF + 1:
         raise waves.MeasureError("the run ends before the reference window closes")
     t_open, t_close = after[NSETTLE], after[NSETTLE + NREF]
-    f2 = wave["v(xana.f2)"]
+    f2 = wave["v(xana.xo.f2)"]
     level = waves.midlevel(t, f2, t_open, t_close)
     edges = waves.edges_between(t, f2, level, t_open, t_close)
     try:
         f_slow = waves.frequency(t, f2, level, t_open, t_close)
     except waves.MeasureError:
         f_slow = 0.0      # RO2 is not running: the loop is dead, which the state check reports
-    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_open, t_close)
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_open, t_close)
     pg = waves.mean(t, wave["v(xana.pg)"], t_open, t_close)
     i_conv = -waves.mean(t, wave["i(vdda)"], t_open, t_close)
     done = waves.crossings(t, wave["done"], vdd / 2)
@@ -80,7 +80,7 @@ def read_count(path, bits=13):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["clk_b", "en_a", "done", "v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "i(vdda)"]
+    names = ["clk_b", "en_a", "done", "v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "i(vdda)"]
     wave = waves.read_wrdata(os.path.join(folder, "conv_wave.txt"), names)
     count = read_count(os.path.join(folder, "conv_count.txt"))
     for name, value in figures(wave, count, vdd).items():

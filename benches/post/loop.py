@@ -67,9 +67,9 @@ def crossover(freqs, gains):
 
 
 def state_ok(run, vdd):
-    dv = waves.mean(run["time"], run["v(vres)"] - run["v(vfast)"], *WINDOW)
+    dv = waves.mean(run["time"], run["v(xo.vres)"] - run["v(xo.vfast)"], *WINDOW)
     pg = waves.mean(run["time"], run["v(pg)"], *WINDOW)
-    f2 = run["v(f2)"]
+    f2 = run["v(xo.f2)"]
     level = waves.midlevel(run["time"], f2, *WINDOW)
     f = waves.frequency(run["time"], f2, level, *WINDOW)
     return waves.loop_right(f, dv, pg, vdd), dv, pg
@@ -96,7 +96,7 @@ def figures(vrun, irun, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(pg_a)", "v(pg)", "i(vma)", "i(vmb)", "i(vib)", "v(vres)", "v(vfast)", "v(f2)"]
+    names = ["v(pg_a)", "v(pg)", "i(vma)", "i(vmb)", "i(vib)", "v(xo.vres)", "v(xo.vfast)", "v(xo.f2)"]
     vrun = waves.read_wrdata(os.path.join(folder, "loop_v.txt"), names)
     irun = waves.read_wrdata(os.path.join(folder, "loop_i.txt"), names)
     for name, value in figures(vrun, irun, vdd).items():

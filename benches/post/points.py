@@ -1,27 +1,29 @@
 """f_slow and the loop's state at one settled point of tcurve or supply (a wrdata file with f2,
-vres, vfast and PG, run from an enable edge): f_slow over WINDOW, which must agree within
-STILL between its two halves (the point has settled), and the state check of the other benches."""
+vres, vfast and PG): f_slow over the last READ_S of the run, which must agree within STILL between
+its two halves (the point has settled), and the state check of the other benches. The deck sets
+each point's length: the first point wakes from power-down and is read after the slowest wake-up
+seen (1.9 us, ss at -20 C); later points start near the correct state."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
-WINDOW = (2.2e-6, 2.8e-6)   # after the slowest wake-up seen (1.9 us, ss at -20 C)
+READ_S = 0.6e-6         # the read window: the last 0.6 us of each point
 STILL = 5e-4            # 0.05 %: the two halves of the window agree
-NAMES = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)"]
+NAMES = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)"]
 
 
 def fslow(wave, vdd):
     """f_slow of one point, in Hz; fails if the point is in the wrong state or still moving."""
     t = wave["time"]
-    start, stop = WINDOW
+    start, stop = t[-1] - READ_S, t[-1]
     mid = (start + stop) / 2
-    f2 = wave["v(xana.f2)"]
+    f2 = wave["v(xana.xo.f2)"]
     level = waves.midlevel(t, f2, start, stop)
     f = waves.frequency(t, f2, level, start, stop)
     first, second = waves.frequency(t, f2, level, start, mid), waves.frequency(t, f2, level, mid, stop)
-    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], start, stop)
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], start, stop)
     pg = waves.mean(t, wave["v(xana.pg)"], start, stop)
     if not waves.loop_right(f, dv, pg, vdd):
         raise waves.MeasureError(f"not in the correct state: f2 {f/1e6:.3f} MHz, vres - vfast {dv*1e3:.2f} mV, PG {pg:.3f} V")

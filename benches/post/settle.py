@@ -26,7 +26,7 @@ NOT_SETTLED = 999.0   # us: printed when f_slow never settles inside the run (or
 
 WAKE_EDGE = 0.3e-6   # s: the wake bench's enable edge, after 0.3 us of power-down
 WAKE = 3             # the start code of the wake bench: from power-down, at rest
-START_NODES = ("v(xana.pg)", "v(xana.vfast)", "v(xana.vres)", "v(xana.vslow)")
+START_NODES = ("v(xana.pg)", "v(xana.xo.vfast)", "v(xana.xo.vres)", "v(xana.xo.vslow)")
 
 
 def intended(start, vdd):
@@ -63,7 +63,7 @@ def figures(wave, start, vdd):
         raise waves.MeasureError(f"the run starts at {t[0]:g} s, after the enable edge")
     at_edge = [float(np.interp(t_edge, t, wave[name])) for name in START_NODES]
     kept = all(abs(v - w) <= START_TOL for v, w in zip(at_edge, intended(start, vdd)))
-    f2 = wave["v(xana.f2)"]
+    f2 = wave["v(xana.xo.f2)"]
     level = waves.midlevel(t, f2, t_end - FINAL_S, t_end)
     edges = waves.crossings(t, f2, level)
     try:
@@ -71,7 +71,7 @@ def figures(wave, start, vdd):
         settle -= t_edge
     except waves.MeasureError:
         settle, final = NOT_SETTLED * 1e-6, 0.0   # RO2 dead or still moving at the end: not settled
-    dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_end - FINAL_S, t_end)
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_end - FINAL_S, t_end)
     pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
     loop_right = waves.loop_right(final, dv, pg, vdd)
     right = kept and loop_right
@@ -94,7 +94,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = WAKE if "--wake" in sys.argv else int(float(os.environ["SIGNOFF_START"]))
-    names = ["v(xana.f2)", "v(xana.vres)", "v(xana.vfast)", "v(xana.pg)", "v(xana.vslow)"]
+    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
     wave = waves.read_wrdata(os.path.join(folder, "settle_wave.txt"), names)
     for name, value in figures(wave, start, vdd).items():
         print(f"{name} = {value:.6g}")
