@@ -1,5 +1,7 @@
 # bobtherm: build, benches and tests.
-#   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
+#   make            netlists of the leaf cells, the controller's Icarus model for d_cosim, the drawn
+#                   core (build/layout/ts_core.gds) and its LVS schematic (build/core/ts_core.spice)
+#   make layout     the drawn core alone: Magic from layout/ts_core.tcl, then EXTBlock on rppd
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make test       installs the Python test packages, runs the Python tests, the controller's
 #                   Icarus bench, then signoff run (whole)
@@ -8,8 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PY ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-all: netlists build/ctrl.vvp
+all: netlists build/ctrl.vvp layout build/core/ts_core.spice
 
 netlists: $(NETLISTS)
 
@@ -21,6 +25,26 @@ build/xschem/%.spice: design/xschem/%.sch
 	  -o . ../../$< > $*.xschem.log 2>&1
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
+
+# The drawn core. Magic writes rppd without EXTBlock (111/0); layout/extblock.py adds it.
+layout: build/layout/ts_core.gds
+
+build/layout/ts_core.gds: layout/ts_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ts_core.tcl > build/layout.log 2>&1 || \
+	  { tail -n 20 build/layout.log; exit 1; }
+	grep -q '^ts_core: wrote' build/layout.log
+	$(KLAYOUT_PY) layout/extblock.py $@
+
+# The core's schematic for LVS: ring5's netlist and design/ts_core.spice without its estimated
+# wire loads (the C lines), which the extraction replaces.
+build/core/ts_core.spice: build/xschem/ring5.spice design/ts_core.spice
+	@mkdir -p build/core
+	{ cat build/xschem/ring5.spice; echo; grep -v '^C' design/ts_core.spice; } > $@
+
+# A small picture of the drawn core for the docs.
+docs/ts_core_layout.png: build/layout/ts_core.gds layout/plot.py
+	$(KLAYOUT_PY) layout/plot.py $< $@
 
 # The controller for the whole-circuit run: NREF = 100 reference cycles (the product has 1000).
 build/ctrl.vvp: rtl/bobtherm_ctrl.sv
@@ -52,4 +76,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists ctrl-bench pytest conv27 signoff test clean
+.PHONY: all deps netlists layout ctrl-bench pytest conv27 signoff test clean

@@ -1,0 +1,323 @@
+# ts_core: the sensing core of bobtherm, drawn from the kit's own device generators.
+# Run from the project's root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ts_core.tcl
+# Writes build/layout/ts_core.mag (with its subcells) and build/layout/ts_core.gds.
+#
+# Floorplan (um, origin at the lower left of the ring array):
+#   - ring5, drawn once: five inverters, PMOS row over NMOS row, wired on Metal1 to Metal3.
+#   - a 3 x 3 array of ring5 at a pitch of 13 x 8.5 um; RO1 is the centre cell, RO2 the eight
+#     around it. Every cell carries the same Metal4 segments: one for each node n1..n5 and one
+#     for its supply. RO2's segments join across the gaps and, at both sides of the array, onto
+#     Metal5 verticals (n1..n5, vslow), so the ties are symmetric about the centre. RO1's
+#     segments end short of its neighbours; its supply (vfast) and n1 (f1) leave on Metal5.
+#   - above the array: C_slow (left), C_fast (centre, over RO1's exit), MA/MB (right) with
+#     C_pg over them; R1 to the right of the array.
+# Layers: M1-M3 inside the rings, M4 row ties, M5 column ties and exits, TopMetal1 to the MIM
+# top plates (the first terminal of each cap_cmim in design/ts_core.spice).
+
+set out build/layout
+file mkdir $out
+# start clean: stale subcells on disk would be read back in place of the new ones
+foreach f [glob -nocomplain $out/*.mag] { file delete $f }
+cd $out
+
+box 0 0 0 0
+load ts_core -silent
+snap internal
+
+# ---- drawing helpers (all coordinates in um) ---------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# A square pad of side s centred on (x, y).
+proc pad {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# Via from metal a to metal b (1..5) at (x, y): one cut each, 0.4 um pads between.
+proc vias {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m > $a} { pad metal$m $x $y 0.4 }
+    }
+    pad metal$a $x $y 0.4
+    pad metal$b $x $y 0.4
+    for {set m $a} {$m < $b} {incr m} { pad via$m $x $y 0.26 }
+}
+# TopVia1 from Metal5 to TopMetal1 at (x, y).
+proc topvia {x y} {
+    pad metal5 $x $y 0.9
+    pad metal6 $x $y 1.8
+    pad via5 $x $y 0.62
+}
+# Place a generated device with its own origin at (x, y); returns nothing.
+proc device {gen name x y args} {
+    set g [magic::gencell_makecell sg13g2::$gen {*}$args]
+    global editcell
+    load $editcell
+    box 0 0 0 0
+    getcell $g child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+proc label_on {layer x y text} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $text FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+# ==== ring5: one five-stage ring ===========================================================
+# Stage k (k = 1..5) at x = 1 + 2 (k - 1): NMOS (origin y 1.5) under PMOS (origin y 4.3).
+# Each device's right terminal is the stage output, its left terminal the source.
+# Output column on Metal2 (x + 0.29 .. x + 0.59), gate column on Metal1 (x +- 0.23).
+# n(k+1) strap on Metal2 at y 3.2; n1 feedback on Metal3 at y 2.4; each node rises on a Metal3
+# stub to its row tie at y 3.5 (n1), 4.1, 4.7, 5.3, 5.9 (n5), where the array drops a Via3.
+set editcell ring5
+load ring5 -silent
+set yN 1.5
+set yP 4.3
+set ys 3.2
+set yf 2.4
+array set ytie {1 3.5 2 4.1 3 4.7 4 5.3 5 5.9}
+for {set k 1} {$k <= 5} {incr k} {
+    set x [expr {1.0 + 2.0 * ($k - 1)}]
+    # NMOS W/L 0.3/0.5 and PMOS 0.6/0.5 as in design/xschem/ring5.sch; gate contact on the
+    # side facing the other device only, no Via1 on gate or source (room for the columns).
+    device sg13_lv_nmos xmn$k $x $yN w 0.3 l 0.5 nf 1 botc 0 viagate 0 viadrn 0
+    device sg13_lv_pmos xmp$k $x $yP w 0.6 l 0.5 nf 1 topc 0 viagate 0 viadrn 0
+    load ring5
+    # gate column: NMOS gate contact (y 1.695..1.855) up to PMOS gate contact (3.795..3.955)
+    rect metal1 [expr {$x - 0.23}] [expr {$yN + 0.195}] [expr {$x + 0.23}] [expr {$yP - 0.345}]
+    # NMOS drain Metal1 grown downwards to the minimum area (M1.d)
+    rect metal1 [expr {$x + 0.29}] [expr {$yN - 0.5}] [expr {$x + 0.59}] [expr {$yN + 0.01}]
+    # output column on Metal2, over both right terminals
+    rect metal2 [expr {$x + 0.29}] [expr {$yN - 0.24}] [expr {$x + 0.59}] [expr {$yP + 0.365}]
+    # sources to the rails on Metal1
+    rect metal1 [expr {$x - 0.57}] 0.25 [expr {$x - 0.31}] [expr {$yN - 0.015}]
+    rect metal1 [expr {$x - 0.57}] [expr {$yP - 0.135}] [expr {$x - 0.31}] 6.65
+    if {$k > 1} {
+        # n(k) arrives from stage k-1 on a Metal2 strap; Via1 on a Metal1 tab left of the gate
+        set xo [expr {$x - 2.0 + 0.29}]
+        rect metal1 [expr {$x - 0.65}] [expr {$ys - 0.2}] [expr {$x + 0.23}] [expr {$ys + 0.2}]
+        rect metal2 $xo [expr {$ys - 0.15}] [expr {$x - 0.25}] [expr {$ys + 0.15}]
+        pad via1 [expr {$x - 0.45}] $ys 0.26
+        # Metal3 stub of node n(k) up to its tie height
+        set xs [expr {$x - 1.0}]
+        rect metal3 [expr {$xs - 0.15}] [expr {$ys - 0.2}] [expr {$xs + 0.15}] [expr {$ytie($k) + 0.2}]
+        pad via2 $xs $ys 0.26
+    }
+}
+# n1: stage 5 output back to stage 1 gate on Metal3 at yf, and its stub at x 10
+set x1 1.0
+set x5 9.0
+rect metal1 [expr {$x1 - 0.65}] [expr {$yf - 0.2}] [expr {$x1 + 0.23}] [expr {$yf + 0.2}]
+vias [expr {$x1 - 0.45}] $yf 1 3
+rect metal3 [expr {$x1 - 0.65}] [expr {$yf - 0.15}] [expr {$x5 + 1.15}] [expr {$yf + 0.15}]
+pad via2 [expr {$x5 + 0.44}] $yf 0.26
+rect metal3 [expr {$x5 + 0.85}] [expr {$yf - 0.15}] [expr {$x5 + 1.15}] [expr {$ytie(1) + 0.2}]
+# rails: vss at the bottom over a substrate tie, vsup at the top over an n-well tie
+rect metal1 0 0 10.6 0.5
+rect psd 0.3 0.1 10.3 0.4
+rect psc 0.4 0.17 10.2 0.33
+rect nwell 0 3.6 10.0 7.2
+rect metal1 0 6.4 10.0 6.9
+rect nsd 0.3 6.5 9.7 6.8
+rect nsc 0.4 6.57 9.6 6.73
+# the cell's own port names (the array ties them)
+load ring5
+label_on metal1 0.2 0.25 vss
+label_on metal1 0.2 6.65 vsup
+label_on metal3 [expr {$x5 + 1.0}] $ytie(1) n1
+for {set k 2} {$k <= 5} {incr k} {
+    label_on metal3 [expr {2.0 * ($k - 1)}] $ytie($k) n$k
+}
+
+# ==== ts_core ==============================================================================
+set editcell ts_core
+load ts_core
+set px 13.0
+set py 8.5
+set cw 10.6
+# rows 0..2 bottom to top, columns 0..2 left to right; (1, 1) is RO1
+for {set r 0} {$r < 3} {incr r} {
+    for {set c 0} {$c < 3} {incr c} {
+        box 0 0 0 0
+        getcell ring5 child 0 0 parent [expr {$c * $px}]um [expr {$r * $py}]um
+        identify [expr {($r == 1 && $c == 1) ? "xro1" : "xro2_${r}${c}"}]
+    }
+}
+load ts_core
+# Metal4 segments over every cell: the five node ties and the supply (y 6.65)
+array set ytie {1 3.5 2 4.1 3 4.7 4 5.3 5 5.9 6 6.65}
+set xl(1) -1.0; set xl(2) -1.8; set xl(3) -2.6; set xl(4) -3.4; set xl(5) -4.2; set xl(6) -5.0
+set xmax [expr {2 * $px + $cw}]
+for {set j 1} {$j <= 6} {incr j} { set xr($j) [expr {$xmax - $xl($j)}] }
+# node stubs in cell coordinates: n1 at x 10, n2..n5 at 2, 4, 6, 8; supply stack at x 5.3
+array set xstub {1 10.0 2 2.0 3 4.0 4 6.0 5 8.0 6 5.3}
+for {set r 0} {$r < 3} {incr r} {
+    set y0 [expr {$r * $py}]
+    for {set j 1} {$j <= 6} {incr j} {
+        set y [expr {$y0 + $ytie($j)}]
+        set hw [expr {$j == 6 ? 0.2 : 0.15}]
+        if {$r == 1} {
+            # middle row: left cell and right cell reach the edges; RO1's own segment is apart
+            rect metal4 $xl($j) [expr {$y - $hw}] [expr {$cw + 0.3}] [expr {$y + $hw}]
+            rect metal4 [expr {$px - 0.3}] [expr {$y - $hw}] [expr {$px + $cw + 0.3}] [expr {$y + $hw}]
+            rect metal4 [expr {2 * $px - 0.3}] [expr {$y - $hw}] $xr($j) [expr {$y + $hw}]
+        } else {
+            rect metal4 $xl($j) [expr {$y - $hw}] $xr($j) [expr {$y + $hw}]
+        }
+        # Metal5 verticals at both sides
+        for {set c 0} {$c < 3} {incr c} {
+            set x [expr {$c * $px + $xstub($j)}]
+            if {$j == 6} { vias $x $y 1 4 } else { vias $x $y 3 4 }
+        }
+        vias $xl($j) $y 4 5
+        vias $xr($j) $y 4 5
+    }
+}
+for {set j 1} {$j <= 6} {incr j} {
+    set ylo [expr {$ytie($j) - 0.2}]
+    set yhi [expr {2 * $py + $ytie($j) + 0.2}]
+    if {$j == 6} { set ylo 1.54; set yhi 26.45 }
+    rect metal5 [expr {$xl($j) - 0.2}] $ylo [expr {$xl($j) + 0.2}] $yhi
+    rect metal5 [expr {$xr($j) - 0.2}] $ylo [expr {$xr($j) + 0.2}] $yhi
+}
+# RO1's exits on Metal5: vfast from its supply segment (x 18.3), f1 from its n1 segment (x 16.0)
+set xc1 $px
+set yc1 $py
+vias [expr {$xc1 + 5.3}] [expr {$yc1 + 6.65}] 4 5
+rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + 6.45}] [expr {$xc1 + 5.5}] 26.45
+vias [expr {$xc1 + 3.0}] [expr {$yc1 + 3.5}] 4 5
+rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + 3.3}] [expr {$xc1 + 3.2}] 26.0
+# vss: row rails joined across the row (substrate tie under them), side verticals, a top rail
+for {set r 0} {$r < 3} {incr r} {
+    set y0 [expr {$r * $py}]
+    set xe [expr {$r == 0 ? 55.0 : $xmax + 0.8}]
+    rect metal1 -0.8 $y0 $xe [expr {$y0 + 0.5}]
+    # the tie only outside the ring cells, which hold their own (no partial overlap)
+    foreach {a b} [list -0.6 0.0 10.6 12.7 23.6 25.7 36.6 [expr {$xe - 0.2}]] {
+        rect psd $a [expr {$y0 + 0.1}] $b [expr {$y0 + 0.4}]
+        rect psc [expr {$a + 0.1}] [expr {$y0 + 0.17}] [expr {$b - 0.1}] [expr {$y0 + 0.33}]
+    }
+}
+rect metal1 -0.8 0 -0.3 25.1
+rect metal1 [expr {$xmax + 0.3}] 0 [expr {$xmax + 0.8}] 25.1
+rect metal1 -0.8 24.6 [expr {$xmax + 0.8}] 25.1
+
+# ==== MA / MB: A B B A on one diffusion, a dummy on each side ============================
+# W/L 4/2 each as design/ts_core.spice: two fingers of 2/2 (the generator's w is per finger),
+# common centroid. Columns c0..c4 at x 32.24 + 2.38 i: c0 and c4 vfast (MA's drain), c1 and c3
+# vdd, c2 vres (MB's drain). The dummies (one 2/2 finger each, own diffusion 0.5 um away) have
+# gate, source and drain on vdd: shorted devices that LVS drops, there only to keep the edges alike.
+set xm 37.0
+set ym 35.0
+device sg13_lv_pmos xmab $xm $ym w 2 l 2 nf 4 viagate 0 viasrc 0 viadrn 0
+foreach {side} {-1 1} {
+    set xd($side) [expr {$xm + $side * 6.75}]
+    device sg13_lv_pmos xmd$side $xd($side) $ym w 2 l 2 nf 1 viagate 0 viasrc 0 viadrn 0
+}
+load ts_core
+rect nwell 28.3 32.2 45.7 37.0
+for {set i 0} {$i <= 4} {incr i} { set col($i) [expr {$xm - 4.76 + 2.38 * $i}] }
+# straps on Metal2 across the columns: vdd at ym - 0.6, vfast at ym, vres at ym + 0.6
+set yvdd [expr {$ym - 0.6}]
+set yvres [expr {$ym + 0.6}]
+rect metal2 28.8 [expr {$yvdd - 0.15}] 47.3 [expr {$yvdd + 0.15}]
+rect metal2 28.7 [expr {$ym - 0.15}] 42.0 [expr {$ym + 0.15}]
+rect metal2 [expr {$xm - 0.2}] [expr {$yvres - 0.15}] 53.2 [expr {$yvres + 0.15}]
+proc colvia {x y} { rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+foreach i {1 3} { colvia $col($i) $yvdd }
+foreach i {0 4} { colvia $col($i) $ym }
+colvia $col(2) $yvres
+foreach side {-1 1} {
+    colvia [expr {$xd($side) - 1.19}] $yvdd
+    colvia [expr {$xd($side) + 1.19}] $yvdd
+}
+# gates of the four fingers (pg) joined over their top contacts
+rect metal1 [expr {$xm - 4.55}] [expr {$ym + 1.14}] [expr {$xm + 4.55}] [expr {$ym + 1.6}]
+# dummy gates (bottom contacts) down to a vdd strap over the n-well tie
+set yb0 [expr {$ym - 2.3}]
+rect metal1 28.8 $yb0 46.1 [expr {$yb0 + 0.4}]
+rect nsd 29.2 [expr {$yb0 + 0.05}] 44.8 [expr {$yb0 + 0.35}]
+rect nsc 29.3 [expr {$yb0 + 0.12}] 44.7 [expr {$yb0 + 0.28}]
+foreach side {-1 1} {
+    rect metal1 [expr {$xd($side) - 0.5}] [expr {$yb0 + 0.4}] [expr {$xd($side) + 0.5}] [expr {$ym - 1.14}]
+}
+rect metal2 45.5 $yb0 45.9 [expr {$yvdd + 0.15}]
+pad via1 45.7 [expr {$yb0 + 0.2}] 0.26
+# vfast from RO1's exit: Metal4 from (18.3, 25.0) to the MA block, down to the vfast strap
+vias 18.3 25.0 4 5
+rect metal4 18.1 24.8 29.1 25.2
+rect metal4 28.7 24.8 29.1 [expr {$ym + 0.2}]
+vias 28.9 $ym 2 4
+# vres: Metal2 strap to R1's top end
+rect metal2 52.8 21.7 53.2 [expr {$yvres + 0.15}]
+
+# ==== R1: five rppd segments, 0.5 x 20 um each, in series on Metal1 ========================
+# 5 x 20 um = the schematic's 100 um; bar 0 (CntB.h1), no guard ring (the row's substrate tie
+# runs under the heads' side). seg0 (x 53) top end is vres, seg4 (x 45) bottom end is vslow.
+set yr 12.0
+for {set i 0} {$i < 5} {incr i} {
+    set xseg($i) [expr {53.0 - 2.0 * $i}]
+    device rppd xr1_$i $xseg($i) $yr w 0.5 l 20 bar 0 guard 0
+}
+load ts_core
+# Metal2 over every head: the generator's own pad is under the minimum area (M2.d)
+for {set i 0} {$i < 5} {incr i} {
+    pad metal2 $xseg($i) [expr {$yr + 10.24}] 0.4
+    pad metal2 $xseg($i) [expr {$yr - 10.24}] 0.4
+}
+set yt [expr {$yr + 10.1}]
+set yb [expr {$yr - 10.385}]
+foreach {a b end} {0 1 b 1 2 t 2 3 b 3 4 t} {
+    set y1 [expr {$end eq "t" ? $yt : $yb}]
+    rect metal1 [expr {$xseg($b) - 0.23}] $y1 [expr {$xseg($a) + 0.23}] [expr {$y1 + 0.285}]
+}
+# vslow: from seg4's bottom head up to Metal4, across to the right Metal5 vertical
+vias $xseg(4) [expr {$yr - 10.24}] 2 4
+rect metal4 [expr {$xr(6) - 0.2}] [expr {$yr - 10.44}] [expr {$xseg(4) + 0.2}] [expr {$yr - 10.04}]
+vias $xr(6) [expr {$yr - 10.24}] 4 5
+
+# ==== decoupling: cap_cmim (top plate first in design/ts_core.spice) =======================
+# C_fast 8.2 x 8.2 um (vfast over vss) centred over RO1's exit; C_slow 5.8 x 5.8 um (vslow
+# over vss) at the left; C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
+device cap_cmim xcf 18.3 32.2 w 8.2 l 8.2
+device cap_cmim xcs 4.0 31.0 w 5.8 l 5.8
+device cap_cmim xcpg 37.0 45.0 w 11.5 l 11.5
+load ts_core
+# C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
+topvia 18.3 26.0
+rect metal6 17.4 25.1 19.2 30.0
+rect metal5 13.6 24.45 14.8 27.6
+vias 14.2 24.85 1 5
+# C_slow: top plate from the left vslow vertical, bottom plate down to the vss rail
+topvia $xl(6) 26.0
+rect metal6 [expr {$xl(6) - 0.9}] 25.1 4.0 26.9
+rect metal6 1.3 25.1 4.0 30.0
+rect metal5 6.3 24.45 7.5 27.6
+vias 6.9 24.85 1 5
+# C_pg: bottom plate (pg) down to the gate strap; top plate (vdd) to the vdd strap
+set ypg [expr {$ym + 1.37}]
+rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 38.8
+vias 37.0 $ypg 1 5
+rect metal6 42.0 44.0 47.8 46.0
+rect metal6 46.0 [expr {$yvdd - 0.9}] 47.8 46.0
+topvia 46.9 $yvdd
+vias 46.9 $yvdd 2 5
+
+# ==== ports, on metal in the top cell ======================================================
+label_on metal2 45.0 $yvdd vdd
+label_on metal1 -0.55 12.0 vss
+label_on metal1 35.0 $ypg pg
+label_on metal4 24.0 25.0 vfast
+label_on metal2 50.0 $yvres vres
+label_on metal5 $xl(6) 20.0 vslow
+label_on metal5 [expr {$xc1 + 3.0}] 25.5 f1
+label_on metal5 $xl(1) 20.0 f2
+
+select top cell
+catch {cellname delete (UNNAMED)}
+writeall force
+gds write ts_core.gds
+puts "ts_core: wrote $out/ts_core.mag and $out/ts_core.gds"
+quit -noprompt
