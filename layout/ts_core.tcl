@@ -5,7 +5,7 @@
 #
 # Floorplan (um, origin at the lower left of the ring array):
 #   - ring5, drawn once: five inverters, PMOS row over NMOS row, wired on Metal1 to Metal3.
-#   - a 3 x 3 array of ring5 at a pitch of 13 x 8.5 um; RO1 is the centre cell, RO2 the eight
+#   - a 3 x 3 array of ring5 at a pitch of 13 x 10.5 um; RO1 is the centre cell, RO2 the eight
 #     around it. Every cell carries the same Metal4 segments: one for each node n1..n5 and one
 #     for its supply. RO2's segments join across the gaps and, at both sides of the array, onto
 #     Metal5 verticals (n1..n5, vslow), so the ties are symmetric about the centre. RO1's
@@ -70,14 +70,16 @@ proc label_on {layer x y text} {
 # Each device's right terminal is the stage output, its left terminal the source.
 # Output column on Metal2 (x + 0.29 .. x + 0.59), gate column on Metal1 (x +- 0.23).
 # n(k+1) strap on Metal2 at y 3.2; n1 feedback on Metal3 at y 2.4; each node rises on a Metal3
-# stub to its row tie at y 3.5 (n1), 4.1, 4.7, 5.3, 5.9 (n5), where the array drops a Via3.
+# stub to its row tie at y 3.5 (n1), 4.5, 5.5, 6.5, 7.5 (n5), where the array drops a Via3. The ties
+# are 1 um apart and 0.2 um wide: at 0.6 um (first cut) they loaded each of RO2's nodes with about
+# 60 fF, mostly from line to line, and f_slow fell to a quarter.
 set editcell ring5
 load ring5 -silent
 set yN 1.5
 set yP 4.3
 set ys 3.2
 set yf 2.4
-array set ytie {1 3.5 2 4.1 3 4.7 4 5.3 5 5.9}
+array set ytie {1 3.5 2 4.5 3 5.5 4 6.5 5 7.5}
 for {set k 1} {$k <= 5} {incr k} {
     set x [expr {1.0 + 2.0 * ($k - 1)}]
     # NMOS W/L 0.3/0.5 and PMOS 0.6/0.5 as in design/xschem/ring5.sch; gate contact on the
@@ -93,7 +95,7 @@ for {set k 1} {$k <= 5} {incr k} {
     rect metal2 [expr {$x + 0.29}] [expr {$yN - 0.24}] [expr {$x + 0.59}] [expr {$yP + 0.365}]
     # sources to the rails on Metal1
     rect metal1 [expr {$x - 0.57}] 0.25 [expr {$x - 0.31}] [expr {$yN - 0.015}]
-    rect metal1 [expr {$x - 0.57}] [expr {$yP - 0.135}] [expr {$x - 0.31}] 6.65
+    rect metal1 [expr {$x - 0.57}] [expr {$yP - 0.135}] [expr {$x - 0.31}] 8.65
     if {$k > 1} {
         # n(k) arrives from stage k-1 on a Metal2 strap; Via1 on a Metal1 tab left of the gate
         set xo [expr {$x - 2.0 + 0.29}]
@@ -118,14 +120,14 @@ rect metal3 [expr {$x5 + 0.85}] [expr {$yf - 0.15}] [expr {$x5 + 1.15}] [expr {$
 rect metal1 0 0 10.6 0.5
 rect psd 0.3 0.1 10.3 0.4
 rect psc 0.4 0.17 10.2 0.33
-rect nwell 0 3.6 10.0 7.2
-rect metal1 0 6.4 10.0 6.9
-rect nsd 0.3 6.5 9.7 6.8
-rect nsc 0.4 6.57 9.6 6.73
+rect nwell 0 3.6 10.0 9.2
+rect metal1 0 8.4 10.0 8.9
+rect nsd 0.3 8.5 9.7 8.8
+rect nsc 0.4 8.57 9.6 8.73
 # the cell's own port names (the array ties them)
 load ring5
 label_on metal1 0.2 0.25 vss
-label_on metal1 0.2 6.65 vsup
+label_on metal1 0.2 8.65 vsup
 label_on metal3 [expr {$x5 + 1.0}] $ytie(1) n1
 for {set k 2} {$k <= 5} {incr k} {
     label_on metal3 [expr {2.0 * ($k - 1)}] $ytie($k) n$k
@@ -135,7 +137,9 @@ for {set k 2} {$k <= 5} {incr k} {
 set editcell ts_core
 load ts_core
 set px 13.0
-set py 8.5
+set py 10.5
+# everything above the array sits U higher than in the first cut (rows of 8.5 um, cells of 7.2 um)
+set U 6.0
 set cw 10.6
 # rows 0..2 bottom to top, columns 0..2 left to right; (1, 1) is RO1
 for {set r 0} {$r < 3} {incr r} {
@@ -146,8 +150,8 @@ for {set r 0} {$r < 3} {incr r} {
     }
 }
 load ts_core
-# Metal4 segments over every cell: the five node ties and the supply (y 6.65)
-array set ytie {1 3.5 2 4.1 3 4.7 4 5.3 5 5.9 6 6.65}
+# Metal4 segments over every cell: the five node ties and the supply (y 8.65)
+array set ytie {1 3.5 2 4.5 3 5.5 4 6.5 5 7.5 6 8.65}
 set xl(1) -1.0; set xl(2) -1.8; set xl(3) -2.6; set xl(4) -3.4; set xl(5) -4.2; set xl(6) -5.0
 set xmax [expr {2 * $px + $cw}]
 for {set j 1} {$j <= 6} {incr j} { set xr($j) [expr {$xmax - $xl($j)}] }
@@ -157,7 +161,7 @@ for {set r 0} {$r < 3} {incr r} {
     set y0 [expr {$r * $py}]
     for {set j 1} {$j <= 6} {incr j} {
         set y [expr {$y0 + $ytie($j)}]
-        set hw [expr {$j == 6 ? 0.2 : 0.15}]
+        set hw [expr {$j == 6 ? 0.2 : 0.1}]
         if {$r == 1} {
             # middle row: left cell and right cell reach the edges; RO1's own segment is apart
             rect metal4 $xl($j) [expr {$y - $hw}] [expr {$cw + 0.3}] [expr {$y + $hw}]
@@ -166,11 +170,12 @@ for {set r 0} {$r < 3} {incr r} {
         } else {
             rect metal4 $xl($j) [expr {$y - $hw}] $xr($j) [expr {$y + $hw}]
         }
-        # Metal5 verticals at both sides
+        # each cell's node stub (Via3) or supply (Via1 to Via3) up to its segment
         for {set c 0} {$c < 3} {incr c} {
             set x [expr {$c * $px + $xstub($j)}]
             if {$j == 6} { vias $x $y 1 4 } else { vias $x $y 3 4 }
         }
+        # and onto the Metal5 verticals at both sides
         vias $xl($j) $y 4 5
         vias $xr($j) $y 4 5
     }
@@ -178,17 +183,17 @@ for {set r 0} {$r < 3} {incr r} {
 for {set j 1} {$j <= 6} {incr j} {
     set ylo [expr {$ytie($j) - 0.2}]
     set yhi [expr {2 * $py + $ytie($j) + 0.2}]
-    if {$j == 6} { set ylo 1.54; set yhi 26.45 }
+    if {$j == 6} { set ylo 1.54; set yhi [expr {$U + 26.45}] }
     rect metal5 [expr {$xl($j) - 0.2}] $ylo [expr {$xl($j) + 0.2}] $yhi
     rect metal5 [expr {$xr($j) - 0.2}] $ylo [expr {$xr($j) + 0.2}] $yhi
 }
 # RO1's exits on Metal5: vfast from its supply segment (x 18.3), f1 from its n1 segment (x 16.0)
 set xc1 $px
 set yc1 $py
-vias [expr {$xc1 + 5.3}] [expr {$yc1 + 6.65}] 4 5
-rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + 6.45}] [expr {$xc1 + 5.5}] 26.45
+vias [expr {$xc1 + 5.3}] [expr {$yc1 + 8.65}] 4 5
+rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + 8.45}] [expr {$xc1 + 5.5}] [expr {$U + 26.45}]
 vias [expr {$xc1 + 3.0}] [expr {$yc1 + 3.5}] 4 5
-rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + 3.3}] [expr {$xc1 + 3.2}] 26.0
+rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + 3.3}] [expr {$xc1 + 3.2}] [expr {$U + 26.0}]
 # vss: row rails joined across the row (substrate tie under them), side verticals, a top rail
 for {set r 0} {$r < 3} {incr r} {
     set y0 [expr {$r * $py}]
@@ -200,9 +205,9 @@ for {set r 0} {$r < 3} {incr r} {
         rect psc [expr {$a + 0.1}] [expr {$y0 + 0.17}] [expr {$b - 0.1}] [expr {$y0 + 0.33}]
     }
 }
-rect metal1 -0.8 0 -0.3 25.1
-rect metal1 [expr {$xmax + 0.3}] 0 [expr {$xmax + 0.8}] 25.1
-rect metal1 -0.8 24.6 [expr {$xmax + 0.8}] 25.1
+rect metal1 -0.8 0 -0.3 [expr {$U + 25.1}]
+rect metal1 [expr {$xmax + 0.3}] 0 [expr {$xmax + 0.8}] [expr {$U + 25.1}]
+rect metal1 -0.8 [expr {$U + 24.6}] [expr {$xmax + 0.8}] [expr {$U + 25.1}]
 
 # ==== MA / MB: A B B A on one diffusion, a dummy on each side ============================
 # W/L 4/2 each as design/ts_core.spice: two fingers of 2/2 (the generator's w is per finger),
@@ -210,14 +215,14 @@ rect metal1 -0.8 24.6 [expr {$xmax + 0.8}] 25.1
 # vdd, c2 vres (MB's drain). The dummies (one 2/2 finger each, own diffusion 0.5 um away) have
 # gate, source and drain on vdd: shorted devices that LVS drops, there only to keep the edges alike.
 set xm 37.0
-set ym 35.0
+set ym [expr {$U + 35.0}]
 device sg13_lv_pmos xmab $xm $ym w 2 l 2 nf 4 viagate 0 viasrc 0 viadrn 0
 foreach {side} {-1 1} {
     set xd($side) [expr {$xm + $side * 6.75}]
     device sg13_lv_pmos xmd$side $xd($side) $ym w 2 l 2 nf 1 viagate 0 viasrc 0 viadrn 0
 }
 load ts_core
-rect nwell 28.3 32.2 45.7 37.0
+rect nwell 28.3 [expr {$ym - 2.8}] 45.7 [expr {$ym + 2.0}]
 for {set i 0} {$i <= 4} {incr i} { set col($i) [expr {$xm - 4.76 + 2.38 * $i}] }
 # straps on Metal2 across the columns: vdd at ym - 0.6, vfast at ym, vres at ym + 0.6
 set yvdd [expr {$ym - 0.6}]
@@ -246,9 +251,9 @@ foreach side {-1 1} {
 rect metal2 45.5 $yb0 45.9 [expr {$yvdd + 0.15}]
 pad via1 45.7 [expr {$yb0 + 0.2}] 0.26
 # vfast from RO1's exit: Metal4 from (18.3, 25.0) to the MA block, down to the vfast strap
-vias 18.3 25.0 4 5
-rect metal4 18.1 24.8 29.1 25.2
-rect metal4 28.7 24.8 29.1 [expr {$ym + 0.2}]
+vias 18.3 [expr {$U + 25.0}] 4 5
+rect metal4 18.1 [expr {$U + 24.8}] 29.1 [expr {$U + 25.2}]
+rect metal4 28.7 [expr {$U + 24.8}] 29.1 [expr {$ym + 0.2}]
 vias 28.9 $ym 2 4
 # vres: Metal2 strap to R1's top end
 rect metal2 52.8 21.7 53.2 [expr {$yvres + 0.15}]
@@ -281,27 +286,27 @@ vias $xr(6) [expr {$yr - 10.24}] 4 5
 # ==== decoupling: cap_cmim (top plate first in design/ts_core.spice) =======================
 # C_fast 8.2 x 8.2 um (vfast over vss) centred over RO1's exit; C_slow 5.8 x 5.8 um (vslow
 # over vss) at the left; C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
-device cap_cmim xcf 18.3 32.2 w 8.2 l 8.2
-device cap_cmim xcs 4.0 31.0 w 5.8 l 5.8
-device cap_cmim xcpg 37.0 45.0 w 11.5 l 11.5
+device cap_cmim xcf 18.3 [expr {$U + 32.2}] w 8.2 l 8.2
+device cap_cmim xcs 4.0 [expr {$U + 31.0}] w 5.8 l 5.8
+device cap_cmim xcpg 37.0 [expr {$U + 45.0}] w 11.5 l 11.5
 load ts_core
 # C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
-topvia 18.3 26.0
-rect metal6 17.4 25.1 19.2 30.0
-rect metal5 13.6 24.45 14.8 27.6
-vias 14.2 24.85 1 5
+topvia 18.3 [expr {$U + 26.0}]
+rect metal6 17.4 [expr {$U + 25.1}] 19.2 [expr {$U + 30.0}]
+rect metal5 13.6 [expr {$U + 24.45}] 14.8 [expr {$U + 27.6}]
+vias 14.2 [expr {$U + 24.85}] 1 5
 # C_slow: top plate from the left vslow vertical, bottom plate down to the vss rail
-topvia $xl(6) 26.0
-rect metal6 [expr {$xl(6) - 0.9}] 25.1 4.0 26.9
-rect metal6 1.3 25.1 4.0 30.0
-rect metal5 6.3 24.45 7.5 27.6
-vias 6.9 24.85 1 5
+topvia $xl(6) [expr {$U + 26.0}]
+rect metal6 [expr {$xl(6) - 0.9}] [expr {$U + 25.1}] 4.0 [expr {$U + 26.9}]
+rect metal6 1.3 [expr {$U + 25.1}] 4.0 [expr {$U + 30.0}]
+rect metal5 6.3 [expr {$U + 24.45}] 7.5 [expr {$U + 27.6}]
+vias 6.9 [expr {$U + 24.85}] 1 5
 # C_pg: bottom plate (pg) down to the gate strap; top plate (vdd) to the vdd strap
 set ypg [expr {$ym + 1.37}]
-rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 38.8
+rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 [expr {$U + 38.8}]
 vias 37.0 $ypg 1 5
-rect metal6 42.0 44.0 47.8 46.0
-rect metal6 46.0 [expr {$yvdd - 0.9}] 47.8 46.0
+rect metal6 42.0 [expr {$U + 44.0}] 47.8 [expr {$U + 46.0}]
+rect metal6 46.0 [expr {$yvdd - 0.9}] 47.8 [expr {$U + 46.0}]
 topvia 46.9 $yvdd
 vias 46.9 $yvdd 2 5
 
@@ -309,10 +314,10 @@ vias 46.9 $yvdd 2 5
 label_on metal2 45.0 $yvdd vdd
 label_on metal1 -0.55 12.0 vss
 label_on metal1 35.0 $ypg pg
-label_on metal4 24.0 25.0 vfast
+label_on metal4 24.0 [expr {$U + 25.0}] vfast
 label_on metal2 50.0 $yvres vres
 label_on metal5 $xl(6) 20.0 vslow
-label_on metal5 [expr {$xc1 + 3.0}] 25.5 f1
+label_on metal5 [expr {$xc1 + 3.0}] [expr {$U + 25.5}] f1
 label_on metal5 $xl(1) 20.0 f2
 
 select top cell
