@@ -71,8 +71,9 @@ proc label_on {layer x y text} {
 # Output column on Metal2 (x + 0.29 .. x + 0.59), gate column on Metal1 (x +- 0.23).
 # n(k+1) strap on Metal2 at y 3.2; n1 feedback on Metal3 at y 2.4; each node rises on a Metal3
 # stub to its row tie at y 3.5 (n1), 4.5, 5.5, 6.5, 7.5 (n5), where the array drops a Via3. The ties
-# are 1 um apart and 0.2 um wide: at 0.6 um (first cut) they loaded each of RO2's nodes with about
-# 60 fF, mostly from line to line, and f_slow fell to a quarter.
+# are 1 um apart and 0.2 um wide. Extracted wiring on each of RO2's nodes: about 60 fF with ties
+# 0.3 um wide at 0.6 um (f_slow 15 MHz at tt), 37 to 43 fF as drawn (20.5 MHz); the schematic
+# estimate was 2.5 fF (52 MHz). Still too much: see the hand-back report.
 set editcell ring5
 load ring5 -silent
 set yN 1.5
