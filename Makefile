@@ -71,7 +71,9 @@ pytest: deps
 conv27: all
 	signoff sim signoff/bobtherm.toml conv --corner tt
 
+# Each configuration in signoff/: the drawn core (DRC, LVS, extraction, its row), then the macro.
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/bobtherm.toml
 
 test: all pytest ctrl-bench signoff

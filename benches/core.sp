@@ -23,15 +23,15 @@ XANA vdda 0 en_a fslow bobtherm_analog
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
 * near the correct state at tt: PG ~ 0.6 V, vfast = vres ~ 0.65 V, vslow ~ 0.42 V
-.ic v(xana.pg)=0.6 v(xana.vfast)=0.65 v(xana.vres)=0.65 v(xana.vslow)=0.42
+.ic v(xana.pg)=0.6 v(xana.xo.vfast)=0.65 v(xana.xo.vres)=0.65 v(xana.xo.vslow)=0.42
 .control
 set num_threads=1
-save v(xana.f2) v(xana.vslow)
+save v(xana.xo.f2) v(xana.xo.vslow)
 tran 0.1n 2u
 * threshold: half of vslow (RO2's swing) over the read window
-meas tran vsl avg v(xana.vslow) from=1.5u to=2u
+meas tran vsl avg v(xana.xo.vslow) from=1.5u to=2u
 let vth = 0.5 * vsl
-let d2 = v(xana.f2) - vth
+let d2 = v(xana.xo.f2) - vth
 * the first and last rising edges in the window, and the first period to count whole periods
 meas tran ta when d2=0 rise=1 td=1.5u
 meas tran tb when d2=0 rise=2 td=1.5u

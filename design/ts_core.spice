@@ -25,11 +25,11 @@ XRO2h vslow vss f2 b2 b3 b4 b5 ring5
 * R1: rppd 0.5u x 100u in all, about 52 kohm (261 ohm/sq with heads); sets I ~ (vfast - vslow)/R1,
 * so f_slow ~ 58 MHz at tt (86u gave 70 MHz, 115u 48 MHz). Drawn as five straight 20u segments in
 * series joined on Metal1 (layout/ts_core.tcl), so the schematic has the same five, heads included.
-XR1a vres r1a vss rppd w=0.5u l=20u m=1 b=0
-XR1b r1a r1b vss rppd w=0.5u l=20u m=1 b=0
-XR1c r1b r1c vss rppd w=0.5u l=20u m=1 b=0
-XR1d r1c r1d vss rppd w=0.5u l=20u m=1 b=0
-XR1e r1d vslow vss rppd w=0.5u l=20u m=1 b=0
+XR1a vres r1a vss rppd w=0.5u l=10u m=1 b=0
+XR1b r1a r1b vss rppd w=0.5u l=10u m=1 b=0
+XR1c r1b r1c vss rppd w=0.5u l=10u m=1 b=0
+XR1d r1c r1d vss rppd w=0.5u l=10u m=1 b=0
+XR1e r1d vslow vss rppd w=0.5u l=10u m=1 b=0
 * Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~100 fF, C_slow ~50 fF to VSS, C_pg ~200 fF
 * to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole.
 XCF vfast vss cap_cmim w=8.2u l=8.2u m=1

@@ -80,7 +80,7 @@ set yN 1.5
 set yP 4.3
 set ys 3.2
 set yf 2.4
-array set ytie {1 3.5 2 4.5 3 5.5 4 6.5 5 7.5}
+array set ytie {1 3.5 3 4.5 5 5.5 2 6.5 4 7.5}
 for {set k 1} {$k <= 5} {incr k} {
     set x [expr {1.0 + 2.0 * ($k - 1)}]
     # NMOS W/L 0.3/0.5 and PMOS 0.6/0.5 as in design/xschem/ring5.sch; gate contact on the
@@ -152,8 +152,8 @@ for {set r 0} {$r < 3} {incr r} {
 }
 load ts_core
 # Metal4 segments over every cell: the five node ties and the supply (y 8.65)
-array set ytie {1 3.5 2 4.5 3 5.5 4 6.5 5 7.5 6 8.65}
-set xl(1) -1.0; set xl(2) -1.8; set xl(3) -2.6; set xl(4) -3.4; set xl(5) -4.2; set xl(6) -5.0
+array set ytie {1 3.5 3 4.5 5 5.5 2 6.5 4 7.5 6 8.65}
+set xl(1) -1.0; set xl(3) -1.8; set xl(5) -2.6; set xl(2) -3.4; set xl(4) -4.2; set xl(6) -5.0
 set xmax [expr {2 * $px + $cw}]
 for {set j 1} {$j <= 6} {incr j} { set xr($j) [expr {$xmax - $xl($j)}] }
 # node stubs in cell coordinates: n1 at x 10, n2..n5 at 2, 4, 6, 8; supply stack at x 5.3
@@ -259,30 +259,33 @@ vias 28.9 $ym 2 4
 # vres: Metal2 strap to R1's top end
 rect metal2 52.8 21.7 53.2 [expr {$yvres + 0.15}]
 
-# ==== R1: five rppd segments, 0.5 x 20 um each, in series on Metal1 ========================
-# 5 x 20 um = the schematic's 100 um; bar 0 (CntB.h1), no guard ring (the row's substrate tie
-# runs under the heads' side). seg0 (x 53) top end is vres, seg4 (x 45) bottom end is vslow.
-set yr 12.0
+# ==== R1: five rppd segments, 0.5 x R1L um each, in series on Metal1 =======================
+# 5 x R1L um = the schematic's five segments (design/ts_core.spice); bar 0 (CntB.h1), no guard
+# ring (the row's substrate tie runs under the heads' side). seg0 (x 53) top end is vres, seg4
+# (x 45) bottom end is vslow. The top heads stay at y 22.24 whatever the length.
+set r1l 10.0
+set h [expr {$r1l / 2.0}]
+set yr [expr {22.0 - $h}]
 for {set i 0} {$i < 5} {incr i} {
     set xseg($i) [expr {53.0 - 2.0 * $i}]
-    device rppd xr1_$i $xseg($i) $yr w 0.5 l 20 bar 0 guard 0
+    device rppd xr1_$i $xseg($i) $yr w 0.5 l $r1l bar 0 guard 0
 }
 load ts_core
 # Metal2 over every head: the generator's own pad is under the minimum area (M2.d)
 for {set i 0} {$i < 5} {incr i} {
-    pad metal2 $xseg($i) [expr {$yr + 10.24}] 0.4
-    pad metal2 $xseg($i) [expr {$yr - 10.24}] 0.4
+    pad metal2 $xseg($i) [expr {$yr + $h + 0.24}] 0.4
+    pad metal2 $xseg($i) [expr {$yr - $h - 0.24}] 0.4
 }
-set yt [expr {$yr + 10.1}]
-set yb [expr {$yr - 10.385}]
+set yt [expr {$yr + $h + 0.1}]
+set yb [expr {$yr - $h - 0.385}]
 foreach {a b end} {0 1 b 1 2 t 2 3 b 3 4 t} {
     set y1 [expr {$end eq "t" ? $yt : $yb}]
     rect metal1 [expr {$xseg($b) - 0.23}] $y1 [expr {$xseg($a) + 0.23}] [expr {$y1 + 0.285}]
 }
 # vslow: from seg4's bottom head up to Metal4, across to the right Metal5 vertical
-vias $xseg(4) [expr {$yr - 10.24}] 2 4
-rect metal4 [expr {$xr(6) - 0.2}] [expr {$yr - 10.44}] [expr {$xseg(4) + 0.2}] [expr {$yr - 10.04}]
-vias $xr(6) [expr {$yr - 10.24}] 4 5
+vias $xseg(4) [expr {$yr - $h - 0.24}] 2 4
+rect metal4 [expr {$xr(6) - 0.2}] [expr {$yr - $h - 0.44}] [expr {$xseg(4) + 0.2}] [expr {$yr - $h - 0.04}]
+vias $xr(6) [expr {$yr - $h - 0.24}] 4 5
 
 # ==== decoupling: cap_cmim (top plate first in design/ts_core.spice) =======================
 # C_fast 8.2 x 8.2 um (vfast over vss) centred over RO1's exit; C_slow 5.8 x 5.8 um (vslow
