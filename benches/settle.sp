@@ -21,7 +21,7 @@ Ven en_s 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
-tran 0.1n 5.5u
+tran 0.1n 4u
 wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 .endc
 .end

@@ -38,6 +38,43 @@ took 3175 s for its rows and 585 s for the two faults: about 63 minutes, over th
 aimed at (R6) and within CI's 120. The longest single run, conv at ff, took 30.5 minutes under that load
 (R6 asks for none over 30).
 
+## CI cost (F2, G1)
+
+Measured on the schematic core before the core was drawn, one thread a run, `signoff sim`, with
+three to seven ngspice runs sharing the 8 cores (2026-12-23):
+
+| run | simulated | CPU-s | CPU-s per us |
+|---|---|---|---|
+| wake to 10.3 us, tt, -20 C | 10.3 us | 468 | 45 |
+| wake to 10.3 us, ss, -20 C | 10.3 us | 439 | 43 |
+| wake to 10.3 us, ff, -20 C | 10.3 us | 518 | 50 |
+| tcurve, tt, chained points (2.8 + 6 x 1.4 us) | 11.2 us | 531 | 47 |
+| quick, tt | 2.1 us | 98 | 47 |
+
+The first cut's logged times (1211 to 1829 s for conv) were taken with 8 to 14 runs on 8 cores,
+so about twice these. Settling tails (the recorded 10 us runs above, f2 over 8-period windows):
+
+| corner (-20 C) | f_slow 3.5..4 us after the edge | 9.5..10 us | difference | 2..2.5 us |
+|---|---|---|---|---|
+| tt | 42.3447 MHz | 42.3444 MHz | +0.0009 % | +0.0014 % |
+| ss | 35.8084 MHz | 35.8082 MHz | +0.0005 % | -0.0219 % |
+| ff | 51.3720 MHz | 51.3718 MHz | +0.0005 % | +0.0041 % |
+
+So settle ends at 4 us and wake 4 us after its edge (G1's 0.01 % test holds with a factor of ten to
+spare). The levers taken, each with what it saves (simulated us over the three corners):
+- settle 6 x 5.5 -> 6 x 4 us, wake 2 x 5.8 -> 2 x 4.3 us: 36 us.
+- tcurve and supply: only the first point wakes from power-down (2.8 us); each later point starts
+  from the state of the point before (.ic of PG, vfast, vres, vslow, PG moved by the supply step)
+  and runs 1.4 us, read over its last 0.6 us: 19.6 -> 11.2 us and 14 -> 8.4 us a corner, 42 us.
+  At tt tcurve gave the same figures as the first cut's wake-per-point bench (slope_min 0.15245
+  against 0.152, err_max 0.19157 against 0.19 C, k2_fit -8.1148e-4 against -8.1243e-4).
+- conv: the whole-circuit controller settles 125 cycles (2.5 us) before its NREF = 100 window, in
+  place of the product's 250; the count is judged against RO2's own edges in the same window and
+  the loop is settled by 1.9 us at every corner (wake): 7.7 -> 5.2 us, 7.5 us.
+- the planted circuit faults fail the short row quick_state at tt (2.1 us) in place of
+  convert_typical (7.7 us): 11 us.
+- the step (0.1 ns) and tolerance (reltol 1e-3, gear) are unchanged.
+
 ## Failures, causes, fixes
 
 ### Core and loop
