@@ -3,6 +3,10 @@
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make test       installs the Python test packages, runs the Python tests, the controller's
 #                   Icarus bench, then signoff run (whole)
+#   make blocks     the leaf blocks' own benches (benches/blocks) at tt, ss, ff, plain ngspice,
+#                   outside CI; logs in build/blocks/CORNER
+#   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
+#                   outside CI; prints a table (build/crossings/table.md)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift
@@ -35,6 +39,39 @@ ctrl-bench: build/tb_ctrl_count.vvp
 	vvp -n $< | tee build/tb_ctrl_count.log
 	tail -n 1 build/tb_ctrl_count.log | grep -q ' 0 failed$$'
 
+# ---- Plain ngspice runs outside signoff (blocks, crossings) ----------------------------------
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BLOCK_TBS := ts_bias ts_amp ts_vmid
+# corner: MOS, passives, supply, temperature, ib that ts_bias gives there (bias_start)
+CORNER_tt := tt typ 1.2 27 1u
+CORNER_ss := ss wcs 1.08 -20 0.75u
+CORNER_ff := ff bcs 1.32 85 1.35u
+
+build/spiceinit:
+	@mkdir -p build
+	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
+	  for m in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$m.osdi"; done; } > $@
+
+build/blocks/%/corner.spice: $(NETLISTS) design/ts_core.spice build/spiceinit
+	@mkdir -p $(@D)
+	cp build/spiceinit $(@D)/.spiceinit
+	set -- $(CORNER_$*); { echo "* corner $*"; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerRES.lib res_$$2"; \
+	  echo ".lib $(MODELS)/cornerCAP.lib cap_$$2"; echo ".param vsup=$$3 ibias=$$5"; echo ".temp $$4"; \
+	  echo ".include $(STDCELL)"; \
+	  for c in $(CELLS); do echo ".include $(CURDIR)/build/xschem/$$c.spice"; done; \
+	  echo ".include $(CURDIR)/design/ts_core.spice"; } > $@
+
+blocks: $(foreach c,tt ss ff,build/blocks/$(c)/corner.spice)
+	@for c in tt ss ff; do for b in $(BLOCK_TBS); do \
+	  (cd build/blocks/$$c && ngspice -b $(CURDIR)/benches/blocks/$${b}_tb.sp > $${b}_tb.log 2>&1); \
+	  if [ $$? -ne 0 ] || grep -qiE '^error|simulation interrupted|no such|could not' build/blocks/$$c/$${b}_tb.log; then \
+	    echo "$$b at $$c: FAILED, see build/blocks/$$c/$${b}_tb.log"; exit 1; fi; \
+	  echo "== $$b at $$c"; grep -E '^[A-Z_]+ |^[a-z_0-9]+ +=' build/blocks/$$c/$${b}_tb.log | grep -v '^Note'; \
+	done; done
+
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
 
@@ -52,4 +89,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists ctrl-bench pytest conv27 signoff test clean
+.PHONY: all deps netlists ctrl-bench pytest conv27 signoff test clean blocks crossings

@@ -13,10 +13,10 @@
 * its I conv budget is 15 uA).
 * Run time at tt: about 1 s, one thread.
 .include ../design/ts_core.spice
-.param vfast0=0.68 vslow0=0.45
+.param vfast0=0.68 vslow0=0.45 ib0=1u
 Vdd vdd 0 {vdd}
 Vda vda 0 {vdd}
-Iib vdd ib 1u
+Iib vdd ib {ib0}
 Vhold hold 0 0
 XA vda 0 vres vfast pg ib hold ts_amp
 Xc vdd 0 pg vfast vres vslow f1 f2 ts_core

@@ -1,8 +1,10 @@
 * ts_bias block bench: start-up from en and from a supply ramp, supply sweep, power-down current
 * Run time at tt: about 5 s (ngspice 45, one thread); ss, ff about the same.
-* Corner lines are marked "corner:"; ss = mos_ss res_wcs cap_wcs, vsup 1.08, temp -20;
-* ff = mos_ff res_bcs cap_bcs, vsup 1.32, temp 85.
-* Netlist first: xschem -n -s -q -x ... design/xschem/ts_bias.sch, giving ts_bias.spice beside the deck.
+* Run by `make blocks` (plain ngspice, outside CI) at tt, ss and ff: corner.spice in the run folder
+* (build/blocks/CORNER, written by the Makefile) holds the kit's corner libraries, vsup, the
+* temperature and the leaf cells' netlists from build/xschem. ss = mos_ss res_wcs cap_wcs, 1.08 V,
+* -20 C; ff = mos_ff res_bcs cap_bcs, 1.32 V, 85 C. The start from an en edge alone is the
+* configuration's bench bias_start (rows bias_started, bias_start_time).
 *
 * Loads are NMOS diodes like the receivers': ib into ts_amp's diode (two-stack W=0.3u L=2u),
 * ibv and ibs into W=1u L=2u diodes; a 0 V source in each measures the current.
@@ -11,12 +13,7 @@
 * XR: all-zero start: its supply ramps 0 -> vsup in 1 us, en tied to that supply through 1 kohm.
 * X108, X120, X132: en rises at 1 us, supplies 1.08 / 1.2 / 1.32 V: currents at 4-5 us.
 * Everything is read from one transient (no .op state is trusted).
-.include ts_bias.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt  $ corner:
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ   $ corner:
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ   $ corner:
-.param vsup=1.2                                                          $ corner:
-.option temp=27                                                           $ corner:
+.include corner.spice
 .option method=gear reltol=1e-4
 
 .subckt rx ib ibs ibv vss

@@ -3,15 +3,13 @@
 *    (about the average draw of the two ts_lshift): prints vmid - vfast and the VDD current.
 * 2) Transient power-down: en low, ibv = 0, vres = vfast = 0, lshift input at 0; the idle current
 *    is taken from a transient (not an .op), averaged over 0.5..1 us.
-* Corner lines below: tt 27 C 1.2 V (ff: mos_ff, cap_bcs, 85 C, 1.32 V; ss: mos_ss, cap_wcs, -20 C, 1.08 V).
+* Run by `make blocks` (plain ngspice, outside CI) at tt, ss and ff: corner.spice in the run folder
+* (build/blocks/CORNER, written by the Makefile) holds the kit's corner libraries, vsup, the
+* temperature and the leaf cells' netlists from build/xschem (ss: mos_ss res_wcs cap_wcs, -20 C,
+* 1.08 V; ff: mos_ff res_bcs cap_bcs, 85 C, 1.32 V). ts_vmid with its real loads, the two taps on
+* the rings, is in the configuration's bench ring_tap.
 * Run time at tt: about 3 s (1 thread).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ts_vmid.spice
-.include ts_lshift.spice
-.param vsup=1.2
-.temp 27
+.include corner.spice
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vsup}

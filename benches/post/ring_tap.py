@@ -17,18 +17,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 READ_FROM = 20e-9      # s: the rings start at once from the .ic; the taps slice from the first periods
+PERIOD_SPREAD = 0.25   # a period this far off the median one is a missed or extra edge, not jitter
 NAMES = ["v(f1)", "v(f2)", "v(fslow)", "v(f1ls)", "v(vmid)", "v(vfast)"]
 
 
 def duty(t, v, level, start, stop):
     """Share of time that v spends above level, over the whole periods between the first and last
-    rising edge inside [start, stop]; needs two whole periods or more."""
+    rising edge inside [start, stop]; needs two whole periods or more, each with one falling edge
+    and within PERIOD_SPREAD of the median period."""
     waves.window(t, start, stop)
     rises = waves.crossings(t, v, level, rising=True)
     falls = waves.crossings(t, v, level, rising=False)
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 3:
         raise waves.MeasureError(f"{rises.size} rising edges between {start:g} and {stop:g} s: too few for a duty cycle")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > PERIOD_SPREAD):
+        raise waves.MeasureError("the periods differ by more than 25 %: a missed or extra edge")
     high = 0.0
     for begin, end in zip(rises[:-1], rises[1:]):
         fall = falls[(falls > begin) & (falls < end)]
