@@ -72,6 +72,11 @@ blocks: $(foreach c,tt ss ff,build/blocks/$(c)/corner.spice)
 	  echo "== $$b at $$c"; grep -E '^[A-Z_]+ |^[a-z_0-9]+ +=' build/blocks/$$c/$${b}_tb.log | grep -v '^Note'; \
 	done; done
 
+# Exits non-zero when a figure misses its budget or a run fails; the table is printed either way.
+crossings: $(NETLISTS) build/spiceinit
+	@mkdir -p build/crossings
+	$(PY) benches/post/crossings.py --out build/crossings
+
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
 

@@ -1,37 +1,53 @@
 * ring_tap: the rings of ts_core at fixed supplies, read through their level-shifter taps.
 * ts_core is reached through its ports: PG at VDD through 10 kohm (MA and MB off); vfast and vres
-* from one bench source through 10 ohm each (vres = vfast, as the amplifier holds them; R1 then
-* carries (vfast - vslow)/R1 from that source); vslow from a second bench source through 10 ohm.
+* from two bench sources at the same voltage through 10 ohm each (vres = vfast, as the amplifier
+* holds them; R1 then carries (vfast - vslow)/R1 from vres's source into vslow); vslow from a third
+* bench source through 10 ohm. RO1 draws from vfast's source alone; RO2 from vslow's and R1.
 * The supplies are the converting state's at tt (vfast ~ 0.68 V, vslow ~ 0.45 V:
 * design/ts_core.spice). RO1 runs on vfast (node f1), RO2's eight rings on vslow (node f2).
 * As in the macro (design/bobtherm_analog.spice), f2 and f1 each drive a ts_lshift on the Vmid
 * that ts_vmid makes from vfast and vres; fslow loads one kit buffer input (sg13g2_buf_1) and
-* f1's tap 3 fF. ibv is a bench current of 1 uA, the ibv that ts_bias gives at tt, 27 C
-* (bias_start). en is high.
+* f1's tap 3 fF. ibv is a bench current (ibv0: 1 uA, the ibv that ts_bias gives at tt, 27 C,
+* bias_start). en is high. ts_vmid, the two taps and the buffer each have their own bench supply.
+* With rfeed = 1 Gohm and ifeed > 0 (the crossings), the rings are fed currents instead, as MA and
+* MB feed them in the loop, and find their own supplies. 0 V meters read the currents into vfast,
+* vres and vslow in either case.
 * The rings start from the operating point with f1 and f2 set a little off their trip points by
 * .ic (no uic); the taps' coupling is held at its trip by the operating point, so they slice from
 * the first periods.
 * Figures (benches/post/ring_tap.py, from ring_tap.txt): f1_mhz and f2_mhz (ring nodes), fslow_mhz
 * (tap out of f2), duty_pct and duty1_pct (high time of fslow and of f1's tap out over its period),
-* vmid_mv (vmid - vfast).
-* Run time at tt: see docs of the run (ring_tap row).
+* vmid_mv (vmid - vfast), and, averaged over whole periods of f2: i_ro1_ua, i_ro2_ua (the rings),
+* i_vmid_ua (ts_vmid, with what the taps draw from vmid), i_ls_ua (the two taps' VDD).
+* Run time at tt: about 13 s, one thread (tran 0.02 ns, 120 ns).
 .include ../design/ts_core.spice
-.param vfast0=0.68 vslow0=0.45
+.param vfast0=0.68 vslow0=0.45 ibv0=1u rfeed=10 ifeed=0
+* each block on its own bench supply, so that its current is read alone
 Vdd vdd 0 {vdd}
+Vdv vddv 0 {vdd}
+Vdl vddls 0 {vdd}
 Vddl vddl 0 {vdd}
 Ven en 0 {vdd}
 Vpg pg_s 0 {vdd}
 Rpg pg_s pg 10k
 Vf vf_s 0 {vfast0}
-Rf vf_s vfast 10
-Rr vf_s vres 10
+Rf vf_s vfa {rfeed}
+Vr vr_s 0 {vfast0}
+Rr vr_s vra {rfeed}
 Vs vs_s 0 {vslow0}
-Rs vs_s vslow 10
-Iibv vdd ibv 1u
+Rs vs_s vsa {rfeed}
+* current feed (ifeed > 0 with rfeed = 1 Gohm): each branch fed as MA and MB feed it in the loop
+Iff vdd vfa {ifeed}
+Ifr vdd vra {ifeed}
+* 0 V meters: the currents into ts_core's supply ports
+Vmf vfa vfast 0
+Vmr vra vres 0
+Vms vsa vslow 0
+Iibv vdd ibv {ibv0}
 Xc vdd 0 pg vfast vres vslow f1 f2 ts_core
-XVMID vdd 0 en vfast vres ibv vmid ts_vmid
-XLS2 vdd 0 en vmid f2 fslow ts_lshift
-XLS1 vdd 0 en vmid f1 f1ls ts_lshift
+XVMID vddv 0 en vfast vres ibv vmid ts_vmid
+XLS2 vddls 0 en vmid f2 fslow ts_lshift
+XLS1 vddls 0 en vmid f1 f1ls ts_lshift
 CW1LS f1ls 0 3f
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
@@ -39,8 +55,8 @@ Cfsb fslow_b 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast)
+save v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 tran 0.02n 120n
-wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast)
+wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 .endc
 .end

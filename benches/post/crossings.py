@@ -1,7 +1,7 @@
 """The crossings: each block's shortest bench once at the crossings that the specification's
 ranges allow, outside CI, with plain ngspice and the kit's corner libraries (`make crossings`).
 
-Cases (supply, temperature, MOS corner, passives):
+Cases (supply, temperature, MOS corner, passives), after tt_reference (tt, 1.2 V, 27 C) for comparison:
   slow_cold      ss MOS, typical passives, 1.08 V, -20 C
   fast_hot_low   ff MOS, typical passives, 1.08 V, 85 C
   ss_wcs         ss MOS with res and cap wcs, 1.2 V, 27 C
@@ -10,9 +10,10 @@ Cases (supply, temperature, MOS corner, passives):
 Benches, in order (each run of a case feeds the next): bias_start (ts_bias); amp_offset (ts_amp,
 with the ib that bias_start gave in the same case); pair_ratio (ts_core's pair, PG at the value
 that ts_amp held); ring_tap (ts_core's rings with ts_vmid and both ts_lshift taps, with the ibv
-that bias_start gave). The ring supplies are bench sources at the converting state's voltages:
-VFAST/VSLOW below (tt's for the cases at 27 C, ss's and ff's from the corners' loop runs for the
-cold and hot cases), so a block is judged at its own bias, not at the loop's.
+that bias_start gave, the rings fed currents as MA and MB feed them: see ring_current). For
+ts_amp and the pair, the ring supplies are bench sources at the converting state's voltages
+(vfast0, vslow0 below: tt's at 27 C, ss's and ff's corner estimates for the cold and hot cases),
+so those blocks are judged at a bias near, not at, the loop's.
 
 Each figure is judged against its block's budget in the architecture (section 4: converting
 current, power-down current, function), or, where a line says so, against the project's own
@@ -35,6 +36,7 @@ CELLS = ["ring5", "ts_amp", "ts_bias", "ts_start", "ts_vmid", "ts_lshift"]
 
 # name: MOS corner, resistor and capacitor corner, supply (V), temperature (C), vfast0, vslow0 (V)
 CASES = {
+    "tt_reference": ("tt", "typ", 1.2, 27, 0.68, 0.45),
     "slow_cold": ("ss", "typ", 1.08, -20, 0.75, 0.40),
     "fast_hot_low": ("ff", "typ", 1.08, 85, 0.55, 0.50),
     "ss_wcs": ("ss", "wcs", 1.2, 27, 0.68, 0.45),
@@ -42,6 +44,17 @@ CASES = {
     "ss_bcs": ("ss", "bcs", 1.2, 27, 0.68, 0.45),
     "ff_wcs": ("ff", "wcs", 1.2, 27, 0.68, 0.45),
 }
+
+# The rings are fed currents here, as MA and MB feed them in the loop, so that each finds its own
+# supply at the case's transistors: I = dV/R1 with dV ~ n (kT/q) ln 8 proportional to absolute
+# temperature, 4.5 uA at 27 C (pair_ratio at tt: 4.5 uA a branch at the PG of regulation).
+RING_I_27C = 4.5e-6
+RING_RUN_NS = 300      # the slowest ring (ss, -20 C) needs more periods than the 120 ns at tt
+
+
+def ring_current(temp_c):
+    return RING_I_27C * (temp_c + 273.15) / 300.15
+
 
 # (block, figure, low, high, where the budget comes from)
 BUDGETS = [
@@ -52,11 +65,12 @@ BUDGETS = [
     ("ts_amp", "i_amp_ua", None, 15.0, "I conv <= 15 uA (sec. 4)"),
     ("ts_amp", "abs_offset_mv", None, 5.0, "holds vres = vfast within 5 mV (the loop's correct state, R3)"),
     ("ts_core pair", "i_pair_ua", None, 30.0, "MA + MB <= 30 uA (ts_core I conv, sec. 4)"),
-    ("ts_core pair", "abs_ratio_pct", None, 0.1, "matched: |I_MB/I_MA - 1| <= 0.1 % without mismatch (project's reading)"),
+    ("ts_core pair", "abs_ratio_pct", None, 0.1, "matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading)"),
     ("ts_core ring", "f1_mhz", 1.0, None, "RO1 oscillates (sec. 4: five-stage ring)"),
     ("ts_core ring", "f2_mhz", 1.0, None, "RO2 oscillates"),
     ("ts_core ring", "i_rings_ua", None, 30.0, "RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4)"),
     ("ts_vmid + ts_lshift", "edge_loss_pct", None, 0.5, "fslow carries every edge of f2 (sec. 4: level shifter to VDD)"),
+    ("ts_vmid + ts_lshift", "f1_edge_loss_pct", None, 0.5, "f1's tap (RO1's load by design, sec. 4) toggles with every edge of f1"),
     ("ts_vmid + ts_lshift", "duty_pct", 30.0, 70.0, "fslow's high time 30..70 % (project's reading)"),
     ("ts_vmid + ts_lshift", "i_vmid_ua", None, 10.0, "ts_vmid I conv <= 10 uA (sec. 4)"),
     ("ts_vmid + ts_lshift", "i_ls_ua", None, 16.0, "two ts_lshift I conv <= 2 x 8 uA (sec. 4)"),
@@ -91,6 +105,8 @@ def derived(figs):
         out["i_rings_ua"] = figs["i_ro1_ua"] + figs["i_ro2_ua"]
     if "fslow_mhz" in figs and "f2_mhz" in figs and figs["f2_mhz"] > 0:
         out["edge_loss_pct"] = abs(figs["fslow_mhz"] / figs["f2_mhz"] - 1) * 100
+    if "f1ls_mhz" in figs and "f1_mhz" in figs and figs["f1_mhz"] > 0:
+        out["f1_edge_loss_pct"] = abs(figs["f1ls_mhz"] / figs["f1_mhz"] - 1) * 100
     return out
 
 
@@ -123,15 +139,17 @@ def header(mos, passive, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def deck(bench, head, params):
+def deck(bench, head, params, lines_replaced=None):
     """The bench's deck for plain ngspice: the header in place of signoff's, its own .include of
-    ts_core dropped (the header has it), and its .param values replaced by params."""
+    ts_core dropped (the header has it), its .param values replaced by params, and whole lines
+    replaced by lines_replaced ({old line: new line})."""
     with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
         lines = handle.read().splitlines()
     out = [lines[0], head.rstrip("\n")]
     for line in lines[1:]:
         if line.startswith(".include") and "ts_core.spice" in line:
             continue
+        line = (lines_replaced or {}).get(line, line)
         if line.startswith(".param"):
             for name, value in params.items():
                 line = re.sub(rf"\b{name}=\S+", f"{name}={value}", line)
@@ -180,8 +198,10 @@ def one_case(name, out_dir, spiceinit):
         figs.update(printed(log))
 
         folder = os.path.join(base, "ring_tap")
-        params = {"vfast0": vfast0, "vslow0": vslow0, "ibv0": f"{ibv:.4g}"}
-        run("ring_tap", folder, deck("ring_tap", head, params), spiceinit)
+        params = {"vfast0": vfast0, "vslow0": vslow0, "ibv0": f"{ibv:.4g}", "rfeed": "1e9",
+                  "ifeed": f"{ring_current(temp):.4g}"}
+        longer = {"tran 0.02n 120n": f"tran 0.02n {RING_RUN_NS}n"}
+        run("ring_tap", folder, deck("ring_tap", head, params, longer), spiceinit)
         wave = waves.read_wrdata(os.path.join(folder, "ring_tap.txt"), ring_tap.NAMES)
         figs.update(ring_tap.figures(wave, vdd))
     except waves.MeasureError as error:
@@ -217,7 +237,8 @@ def main(argv=None):
     print(text)
     failed = sum(line.endswith("FAIL |") or "FAIL (" in line for line in text.splitlines())
     print(f"crossings: {failed} figure(s) over budget or not measured")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
