@@ -55,8 +55,8 @@ Cfsb fslow_b 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
+save v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 tran 0.02n 120n
-wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
+wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 .endc
 .end

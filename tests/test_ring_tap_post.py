@@ -40,7 +40,7 @@ def made_wave(f1=200e6, f2=50e6, duty=0.55, vdd=1.2):
     _, fs = square(f2, duty, high=vdd, phase=0.1)
     _, f1ls = square(f1, 0.6, high=vdd)
     return {"time": t, "v(f1)": f1w, "v(f2)": f2w, "v(fslow)": fs, "v(f1ls)": f1ls,
-            "v(vmid)": np.full_like(t, 0.66), "v(vfast)": np.full_like(t, 0.68),
+            "v(vmid)": np.full_like(t, 0.66), "v(vfast)": np.full_like(t, 0.68), "v(vslow)": np.full_like(t, 0.45),
             "i(vmf)": np.full_like(t, 4e-6), "i(vmr)": np.full_like(t, 4.4e-6), "i(vms)": np.full_like(t, -1e-6),
             "i(vdv)": np.full_like(t, -7e-6), "i(vdl)": np.where(f1ls > 0.6, -8e-6, -4e-6)}
 
@@ -54,6 +54,7 @@ def test_figures_of_a_known_run():
     assert out["duty1_pct"] == pytest.approx(60, abs=0.5)
     assert out["f1ls_mhz"] == pytest.approx(200, rel=0.02)
     assert out["vmid_mv"] == pytest.approx(-20, abs=1e-6)
+    assert out["vslow_v"] == pytest.approx(0.45)
     assert out["i_ro1_ua"] == pytest.approx(4.0)
     assert out["i_ro2_ua"] == pytest.approx(3.4)      # 4.4 uA through R1, 1 uA of it back into vslow's source
     assert out["i_vmid_ua"] == pytest.approx(7.0)

@@ -7,13 +7,12 @@ Cases (supply, temperature, MOS corner, passives), after tt_reference (tt, 1.2 V
   ss_wcs         ss MOS with res and cap wcs, 1.2 V, 27 C
   ff_bcs         ff MOS with res and cap bcs, 1.2 V, 27 C
   ss_bcs, ff_wcs the same, passives the other way round
-Benches, in order (each run of a case feeds the next): bias_start (ts_bias); amp_offset (ts_amp,
-with the ib that bias_start gave in the same case); pair_ratio (ts_core's pair, PG at the value
-that ts_amp held); ring_tap (ts_core's rings with ts_vmid and both ts_lshift taps, with the ibv
-that bias_start gave, the rings fed currents as MA and MB feed them: see ring_current). For
-ts_amp and the pair, the ring supplies are bench sources at the converting state's voltages
-(vfast0, vslow0 below: tt's at 27 C, ss's and ff's corner estimates for the cold and hot cases),
-so those blocks are judged at a bias near, not at, the loop's.
+Benches, in order (each run of a case feeds the next): bias_start (ts_bias); ring_tap (ts_core's
+rings with ts_vmid and both ts_lshift taps, with the ibv that bias_start gave; the rings are fed
+currents as MA and MB feed them, see ring_current, and find their own supplies); amp_offset
+(ts_amp, with the ib that bias_start gave, its ring supplies held at the vfast and vslow that the
+rings found); pair_ratio (ts_core's pair at that vfast, PG at the value that ts_amp held). The
+loop itself is not closed: each block is judged at a bias near the loop's, not at it.
 
 Each figure is judged against its block's budget in the architecture (section 4: converting
 current, power-down current, function), or, where a line says so, against the project's own
@@ -34,15 +33,15 @@ import waves  # noqa: E402
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 CELLS = ["ring5", "ts_amp", "ts_bias", "ts_start", "ts_vmid", "ts_lshift"]
 
-# name: MOS corner, resistor and capacitor corner, supply (V), temperature (C), vfast0, vslow0 (V)
+# name: MOS corner, resistor and capacitor corner, supply (V), temperature (C)
 CASES = {
-    "tt_reference": ("tt", "typ", 1.2, 27, 0.68, 0.45),
-    "slow_cold": ("ss", "typ", 1.08, -20, 0.75, 0.40),
-    "fast_hot_low": ("ff", "typ", 1.08, 85, 0.55, 0.50),
-    "ss_wcs": ("ss", "wcs", 1.2, 27, 0.68, 0.45),
-    "ff_bcs": ("ff", "bcs", 1.2, 27, 0.68, 0.45),
-    "ss_bcs": ("ss", "bcs", 1.2, 27, 0.68, 0.45),
-    "ff_wcs": ("ff", "wcs", 1.2, 27, 0.68, 0.45),
+    "tt_reference": ("tt", "typ", 1.2, 27),
+    "slow_cold": ("ss", "typ", 1.08, -20),
+    "fast_hot_low": ("ff", "typ", 1.08, 85),
+    "ss_wcs": ("ss", "wcs", 1.2, 27),
+    "ff_bcs": ("ff", "bcs", 1.2, 27),
+    "ss_bcs": ("ss", "bcs", 1.2, 27),
+    "ff_wcs": ("ff", "wcs", 1.2, 27),
 }
 
 # The rings are fed currents here, as MA and MB feed them in the loop, so that each finds its own
@@ -172,7 +171,7 @@ def run(bench, folder, text, spiceinit):
 
 
 def one_case(name, out_dir, spiceinit):
-    mos, passive, vdd, temp, vfast0, vslow0 = CASES[name]
+    mos, passive, vdd, temp = CASES[name]
     head = header(mos, passive, vdd, temp)
     figs = {}
     base = os.path.join(out_dir, name)
@@ -189,6 +188,15 @@ def one_case(name, out_dir, spiceinit):
         figs["i_pd_na"] = -waves.mean(t, wave["i(vdd)"], bias_start.EDGE - 0.2e-6, bias_start.EDGE) * 1e9
         figs["ib_ua"], figs["ibv_ua"] = ib * 1e6, ibv * 1e6
 
+        folder = os.path.join(base, "ring_tap")
+        params = {"ibv0": f"{ibv:.4g}", "rfeed": "1e9", "ifeed": f"{ring_current(temp):.4g}"}
+        longer = {"tran 0.02n 120n": f"tran 0.02n {RING_RUN_NS}n"}
+        run("ring_tap", folder, deck("ring_tap", head, params, longer), spiceinit)
+        wave = waves.read_wrdata(os.path.join(folder, "ring_tap.txt"), ring_tap.NAMES)
+        figs.update(ring_tap.figures(wave, vdd))
+
+        # ts_amp and the pair at the ring supplies that the rings found
+        vfast0, vslow0 = f"{figs['vfast_v']:.4g}", f"{figs['vslow_v']:.4g}"
         params = {"vfast0": vfast0, "vslow0": vslow0, "ib0": f"{ib:.4g}"}
         log = run("amp_offset", os.path.join(base, "amp_offset"), deck("amp_offset", head, params), spiceinit)
         figs.update(printed(log))
@@ -196,14 +204,6 @@ def one_case(name, out_dir, spiceinit):
         params = {"vbus": vfast0, "pgbias": f"{figs['pg_v']:.5g}"}
         log = run("pair_ratio", os.path.join(base, "pair_ratio"), deck("pair_ratio", head, params), spiceinit)
         figs.update(printed(log))
-
-        folder = os.path.join(base, "ring_tap")
-        params = {"vfast0": vfast0, "vslow0": vslow0, "ibv0": f"{ibv:.4g}", "rfeed": "1e9",
-                  "ifeed": f"{ring_current(temp):.4g}"}
-        longer = {"tran 0.02n 120n": f"tran 0.02n {RING_RUN_NS}n"}
-        run("ring_tap", folder, deck("ring_tap", head, params, longer), spiceinit)
-        wave = waves.read_wrdata(os.path.join(folder, "ring_tap.txt"), ring_tap.NAMES)
-        figs.update(ring_tap.figures(wave, vdd))
     except waves.MeasureError as error:
         figs["error"] = str(error)
     return figs

@@ -7,7 +7,8 @@ fslow_mhz: the tap's output on f2, sliced at VDD/2.
 duty_pct, duty1_pct: the time that fslow and f1's tap output spend above VDD/2, over the time
 (duty1_pct only when f1's tap passes every edge cleanly; f1ls_mhz counts its rising edges over
 the window, so that a tap that drops edges shows it).
-vmid_mv: mean vmid - mean vfast.
+vmid_mv: mean vmid - mean vfast. vfast_v, vslow_v: the ring supplies' means (set by the bench's
+sources, or found by the rings themselves when they are fed currents).
 Currents (uA, averaged from the first to the last rising edge of f2 in the window): i_ro1_ua =
 RO1's (the meter into vfast); i_ro2_ua = RO2's (the meters into vres, through R1, and into
 vslow); i_vmid_ua = ts_vmid's supply; i_ls_ua = the two taps' supply (both drawn from bench sources).
@@ -23,7 +24,7 @@ import waves  # noqa: E402
 
 READ_FROM = 20e-9      # s: the rings start at once from the .ic; the taps slice from the first periods
 PERIOD_SPREAD = 0.25   # a period this far off the median one is a missed or extra edge, not jitter
-NAMES = ["v(f1)", "v(f2)", "v(fslow)", "v(f1ls)", "v(vmid)", "v(vfast)",
+NAMES = ["v(f1)", "v(f2)", "v(fslow)", "v(f1ls)", "v(vmid)", "v(vfast)", "v(vslow)",
          "i(vmf)", "i(vmr)", "i(vms)", "i(vdv)", "i(vdl)"]
 
 
@@ -79,6 +80,8 @@ def figures(wave, vdd):
     def drawn(name):
         return -waves.mean(t, wave[name], first, last) * 1e6
 
+    out["vfast_v"] = waves.mean(t, wave["v(vfast)"], first, last)
+    out["vslow_v"] = waves.mean(t, wave["v(vslow)"], first, last)
     out["i_ro1_ua"] = -drawn("i(vmf)")      # a meter's current runs into the port: drawn by the ring
     out["i_ro2_ua"] = -drawn("i(vmr)") - drawn("i(vms)")
     out["i_vmid_ua"] = drawn("i(vdv)")
