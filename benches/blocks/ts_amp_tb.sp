@@ -89,7 +89,10 @@ while k < 5
   let const.k = const.k + 1
 end
 
-* idle current
+* idle current; the AC load's ring supplies go to 0 V first, so that ts_core's rings do not run
+alter vdla dc = 0
+alter vdlb dc = 0
+alter vcs dc = 0
 tran 2n 5u 0 5n
 meas tran i1 avg i(vddc1) from=3u to=5u
 meas tran o1 avg i(vpu1) from=3u to=5u
