@@ -10,6 +10,7 @@
 * the rings, is in the configuration's bench ring_tap.
 * Run time at tt: about 3 s (1 thread).
 .include corner.spice
+.csparam vsup={vsup}
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vsup}

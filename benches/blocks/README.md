@@ -30,3 +30,8 @@ netlists) and one log a deck.
    duty measure then stopped the whole run. Cause of the stop: duty1 was required. Fix: ring_tap
    counts f1's tap edges (f1ls_mhz) and gives duty1_pct only when the tap is clean; the crossings
    judge the lost edges. The tap itself is not mended here (listed in the crossings table).
+6. ts_vmid_tb's power-down part stopped with "&vsup: no such variable" (in the first cut too:
+   `alter Vdd dc=$&vsup` reads a vector, and vsup was a .param only). Fix: `.csparam vsup={vsup}`.
+7. ts_amp_tb ran minutes instead of seconds once its AC load was ts_core through its ports: the
+   core's rings ran through the 5 us idle transient. Fix: the load's ring supplies are altered to
+   0 V before that transient.
