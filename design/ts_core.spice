@@ -7,10 +7,12 @@
 * Operating point at tt, 1.2 V, 27 C (run core_ideal in docs/design-notes.md): about 4.3 uA a
 * branch, vfast = vres ~ 0.68 V, vslow ~ 0.45 V, f_slow ~ 58 MHz, f1 ~ 230 MHz.
 .subckt ts_core vdd vss pg vfast vres vslow f1 f2
-* W/L 4/2: saturation at Vsd >= 0.3 V (1.08 V supply, vfast 0.75 V cold); L = 2u for output
-* resistance (the loop gain's R1 + r2 - r1 term needs rds >> 50 kohm) and for matching of MA/MB.
-XMA vfast pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1
-XMB vres pg vdd vdd sg13_lv_pmos w=4u l=2u ng=2 m=1
+* W/L 16/2 (4x the first cut's 4/2, with the rings and 1/R1): the same Vgs and saturation margin
+* (Vsd >= 0.3 V at 1.08 V supply, vfast 0.75 V cold) at 4x the current; L = 2u for output
+* resistance (the loop gain's R1 + r2 - r1 term needs rds >> R1, about 13 kohm) and for matching.
+* Two fingers of 8u each, interdigitated A B B A with dummies (layout/ts_core.tcl).
+XMA vfast pg vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=1
+XMB vres pg vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=1
 * RO1: one ring; f1 is its node n1.
 XRO1 vfast vss f1 a2 a3 a4 a5 ring5
 * RO2: eight rings, nodes tied (eight mismatch draws, not m = 8); f2 is the tied node n1.
@@ -22,14 +24,17 @@ XRO2e vslow vss f2 b2 b3 b4 b5 ring5
 XRO2f vslow vss f2 b2 b3 b4 b5 ring5
 XRO2g vslow vss f2 b2 b3 b4 b5 ring5
 XRO2h vslow vss f2 b2 b3 b4 b5 ring5
-* R1: rppd 0.5u x 100u in all, about 52 kohm (261 ohm/sq with heads); sets I ~ (vfast - vslow)/R1,
-* so f_slow ~ 58 MHz at tt (86u gave 70 MHz, 115u 48 MHz). Drawn as five straight 20u segments in
-* series joined on Metal1 (layout/ts_core.tcl), so the schematic has the same five, heads included.
-XR1a vres r1a vss rppd w=0.5u l=10u m=1 b=0
-XR1b r1a r1b vss rppd w=0.5u l=10u m=1 b=0
-XR1c r1b r1c vss rppd w=0.5u l=10u m=1 b=0
-XR1d r1c r1d vss rppd w=0.5u l=10u m=1 b=0
-XR1e r1d vslow vss rppd w=0.5u l=10u m=1 b=0
+* R1: rppd 0.5u x 25u in all, about 13 kohm (261 ohm/sq with heads); sets I ~ (vfast - vslow)/R1.
+* A quarter of the schematic design's 0.5u x 100u (52 kohm, f_slow ~ 58 MHz with 0.3u/0.6u rings and
+* no wiring; the first drawn cut had 50u against the wiring): with the 4x wider rings and MA/MB,
+* 4x the current at the same node voltages, against about the same tie wiring.
+* Drawn as five straight 5u segments in series joined on Metal1 (layout/ts_core.tcl), so the
+* schematic has the same five, heads included.
+XR1a vres r1a vss rppd w=0.5u l=5u m=1 b=0
+XR1b r1a r1b vss rppd w=0.5u l=5u m=1 b=0
+XR1c r1b r1c vss rppd w=0.5u l=5u m=1 b=0
+XR1d r1c r1d vss rppd w=0.5u l=5u m=1 b=0
+XR1e r1d vslow vss rppd w=0.5u l=5u m=1 b=0
 * Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~100 fF, C_slow ~50 fF to VSS, C_pg ~200 fF
 * to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole.
 XCF vfast vss cap_cmim w=8.2u l=8.2u m=1

@@ -66,37 +66,45 @@ proc label_on {layer x y text} {
 }
 
 # ==== ring5: one five-stage ring ===========================================================
-# Stage k (k = 1..5) at x = 1 + 2 (k - 1): NMOS (origin y 1.5) under PMOS (origin y 4.3).
+# Stage k (k = 1..5) at x = 1 + 2 (k - 1): NMOS (origin y 1.95) under PMOS (origin y 6.1), one
+# finger each (W/L 1.2/0.5 and 2.4/0.5): a taller cell rather than two fingers, so that the cell
+# keeps its 10.6 um width and the row ties their length; only the Metal5 verticals grow.
 # Each device's right terminal is the stage output, its left terminal the source.
 # Output column on Metal2 (x + 0.29 .. x + 0.59), gate column on Metal1 (x +- 0.23).
-# n(k+1) strap on Metal2 at y 3.2; n1 feedback on Metal3 at y 2.4; each node rises on a Metal3
-# stub to its row tie at y 3.5 (n1), 4.5, 5.5, 6.5, 7.5 (n5), where the array drops a Via3. The ties
-# are 1 um apart and 0.2 um wide. Extracted wiring on each of RO2's nodes: about 60 fF with ties
-# 0.3 um wide at 0.6 um (f_slow 15 MHz at tt), 37 to 43 fF as drawn (20.5 MHz); the schematic
-# estimate was 2.5 fF (52 MHz). Still too much: see the hand-back report.
+# n(k+1) strap on Metal2 at y 4.1; n1 feedback on Metal3 at y 3.3; each node rises on a Metal3
+# stub to its row tie at y 4.5 (n1), 5.8, 7.1, 8.4, 9.7 (n4), where the array drops a Via3. The
+# ties are 1.3 um apart and 0.2 um wide, in the order n1 n3 n5 n2 n4 (neighbours nearly in phase).
+# Extracted wiring on each of RO2's nodes with the 0.3/0.6 um rings: about 60 fF with ties 0.3 um
+# wide at 0.6 um, 37 to 43 fF at 1 um (f_slow 25.5 MHz at tt against 50 MHz in the schematic);
+# the rings are 4x wider since, so that their drive, not the wiring, sets f_slow again.
 set editcell ring5
 load ring5 -silent
-set yN 1.5
-set yP 4.3
-set ys 3.2
-set yf 2.4
-array set ytie {1 3.5 3 4.5 5 5.5 2 6.5 4 7.5}
+set wn 1.2
+set wp 2.4
+set yN 1.95
+set yP 6.1
+set ys 4.1
+set yf 3.3
+# the generators' gate contacts: NMOS top one at yN + wn/2 + 0.045 .. + 0.16, PMOS bottom one
+# at yP - wp/2 - 0.205 .. - 0.045; drain Metal2 from yN - wn/2 - 0.065 to yP + wp/2 + 0.065
+set gN [expr {$wn / 2.0 + 0.045}]
+set gP [expr {$wp / 2.0 + 0.045}]
+set yrail [expr {$yP + $wp / 2.0 + 4.05}]
+array set ytie {1 4.5 3 5.8 5 7.1 2 8.4 4 9.7}
 for {set k 1} {$k <= 5} {incr k} {
     set x [expr {1.0 + 2.0 * ($k - 1)}]
-    # NMOS W/L 0.3/0.5 and PMOS 0.6/0.5 as in design/xschem/ring5.sch; gate contact on the
+    # NMOS W/L 1.2/0.5 and PMOS 2.4/0.5 as in design/xschem/ring5.sch; gate contact on the
     # side facing the other device only, no Via1 on gate or source (room for the columns).
-    device sg13_lv_nmos xmn$k $x $yN w 0.3 l 0.5 nf 1 botc 0 viagate 0 viadrn 0
-    device sg13_lv_pmos xmp$k $x $yP w 0.6 l 0.5 nf 1 topc 0 viagate 0 viadrn 0
+    device sg13_lv_nmos xmn$k $x $yN w $wn l 0.5 nf 1 botc 0 viagate 0 viadrn 0
+    device sg13_lv_pmos xmp$k $x $yP w $wp l 0.5 nf 1 topc 0 viagate 0 viadrn 0
     load ring5
-    # gate column: NMOS gate contact (y 1.695..1.855) up to PMOS gate contact (3.795..3.955)
-    rect metal1 [expr {$x - 0.23}] [expr {$yN + 0.195}] [expr {$x + 0.23}] [expr {$yP - 0.345}]
-    # NMOS drain Metal1 grown downwards to the minimum area (M1.d)
-    rect metal1 [expr {$x + 0.29}] [expr {$yN - 0.5}] [expr {$x + 0.59}] [expr {$yN + 0.01}]
+    # gate column: NMOS gate contact up to PMOS gate contact
+    rect metal1 [expr {$x - 0.23}] [expr {$yN + $gN}] [expr {$x + 0.23}] [expr {$yP - $gP}]
     # output column on Metal2, over both right terminals
-    rect metal2 [expr {$x + 0.29}] [expr {$yN - 0.24}] [expr {$x + 0.59}] [expr {$yP + 0.365}]
+    rect metal2 [expr {$x + 0.29}] [expr {$yN - $wn / 2.0 - 0.065}] [expr {$x + 0.59}] [expr {$yP + $wp / 2.0 + 0.065}]
     # sources to the rails on Metal1
     rect metal1 [expr {$x - 0.57}] 0.25 [expr {$x - 0.31}] [expr {$yN - 0.015}]
-    rect metal1 [expr {$x - 0.57}] [expr {$yP - 0.135}] [expr {$x - 0.31}] 8.65
+    rect metal1 [expr {$x - 0.57}] [expr {$yP - 0.135}] [expr {$x - 0.31}] [expr {$yrail + 0.25}]
     if {$k > 1} {
         # n(k) arrives from stage k-1 on a Metal2 strap; Via1 on a Metal1 tab left of the gate
         set xo [expr {$x - 2.0 + 0.29}]
@@ -117,18 +125,19 @@ vias [expr {$x1 - 0.45}] $yf 1 3
 rect metal3 [expr {$x1 - 0.65}] [expr {$yf - 0.15}] [expr {$x5 + 1.15}] [expr {$yf + 0.15}]
 pad via2 [expr {$x5 + 0.44}] $yf 0.26
 rect metal3 [expr {$x5 + 0.85}] [expr {$yf - 0.15}] [expr {$x5 + 1.15}] [expr {$ytie(1) + 0.2}]
-# rails: vss at the bottom over a substrate tie, vsup at the top over an n-well tie
+# rails: vss at the bottom over a substrate tie, vsup (y 11.35) at the top over an n-well tie;
+# the n-well starts 0.5 um under the PMOS diffusion and ends 0.3 um over the rail
 rect metal1 0 0 10.6 0.5
 rect psd 0.3 0.1 10.3 0.4
 rect psc 0.4 0.17 10.2 0.33
-rect nwell 0 3.6 10.0 9.2
-rect metal1 0 8.4 10.0 8.9
-rect nsd 0.3 8.5 9.7 8.8
-rect nsc 0.4 8.57 9.6 8.73
+rect nwell 0 [expr {$yP - $wp / 2.0 - 0.4}] 10.0 [expr {$yrail + 0.55}]
+rect metal1 0 [expr {$yrail - 0.25}] 10.0 [expr {$yrail + 0.25}]
+rect nsd 0.3 [expr {$yrail - 0.15}] 9.7 [expr {$yrail + 0.15}]
+rect nsc 0.4 [expr {$yrail - 0.08}] 9.6 [expr {$yrail + 0.08}]
 # the cell's own port names (the array ties them)
 load ring5
 label_on metal1 0.2 0.25 vss
-label_on metal1 0.2 8.65 vsup
+label_on metal1 0.2 $yrail vsup
 label_on metal3 [expr {$x5 + 1.0}] $ytie(1) n1
 for {set k 2} {$k <= 5} {incr k} {
     label_on metal3 [expr {2.0 * ($k - 1)}] $ytie($k) n$k
@@ -138,9 +147,10 @@ for {set k 2} {$k <= 5} {incr k} {
 set editcell ts_core
 load ts_core
 set px 13.0
-set py 10.5
-# everything above the array sits U higher than in the first cut (rows of 8.5 um, cells of 7.2 um)
-set U 6.0
+set py 13.2
+# everything above the array sits U higher than in the first cut (rows of 8.5 um, cells of 7.2 um):
+# 6 um for the cells of 9.2 um at 10.5 um, 8.1 um more for the 4x wider rings (11.9 at 13.2)
+set U 14.1
 set cw 10.6
 # rows 0..2 bottom to top, columns 0..2 left to right; (1, 1) is RO1
 for {set r 0} {$r < 3} {incr r} {
@@ -151,8 +161,8 @@ for {set r 0} {$r < 3} {incr r} {
     }
 }
 load ts_core
-# Metal4 segments over every cell: the five node ties and the supply (y 8.65)
-array set ytie {1 3.5 3 4.5 5 5.5 2 6.5 4 7.5 6 8.65}
+# Metal4 segments over every cell: the five node ties and the supply (y 11.35)
+array set ytie {1 4.5 3 5.8 5 7.1 2 8.4 4 9.7 6 11.35}
 set xl(1) -1.0; set xl(3) -1.8; set xl(5) -2.6; set xl(2) -3.4; set xl(4) -4.2; set xl(6) -5.0
 set xmax [expr {2 * $px + $cw}]
 for {set j 1} {$j <= 6} {incr j} { set xr($j) [expr {$xmax - $xl($j)}] }
@@ -191,10 +201,10 @@ for {set j 1} {$j <= 6} {incr j} {
 # RO1's exits on Metal5: vfast from its supply segment (x 18.3), f1 from its n1 segment (x 16.0)
 set xc1 $px
 set yc1 $py
-vias [expr {$xc1 + 5.3}] [expr {$yc1 + 8.65}] 4 5
-rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + 8.45}] [expr {$xc1 + 5.5}] [expr {$U + 26.45}]
-vias [expr {$xc1 + 3.0}] [expr {$yc1 + 3.5}] 4 5
-rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + 3.3}] [expr {$xc1 + 3.2}] [expr {$U + 26.0}]
+vias [expr {$xc1 + 5.3}] [expr {$yc1 + $ytie(6)}] 4 5
+rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + $ytie(6) - 0.2}] [expr {$xc1 + 5.5}] [expr {$U + 26.45}]
+vias [expr {$xc1 + 3.0}] [expr {$yc1 + $ytie(1)}] 4 5
+rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + $ytie(1) - 0.2}] [expr {$xc1 + 3.2}] [expr {$U + 26.0}]
 # vss: row rails joined across the row (substrate tie under them), side verticals, a top rail
 for {set r 0} {$r < 3} {incr r} {
     set y0 [expr {$r * $py}]
@@ -211,19 +221,22 @@ rect metal1 [expr {$xmax + 0.3}] 0 [expr {$xmax + 0.8}] [expr {$U + 25.1}]
 rect metal1 -0.8 [expr {$U + 24.6}] [expr {$xmax + 0.8}] [expr {$U + 25.1}]
 
 # ==== MA / MB: A B B A on one diffusion, a dummy on each side ============================
-# W/L 4/2 each as design/ts_core.spice: two fingers of 2/2 (the generator's w is per finger),
+# W/L 16/2 each as design/ts_core.spice: two fingers of 8/2 (the generator's w is per finger),
 # common centroid. Columns c0..c4 at x 32.24 + 2.38 i: c0 and c4 vfast (MA's drain), c1 and c3
-# vdd, c2 vres (MB's drain). The dummies (one 2/2 finger each, own diffusion 0.5 um away) have
+# vdd, c2 vres (MB's drain). The dummies (one 8/2 finger each, own diffusion 0.5 um away) have
 # gate, source and drain on vdd: shorted devices that LVS drops, there only to keep the edges alike.
+# Fingers 8 um tall rather than eight fingers of 4 um: the block keeps its width beside R1.
 set xm 37.0
 set ym [expr {$U + 35.0}]
-device sg13_lv_pmos xmab $xm $ym w 2 l 2 nf 4 viagate 0 viasrc 0 viadrn 0
+set wf 8.0
+set hf [expr {$wf / 2.0}]
+device sg13_lv_pmos xmab $xm $ym w $wf l 2 nf 4 viagate 0 viasrc 0 viadrn 0
 foreach {side} {-1 1} {
     set xd($side) [expr {$xm + $side * 6.75}]
-    device sg13_lv_pmos xmd$side $xd($side) $ym w 2 l 2 nf 1 viagate 0 viasrc 0 viadrn 0
+    device sg13_lv_pmos xmd$side $xd($side) $ym w $wf l 2 nf 1 viagate 0 viasrc 0 viadrn 0
 }
 load ts_core
-rect nwell 28.3 [expr {$ym - 2.8}] 45.7 [expr {$ym + 2.0}]
+rect nwell 28.3 [expr {$ym - $hf - 1.8}] 45.7 [expr {$ym + $hf + 1.0}]
 for {set i 0} {$i <= 4} {incr i} { set col($i) [expr {$xm - 4.76 + 2.38 * $i}] }
 # straps on Metal2 across the columns: vdd at ym - 0.6, vfast at ym, vres at ym + 0.6
 set yvdd [expr {$ym - 0.6}]
@@ -240,14 +253,14 @@ foreach side {-1 1} {
     colvia [expr {$xd($side) + 1.19}] $yvdd
 }
 # gates of the four fingers (pg) joined over their top contacts
-rect metal1 [expr {$xm - 4.55}] [expr {$ym + 1.14}] [expr {$xm + 4.55}] [expr {$ym + 1.6}]
+rect metal1 [expr {$xm - 4.55}] [expr {$ym + $hf + 0.14}] [expr {$xm + 4.55}] [expr {$ym + $hf + 0.6}]
 # dummy gates (bottom contacts) down to a vdd strap over the n-well tie
-set yb0 [expr {$ym - 2.3}]
+set yb0 [expr {$ym - $hf - 1.3}]
 rect metal1 28.8 $yb0 46.1 [expr {$yb0 + 0.4}]
 rect nsd 29.2 [expr {$yb0 + 0.05}] 44.8 [expr {$yb0 + 0.35}]
 rect nsc 29.3 [expr {$yb0 + 0.12}] 44.7 [expr {$yb0 + 0.28}]
 foreach side {-1 1} {
-    rect metal1 [expr {$xd($side) - 0.5}] [expr {$yb0 + 0.4}] [expr {$xd($side) + 0.5}] [expr {$ym - 1.14}]
+    rect metal1 [expr {$xd($side) - 0.5}] [expr {$yb0 + 0.4}] [expr {$xd($side) + 0.5}] [expr {$ym - $hf - 0.14}]
 }
 rect metal2 45.5 $yb0 45.9 [expr {$yvdd + 0.15}]
 pad via1 45.7 [expr {$yb0 + 0.2}] 0.26
@@ -263,7 +276,7 @@ rect metal2 52.8 21.7 53.2 [expr {$yvres + 0.15}]
 # 5 x R1L um = the schematic's five segments (design/ts_core.spice); bar 0 (CntB.h1), no guard
 # ring (the row's substrate tie runs under the heads' side). seg0 (x 53) top end is vres, seg4
 # (x 45) bottom end is vslow. The top heads stay at y 22.24 whatever the length.
-set r1l 10.0
+set r1l 5.0
 set h [expr {$r1l / 2.0}]
 set yr [expr {22.0 - $h}]
 for {set i 0} {$i < 5} {incr i} {
@@ -292,7 +305,7 @@ vias $xr(6) [expr {$yr - $h - 0.24}] 4 5
 # over vss) at the left; C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
 device cap_cmim xcf 18.3 [expr {$U + 32.2}] w 8.2 l 8.2
 device cap_cmim xcs 4.0 [expr {$U + 31.0}] w 5.8 l 5.8
-device cap_cmim xcpg 37.0 [expr {$U + 45.0}] w 11.5 l 11.5
+device cap_cmim xcpg 37.0 [expr {$U + 48.0}] w 11.5 l 11.5
 load ts_core
 # C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
 topvia 18.3 [expr {$U + 26.0}]
@@ -306,11 +319,11 @@ rect metal6 1.3 [expr {$U + 25.1}] 4.0 [expr {$U + 30.0}]
 rect metal5 6.3 [expr {$U + 24.45}] 7.5 [expr {$U + 27.6}]
 vias 6.9 [expr {$U + 24.85}] 1 5
 # C_pg: bottom plate (pg) down to the gate strap; top plate (vdd) to the vdd strap
-set ypg [expr {$ym + 1.37}]
-rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 [expr {$U + 38.8}]
+set ypg [expr {$ym + $hf + 0.37}]
+rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 [expr {$U + 41.8}]
 vias 37.0 $ypg 1 5
-rect metal6 42.0 [expr {$U + 44.0}] 47.8 [expr {$U + 46.0}]
-rect metal6 46.0 [expr {$yvdd - 0.9}] 47.8 [expr {$U + 46.0}]
+rect metal6 42.0 [expr {$U + 47.0}] 47.8 [expr {$U + 49.0}]
+rect metal6 46.0 [expr {$yvdd - 0.9}] 47.8 [expr {$U + 49.0}]
 topvia 46.9 $yvdd
 vias 46.9 $yvdd 2 5
 

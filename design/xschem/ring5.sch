@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ring5: five-stage inverter ring, supplied by its current source through vsup} -200 -300 0 0 0.3 0.3 {}
-T {Every node is a port so that RO2's eight copies can tie their corresponding nodes.} -200 -275 0 0 0.3 0.3 {}
+T {Every node is a port so that RO2's eight copies can tie their corresponding nodes. Junction areas: the kit computes them from w and ng (as = 0).} -200 -275 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vsup}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=n1}
@@ -18,19 +18,19 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
+w=1.2u
 l=0.5u}
 C {lab_pin.sym} 220 170 0 0 {name=l8 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 180 200 0 1 {name=l9 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 220 230 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {0.3/0.5: 0.57 uA at 56 MHz from 0.45 V at tt; L 0.5 for matching} 260 180 0 0 0.2 0.2 {}
+T {1.2/0.5: 4x the drive of 0.3/0.5 against RO2's drawn tie wiring (about 40 fF a node, more than the rings' own); L 0.5 for matching} 260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.6u
+w=2.4u
 l=0.5u}
 C {lab_pin.sym} 620 230 0 0 {name=l12 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 580 200 0 1 {name=l13 sig_type=std_logic lab=n1}
@@ -42,7 +42,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
+w=1.2u
 l=0.5u}
 C {lab_pin.sym} 1020 170 0 0 {name=l16 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 980 200 0 1 {name=l17 sig_type=std_logic lab=n2}
@@ -54,7 +54,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.6u
+w=2.4u
 l=0.5u}
 C {lab_pin.sym} 1420 230 0 0 {name=l20 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1380 200 0 1 {name=l21 sig_type=std_logic lab=n2}
@@ -66,7 +66,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
+w=1.2u
 l=0.5u}
 C {lab_pin.sym} 220 370 0 0 {name=l24 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 180 400 0 1 {name=l25 sig_type=std_logic lab=n3}
@@ -78,7 +78,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.6u
+w=2.4u
 l=0.5u}
 C {lab_pin.sym} 620 430 0 0 {name=l28 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 580 400 0 1 {name=l29 sig_type=std_logic lab=n3}
@@ -90,7 +90,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
+w=1.2u
 l=0.5u}
 C {lab_pin.sym} 1020 370 0 0 {name=l32 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 980 400 0 1 {name=l33 sig_type=std_logic lab=n4}
@@ -102,7 +102,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.6u
+w=2.4u
 l=0.5u}
 C {lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1380 400 0 1 {name=l37 sig_type=std_logic lab=n4}
@@ -114,7 +114,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
+w=1.2u
 l=0.5u}
 C {lab_pin.sym} 220 570 0 0 {name=l40 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 180 600 0 1 {name=l41 sig_type=std_logic lab=n5}
@@ -126,7 +126,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.6u
+w=2.4u
 l=0.5u}
 C {lab_pin.sym} 620 630 0 0 {name=l44 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 580 600 0 1 {name=l45 sig_type=std_logic lab=n5}
