@@ -35,10 +35,11 @@ XR1b r1a r1b vss rppd w=0.5u l=5u m=1 b=0
 XR1c r1b r1c vss rppd w=0.5u l=5u m=1 b=0
 XR1d r1c r1d vss rppd w=0.5u l=5u m=1 b=0
 XR1e r1d vslow vss rppd w=0.5u l=5u m=1 b=0
-* Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~100 fF, C_slow ~50 fF to VSS, C_pg ~200 fF
-* to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole.
-XCF vfast vss cap_cmim w=8.2u l=8.2u m=1
-XCS vslow vss cap_cmim w=5.8u l=5.8u m=1
+* Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~200 fF, C_slow ~100 fF to VSS, C_pg ~200 fF
+* to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole. C_fast and
+* C_slow have twice the first cut's area: the 4x wider rings draw 4x the supply current.
+XCF vfast vss cap_cmim w=11.6u l=11.6u m=1
+XCS vslow vss cap_cmim w=8.2u l=8.2u m=1
 XCPG vdd pg cap_cmim w=11.5u l=11.5u m=1
 * Estimated wire loads for the schematic-level benches (the drawn core's extraction replaces them;
 * the LVS schematic build/core/ts_core.spice is this file without them, see the Makefile): the

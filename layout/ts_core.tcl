@@ -301,10 +301,11 @@ rect metal4 [expr {$xr(6) - 0.2}] [expr {$yr - $h - 0.44}] [expr {$xseg(4) + 0.2
 vias $xr(6) [expr {$yr - $h - 0.24}] 4 5
 
 # ==== decoupling: cap_cmim (top plate first in design/ts_core.spice) =======================
-# C_fast 8.2 x 8.2 um (vfast over vss) centred over RO1's exit; C_slow 5.8 x 5.8 um (vslow
-# over vss) at the left; C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
-device cap_cmim xcf 18.3 [expr {$U + 32.2}] w 8.2 l 8.2
-device cap_cmim xcs 4.0 [expr {$U + 31.0}] w 5.8 l 5.8
+# C_fast 11.6 x 11.6 um (vfast over vss) centred over RO1's exit; C_slow 8.2 x 8.2 um (vslow
+# over vss) at the left; both twice the first cut's area for the rings' 4x supply current, their
+# lower edges where they were (y U + 28.1). C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
+device cap_cmim xcf 18.3 [expr {$U + 33.9}] w 11.6 l 11.6
+device cap_cmim xcs 4.0 [expr {$U + 32.2}] w 8.2 l 8.2
 device cap_cmim xcpg 37.0 [expr {$U + 48.0}] w 11.5 l 11.5
 load ts_core
 # C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
@@ -312,10 +313,10 @@ topvia 18.3 [expr {$U + 26.0}]
 rect metal6 17.4 [expr {$U + 25.1}] 19.2 [expr {$U + 30.0}]
 rect metal5 13.6 [expr {$U + 24.45}] 14.8 [expr {$U + 27.6}]
 vias 14.2 [expr {$U + 24.85}] 1 5
-# C_slow: top plate from the left vslow vertical, bottom plate down to the vss rail
+# C_slow: top plate from the left vslow vertical (one TopMetal1 block up into the plate: no
+# notch under TM1.b's 1.64 um), bottom plate down to the vss rail
 topvia $xl(6) [expr {$U + 26.0}]
-rect metal6 [expr {$xl(6) - 0.9}] [expr {$U + 25.1}] 4.0 [expr {$U + 26.9}]
-rect metal6 1.3 [expr {$U + 25.1}] 4.0 [expr {$U + 30.0}]
+rect metal6 [expr {$xl(6) - 0.9}] [expr {$U + 25.1}] 4.0 [expr {$U + 30.0}]
 rect metal5 6.3 [expr {$U + 24.45}] 7.5 [expr {$U + 27.6}]
 vias 6.9 [expr {$U + 24.85}] 1 5
 # C_pg: bottom plate (pg) down to the gate strap; top plate (vdd) to the vdd strap
