@@ -4,14 +4,19 @@
 # Writes build/layout/ts_core.mag (with its subcells) and build/layout/ts_core.gds.
 #
 # Floorplan (um, origin at the lower left of the ring array):
-#   - ring5, drawn once: five inverters, PMOS row over NMOS row, wired on Metal1 to Metal3.
-#   - a 3 x 3 array of ring5 at a pitch of 13 x 10.5 um; RO1 is the centre cell, RO2 the eight
+#   - ring5, drawn once: five inverters (NMOS 1.2/0.5, PMOS 2.4/0.5, one finger each), PMOS row
+#     over NMOS row, wired on Metal1 to Metal3; 10.6 x 11.9 um.
+#   - a 3 x 3 array of ring5 at a pitch of 13 x 13.2 um; RO1 is the centre cell, RO2 the eight
 #     around it. Every cell carries the same Metal4 segments: one for each node n1..n5 and one
 #     for its supply. RO2's segments join across the gaps and, at both sides of the array, onto
 #     Metal5 verticals (n1..n5, vslow), so the ties are symmetric about the centre. RO1's
 #     segments end short of its neighbours; its supply (vfast) and n1 (f1) leave on Metal5.
-#   - above the array: C_slow (left), C_fast (centre, over RO1's exit), MA/MB (right) with
-#     C_pg over them; R1 to the right of the array.
+#   - above the array: C_slow (left), C_fast (centre, over RO1's exit), MA/MB (16/2 each, two
+#     8 um fingers, A B B A with dummies; right) with C_pg over them; R1 (five 0.5 x 5 um rppd)
+#     to the right of the array.
+# Sizes: the rings, MA/MB and 1/R1 are 4x the schematic design's, so that the rings' drive, and
+# not the ties' wiring (about 45 fF on each of RO2's nodes), sets f_slow: with 0.3/0.6 um rings
+# the drawn core ran at 25.5 MHz at tt against 50 MHz in the schematic.
 # Layers: M1-M3 inside the rings, M4 row ties, M5 column ties and exits, TopMetal1 to the MIM
 # top plates (the first terminal of each cap_cmim in design/ts_core.spice).
 
@@ -76,7 +81,8 @@ proc label_on {layer x y text} {
 # ties are 1.3 um apart and 0.2 um wide, in the order n1 n3 n5 n2 n4 (neighbours nearly in phase).
 # Extracted wiring on each of RO2's nodes with the 0.3/0.6 um rings: about 60 fF with ties 0.3 um
 # wide at 0.6 um, 37 to 43 fF at 1 um (f_slow 25.5 MHz at tt against 50 MHz in the schematic);
-# the rings are 4x wider since, so that their drive, not the wiring, sets f_slow again.
+# the rings are 4x wider since, so that their drive, not the wiring, sets f_slow again. As drawn
+# now: 43 to 48 fF a node (the Metal5 verticals are 5.4 um longer), f_slow 44.8 MHz at tt.
 set editcell ring5
 load ring5 -silent
 set wn 1.2
