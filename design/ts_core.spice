@@ -4,8 +4,11 @@
 * to vslow). With vres held equal to vfast by ts_amp, I = (vfast - vslow)/R1 and
 * f_slow = I/(8 C_r vslow): the bandgap-like loop with rings in place of the BJTs.
 * Ports: vdd vss pg vfast vres vslow f1 f2 (f1: a node of RO1, f2: a node of RO2).
-* Operating point at tt, 1.2 V, 27 C (run core_ideal in docs/design-notes.md): about 4.3 uA a
-* branch, vfast = vres ~ 0.68 V, vslow ~ 0.45 V, f_slow ~ 58 MHz, f1 ~ 230 MHz.
+* Operating point at tt, 1.2 V, 27 C, the drawn core extracted in benches/core.sp's loop (averages
+* over 1.5..2 us): about 17.9 uA a branch (R1 13.4 kohm), vfast = vres ~ 0.69 V, vslow ~ 0.45 V,
+* PG ~ 0.62 V, f_slow ~ 44.6 MHz, f1 ~ 198 MHz. (The schematic design with 0.3u/0.6u rings, 4x
+* smaller devices and 4x R1, had about 4.3 uA a branch at the same voltages, f_slow ~ 58 MHz with
+* no wiring: run core_ideal in docs/design-notes.md.)
 .subckt ts_core vdd vss pg vfast vres vslow f1 f2
 * W/L 16/2 (4x the first cut's 4/2, with the rings and 1/R1): the same Vgs and saturation margin
 * (Vsd >= 0.3 V at 1.08 V supply, vfast 0.75 V cold) at 4x the current; L = 2u for output

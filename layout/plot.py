@@ -7,7 +7,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 820  # pixels; the core is about 62 x 57 um
+WIDTH, HEIGHT = 900, 1010  # pixels; the core is about 61 x 68 um
 
 
 def main(gds, png):
