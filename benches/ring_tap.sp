@@ -5,10 +5,10 @@
 * bench source through 10 ohm. RO1 draws from vfast's source alone; RO2 from vslow's and R1.
 * The supplies are the converting state's at tt (vfast ~ 0.68 V, vslow ~ 0.45 V:
 * design/ts_core.spice). RO1 runs on vfast (node f1), RO2's eight rings on vslow (node f2).
-* As in the macro (design/bobtherm_analog.spice), f2 and f1 each drive a ts_lshift on the Vmid
-* that ts_vmid makes from vfast and vres; fslow loads one kit buffer input (sg13g2_buf_1) and
-* f1's tap 3 fF. ibv is a bench current (ibv0: 1 uA, the ibv that ts_bias gives at tt, 27 C,
-* bias_start). en is high. ts_vmid, the two taps and the buffer each have their own bench supply.
+* As in the macro (design/bobtherm_analog.spice), f2 drives a ts_lshift on the Vmid that ts_vmid
+* makes from vfast and vres, and f1 its 2 x 2 um cap_cmim load; fslow loads one kit buffer input
+* (sg13g2_buf_1). ibv is a bench current (ibv0: 1 uA, the ibv that ts_bias gives at tt, 27 C,
+* bias_start). en is high. ts_vmid, the tap and the buffer each have their own bench supply.
 * With rfeed = 1 Gohm and ifeed > 0 (the crossings), the rings are fed currents instead, as MA and
 * MB feed them in the loop, and find their own supplies. 0 V meters read the currents into vfast,
 * vres and vslow in either case.
@@ -16,9 +16,9 @@
 * .ic (no uic); the taps' coupling is held at its trip by the operating point, so they slice from
 * the first periods.
 * Figures (benches/post/ring_tap.py, from ring_tap.txt): f1_mhz and f2_mhz (ring nodes), fslow_mhz
-* (tap out of f2), duty_pct and duty1_pct (high time of fslow and of f1's tap out over its period),
-* vmid_mv (vmid - vfast), and, averaged over whole periods of f2: i_ro1_ua, i_ro2_ua (the rings),
-* i_vmid_ua (ts_vmid, with what the taps draw from vmid), i_ls_ua (the two taps' VDD).
+* (tap out of f2), duty_pct (high time of fslow over its period), vmid_mv (vmid - vfast), and,
+* averaged over whole periods of f2: i_ro1_ua, i_ro2_ua (the rings), i_vmid_ua (ts_vmid, with what
+* the tap draws from vmid), i_ls_ua (the tap's VDD).
 * Run time at tt: about 13 s, one thread (tran 0.02 ns, 120 ns).
 .include ../design/ts_core.spice
 .param vfast0=0.68 vslow0=0.45 ibv0=1u rfeed=10 ifeed=0
@@ -47,16 +47,15 @@ Iibv vdd ibv {ibv0}
 Xc vdd 0 pg vfast vres vslow f1 f2 ts_core
 XVMID vddv 0 en vfast vres ibv vmid ts_vmid
 XLS2 vddls 0 en vmid f2 fslow ts_lshift
-XLS1 vddls 0 en vmid f1 f1ls ts_lshift
-CW1LS f1ls 0 3f
+XCF1 f1 0 cap_cmim w=2u l=2u m=1
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
 .ic v(f1)=0.2 v(f2)=0.15
 .control
 set wr_singlescale
 set wr_vecnames
-save v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
+save v(f1) v(f2) v(fslow) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 tran 0.02n 120n
-wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(f1ls) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
+wrdata ring_tap.txt v(f1) v(f2) v(fslow) v(vmid) v(vfast) v(vslow) i(vmf) i(vmr) i(vms) i(vdv) i(vdl)
 .endc
 .end

@@ -12,8 +12,8 @@ XO vdd vss en_a fslow pg pg ib ib bobtherm_open
 * bobtherm_open: the wiring of the blocks, with the loop's two ties left to the level above.
 * Blocks: ts_bias (start-up current ibs, constant-gm currents ibo, ibv), ts_start (power-down,
 * kick, escape, hold), ts_amp (holds vres = vfast through its output pgo), ts_core (MA/MB on PG,
-* RO1, RO2, R1, decoupling), ts_vmid (supply of the isolation inverters), two ts_lshift: one on f2
-* gives fslow, an equal one on f1 gives RO1 the same load.
+* RO1, RO2, R1, decoupling), ts_vmid (supply of the isolation inverters), ts_lshift on f2 (fslow),
+* and on f1 a kit capacitor for RO1's share of the tap's load.
 .subckt bobtherm_open vdd vss en_a fslow pgo pg ibo iba
 XBIAS vdd vss en_a ibo ibs ibv ts_bias
 XSTART vdd vss en_a pg vfast vres vslow ibs hold ts_start
@@ -21,7 +21,10 @@ XAMP vdd vss vres vfast pgo iba hold ts_amp
 XCORE vdd vss pg vfast vres vslow f1 f2 ts_core
 XVMID vdd vss en_a vfast vres ibv vmid ts_vmid
 XLS2 vdd vss en_a vmid f2 fslow ts_lshift
-XLS1 vdd vss en_a vmid f1 f1ls ts_lshift
-* f1ls drives nothing: an estimated load of one standard-cell input and its wire (as fslow sees).
-CW1LS f1ls vss 3f
+* f1's load: about the input capacitance of the f2 tap (its 60 fF coupling capacitor in series with
+* the isolation inverter's input, a few fF), as a 2 x 2 um cap_cmim (about 6 fF). An equal
+* ts_lshift on f1 stood here first; at ss, -20 C it could not follow f1 (167 MHz, one edge in
+* seven) and its switching pulled RO2: f_slow's 8-period average moved 0.25 % peak to peak and
+* never settled (docs/design-notes.md).
+XCF1 f1 vss cap_cmim w=2u l=2u m=1
 .ends bobtherm_open

@@ -5,7 +5,7 @@ import crossings
 def good():
     return {"started": 1, "t_start_us": 0.2, "i_vdd_ua": 5.0, "i_pd_na": 1.0, "i_amp_ua": 7.0,
             "offset_mv": -0.4, "i_ma_ua": 4.4, "i_mb_ua": 4.4, "ratio_pct": 0.0, "f1_mhz": 195.0,
-            "f2_mhz": 51.0, "i_ro1_ua": 4.0, "i_ro2_ua": 5.0, "fslow_mhz": 51.0, "f1ls_mhz": 195.0, "duty_pct": 54.0,
+            "f2_mhz": 51.0, "i_ro1_ua": 4.0, "i_ro2_ua": 5.0, "fslow_mhz": 51.0, "duty_pct": 54.0,
             "i_vmid_ua": 7.0, "i_ls_ua": 6.0}
 
 

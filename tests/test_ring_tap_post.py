@@ -38,11 +38,10 @@ def made_wave(f1=200e6, f2=50e6, duty=0.55, vdd=1.2):
     t, f1w = square(f1, 0.5, high=0.68)
     _, f2w = square(f2, 0.5, high=0.45)
     _, fs = square(f2, duty, high=vdd, phase=0.1)
-    _, f1ls = square(f1, 0.6, high=vdd)
-    return {"time": t, "v(f1)": f1w, "v(f2)": f2w, "v(fslow)": fs, "v(f1ls)": f1ls,
+    return {"time": t, "v(f1)": f1w, "v(f2)": f2w, "v(fslow)": fs,
             "v(vmid)": np.full_like(t, 0.66), "v(vfast)": np.full_like(t, 0.68), "v(vslow)": np.full_like(t, 0.45),
             "i(vmf)": np.full_like(t, 4e-6), "i(vmr)": np.full_like(t, 4.4e-6), "i(vms)": np.full_like(t, -1e-6),
-            "i(vdv)": np.full_like(t, -7e-6), "i(vdl)": np.where(f1ls > 0.6, -8e-6, -4e-6)}
+            "i(vdv)": np.full_like(t, -7e-6), "i(vdl)": np.where(fs > 0.6, -8e-6, -4e-6)}
 
 
 def test_figures_of_a_known_run():
@@ -51,23 +50,12 @@ def test_figures_of_a_known_run():
     assert out["f2_mhz"] == pytest.approx(50, rel=2e-3)
     assert out["fslow_mhz"] == pytest.approx(50, rel=2e-3)
     assert out["duty_pct"] == pytest.approx(55, abs=0.3)
-    assert out["duty1_pct"] == pytest.approx(60, abs=0.5)
-    assert out["f1ls_mhz"] == pytest.approx(200, rel=0.02)
     assert out["vmid_mv"] == pytest.approx(-20, abs=1e-6)
     assert out["vslow_v"] == pytest.approx(0.45)
     assert out["i_ro1_ua"] == pytest.approx(4.0)
     assert out["i_ro2_ua"] == pytest.approx(3.4)      # 4.4 uA through R1, 1 uA of it back into vslow's source
     assert out["i_vmid_ua"] == pytest.approx(7.0)
-    assert out["i_ls_ua"] == pytest.approx(6.4, rel=0.01)   # 8 uA for 60 % of the time, 4 uA for 40 %
-
-
-def test_f1_tap_dropping_edges_shows_in_its_count():
-    wave = made_wave()
-    _, slow = square(50e6, 0.5, high=1.2)
-    wave["v(f1ls)"] = slow                 # passes one edge in four
-    out = ring_tap.figures(wave, 1.2)
-    assert out["f1ls_mhz"] == pytest.approx(50, rel=0.05)
-    assert out["f1_mhz"] == pytest.approx(200, rel=2e-3)
+    assert out["i_ls_ua"] == pytest.approx(6.2, rel=0.01)   # 8 uA for 55 % of the time, 4 uA for 45 %
 
 
 def test_a_dead_tap_fails():

@@ -46,8 +46,8 @@ CASES = {
 
 # The rings are fed currents here, as MA and MB feed them in the loop, so that each finds its own
 # supply at the case's transistors: I = dV/R1 with dV ~ n (kT/q) ln 8 proportional to absolute
-# temperature, 4.5 uA at 27 C (pair_ratio at tt: 4.5 uA a branch at the PG of regulation).
-RING_I_27C = 4.5e-6
+# temperature, 17.9 uA at 27 C (the core bench at tt on the drawn core: 17.9 uA a branch).
+RING_I_27C = 17.9e-6
 RING_RUN_NS = 300      # the slowest ring (ss, -20 C) needs more periods than the 120 ns at tt
 
 
@@ -69,10 +69,9 @@ BUDGETS = [
     ("ts_core ring", "f2_mhz", 1.0, None, "RO2 oscillates"),
     ("ts_core ring", "i_rings_ua", None, 30.0, "RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4)"),
     ("ts_vmid + ts_lshift", "edge_loss_pct", None, 0.5, "fslow carries every edge of f2 (sec. 4: level shifter to VDD)"),
-    ("ts_vmid + ts_lshift", "f1_edge_loss_pct", None, 0.5, "f1's tap (RO1's load by design, sec. 4) toggles with every edge of f1"),
     ("ts_vmid + ts_lshift", "duty_pct", 30.0, 70.0, "fslow's high time 30..70 % (project's reading)"),
     ("ts_vmid + ts_lshift", "i_vmid_ua", None, 10.0, "ts_vmid I conv <= 10 uA (sec. 4)"),
-    ("ts_vmid + ts_lshift", "i_ls_ua", None, 16.0, "two ts_lshift I conv <= 2 x 8 uA (sec. 4)"),
+    ("ts_vmid + ts_lshift", "i_ls_ua", None, 8.0, "ts_lshift I conv <= 8 uA (sec. 4)"),
 ]
 
 
@@ -104,8 +103,6 @@ def derived(figs):
         out["i_rings_ua"] = figs["i_ro1_ua"] + figs["i_ro2_ua"]
     if "fslow_mhz" in figs and "f2_mhz" in figs and figs["f2_mhz"] > 0:
         out["edge_loss_pct"] = abs(figs["fslow_mhz"] / figs["f2_mhz"] - 1) * 100
-    if "f1ls_mhz" in figs and "f1_mhz" in figs and figs["f1_mhz"] > 0:
-        out["f1_edge_loss_pct"] = abs(figs["f1ls_mhz"] / figs["f1_mhz"] - 1) * 100
     return out
 
 

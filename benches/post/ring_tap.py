@@ -4,14 +4,12 @@ Everything is read over [READ_FROM, end of run], over whole periods: from the fi
 rising edge inside the window.
 f1_mhz, f2_mhz: the ring nodes f1 (RO1) and f2 (RO2), each sliced at the middle of its own swing.
 fslow_mhz: the tap's output on f2, sliced at VDD/2.
-duty_pct, duty1_pct: the time that fslow and f1's tap output spend above VDD/2, over the time
-(duty1_pct only when f1's tap passes every edge cleanly; f1ls_mhz counts its rising edges over
-the window, so that a tap that drops edges shows it).
+duty_pct: the time that fslow spends above VDD/2, over the time.
 vmid_mv: mean vmid - mean vfast. vfast_v, vslow_v: the ring supplies' means (set by the bench's
 sources, or found by the rings themselves when they are fed currents).
 Currents (uA, averaged from the first to the last rising edge of f2 in the window): i_ro1_ua =
 RO1's (the meter into vfast); i_ro2_ua = RO2's (the meters into vres, through R1, and into
-vslow); i_vmid_ua = ts_vmid's supply; i_ls_ua = the two taps' supply (both drawn from bench sources).
+vslow); i_vmid_ua = ts_vmid's supply; i_ls_ua = the tap's supply (both drawn from bench sources).
 """
 import argparse
 import os
@@ -24,7 +22,7 @@ import waves  # noqa: E402
 
 READ_FROM = 20e-9      # s: the rings start at once from the .ic; the taps slice from the first periods
 PERIOD_SPREAD = 0.25   # a period this far off the median one is a missed or extra edge, not jitter
-NAMES = ["v(f1)", "v(f2)", "v(fslow)", "v(f1ls)", "v(vmid)", "v(vfast)", "v(vslow)",
+NAMES = ["v(f1)", "v(f2)", "v(fslow)", "v(vmid)", "v(vfast)", "v(vslow)",
          "i(vmf)", "i(vmr)", "i(vms)", "i(vdv)", "i(vdl)"]
 
 
@@ -59,16 +57,6 @@ def figures(wave, vdd):
         out[name] = waves.frequency(t, wave[node], level, start, stop) / 1e6
     out["fslow_mhz"] = waves.frequency(t, wave["v(fslow)"], vdd / 2, start, stop) / 1e6
     out["duty_pct"] = duty(t, wave["v(fslow)"], vdd / 2, start, stop) * 100
-    # f1's tap is RO1's load by design (the same load as fslow's tap on RO2); count its edges
-    # rather than require them, and give its duty only when it passes them all
-    try:
-        out["f1ls_mhz"] = waves.frequency(t, wave["v(f1ls)"], vdd / 2, start, stop) / 1e6
-    except waves.MeasureError:   # fewer than three edges: their count over the window
-        out["f1ls_mhz"] = waves.edges_between(t, wave["v(f1ls)"], vdd / 2, start, stop) / (stop - start) / 1e6
-    try:
-        out["duty1_pct"] = duty(t, wave["v(f1ls)"], vdd / 2, start, stop) * 100
-    except waves.MeasureError:
-        pass
     out["vmid_mv"] = (waves.mean(t, wave["v(vmid)"], start, stop) - waves.mean(t, wave["v(vfast)"], start, stop)) * 1e3
     level = waves.midlevel(t, wave["v(f2)"], start, stop)
     rises = waves.crossings(t, wave["v(f2)"], level)

@@ -116,6 +116,65 @@ spare). The levers taken, each with what it saves (simulated us over the three c
     stepping failed). Fix: the same values as .nodeset, and rshunt = 10 Gohm (at most 0.13 nA a
     node); settle 1.21 us there since.
 
+### The drawn core (layout/ts_core.tcl, signoff/core.toml)
+30. Magic read old subcells from build/layout back in place of the new ones. Fix: the script
+    deletes build/layout/*.mag before it draws.
+31. Substrate ties of the top cell partly overlapped the ring cell's own (Magic DRC). Fix: top-level
+    ties only in the gaps between cells.
+32. The generators' NMOS drain Metal1 and rppd head Metal2 were under the minimum area (M1.d,
+    M2.d); a Via1 as wide as a MOS Metal1 column had no enclosure; a TopMetal1 notch under 1.64 um
+    between C_slow's feed and its plate (TM1.b), again when C_slow was made larger. Fix: metal
+    grown in the script, a narrower via, one solid TopMetal1 block from the via into the plate.
+33. LVS kept dummies that shared a diffusion with vfast (drain and source on vfast, gate on vdd:
+    not shorted). Fix: the dummies on diffusions of their own, every terminal on vdd.
+34. LVS: the Magic generator's w is per finger, so `w 12 nf 6` drew 24 um. Fix: w per finger.
+35. The drawn ties of RO2 loaded each of its nodes with far more than the schematic's estimate
+    (2.5 fF): f_slow at tt fell from 52.4 MHz (core bench, schematic) to 15 MHz (ties 0.3 um wide
+    at 0.6 um), then 20.5 MHz (0.2 um at 1 um; about 40 fF a node, most of it coupling between
+    neighbouring ties), against the row core_fslow's 25 MHz and the slope rows (0.1 MHz/C needs
+    about 33 MHz at ss). Attempts (core bench, or quick at tt on the extracted netlist with its
+    widths edited, exploration in a run folder outside the repository, 2026-12-23):
+    1. Ties reordered n1 n3 n5 n2 n4, so that neighbouring ties are two stages (72 degrees) apart
+       and not one (216 degrees, nearly opposite): 25.5 MHz at tt (core bench). Kept.
+    2. R1 halved (five 10 um segments): at tt the loop went kick, runaway side (vres below vfast),
+       escape, kick, and never regulated (quick, extracted, 2.1 us). Cause: more current with the
+       same rings pushes vfast up. Not kept.
+    3. Ring L 0.5 -> 0.3 um with R1 halved: 62 MHz at tt, 93 MHz at ff, but at ss, -20 C the loop
+       cycled through the escape as in 2 (quick, exploration). Not kept.
+    4. Every ring device and MA/MB k times wider and R1 k times shorter, which keeps every node
+       voltage of the loop (a ring's current at a given supply is set by its drive, not by its
+       load) and multiplies the current by k against the same wire: k = 3: 45.1 / 32.0 / 65.5 MHz
+       at tt / ss / ff, PG 0.62 / 0.48 / 0.76 V (exploration); k = 4: 49.1 MHz at tt, 35.1 at ss.
+       Kept with k = 4 and drawn: rings 1.2/0.5 and 2.4/0.5, MA/MB 16/2, R1 five 0.5 x 5 um,
+       C_fast and C_slow twice the area; drawn, 44.6 / 31.7 / 64.8 MHz at tt / ss / ff (core
+       bench, `signoff run signoff/core.toml`), 43 to 48 fF on each RO2 node (taller cells,
+       longer verticals), area 4169 um^2. The core draws about 36 uA (17.9 uA a branch at tt),
+       over the architecture's 30 uA budget for ts_core; the converting current row (120 uA) is
+       judged on the whole macro.
+
+### Block benches and mismatch rows (benches/*.sp of the blocks, make blocks, make crossings)
+40. pair_ratio: "RHS invalid" on the second operating point. Cause: a second `op` opens a new plot,
+    so vectors taken from the first one are no longer in scope. Fix: read both through their plot
+    names (op1.i(vf), op2.i(vf)).
+41. pair_ratio: the pair's currents came out negative. Cause: ngspice's i(V) is the current into
+    the source's + terminal, so current that MA pushes into a held node raises it. Fix: on minus off.
+42. ring_tap's duty measure accepted a glitch in the low half as a short extra period (its test
+    did not raise). Fix: every period within 25 % of the median one, and one falling edge in each.
+43. ring_tap at the crossings: at ss (cold, or at 27 C) the rings on the fixed tt supplies (0.68 and
+    0.45 V) ran too slowly for 100 ns, and at ff hot too fast (RO2 drew 17.8 uA, the taps 24.9 uA),
+    so the figures judged a bias that the loop never sets. Cause: a ring's supply is the loop's
+    answer to its current, not a constant. Fix: the crossings feed the rings currents, as MA and MB
+    do (ring_tap's rfeed and ifeed), for 300 ns; the mismatch rows keep the fixed supply, as asked.
+44. At slow_cold, f1's tap (ts_lshift on RO1, 167 MHz) passes only about one edge in seven; the
+    duty measure then stopped the whole run. Cause of the stop: duty1 was required. Fix: ring_tap
+    counts f1's tap edges (f1ls_mhz) and gives duty1_pct only when the tap is clean; the crossings
+    judge the lost edges. The tap itself is not mended here (listed in the crossings table).
+45. ts_vmid_tb's power-down part stopped with "&vsup: no such variable" (in the first cut too:
+    `alter Vdd dc=$&vsup` reads a vector, and vsup was a .param only). Fix: `.csparam vsup={vsup}`.
+46. ts_amp_tb ran minutes instead of seconds once its AC load was ts_core through its ports: the
+    core's rings ran through the 5 us idle transient. Fix: the load's ring supplies are altered to
+    0 V before that transient.
+
 ### ts_amp (first cut, benches/blocks/ts_amp_tb.sp)
 8. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
    cascode first stage: 98 dB at tt, 90 dB at ff.
