@@ -10,9 +10,9 @@ The K2 term vanishes at both trim points, so the trim words do not depend on K2.
 """
 
 # K2, 1/C: the fixed second-order correction, fitted once at the typical corner by the tcurve
-# bench and fixed here: tcurve at tt (schematic) printed k2_fit = -0.00081243; with it the error
-# at tt is 0.18 C, without it 3.55 C. See docs/design-notes.md.
-K2 = -8.1e-4
+# bench and fixed here: tcurve at tt on the drawn, extracted core printed k2_fit = -0.00090267
+# (the schematic first cut's -0.00081243 gave 0.52 C at tt there). See docs/design-notes.md.
+K2 = -9.0e-4
 
 T_TRIM_LOW, T_TRIM_HIGH = 25.0, 85.0
 

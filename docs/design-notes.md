@@ -152,6 +152,21 @@ spare). The levers taken, each with what it saves (simulated us over the three c
        over the architecture's 30 uA budget for ts_core; the converting current row (120 uA) is
        judged on the whole macro.
 
+36. On the resized drawn core, settle at ss, -20 C never settled (settle_us 999 at starts 0, 1
+    and 2; tcurve and supply at ss: "f_slow still moving") although the loop was in its correct
+    state: f_slow's 8-period average moved 0.25 % peak to peak with a period of about 0.63 us
+    (first `signoff run` on the resized core, in the working tree, 2026-12-23). The other 15
+    settle runs passed. Cause, found by exploration on that run's own deck (4 us at ss, -20 C, one
+    change each): C_slow four times larger 0.18 %; C_slow and C_fast four times larger 0.19 %; an
+    RC filter (rppd 52 kohm, 96 fF) on each amplifier input 0.28 %; a capacitor at vres 0.26 %;
+    vmid brought to the fslow tap through its own RC 0.26 %; the second ts_lshift (on f1, the load
+    that matched RO1 to RO2) disconnected, f1 loaded by 30 fF: 0.025 %. That tap cannot follow f1
+    at ss, -20 C (167 MHz; it passes about one edge in seven, `make crossings`), and its
+    switching reached RO2. Fix: f1's load is a 2 x 2 um cap_cmim (about 6 fF, the fslow tap's
+    input capacitance: 60 fF in series with the isolation inverter's input): 0.050 % at ss,
+    -20 C, settled in 0.74 us; 0.024 % at tt, 85 C. It also saves the second tap's current.
+    The residual modulation is over F6's 0.02 % at ss, -20 C (signoff/pending: pulling).
+
 ### Block benches and mismatch rows (benches/*.sp of the blocks, make blocks, make crossings)
 40. pair_ratio: "RHS invalid" on the second operating point. Cause: a second `op` opens a new plot,
     so vectors taken from the first one are no longer in scope. Fix: read both through their plot
