@@ -54,7 +54,7 @@ docs/ts_core_layout.png: build/layout/ts_core.gds layout/plot.py
 # after NSETTLE = 125 (2.5 us; the product has 250, the 5 us of settle_time): the run's count is
 # judged against RO2's own edges in the same window, and the wake rows show the loop settled
 # within 1.9 us at every corner, so the window opens on a settled loop 2.5 us sooner.
-build/ctrl.vvp: rtl/bobtherm_ctrl.sv
+build/ctrl.vvp: rtl/bobtherm_ctrl.sv Makefile
 	@mkdir -p build
 	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=125 $<
 

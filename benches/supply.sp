@@ -1,6 +1,6 @@
 * supply: f_slow at 1.08, 1.2 and 1.32 V at the corner's own temperature, and at the corner's own
 * supply 5 C either side of its temperature (kept inside -20 to 85 C) for the local slope. The
-* first point (1.08 V) wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and
+* first point (the corner's supply, 5 C below its temperature) wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and
 * is read over 2.2 to 2.8 us. Each later point starts near the correct state: en high from t = 0,
 * and vfast, vres, vslow set by .ic (without uic) to their means over the last 0.2 us of the point
 * before, PG to its mean moved by the change of supply (PG follows VDD); it runs TCHAIN and is read
@@ -13,6 +13,11 @@
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
 .ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
+* the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
+* a node): at ss, -20 C the op of a point 0.24 V of supply away from the one before did not
+* converge from .ic alone
+.nodeset v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
+.option rshunt=1e10
 * the corner's temperature, read back in the control block
 Btc tcorner 0 V={temper}
 Rtc tcorner 0 1k
@@ -40,22 +45,48 @@ echo "slope_t_lo = $tlo"
 echo "slope_t_hi = $thi"
 echo "$tlo $thi" > slope_temps.txt
 destroy all
-* the points, in this order: name, supply, temperature
+* the points, in this order: tlo and thi at the corner's own supply (the first wakes from
+* power-down), then the three supplies at the corner's temperature, from the corner's own supply
+* outwards, so that each point starts from a state near its own
+if vcorner < 1.14
+  set n1 = v1.08
+  set n2 = v1.2
+  set n3 = v1.32
+  set s1 = 1.08
+  set s2 = 1.2
+  set s3 = 1.32
+else
+  if vcorner > 1.26
+    set n1 = v1.32
+    set n2 = v1.2
+    set n3 = v1.08
+    set s1 = 1.32
+    set s2 = 1.2
+    set s3 = 1.08
+  else
+    set n1 = v1.2
+    set n2 = v1.08
+    set n3 = v1.32
+    set s1 = 1.2
+    set s2 = 1.08
+    set s3 = 1.32
+  end
+end
 let vlist = vector(5)
 let tlist = vector(5)
-let vlist[0] = 1.08
-let vlist[1] = 1.2
-let vlist[2] = 1.32
-let vlist[3] = $vcorner
-let vlist[4] = $vcorner
-let tlist[0] = $tc
-let tlist[1] = $tc
+let vlist[0] = $vcorner
+let vlist[1] = $vcorner
+let vlist[2] = $s1
+let vlist[3] = $s2
+let vlist[4] = $s3
+let tlist[0] = $tlo
+let tlist[1] = $thi
 let tlist[2] = $tc
-let tlist[3] = $tlo
-let tlist[4] = $thi
+let tlist[3] = $tc
+let tlist[4] = $tc
 set tchain = 1.4u
 let k = 0
-foreach name v1.08 v1.2 v1.32 tlo thi
+foreach name tlo thi $n1 $n2 $n3
   let vs = vlist[k]
   let ts = tlist[k]
   set vsup = "$&vs"

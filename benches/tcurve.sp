@@ -12,6 +12,10 @@
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
 .ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
+* the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
+* a node), as in supply, where one chained op did not converge from .ic alone
+.nodeset v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
+.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
