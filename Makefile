@@ -1,6 +1,7 @@
 # bobtherm: build, benches and tests.
 #   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
+#   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
 #   make test       installs the Python test packages, runs the Python tests, the controller's
 #                   Icarus bench, then signoff run (whole)
 SHELL := /bin/bash
@@ -44,6 +45,12 @@ pytest: deps
 conv27: all
 	signoff sim signoff/bobtherm.toml conv --corner tt
 
+# The 100 us supply ramp: benches/ramp.sp with tramp = 100 us at ss, 103.5 us of simulation (hours
+# on one core), through benches/long.toml, whose patience lets it run past the bench's 30 minutes.
+ramp100: all
+	set -o pipefail; signoff sim benches/long.toml ramp --corner ss --at tramp=100u --out build/ramp100 \
+	  2>&1 | tee build/ramp100.log
+
 signoff: all
 	signoff run signoff/bobtherm.toml
 
@@ -52,4 +59,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists ctrl-bench pytest conv27 signoff test clean
+.PHONY: all deps netlists ctrl-bench pytest conv27 ramp100 signoff test clean
