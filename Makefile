@@ -2,6 +2,8 @@
 #   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
+#   make pulling    the pulling of RO1 and RO2 near a whole or half f1/f_slow ratio at tt, ss, ff
+#                   (recorded, not in CI): build/pulling/table.md and a PNG a corner
 #   make test       installs the Python test packages, runs the Python tests, the controller's
 #                   Icarus bench, then signoff run (whole)
 SHELL := /bin/bash
@@ -51,6 +53,15 @@ ramp100: all
 	set -o pipefail; signoff sim benches/long.toml ramp --corner ss --at tramp=100u --out build/ramp100 \
 	  2>&1 | tee build/ramp100.log
 
+# The pulling check (benches/pulling.py with benches/pulling.sp): one corner at a time (-j 1), each
+# running its points one after another; PULLING_CORNERS=tt for one corner.
+PULLING_CORNERS ?= tt,ss,ff
+pulling: all deps
+	set -o pipefail; signoff sim benches/long.toml pulling --corner $(PULLING_CORNERS) -j 1 --out build/pulling \
+	  2>&1 | tee build/pulling.log
+	cat build/pulling/spec/pulling/*/table.md > build/pulling/table.md
+	ls build/pulling/spec/pulling/*/pulling.png
+
 signoff: all
 	signoff run signoff/bobtherm.toml
 
@@ -59,4 +70,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists ctrl-bench pytest conv27 ramp100 signoff test clean
+.PHONY: all deps netlists ctrl-bench pytest conv27 ramp100 pulling signoff test clean
