@@ -2,6 +2,8 @@
 #   make            netlists of the leaf cells and the controller's Icarus model for d_cosim
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
+#   make escape-check  settle from the overdriven start at tt, 85 C on a copy with the runaway
+#                   escape disabled (tests/faults/escape_disabled.patch): must end in runaway
 #   make pulling    the pulling of RO1 and RO2 near a whole or half f1/f_slow ratio at tt, ss, ff
 #                   (recorded, not in CI): build/pulling/table.md and a PNG a corner
 #   make test       installs the Python test packages, runs the Python tests, the controller's
@@ -53,6 +55,26 @@ ramp100: all
 	set -o pipefail; signoff sim benches/long.toml ramp --corner ss --at tramp=100u --out build/ramp100 \
 	  2>&1 | tee build/ramp100.log
 
+# The escape-disabled record (design review R1): a copy of the project (less build/ and .git) in
+# build/escape-check/project, patched and rebuilt there, runs settle from start 1 (overdriven) at
+# tt, 85 C. It must show the start really set (start_kept 1) and the loop left in runaway: the
+# correct state missed (right_state 0, loop_right 0) with PG near VSS (pg_v below 0.2 V). The
+# design itself is never patched.
+ESCAPE := build/escape-check
+escape-check:
+	rm -rf $(ESCAPE) && mkdir -p $(ESCAPE)/project
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(ESCAPE)/project
+	cd $(ESCAPE)/project && patch -p1 --no-backup-if-mismatch < tests/faults/escape_disabled.patch
+	$(MAKE) --no-print-directory -C $(ESCAPE)/project netlists
+	grep -q '^XMR1 rd vdd vdd vdd ' $(ESCAPE)/project/build/xschem/ts_start.spice
+	cd $(ESCAPE)/project && signoff sim signoff/bobtherm.toml settle --corner tt --at temp=85 --at start=1 \
+	  --out ../signoff > ../settle.log 2>&1 || true
+	cat $(ESCAPE)/settle.log
+	$(PY) -c 'import re, sys; f = dict(re.findall(r"(\w+)=([-\d.e+]+)", open(sys.argv[1]).read())); \
+	  ok = f["start_kept"] == "1" and f["right_state"] == "0" and f["loop_right"] == "0" and float(f["pg_v"]) < 0.2; \
+	  print("escape-check:", "runaway held without the escape" if ok else "FAILED: the copy did not stay in runaway"); \
+	  sys.exit(0 if ok else 1)' $(ESCAPE)/settle.log
+
 # The pulling check (benches/pulling.py with benches/pulling.sp): one corner at a time (-j 1), each
 # running its points one after another; PULLING_CORNERS=tt for one corner.
 PULLING_CORNERS ?= tt,ss,ff
@@ -70,4 +92,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists ctrl-bench pytest conv27 ramp100 pulling signoff test clean
+.PHONY: all deps netlists ctrl-bench pytest conv27 ramp100 escape-check pulling signoff test clean
