@@ -57,17 +57,20 @@ ramp100: all
 
 # The escape-disabled record (design review R1): a copy of the project (less build/ and .git) in
 # build/escape-check/project, patched and rebuilt there, runs settle from start 1 (overdriven) at
-# tt, 85 C. It must show the start really set (start_kept 1) and the loop left in runaway: the
+# tt, 85 C (ESCAPE_CORNER, ESCAPE_TEMP for another). It must show the start really set (start_kept 1) and the loop left in runaway: the
 # correct state missed (right_state 0, loop_right 0) with PG near VSS (pg_v below 0.2 V). The
 # design itself is never patched.
 ESCAPE := build/escape-check
+ESCAPE_CORNER ?= tt
+ESCAPE_TEMP ?= 85
 escape-check:
 	rm -rf $(ESCAPE) && mkdir -p $(ESCAPE)/project
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(ESCAPE)/project
 	cd $(ESCAPE)/project && patch -p1 --no-backup-if-mismatch < tests/faults/escape_disabled.patch
 	$(MAKE) --no-print-directory -C $(ESCAPE)/project netlists
-	grep -q '^XMR1 rd vdd vdd vdd ' $(ESCAPE)/project/build/xschem/ts_start.spice
-	cd $(ESCAPE)/project && signoff sim signoff/bobtherm.toml settle --corner tt --at temp=85 --at start=1 \
+	grep -q '^XMPC2 off vdd vdd vdd ' $(ESCAPE)/project/build/xschem/ts_start.spice
+	grep -q '^XMNC2 x4 vdd vss vss ' $(ESCAPE)/project/build/xschem/ts_start.spice
+	cd $(ESCAPE)/project && signoff sim signoff/bobtherm.toml settle --corner $(ESCAPE_CORNER) --at temp=$(ESCAPE_TEMP) --at start=1 \
 	  --out ../signoff > ../settle.log 2>&1 || true
 	cat $(ESCAPE)/settle.log
 	$(PY) -c 'import re, sys; f = dict(re.findall(r"(\w+)=([-\d.e+]+)", open(sys.argv[1]).read())); \
