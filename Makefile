@@ -57,9 +57,9 @@ ramp100: all
 
 # The escape-disabled record (design review R1): a copy of the project (less build/ and .git) in
 # build/escape-check/project, patched and rebuilt there, runs settle from start 1 (overdriven) at
-# tt, 85 C (ESCAPE_CORNER, ESCAPE_TEMP for another). It must show the start really set (start_kept 1) and the loop left in runaway: the
-# correct state missed (right_state 0, loop_right 0) with PG near VSS (pg_v below 0.2 V). The
-# design itself is never patched.
+# tt, 85 C (ESCAPE_CORNER, ESCAPE_TEMP for another). It must show the start really set
+# (start_kept 1) and the loop left in runaway: the correct state missed (right_state 0,
+# loop_right 0) with PG near VSS (pg_v below 0.2 V). The design itself is never patched.
 ESCAPE := build/escape-check
 ESCAPE_CORNER ?= tt
 ESCAPE_TEMP ?= 85
