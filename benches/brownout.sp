@@ -7,7 +7,10 @@
 * Figures (benches/post/startup.py --brownout): settle_us from the supply's return, right_state
 * (the correct state before the dip, the supply down to vlow, and the one correct state at the
 * end), as settle's right_state. The final value is the mean of the last 0.5 us, so settling up
-* to tafter - 0.5 us after the return shows; a later one prints settle_us = 999.
+* to tafter - 0.5 us after the return shows; a later one prints settle_us = 999. The run is 6.6 us,
+* over the 5 us aimed at: the dip itself takes 3 us, and settling after it at ss 1.6 us.
+* Run time: 207 s at ss, 252 s at tt, 284 s at ff (6.6 us, one thread, with 2 to 6 other ngspice
+* runs on 8 cores; signoff sim, 2026-12-23).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 .param tpre=0.6u tedge=1u tlow=1u vlow=0.5 tafter=3u
