@@ -74,6 +74,12 @@ def line_deviation(temps, freqs):
     return float(np.max(np.abs(freqs - (slope * temps + offset))) / np.mean(freqs))
 
 
+def beat(f1, f_slow, ratio):
+    """The beat of RO1 against RO2 at the whole or half ratio (p/q): |q f1 - p f_slow| (Hz)."""
+    q = 1 if ratio == int(ratio) else 2
+    return abs(q * f1 - round(q * ratio) * f_slow)
+
+
 def mean_frequency(edges):
     edges = np.asarray(edges, float)
     if edges.size < 3:
@@ -98,7 +104,7 @@ def measure(wave, t_read, vdd):
     dv = waves.mean(t, wave["v(xana.vres)"] - wave["v(xana.vfast)"], t_read, stop)
     pg = waves.mean(t, wave["v(xana.pg)"], t_read, stop)
     state = {name: waves.mean(t, wave[f"v(xana.{name})"], stop - STATE_S, stop) for name in ("pg", "vfast", "vslow")}
-    return {"f_slow": f_slow, "f1": f1, "ratio": f1 / f_slow, "mod": mod, "halves": halves,
+    return {"f_slow": f_slow, "f1": f1, "ratio": f1 / f_slow, "mod": mod, "halves": halves, "window": stop - t_read,
             "settled": abs(halves) <= SETTLED_TOL, "loop_right": waves.loop_right(f_slow, dv, pg, vdd),
             "state": state, "trace": (mod_t, mod_f)}
 
@@ -144,12 +150,18 @@ def table(corner, ends, near, t_lock, ratio, dev, verdict):
     lines = [f"## pulling at {corner} (schematic; substrate not modelled)", "",
              f"f1/f_slow: {ends[0][1]['ratio']:.4f} at {ends[0][0]:g} C, {ends[1][1]['ratio']:.4f} at {ends[1][0]:g} C; "
              f"ratio {ratio:g} interpolated to {t_lock:g} C", "",
-             "| T (C) | f1 (MHz) | f_slow (MHz) | f1/f_slow | 8-period p-p (%) | halves (%) | runs | state |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| T (C) | f1 (MHz) | f_slow (MHz) | f1/f_slow | beat (kHz) | 8-period p-p (%) | halves (%) | runs | state |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    short = False
     for temp, got in [*ends, *near]:
+        f_beat = beat(got["f1"], got["f_slow"], ratio)
+        cut = f_beat * got["window"] < 1
+        short |= cut
         lines.append(f"| {temp:g} | {got['f1'] / 1e6:.3f} | {got['f_slow'] / 1e6:.4f} | {got['ratio']:.4f} | "
-                     f"{100 * got['mod']:.4f} | {100 * got['halves']:+.4f} | {got['runs']} | "
+                     f"{f_beat / 1e3:.0f}{' *' if cut else ''} | {100 * got['mod']:.4f} | {100 * got['halves']:+.4f} | {got['runs']} | "
                      f"{'right' if got['loop_right'] else 'WRONG'}{'' if got['settled'] else ', not settled'} |")
+    if short:
+        lines += ["", "\\* the read window is shorter than one beat period: its p-p is a lower bound of the modulation"]
     worst = max(got["mod"] for _, got in near)
     lines += ["", f"near {t_lock:g} C: 8-period modulation at most {100 * worst:.4f} % (limit {100 * MOD_MAX:g} %), "
                   f"deviation from the straight line {100 * dev:.4f} % (limit {100 * DEV_MAX:g} %): {verdict}", ""]
@@ -199,6 +211,7 @@ def run_corner(folder, corner, vdd, run_sim):
         out.write(table(corner, ends, near, t_lock, ratio, dev, verdict))
     plot(os.path.join(folder, "pulling.png"), corner, near, t_lock)
     figures = {"t_lock_c": t_lock, "ratio_lock": ratio, "ratio_m20": cold["ratio"], "ratio_85": hot["ratio"],
+               "beat_khz_at_lock": beat(near[1][1]["f1"], near[1][1]["f_slow"], ratio) / 1e3,
                "mod_max_pct": 100 * mod_max, "dev_line_pct": 100 * dev, "points_right": int(ok), "pulling_pass": int(passed)}
     for temp, got in near:
         tag = f"{temp:g}".replace("-", "m").replace(".", "p")

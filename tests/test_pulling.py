@@ -122,3 +122,10 @@ def test_run_corner_writes_table_and_plot(tmp_path):
     assert figures["pulling_pass"] == 1 and figures["dev_line_pct"] < 1e-3
     assert (tmp_path / "pulling.png").stat().st_size > 1000
     assert "PASS" in (tmp_path / "table.md").read_text()
+
+
+def test_beat_of_whole_and_half_ratios():
+    assert pulling.beat(180.1e6, 45e6, 4.0) == pytest.approx(0.1e6)
+    assert pulling.beat(179.9e6, 45e6, 4.0) == pytest.approx(0.1e6)
+    # 3.5 = 7/2: the beat of 2 f1 against 7 f_slow
+    assert pulling.beat(157.55e6, 45e6, 3.5) == pytest.approx(0.1e6)
