@@ -5,6 +5,8 @@
 * set alternately to its rails, so that both rings run from t = 0 (an operating point leaves a ring
 * at its trip point for hundreds of ns). The script sets the temperature, the state and tstop, and
 * reads f1 and f2 after the loop has settled.
+* Run time: make pulling, tt, ss and ff one after another, 7 or 8 runs of 2.5 or 5 us a corner:
+* 2940 s in all (one thread, with 1 to 5 other ngspice runs on 8 cores, 2026-12-23).
 .include harness.spice
 Ven en_s 0 {vdd}
 .param pg0={vdd-0.592} vf0=0.692 vs0=0.505 tstop=2.5u
