@@ -103,7 +103,8 @@ def measure(wave, t_read, vdd):
     mod, mod_t, mod_f = modulation(e2)
     dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_read, stop)
     pg = waves.mean(t, wave["v(xana.pg)"], t_read, stop)
-    state = {name: waves.mean(t, wave[f"v(xana.xo.{name})"], stop - STATE_S, stop) for name in ("pg", "vfast", "vslow")}
+    state = {name: waves.mean(t, wave[node], stop - STATE_S, stop)
+             for name, node in (("pg", "v(xana.pg)"), ("vfast", "v(xana.xo.vfast)"), ("vslow", "v(xana.xo.vslow)"))}
     return {"f_slow": f_slow, "f1": f1, "ratio": f1 / f_slow, "mod": mod, "halves": halves, "window": stop - t_read,
             "settled": abs(halves) <= SETTLED_TOL, "loop_right": waves.loop_right(f_slow, dv, pg, vdd),
             "state": state, "trace": (mod_t, mod_f)}

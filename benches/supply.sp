@@ -48,7 +48,7 @@ destroy all
 * the points, in this order: tlo and thi at the corner's own supply (the first wakes from
 * power-down), then the three supplies at the corner's temperature, from the corner's own supply
 * outwards, so that each point starts from a state near its own
-if vcorner < 1.14
+if $vcorner < 1.14
   set n1 = v1.08
   set n2 = v1.2
   set n3 = v1.32
@@ -56,7 +56,7 @@ if vcorner < 1.14
   set s2 = 1.2
   set s3 = 1.32
 else
-  if vcorner > 1.26
+  if $vcorner > 1.26
     set n1 = v1.32
     set n2 = v1.2
     set n3 = v1.08
