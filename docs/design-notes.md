@@ -262,3 +262,53 @@ at start 0, MA and MB fully on charge vfast and vres (vres has no decoupling of 
 pulls current through R1; at start 2 the amplifier, not held there, and MB move PG and vres. The
 change was not taken into the design. A third attempt would have to keep the core's own currents
 from moving these nodes for 1 ns, which the physics above rules out for start 0.
+
+## Records outside CI (make targets)
+
+### Start-up with en held high (benches/brownout.sp, ramp.sp; rows at ss in CI)
+Schematic first cut (before the core was drawn), `signoff sim ... --corner C`, 2026-12-23:
+
+| run | settle_us | right_state | f_slow | PG at the supply's return | wall time |
+|---|---|---|---|---|---|
+| ramp ss | 2.34 | 1 | 35.805 MHz | 1.08 V (loop starts after the ramp) | 158 s |
+| ramp tt | 0.41 | 1 | 49.686 MHz | 0.709 V | 194 s |
+| ramp ff | 0.20 | 1 | 71.873 MHz | 0.777 V | 208 s |
+| brownout ss | 1.63 | 1 | 35.787 MHz | 1.079 V | 207 s |
+| brownout tt | 0.37 | 1 | 49.665 MHz | 0.674 V | 252 s |
+| brownout ff | 0.06 | 1 | 71.851 MHz | 0.775 V | 284 s |
+
+The ss rows run again to 10 to 12 us: f_slow at 4.0 to 4.5 us within 0.0096 % (ramp) and 0.0019 %
+(brown-out) of its value at 9.5 to 10 us. At ss the runaway sense fires the escape as VDD falls
+through about 0.99 V; PG goes to VDD, the ring supplies to 0 V, and the kick restarts the loop after
+the supply returns; at tt and ff the loop rides through the dip. The brown-out run is 6.6 us (the
+dip alone is 3 us), over the 5 us aimed at. Failures met: the loop was not in its correct state
+before the dip (f_slow 17 MHz), because the operating point parks each ring at its trip point for
+hundreds of ns; fix: the .ic sets the rings' nodes alternately to their rails, with the settled PG,
+vfast = vres and vslow.
+
+### The 100 us supply ramp (make ramp100, ss, 103.5 us, schematic first cut)
+settle_us 0, right_state 1, f_slow 35.809 MHz; 2547 s on one thread. Along the ramp the loop starts
+at VDD about 0.76 V (70 us), shuts down by about 0.8 V (75 us), restarts near 0.98 V (90 us) and
+regulates by 1.03 V (95 us).
+
+### The escape-disabled copy (make escape-check, R1): run, unmet
+tests/faults/escape_disabled.patch takes the escape latch's output off the gate that makes `off`
+(a first patch that disabled only the runaway sense still let the escape fire once, because the
+operating point left the latch half-set). On the copy, settle from start 1 at tt, 85 C: settle_us
+0.344, right_state 1, loop_right 1, PG 0.622 V (272 s); 1 us exploration runs at ss -20 and 85 C,
+tt -20 C, ff -20 and 85 C also leave the overdriven state. R1 limits RO2's current, so vres stays
+above vfast and the amplifier lifts PG within a few ns: from this start, runaway is not a stable
+state of this circuit, and the record cannot show startup_state 0 (signoff/pending: escape_check).
+
+### The pulling of RO1 and RO2 (make pulling, F6, G4)
+Schematic first cut, substrate not modelled, each point from near the correct state:
+
+| corner | f1/f_slow, -20 -> 85 C | lock point | worst 8-period p-p (0.02 %) | from the line (0.05 %) |
+|---|---|---|---|---|
+| tt | 4.096 -> 3.516 | 4 at -2.6 C | 0.081 % (-3.6 and -1.6 C not settled) | 0.016 % |
+| ss | 4.291 -> 3.713 | 4 at 32.8 C | 0.059 % (33.8 C not settled) | 0.018 % |
+| ff | 3.864 -> 3.295 | 3.5 at 47.1 C | 0.058 % | 0.006 % |
+
+Even at the range ends the modulation reaches 0.028 % (tt, -20 C) and 0.029 % (ff, -20 C). Near a
+lock the beat is slower than the read window, so the table's p-p there is a lower bound. The
+three corners took 2940 s. The attempts on the drawn core are failure 36 above.
