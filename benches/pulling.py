@@ -110,6 +110,21 @@ def measure(wave, t_read, vdd):
             "state": state, "trace": (mod_t, mod_f)}
 
 
+def inlined(lines, where):
+    """The deck's lines with benches/harness.spice written in, less its .include of ts_core's
+    schematic: the core is the configured cell that $SIGNOFF_NETLIST brings (its extraction)."""
+    out = []
+    for line in lines:
+        m = re.match(r"^\.include\s+(\S*harness\.spice)\s*$", line)
+        if not m:
+            out.append(line)
+            continue
+        for inner in open(os.path.join(where, m[1])).read().split("\n"):
+            if not re.match(r"^\.include\s+\S*ts_core\.spice\s*$", inner):
+                out.append(inner)
+    return out
+
+
 def simulate(folder, header, netlist, deck, temp, state, tstop):
     """One ngspice run of the deck in folder at temp from state; returns its wave."""
     os.makedirs(folder, exist_ok=True)
@@ -120,7 +135,7 @@ def simulate(folder, header, netlist, deck, temp, state, tstop):
         out.write(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))
     body = open(deck).read().split("\n")[1:]   # less the title line
     body = [re.sub(r"^\.include\s+(\S+)", lambda m: f".include {os.path.join(os.path.dirname(deck), m[1])}", line)
-            for line in body if line.strip().lower() != ".end"]
+            for line in inlined(body, os.path.dirname(deck)) if line.strip().lower() != ".end"]
     params = f".param pg0={state['pg']:.5f} vf0={state['vfast']:.5f} vs0={state['vslow']:.5f} tstop={tstop:g}"
     with open(os.path.join(folder, "point.sp"), "w") as out:
         out.write("\n".join([f"* pulling point at {temp:g} C", ".include header.spice", f".include {netlist}",

@@ -8,13 +8,27 @@
 * err_max_c (after the two-point trim and the fixed K2 of trim/transfer.py), k2_fit.
 * Run time at tt: see docs/design-notes.md (CI cost).
 .include harness.spice
-.param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0
+.param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0 o10={vdd}
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
+* The .ic also clears the start-up circuit's escape latch and empties its timer (their state in a
+* running loop and in power-down alike: en low clears the latch), and sets four nodes of each ring
+* alternately to its rails, as a running ring has them (all at 0 V on the first point), and the
+* amplifier's first-stage output o1 and its Miller node z to o1's mean of the point before (VDD
+* on the first point, where hold ties o1 to an unbiased PMOS diode); with o1 left free the
+* amplifier left the operating point far from its balance and PG fell 90 mV in 30 ns. Left free,
+* the operating point put RO2's nodes at about -0.3 V at ss, -10 C; at release vslow and vres
+* jumped 0.2 V, the escape fired and the point ended out of its correct state.
 .ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
++ v(xana.xo.xstart.esc)=0 v(xana.xo.xstart.escb)={vdd} v(xana.xo.xstart.ct)=0 v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
++ v(xana.xo.f1)=0 v(xana.xo.xcore.a2)={vf0} v(xana.xo.xcore.a3)=0 v(xana.xo.xcore.a4)={vf0}
++ v(xana.xo.f2)=0 v(xana.xo.xcore.b2)={vs0} v(xana.xo.xcore.b3)=0 v(xana.xo.xcore.b4)={vs0}
 * the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
 * a node), as in supply, where one chained op did not converge from .ic alone
 .nodeset v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
++ v(xana.xo.xstart.esc)=0 v(xana.xo.xstart.escb)={vdd} v(xana.xo.xstart.ct)=0 v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
++ v(xana.xo.f1)=0 v(xana.xo.xcore.a2)={vf0} v(xana.xo.xcore.a3)=0 v(xana.xo.xcore.a4)={vf0}
++ v(xana.xo.f2)=0 v(xana.xo.xcore.b2)={vs0} v(xana.xo.xcore.b3)=0 v(xana.xo.xcore.b4)={vs0}
 .option rshunt=1e10
 .control
 set wr_singlescale
@@ -28,10 +42,11 @@ foreach tc -20 0 25 40 55 70 85
     alterparam vf0=$vfs
     alterparam vr0=$vrs
     alterparam vs0=$vss
+    alterparam o10=$o1s
     reset
   end
   option temp=$tc
-  save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+  save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow) v(xana.xo.xamp.o1)
   if $first = 1
     tran 0.1n 2.8u
     let tend = 2.8u
@@ -45,10 +60,12 @@ foreach tc -20 0 25 40 55 70 85
   meas tran vfm avg v(xana.xo.vfast) from=$&tfrom to=$&tend
   meas tran vrm avg v(xana.xo.vres) from=$&tfrom to=$&tend
   meas tran vsm avg v(xana.xo.vslow) from=$&tfrom to=$&tend
+  meas tran o1m avg v(xana.xo.xamp.o1) from=$&tfrom to=$&tend
   set pgs = "$&pgm"
   set vfs = "$&vfm"
   set vrs = "$&vrm"
   set vss = "$&vsm"
+  set o1s = "$&o1m"
   echo "point $tc: pg $pgs vfast $vfs vres $vrs vslow $vss"
   set first = 0
   destroy all
