@@ -9,9 +9,11 @@ two-stage Miller amplifier holds the top of R1 at RO1's supply, so the current i
 f_slow, RO2's frequency, rises with temperature. A controller counts f_slow against a 50 MHz
 reference after a fixed settle time and raises done. One supply, 1.08 to 1.32 V, -20 to 85 C.
 
-This is a first cut: every analog block is schematic transistors of the kit and the whole circuit
-converts at the typical corner; corners, layout, the model, the trim arithmetic and the logic's
-flow are still to come (signoff/pending lists every one).
+Every analog block is schematic transistors of the kit except the sensing core ts_core (MA/MB, RO1,
+RO2, R1 and their decoupling), which is drawn in Magic Tcl from the kit's own device generators
+(layout/ts_core.tcl), DRC-clean in the kit's KLayout deck, LVS-matched by netgen, and extracted
+(capacitance) into every bench. The model, the trim arithmetic and procedure, the logic's flow and
+the datasheet are still to come (signoff/pending lists every one).
 
 ## Block diagram
 
@@ -25,7 +27,7 @@ en_a ─►│ ts_bias    │ ib  ┌──────┐ │ PG   ┌───
           │ ibs        ┌─────┴───┐ │             │ f2            │ f1             │
           └───────────►│ts_start │◄┴ PG, vfast, vres, vslow      │                │
                        │pd, kick,│   ┌───────┐ vmid ┌────────────▼─────────┐      │
-                       │escape   │   │ts_vmid├─────►│ ts_lshift x 2 (AC-   │─ fslow
+                       │escape   │   │ts_vmid├─────►│ ts_lshift on f2 (AC- │─ fslow
                        └─────────┘   └───────┘      │ coupled slicer → VDD)│      │
  clk_ref (50 MHz) ─► bobtherm_ctrl (SystemVerilog) ◄─────────────────────┘
  en ─► sync ─► FSM: OFF → SETTLE → COUNT → STOP (handshake) → MATH → DONE ─► en_a, count, code, done
@@ -37,34 +39,59 @@ rtl/bobtherm_ctrl.sv, benches/ (ngspice decks; benches/post/ their measurements 
 benches/blocks/ the blocks' own benches), trim/transfer.py (the temperature transfer),
 signoff/ (limits, configuration, pending list), tests/, docs/.
 
+## The drawn core
+
+![ts_core layout](docs/ts_core_layout.png)
+
+docs/ts_core_layout.png, made by layout/plot.py from the GDS that layout/ts_core.tcl writes. A 3 x 3
+array of one ring cell, RO1 in the centre and RO2's eight rings around it, their node ties on
+Metal4 and Metal5 symmetric about the centre (tracks in the order n1 n3 n5 n2 n4, so that
+neighbouring ties switch nearly in phase); MA/MB interdigitated with dummies under C_pg; R1 as five
+straight rppd segments; C_slow and C_fast above the array. Area 4169 um^2 (signoff's
+ts_core.area_um2; 60.9 x 68.5 um), against the paper's 1850 um^2 at 65 nm; extracted wiring
+225 fF (ts_core.wiring_fF), 43 to 48 fF on each of RO2's tied nodes. That wiring is why the rings
+and the pair are four times wider than in the first cut and R1 four times shorter: the node
+voltages stay where they were, the current is four times larger, and f_slow stays in its band
+(docs/design-notes.md, failure 35). `signoff run signoff/core.toml` ends SIGNOFF PASS (drc, lvs,
+pex, the row core_fslow at tt, ss, ff, and the planted layout fault core_tie_open caught by LVS).
+
 ## Results
 
-All from the schematic (no block is drawn yet; estimated wire loads in ts_core), ngspice 45,
-reltol 1e-3, from the CI run (`.ci/run` on a clean clone, `signoff run signoff/bobtherm.toml`,
-2026-12-23); each figure names its bench. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high;
-ff 1.32 V 85 C, R and C low. The run's own table is build/signoff/bobtherm/spec/table.md.
+ngspice 45, reltol 1e-3, gear, step 0.1 ns. "Extracted" is the CI run of 2026-12-23 (`.ci/run` on a
+clean clone of commit b9b7a7b; `signoff run
+signoff/bobtherm.toml` with ts_core extracted, the other blocks schematic); the run's own table is
+build/signoff/bobtherm/spec/table.md. "First cut, schematic" is the previous design (rings
+0.3/0.5 and 0.6/0.5 um, MA/MB 4/2 um, R1 100 um, estimated wire loads, a second ts_lshift on f1)
+from its own CI run of the same day: not the same circuit, so the two columns differ by design,
+not only by extraction. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R
+and C low.
 
-| figure | tt | ss | ff | limit | bench |
-|---|---|---|---|---|---|
-| conversion: count - f2's edges in the window (NREF = 100) | 1 (100 / 99) | 1 (72 / 71) | see below | <= 1 | conv |
-| f_slow while converting | 49.63 MHz | 35.79 MHz | | band 25..125 | conv |
-| PG while converting | 0.634 V | 0.488 V | | | conv |
-| vres - vfast while converting | -0.39 mV | -0.21 mV | | | conv |
-| converting current, analog | 46.4 uA | 37.1 uA | | <= 120 at tt | conv |
-| power-down current, analog | | | 108.7 nA | <= 200 at ff | pd |
-| phase margin (voltage and current injection) | 80.7 deg at 4.11 MHz | 84.4 deg at 3.39 MHz | 73.6 deg at 4.86 MHz | >= 50 | loop |
-| phase margin read from voltage injection alone | 93.4 deg | 95.3 deg | 89.4 deg | (not a row) | loop |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.43..0.79 us | 0.46..2.51 us | 0.35..0.54 us | <= 5 | settle |
-| startup_state (right_state) | 0 | 0 | 0 | >= 1 | settle (pending: the 1 ns test) |
-| wake from power-down, -20 / 85 C | 0.70 / 0.66 us | 1.90 / 1.01 us | 0.47 / 0.45 us | <= 5 | wake |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.152 MHz/C | 0.126 MHz/C | 0.184 MHz/C | >= 0.1 | tcurve |
-| error after two-point trim and K2 (fixed at tt) | 0.19 C | 0.62 C | 0.98 C | <= 2 | tcurve |
-| supply sensitivity, 1.08..1.32 V | 2.95 C/V | 3.36 C/V | 2.49 C/V | <= 6 | supply |
-| local slope at the corner's supply and temperature | 0.163 MHz/C | 0.126 MHz/C | 0.200 MHz/C | >= 0.1 | supply |
+| figure | tt extracted | ss extracted | ff extracted | tt first cut | ss first cut | ff first cut | limit | bench |
+|---|---|---|---|---|---|---|---|---|
+| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 1 | 1 | 0 | <= 1 | conv |
+| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 49.63 | 35.79 | 71.80 | | conv |
+| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.634 | 0.488 | | | conv |
+| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 46.4 | 37.1 | | <= 120 at tt | conv |
+| power-down current, analog | | | 102.5 nA | | | 108.7 | <= 200 at ff | pd |
+| phase margin (voltage and current injection) | 66.8 deg at 3.68 MHz | 75.9 deg at 3.38 MHz | 60.1 deg at 4.29 MHz | 80.7 | 84.4 | 73.6 | >= 50 | loop |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | 0.43..0.79 | 0.46..2.51 | 0.35..0.54 | <= 5 | settle |
+| startup_state (start set at the edge and correct end) | 1 | 1 | 1 | 0 | 0 | 0 | >= 1 | settle |
+| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | 0.70 / 0.66 | 1.90 / 1.01 | 0.47 / 0.45 | <= 5 | wake |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.152 | 0.126 | 0.184 | >= 0.1 | tcurve |
+| error after two-point trim and K2 (fixed at tt) | 0.21 C | 0.59 C | 0.83 C | 0.19 | 0.62 | 0.98 | <= 2 | tcurve |
+| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 2.95 | 3.36 | 2.49 | <= 6 | supply |
+| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.163 | 0.126 | 0.200 | >= 0.1 | supply |
+| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 | brownout |
+| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 | ramp |
+| ts_bias start from en, -20 / 85 C | 0.082 / 0.101 us | 0.225 / 0.187 us | 0.055 / 0.073 us | | | | <= 1 us | bias_start |
+| wake under mismatch, 3 samples at tt | 0.67..0.70 us, all in the correct state | | | | | | <= 5 us | wake |
+| amplifier offset under mismatch, 30 samples (printed) | 9.7 mV (3 sigma) | | | | | | | amp_offset |
+| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | | pair_ratio |
 
-At ff the first `signoff run` (in the working tree, the same circuit) gave count_err 0 (143 / 143)
-at f_slow 71.80 MHz. Empty cells: the row holds at one corner only, or the bench does not print it
-there.
+K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core (tcurve printed -9.03e-4 in
+the working tree and -9.13e-4 in the CI run). Empty cells: the row holds at one corner only, or
+the bench does not print it there. The core's own row (signoff/core.toml, core bench, extracted):
+f_slow 44.64 / 31.65 / 64.77 MHz at tt / ss / ff.
 
 ## Use
 
@@ -78,16 +105,25 @@ there.
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of this project's kind (the tools ngspice, xschem,
-Icarus and signoff, and the IHP kit under PDK_ROOT, come with the machine):
+Icarus, Magic, netgen, KLayout and signoff, and the IHP kit under PDK_ROOT, come with the machine):
 
-    make conv27        # builds the netlists and the controller, runs one whole-circuit conversion
-                       # at tt, 27 C, and prints count and fslow_mhz (15 to 25 minutes)
-    make test          # Python tests, the controller's Icarus bench, then signoff run, whole
+    make conv27        # builds the netlists, the drawn core and the controller, runs one
+                       # whole-circuit conversion at tt, 27 C, and prints count and fslow_mhz
+                       # (about 5 minutes)
+    make test          # Python tests, the controller's Icarus bench, then signoff run on
+                       # signoff/core.toml and signoff/bobtherm.toml, whole
+
+Outside CI, each with its result recorded in docs/design-notes.md: `make blocks` (the leaf
+blocks' own benches at tt, ss, ff), `make crossings`, `make ramp100` (the 100 us supply ramp at
+ss), `make escape-check`, `make pulling`.
 
 `make test` first installs the Python test packages (requirements-test.txt, from PyPI); CI
 (`.ci/run`) checks the machine's tools, prints the pending list and calls `make test`.
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints. CI took 3690 s (about an hour) on 8 cores on
-2026-12-23 and ended SIGNOFF OPEN.
+the pending list, signoff/pending, which CI prints. CI took 1691 s on 8 cores (`.ci/run` on a clean
+clone of commit b9b7a7b with an empty HOME, 2026-12-23): signoff/core.toml SIGNOFF PASS,
+signoff/bobtherm.toml SIGNOFF OPEN (every failure on the pending list: the model, the logic's bench
+and flow), exit 0. The machine's busy CPU time over the run, read from /proc/stat (from 1.5
+minutes after the start, nothing else running), was 11257 s: 3.1 core-hours.

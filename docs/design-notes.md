@@ -75,6 +75,15 @@ spare). The levers taken, each with what it saves (simulated us over the three c
   convert_typical (7.7 us): 11 us.
 - the step (0.1 ns) and tolerance (reltol 1e-3, gear) are unchanged.
 
+The CI run of commit b9b7a7b (`.ci/run` on a clean clone, empty HOME, CI=true, 8 cores, nothing
+else running, 2026-12-23), with the drawn core extracted, the rings four times wider, the mismatch
+rows (30 samples of five block benches, 3 whole-analog wakes), the start-up rows at ss and the
+core's configuration: 1691 s wall, exit 0; `signoff run signoff/core.toml` SIGNOFF PASS (spec 91 s,
+faults 2 s); `signoff run signoff/bobtherm.toml` spec 29 items, every failure on the pending list,
+faults 2 of 2 caught (77 s). The machine's busy CPU time from 1.5 minutes after the start to the
+end, from /proc/stat: 11257 s, 3.1 core-hours. Each ngspice run's own CPU time is not logged
+(the decks print no rusage), so this is the sum over the machine, not over the run logs.
+
 ## Failures, causes, fixes
 
 ### Core and loop
@@ -166,6 +175,24 @@ spare). The levers taken, each with what it saves (simulated us over the three c
     input capacitance: 60 fF in series with the isolation inverter's input): 0.050 % at ss,
     -20 C, settled in 0.74 us; 0.024 % at tt, 85 C. It also saves the second tap's current.
     The residual modulation is over F6's 0.02 % at ss, -20 C (signoff/pending: pulling).
+
+37. The first `signoff run` on the resized core failed every conv run (count 0, done never
+    rose): build/ctrl.vvp in the working tree was still the one compiled with NSETTLE = 250, since
+    its rule depended on the RTL alone and not on the Makefile that sets the parameter. Fix: the
+    rule depends on the Makefile too (a clean clone always builds it afresh). Run again: count_err
+    0 at tt, ss and ff (45.29, 32.18, 65.54 MHz).
+38. supply at ss failed in the same run: the chained point at 1.08 V after 1.32 V did not find its
+    operating point ("could not be simulated"), and the points after it started from empty
+    values. Fixes, one at a time (`signoff sim ... supply --corner ss`): (a) the points ordered
+    from the corner's own supply outwards, with .nodeset and rshunt = 10 Gohm as in settle: the
+    operating points converged, but the -10 C point ended out of its correct state; (b) the
+    escape latch cleared and its timer emptied by .ic: the same; the run's wave showed RO2's
+    nodes at about -0.3 V at t = 0 and vslow, vres jumping 0.2 V at release; (c) four nodes of
+    each ring set alternately to its rails: the ring started clean, but PG fell 90 mV in 30 ns and
+    the escape fired, because the amplifier's o1 was left where the operating point put it;
+    (d) o1 and the Miller node z set to o1's mean of the point before: every point of supply at
+    ss and tt and of tcurve at ss in its correct state (psrr 2.02 C/V and slope 0.114 MHz/C at
+    ss, 1.52 C/V and 0.148 at tt; tcurve at ss slope_min 0.1159, err_max 0.585 C).
 
 ### Block benches and mismatch rows (benches/*.sp of the blocks, make blocks, make crossings)
 40. pair_ratio: "RHS invalid" on the second operating point. Cause: a second `op` opens a new plot,
