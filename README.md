@@ -125,5 +125,6 @@ the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list, signoff/pending, which CI prints. CI took 1691 s on 8 cores (`.ci/run` on a clean
 clone of commit b9b7a7b with an empty HOME, 2026-12-23): signoff/core.toml SIGNOFF PASS,
 signoff/bobtherm.toml SIGNOFF OPEN (every failure on the pending list: the model, the logic's bench
-and flow), exit 0. The machine's busy CPU time over the run, read from /proc/stat (from 1.5
-minutes after the start, nothing else running), was 11257 s: 3.1 core-hours.
+and flow), exit 0. Simulation summed from the run logs: about 11200 s, 3.1 core-hours (the
+machine's busy CPU time over the run, from /proc/stat, 11257 s, agrees); docs/design-notes.md
+has each bench's share.

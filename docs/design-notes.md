@@ -81,8 +81,26 @@ rows (30 samples of five block benches, 3 whole-analog wakes), the start-up rows
 core's configuration: 1691 s wall, exit 0; `signoff run signoff/core.toml` SIGNOFF PASS (spec 91 s,
 faults 2 s); `signoff run signoff/bobtherm.toml` spec 29 items, every failure on the pending list,
 faults 2 of 2 caught (77 s). The machine's busy CPU time from 1.5 minutes after the start to the
-end, from /proc/stat: 11257 s, 3.1 core-hours. Each ngspice run's own CPU time is not logged
-(the decks print no rusage), so this is the sum over the machine, not over the run logs.
+end, from /proc/stat: 11257 s, 3.1 core-hours. Summed from the run logs (each run's time from its
+run.log.cmd to the last write of its run.log, one thread a run, at most 8 runs on 8 cores):
+bobtherm's rows 10928 s and the core's row about 270 s, 3.1 core-hours, in agreement.
+
+| bench | runs | seconds a run | seconds in all |
+|---|---|---|---|
+| settle (4 us) | 18 | 159..216 | 3350 |
+| wake (4.3 us; 6 at the corners, 3 mismatch samples) | 9 | 157..198 | 1618 |
+| tcurve (2.8 + 6 x 1.4 us) | 3 | 530..549 | 1615 |
+| supply (2.8 + 4 x 1.4 us) | 3 | 397..448 | 1254 |
+| conv (5.2 us, d_cosim) | 3 | 289..488 | 1156 |
+| loop (2 x 3.5 us) | 3 | 295..328 | 933 |
+| ring_tap (mismatch, 120 ns) | 30 | 10..12 | 332 |
+| bias_start | 36 | 5..9 | 213 |
+| brownout (6.6 us, ss) | 1 | 189 | 189 |
+| ramp (4.5 us, ss) | 1 | 137 | 137 |
+| quick (2.1 us, tt) | 1 | 92 | 92 |
+| amp_offset, pair_ratio (mismatch, DC) | 60 | 0..1 | 35 |
+| pd | 1 | 6 | 6 |
+| core (signoff/core.toml, 2 us) | 3 | about 90 | about 270 |
 
 ## Failures, causes, fixes
 
