@@ -7,10 +7,10 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 
 | finding | what answers it | state |
 |---|---|---|
-| R1 settle bench erased its start states | benches/settle.sp: en high from t = 0 (DC through 1 kohm and a kit buffer), start 0/1/2 by .ic without uic (with the same .nodeset as the op's first guess), PG/vfast/vres printed 1 ns after the edge, right_state 0 when > 50 mV off; run settle at tt (both temperature ends) | run at tt: every start settles (0.42 to 0.78 us); right_state 0 at every start, because the circuit itself moves the nodes by more than 50 mV within 1 ns (see docs/design-notes.md); pending |
-| R1 own rows: runaway after start-up (brown-out with en high), supply ramps 0 to VDD in 1 and 100 us | not built yet | pending (signoff/pending: own_rows_r1) |
-| R1 escape disabled must turn startup_state to 0 from start 1 | not run yet (step 2, with the corners) | pending |
-| R2 bias from a supply-independent reference; start-up only from the stacked-diode branch; hold; bounded kick; timed escape | ts_bias (stacked-diode branch, constant-gm reference on rppd, its start-up shown in benches/blocks/ts_bias_tb.sp at tt/ss/ff), ts_start (kick through a replica pre-bias, hold, escape latch and timer), ts_amp (hold with o1 clamp); loop prints amp_ib_ua | loop at tt run; corners in step 2 |
+| R1 settle bench erased its start states | benches/settle.sp: en high from t = 0 (DC through 1 kohm and a kit buffer), start 0/1/2 by .ic without uic (with the same .nodeset as the op's first guess), PG/vfast/vres printed 1 ns after the edge, right_state 0 when > 50 mV off; run settle at tt (both temperature ends) | the start is now read at the edge itself (F1): CI run of b9b7a7b, settle at tt, ss, ff, both temperature ends, starts 0, 1, 2: right_state 1 in all 18, settled in 0.30 to 1.73 us |
+| R1 own rows: runaway after start-up (brown-out with en high), supply ramps 0 to VDD in 1 and 100 us | benches/brownout.sp and ramp.sp, rows at ss (brownout_*, ramp_*); make ramp100 | CI run: brown-out 1.48 us, ramp 1.77 us, both in the correct state; ramp100 (first cut, schematic) settled, correct state (docs/design-notes.md) |
+| R1 escape disabled must turn startup_state to 0 from start 1 | make escape-check (tests/faults/escape_disabled.patch on a copy) | run, unmet: the loop leaves runaway by itself from start 1 (signoff/pending: escape_check) |
+| R2 bias from a supply-independent reference; start-up only from the stacked-diode branch; hold; bounded kick; timed escape | ts_bias (stacked-diode branch, constant-gm reference on rppd, its start-up shown in benches/blocks/ts_bias_tb.sp at tt/ss/ff), ts_start (kick through a replica pre-bias, hold, escape latch and timer), ts_amp (hold with o1 clamp); loop prints amp_ib_ua | loop at tt, ss, ff in CI (60.1 to 75.9 deg); ts_bias's start-up rows at every corner (bias_start) |
 | R3 whole-circuit figures passed with the loop dead | benches/post/conv.py: count against f2's own edges in the controller's window; 999 unless f2, vres - vfast, PG and done are right; loop checks its state and fails with no crossover; two planted faults (tests/faults) | run conv at tt: count_err 1, right state; faults run by signoff's faults check |
 | R4 READ before the f_slow counter stopped; frozen f_slow domain | rtl/bobtherm_ctrl.sv: stopped flag synchronised back, timeout, f_slow domain cleared while en_a is low, saturating count; tests/ctrl/tb_ctrl_count.sv at 10, 20, 37, 56, 150 MHz, en dropped in every state | Icarus bench: 245 passed, 0 failed; conv at ss in step 2 |
 | R5 f_slow band and accuracy budget | f_slow 49.6 MHz at tt (conv); tcurve prints slope_min, err_max and k2_fit at each corner; the model's quantized error: step 3 | tcurve at tt run; corners step 2; model step 3 |
