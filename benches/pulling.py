@@ -163,7 +163,7 @@ def point(root, run_sim, temp, state, vdd):
 
 
 def table(corner, ends, near, t_lock, ratio, dev, verdict):
-    lines = [f"## pulling at {corner} (schematic; substrate not modelled)", "",
+    lines = [f"## pulling at {corner} (ts_core as the configuration gives it: extracted, capacitance only, once drawn; substrate not modelled)", "",
              f"f1/f_slow: {ends[0][1]['ratio']:.4f} at {ends[0][0]:g} C, {ends[1][1]['ratio']:.4f} at {ends[1][0]:g} C; "
              f"ratio {ratio:g} interpolated to {t_lock:g} C", "",
              "| T (C) | f1 (MHz) | f_slow (MHz) | f1/f_slow | beat (kHz) | 8-period p-p (%) | halves (%) | runs | state |",

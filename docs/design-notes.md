@@ -358,6 +358,43 @@ Even at the range ends the modulation reaches 0.028 % (tt, -20 C) and 0.029 % (f
 lock the beat is slower than the read window, so the table's p-p there is a lower bound. The
 three corners took 2940 s. The attempts on the drawn core are failure 36 above.
 
+On the drawn, resized core (ts_core extracted, capacitance only; `make pulling
+PULLING_CORNERS=ss`, 2026-12-23, after the CI run, about 20 minutes):
+
+| T (C) | f1 (MHz) | f_slow (MHz) | f1/f_slow | beat (kHz) | 8-period p-p (%) | halves (%) |
+|---|---|---|---|---|---|---|
+| -20 | 158.371 | 32.2392 | 4.9124 | 26590 | 0.0510 | -0.0026 |
+| 85 | 191.109 | 45.4891 | 4.2012 | 27185 | 0.0237 | +0.0030 |
+| 39.9 | 177.682 | 39.4806 | 4.5005 | 39 (window shorter than a beat) | 0.0052 | +0.0002 |
+| 40.9 | 177.994 | 39.6092 | 4.4938 | 495 (window shorter than a beat) | 0.0077 | +0.0022 |
+| 41.9 | 178.304 | 39.7379 | 4.4870 | 1034 | 0.0115 | +0.0003 |
+
+Near its point (ratio 4.5 at 40.9 C) the check passes (0.0115 % against 0.02 %, 0.0002 % from the
+line against 0.05 %), but the range ends are over 0.02 %: 0.051 % at -20 C, where the ratio 4.91
+nears 5 (about -25 C, outside the range, so the script's nearest whole or half ratio inside it is
+4.5), and 0.024 % at 85 C. tt and ff were not run on the drawn core. docs/pulling_ss.png is the
+plot that make pulling (benches/pulling.py) wrote for this run.
+
+## Numerics (F3)
+
+tcurve at tt on the drawn, extracted core, the benches' step (0.1 ns, CI run of b9b7a7b) against
+half of it (0.05 ns, a copy of the deck with only the two tran steps changed, `signoff sim` at tt,
+2026-12-23):
+
+| figure | 0.1 ns | 0.05 ns | difference |
+|---|---|---|---|
+| f_slow at -20 C | 38.806 MHz | 38.663 MHz | -0.37 % |
+| f_slow at 25 C | 45.142 MHz | 44.984 MHz | -0.35 % |
+| f_slow at 85 C | 54.397 MHz | 54.221 MHz | -0.32 % |
+| err_max after trim and K2 | 0.2108 C | 0.2104 C | -0.0004 C |
+| slope_min | 0.13707 MHz/C | 0.13673 MHz/C | -0.25 % |
+| k2_fit | -9.129e-4 | -9.182e-4 | |
+
+The step moves f_slow by about 0.35 % nearly uniformly across temperature, which the two-point trim
+removes: the trimmed error moves by 0.0004 C. The model's agreement row (0.3 C, about 0.08 % of
+f_slow) must therefore compare runs at the same step, as F3 says.
+
+
 ### The crossings (make crossings, once, outside CI)
 
 Written by `make crossings` (benches/post/crossings.py) on 2026-12-23, after the core was resized

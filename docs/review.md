@@ -27,10 +27,10 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 |---|---|---|
 | F1 startup_state read the circuit's response, not the start | benches/post/settle.py reads PG, vfast, vres and vslow at the enable edge (t = 0 in settle, where the .ic holds them; the last point before the edge in wake); right_state = start set AND loop ends right; tests/test_settle_post.py: a start that moves 0.2 ns after the edge still counts as set, a wrong start at the edge does not | run settle at every corner, temperature and start (CI) |
 | F2 CI cost | settle and wake end at 4 us (recorded 10 us runs), tcurve and supply chain their points from the state before, conv's whole-circuit window after 125 settle cycles, faults on the 2 us row quick_state; measurements in docs/design-notes.md (CI cost) | CI wall time and core-hours in the README |
-| F3 f_slow carries a numerical part | the step (0.1 ns) and tolerance (reltol 1e-3, gear) are unchanged everywhere; the record of f_slow and the trimmed error at 0.1 and 0.05 ns at tt | see docs/design-notes.md (numerics) |
+| F3 f_slow carries a numerical part | the step (0.1 ns) and tolerance (reltol 1e-3, gear) are unchanged everywhere; the record of f_slow and the trimmed error at 0.1 and 0.05 ns at tt | tcurve at tt, drawn core: f_slow moves -0.32 to -0.37 % at half the step, the trimmed error 0.0004 C (docs/design-notes.md, numerics) |
 | F4 the loop bench wrote the wiring twice | design/bobtherm_analog.spice: bobtherm_open holds the wiring with the amplifier's output (pgo) and PG, and the bias output and the amplifier's bias input, as ports; bobtherm_analog ties them; benches/loop.sp instantiates bobtherm_open and breaks the ties with its probes | done |
 | F5 the blocks' own benches were stale | ts_bias's start-up is the configuration's bench bias_start (rows at every corner and both temperature ends); ts_bias_tb, ts_amp_tb, ts_vmid_tb run by `make blocks` on a clean clone; ts_lshift_tb deleted (ring_tap replaces it); benches/blocks/README.md | done |
-| F6 RO1 and RO2 pull each other | `make pulling` (recorded); on the drawn, resized core a second ts_lshift on f1 pulled RO2 by 0.25 % at ss, -20 C and was replaced by a kit capacitor (docs/design-notes.md) | see signoff/pending (pulling) |
+| F6 RO1 and RO2 pull each other | `make pulling` (recorded, docs/pulling_ss.png); on the drawn, resized core a second ts_lshift on f1 pulled RO2 by 0.25 % at ss, -20 C and was replaced by a kit capacitor (docs/design-notes.md) | unmet: signoff/pending (pulling) |
 | G1 CI budget with every run | as F2; own start-up rows (brown-out, 1 us ramp) at ss only, mismatch wake at tt only, each with its reason; the pulling check and the 100 us ramp are make targets | CI wall time and core-hours in the README |
 | G2 model agreement with a cell that leaves the list | ring5 left the cell list; ts_core is a cell with its layout, and its LVS schematic holds ring5's netlist; the model itself is the next step | model: signoff/pending |
 | G3 the model fault | the next step (RO2 with seven rings, script and netlist patched together) | fault_model: signoff/pending |
