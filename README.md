@@ -109,7 +109,7 @@ Icarus, Magic, netgen, KLayout and signoff, and the IHP kit under PDK_ROOT, come
 
     make conv27        # builds the netlists, the drawn core and the controller, runs one
                        # whole-circuit conversion at tt, 27 C, and prints count and fslow_mhz
-                       # (about 5 minutes)
+                       # (about 7 minutes: 378 s for the run at tt in the CI run)
     make test          # Python tests, the controller's Icarus bench, then signoff run on
                        # signoff/core.toml and signoff/bobtherm.toml, whole
 
