@@ -36,8 +36,9 @@ en_a ─►│ ts_bias    │ ib  ┌──────┐ │ PG   ┌───
 Files: design/xschem/ (leaf cells: ring5, ts_amp, ts_bias, ts_start, ts_vmid, ts_lshift),
 design/ts_core.spice and design/bobtherm_analog.spice (hand-written levels above them),
 rtl/bobtherm_ctrl.sv, benches/ (ngspice decks; benches/post/ their measurements in Python;
-benches/blocks/ the blocks' own benches), trim/transfer.py (the temperature transfer),
-signoff/ (limits, configuration, pending list), tests/, docs/.
+benches/blocks/ the blocks' own benches), layout/ (the core's Magic Tcl script, its EXTBlock step
+and plot), trim/transfer.py (the temperature transfer), signoff/ (limits, bobtherm.toml, core.toml,
+pending list), tests/ (tests/faults: the planted faults), docs/ (design notes, review table, plots).
 
 ## The drawn core
 
