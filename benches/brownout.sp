@@ -9,8 +9,8 @@
 * end), as settle's right_state. The final value is the mean of the last 0.5 us, so settling up
 * to tafter - 0.5 us after the return shows; a later one prints settle_us = 999. The run is 6.6 us,
 * over the 5 us aimed at: the dip itself takes 3 us, and settling after it at ss 1.6 us.
-* Run time: 207 s at ss, 252 s at tt, 284 s at ff (6.6 us, one thread, with 2 to 6 other ngspice
-* runs on 8 cores; signoff sim, 2026-12-23).
+* Run time: 189 s at ss on the drawn core (CI run of b9b7a7b); on the first cut's schematic 207 s
+* at ss, 252 s at tt, 284 s at ff (signoff sim, 2026-12-23).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 .param tpre=0.6u tedge=1u tlow=1u vlow=0.5 tafter=3u
@@ -25,8 +25,9 @@ XBENA en_a en_p vddl 0 sg13g2_buf_1
 XANA vdda 0 en_a fslow bobtherm_analog
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
-* near the correct state: the means of a settled run at ss (brownout at ss, its last 0.5 us: PG
-* 0.488 V = VDD - 0.592 V, vfast = vres = 0.692 V, vslow = 0.505 V), and four nodes of each ring
+* near the correct state: the means of a settled run of the first cut at ss (its last 0.5 us: PG
+* 0.488 V = VDD - 0.592 V, vfast = vres = 0.692 V, vslow = 0.505 V; the drawn core settles at ss
+* within 11 mV of these: PG 0.480, vfast 0.703, vslow 0.504 V, conv), and four nodes of each ring
 * set alternately to its rails, so that both rings run from t = 0: an operating point leaves a ring
 * at its trip point, where it stays for hundreds of ns and draws another current (the loop then
 * wanders for 0.6 us). As .nodeset too, with 10 Gohm from every node to ground, as settle does.

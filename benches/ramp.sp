@@ -8,8 +8,9 @@
 * ramp) as settle measures it, right_state (every node at 0 V at t = 0, and the one correct state
 * at the end), as settle's right_state. The final value is the mean of the last 0.5 us, so
 * settling up to tafter - 0.5 us after the ramp shows; a later one prints settle_us = 999.
-* Run time: 158 s at ss, 194 s at tt, 208 s at ff (4.5 us, one thread, with 2 to 6 other ngspice runs
-* on 8 cores; signoff sim, 2026-12-23). make ramp100 (103.5 us at ss): 2547 s.
+* Run time: 137 s at ss on the drawn core (CI run of b9b7a7b); on the first cut's schematic 158 s
+* at ss, 194 s at tt, 208 s at ff (signoff sim, 2026-12-23). make ramp100 (103.5 us at ss, first
+* cut): 2547 s.
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 .param tramp=1u tafter=3.5u

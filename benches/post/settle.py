@@ -55,25 +55,32 @@ def settle_time(edges, final_start):
     return (float(ends[off[-1]]) if off.size else float(edges[AVG_PERIODS])), final
 
 
-def figures(wave, start, vdd):
+def end_state(wave, vdd):
+    """The run's end, over its last FINAL_S: (settle time, or None when f_slow never settles or RO2
+    is dead; the final f_slow, 0 then; mean vres - vfast; mean PG; whether the loop is right)."""
     t = wave["time"]
     t_end = t[-1]
+    f2 = wave["v(xana.xo.f2)"]
+    edges = waves.crossings(t, f2, waves.midlevel(t, f2, t_end - FINAL_S, t_end))
+    try:
+        t_settle, final = settle_time(edges, t_end - FINAL_S)
+    except waves.MeasureError:
+        t_settle, final = None, 0.0
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_end - FINAL_S, t_end)
+    pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
+    return t_settle, final, dv, pg, waves.loop_right(final, dv, pg, vdd)
+
+
+def figures(wave, start, vdd):
+    t = wave["time"]
     t_edge = WAKE_EDGE if start == WAKE else 0.0
     if t[0] > t_edge:
         raise waves.MeasureError(f"the run starts at {t[0]:g} s, after the enable edge")
     at_edge = [float(np.interp(t_edge, t, wave[name])) for name in START_NODES]
     kept = all(abs(v - w) <= START_TOL for v, w in zip(at_edge, intended(start, vdd)))
-    f2 = wave["v(xana.xo.f2)"]
-    level = waves.midlevel(t, f2, t_end - FINAL_S, t_end)
-    edges = waves.crossings(t, f2, level)
-    try:
-        settle, final = settle_time(edges, t_end - FINAL_S)
-        settle -= t_edge
-    except waves.MeasureError:
-        settle, final = NOT_SETTLED * 1e-6, 0.0   # RO2 dead or still moving at the end: not settled
-    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_end - FINAL_S, t_end)
-    pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
-    loop_right = waves.loop_right(final, dv, pg, vdd)
+    t_settle, final, dv, pg, loop_right = end_state(wave, vdd)
+    # RO2 dead or still moving at the end: not settled
+    settle = NOT_SETTLED * 1e-6 if t_settle is None else t_settle - t_edge
     right = kept and loop_right
     return {
         "settle_us": settle * 1e6,

@@ -51,21 +51,6 @@ def state_at(wave, when):
     return [float(np.interp(when, wave["time"], wave[name])) for name in ("v(xana.pg)", "v(xana.xo.vfast)", "v(xana.xo.vres)")]
 
 
-def end_state(wave, vdd):
-    """settle's measures over the last FINAL_S: final f_slow, settle time, mean vres - vfast and PG."""
-    t = wave["time"]
-    t_end = t[-1]
-    f2 = wave["v(xana.xo.f2)"]
-    edges = waves.crossings(t, f2, waves.midlevel(t, f2, t_end - settle.FINAL_S, t_end))
-    try:
-        t_settle, final = settle.settle_time(edges, t_end - settle.FINAL_S)
-    except waves.MeasureError:
-        t_settle, final = None, 0.0
-    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_end - settle.FINAL_S, t_end)
-    pg = waves.mean(t, wave["v(xana.pg)"], t_end - settle.FINAL_S, t_end)
-    return t_settle, final, dv, pg, waves.loop_right(final, dv, pg, vdd)
-
-
 def before_dip(wave, vdd):
     """Whether the loop is right over the PRE_S before the dip, and f_slow there (Hz, 0 if dead)."""
     t = wave["time"]
@@ -98,7 +83,7 @@ def figures(wave, vdd, kind):
         out |= {"pre_right": int(pre_right), "fslow_pre_mhz": f_pre / 1e6, "vdda_min_v": v_min}
     else:
         raise ValueError(f"unknown start-up run {kind!r}")
-    t_settle, final, dv, pg, loop_right = end_state(wave, vdd)
+    t_settle, final, dv, pg, loop_right = settle.end_state(wave, vdd)
     settle_us = settle.NOT_SETTLED if t_settle is None else max(0.0, t_settle - t_ret) * 1e6
     pg_r, vf_r, vr_r = state_at(wave, t_ret)
     return {
