@@ -124,7 +124,7 @@ ss), `make escape-check`, `make pulling`.
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. CI took 1691 s on 8 cores (`.ci/run` on a clean
-clone of commit b9b7a7b with an empty HOME, 2026-12-23): signoff/core.toml SIGNOFF PASS,
+clone of commit b9b7a7b with an empty HOME, 2026-12-23; 1594 s again on commit 5726fc7): signoff/core.toml SIGNOFF PASS,
 signoff/bobtherm.toml SIGNOFF OPEN (every failure on the pending list: the model, the logic's bench
 and flow), exit 0. Simulation summed from the run logs: about 11200 s, 3.1 core-hours (the
 machine's busy CPU time over the run, from /proc/stat, 11257 s, agrees); docs/design-notes.md
