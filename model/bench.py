@@ -1,0 +1,419 @@
+"""The model bench (signoff command bench `model`): block runs at the corner, the loop solved on
+them, the transistor reference, and the model's figures.
+
+    python3 model/bench.py            the whole bench at the corner signoff gives
+    python3 model/bench.py --at27     the short form: 27 C alone (block runs and reference), for
+                                      the row model_agree27 that the planted fault ro2_seven_rings
+                                      fails
+
+Environment (from signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
+SIGNOFF_CORNER. A mismatch sample (the header loads the kit's *_mismatch libraries) runs the block
+runs only, from 25 to 85 C, and says that it skipped the transistor reference.
+
+Figures (each printed as "name = value"):
+  agree_c          worst |f_model - f_transistors| / slope at -20, 27 and 85 C (model_agreement)
+  agree27_c        the same at 27 C alone (the --at27 form)
+  err_30_45_c      trimmed error from 30 to 45 C, the signed value of largest size (mismatch_error)
+  res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000: quantization over a
+                   random phase and the count noise of model/noise.py's .noise estimate
+  conv1000_err_c   one 1000-cycle conversion at 27 C through the controller's integer transfer
+  prod_err_max_c   the quantized product error over -20..85 C at 1.2 V: trim counts and reading
+                   each +-1 count, worst case (design review R5)
+"""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "trim"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import blocks  # noqa: E402
+import bobtherm_model as bm  # noqa: E402
+import transfer  # noqa: E402
+import waves  # noqa: E402
+
+REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
+NOMINAL_TEMPS = [27, 25, 45, 65, 85, 0, -20]   # run order: each centred on the ones before
+SAMPLE_TEMPS = [35, 25, 45, 85]    # mismatch samples: the trim points and 30..45 C
+GRID_STEP = 0.02                   # V between ring-run supplies
+GRID_HALF = 2                      # points either side of the centre
+REF_AGREE = 2e-4                   # the reference's two read windows agree within 0.02 % (G2)
+REF_READ_S = 0.8e-6                # the reference's read window (two halves of 0.4 us)
+REF_CHAIN_S = "2.0u"               # each chained reference point's length
+NREF = 1000
+PHASE_SEED = 20261223
+
+
+# ---- ring block runs ----------------------------------------------------------------------------
+
+def f_guess(volt):
+    """A low guess of a ring's frequency at supply volt (Hz), for the length of its first run."""
+    return max(8e6, 0.45 * 6.0e8 * (volt - 0.33))
+
+
+def ring_runs(folder, kind, deck_of, temp, volts, f_est, drop_slow=False):
+    """Run the ring block `kind` ('ro1' or 'ro2') at temp for each supply in volts. Each point runs
+    long enough for 2 + RING_PERIODS periods at the estimated frequency, and is run again, longer,
+    if it has fewer. Returns (volts, hz, amps) of the points that ran."""
+    todo = list(volts)
+    results = {}
+    stretch = 1.0
+    for attempt in range(1 if drop_slow else 3):
+        if not todo:
+            break
+        points = [(temp, v, stretch * (blocks.RING_PERIODS + 4) / f_est(v) + 5e-9) for v in todo]
+        tag = f"{kind}_t{temp:g}_a{attempt}".replace("-", "m").replace(".", "p")
+        blocks.run_deck(folder, tag, deck_of(points).replace(f"wrdata {kind}_", f"wrdata {tag}_"))
+        again = []
+        for i, v in enumerate(todo):
+            try:
+                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), v)
+            except waves.MeasureError as error:
+                if "rising edges" not in str(error):
+                    raise
+                again.append(v)
+        todo, stretch = again, stretch * 3
+    if todo and drop_slow and len(results) >= 4:
+        todo = []           # the pilot's wide grid: supplies too low to run are left out
+    if todo:
+        raise blocks.BlockError(f"{kind} at {temp} C: no steady oscillation at {todo} V")
+    vs = sorted(results)
+    return vs, [results[v][0] for v in vs], [results[v][1] for v in vs]
+
+
+def ring_figures(path, volt):
+    """Frequency and mean supply current of one ring run: the periods after the first two, read
+    in two windows that must agree within 0.02 %; the current over the same whole periods."""
+    with open(path) as handle:
+        names = handle.readline().split()[1:]
+    wave = waves.read_wrdata(path, names)
+    t, v, i = wave["time"], wave[names[0]], wave[names[1]]
+    edges = waves.crossings(t, v, volt / 2)
+    n = blocks.RING_PERIODS
+    if edges.size < n + 3:
+        raise waves.MeasureError(f"{edges.size} rising edges: too few for a frequency")
+    e = edges[2:n + 3]
+    half = n // 2
+    fa, fb = half / (e[half] - e[0]), (n - half) / (e[n] - e[half])
+    if abs(fb / fa - 1) > 2e-4:
+        raise waves.MeasureError(f"{path}: the ring's two windows differ: {fa:.6g} and {fb:.6g} Hz")
+    f = n / (e[n] - e[0])
+    amps = -waves.mean(t, i, e[0], e[n])
+    if not (amps > 0 and f > 0):
+        raise waves.MeasureError(f"{path}: no supply current or frequency")
+    return f, amps
+
+
+# ---- DC block runs -----------------------------------------------------------------------------
+
+def pair_run(folder, header, netlist, temp, vdd, drains):
+    pg_lo = 0.15
+    tag = f"pair_t{temp:g}".replace("-", "m").replace(".", "p")
+    text = blocks.pair_deck(header, netlist, [temp], vdd, drains, pg_lo).replace("wrdata pair_", f"wrdata {tag}_")
+    blocks.run_deck(folder, tag, text)
+    ima, imb, pgs = [], [], None
+    for j, _ in enumerate(drains):
+        wave = waves.read_wrdata(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vf)", "i(vr)"])
+        pg = wave["time"]          # wrdata's scale is the swept source's voltage
+        if pg.size < 10 or abs(pg[-1] - vdd) > 1e-6:
+            raise blocks.BlockError(f"{tag}: the PG sweep does not end at VDD")
+        ia = -(wave["i(vf)"] - wave["i(vf)"][-1])
+        ib = -(wave["i(vr)"] - wave["i(vr)"][-1])
+        pgs = pg
+        ima.append(ia)
+        imb.append(ib)
+    return pgs, list(drains), np.array(ima), np.array(imb)
+
+
+def r1_run(folder, header, netlist, temp, slows):
+    span = 0.45
+    tag = f"r1_t{temp:g}".replace("-", "m").replace(".", "p")
+    text = blocks.r1_deck(header, netlist, [temp], slows, span).replace("wrdata r1_", f"wrdata {tag}_")
+    blocks.run_deck(folder, tag, text)
+    rows, dvs = [], None
+    for j, vs in enumerate(slows):
+        wave = waves.read_wrdata(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vr)"])
+        dv = wave["time"] - vs
+        if dv.size < 10 or abs(dv[0]) > 1e-6:
+            raise blocks.BlockError(f"{tag}: the vres sweep does not start at vslow")
+        rows.append(-(wave["i(vr)"] - wave["i(vr)"][0]))
+        dvs = dv
+    return list(slows), dvs, np.array(rows)
+
+
+def amp_run(folder, header, netlist, temp, commons, dv):
+    tag = f"amp_t{temp:g}".replace("-", "m").replace(".", "p")
+    log = blocks.run_deck(folder, tag, blocks.amp_deck(header, netlist, [temp], commons, dv))
+    found = re.findall(r"^amp 0 (\d+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if len(found) != len(commons):
+        raise blocks.BlockError(f"{tag}: {len(found)} offset points of {len(commons)}")
+    offsets = []
+    for j, vres, vfast, pg in sorted(found, key=lambda r: int(r[0])):
+        vres, vfast, pg = float(vres), float(vfast), float(pg)
+        if not 0.1 < pg < 1.3:
+            raise blocks.BlockError(f"{tag}: the amplifier's loop is not in its state (PG {pg} V)")
+        offsets.append(vres - vfast)
+    return list(commons), offsets
+
+
+# ---- one temperature: block runs and the loop ----------------------------------------------------
+
+class Corner:
+    def __init__(self, folder, header, netlist, vdd, log):
+        self.folder, self.header, self.netlist, self.vdd, self.log = folder, header, netlist, vdd, log
+        with open(netlist) as handle:
+            core = blocks.subckt_lines(handle.read(), "ts_core")
+        self.ring = blocks.ring_from_ro1(core)
+        self.loads, self.ro2_total, self.grounded = blocks.ro2_loads(core)
+        self.ro1_f, self.ro2_f = {}, {}     # volts -> Hz seen so far, for run lengths
+        self.solved = {}                     # temp -> loop state
+
+    def f_est(self, seen):
+        def est(v):
+            if len(seen) >= 2:
+                vs = sorted(seen)
+                fs = [seen[x] for x in vs]
+                slope = (fs[-1] - fs[0]) / (vs[-1] - vs[0]) if vs[-1] > vs[0] else 0
+                guess = np.interp(v, vs, fs) if vs[0] <= v <= vs[-1] else fs[0] + slope * (v - vs[0])
+                return max(5e6, 0.8 * guess)
+            return f_guess(v)
+        return est
+
+    def loop_at(self, temp, vf_c, vs_c, n_ro2=bm.N_RO2):
+        h, n = self.header, self.netlist
+        off = [GRID_STEP * k for k in range(-GRID_HALF, GRID_HALF + 1)]
+        vf = [round(vf_c + d, 4) for d in off]
+        vs = [round(vs_c + d, 4) for d in off]
+        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f))
+        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p),
+                        temp, vs, self.f_est(self.ro2_f))
+        self.ro1_f.update(zip(ro1[0], ro1[1]))
+        self.ro2_f.update(zip(ro2[0], ro2[1]))
+        drains = [round(vf_c + d, 4) for d in (-0.05, 0.0, 0.05)]
+        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
+        slows = [round(vs_c + d, 4) for d in (-0.05, 0.0, 0.05)]
+        r1 = r1_run(self.folder, h, n, temp, slows)
+        amp = amp_run(self.folder, h, n, temp, drains, vf_c - vs_c)
+        return bm.Loop(ro1, ro2, pair, r1, amp, n_ro2)
+
+    def solve(self, temp, vf_c, vs_c):
+        """The loop at temp, its ring runs centred on the solution (run again, centred, when the
+        first centre was more than one grid step off)."""
+        for _ in range(3):
+            state = self.loop_at(temp, vf_c, vs_c).solve()
+            off_f, off_s = state["vfast"] - vf_c, state["vslow"] - vs_c
+            if abs(off_f) <= GRID_STEP * 1.01 and abs(off_s) <= GRID_STEP * 1.01:
+                self.solved[temp] = state
+                self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.4f}, "
+                         f"vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, I {state['i_mb']*1e6:.4f} uA, "
+                         f"f1 {state['f1']/1e6:.3f} MHz")
+                return state
+            vf_c, vs_c = round(state["vfast"], 3), round(state["vslow"], 3)
+        raise bm.ModelError(f"at {temp} C the solution does not settle inside its ring runs")
+
+    def pilot(self, temp):
+        """A coarse first solve at temp: wide ring runs, for the first centre."""
+        h, n = self.header, self.netlist
+        vf = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+        vs = [0.36, 0.43, 0.5, 0.57, 0.64, 0.71]
+        vf = [v for v in vf if v < self.vdd - 0.15]
+        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f), True)
+        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p),
+                        temp, vs, self.f_est(self.ro2_f), True)
+        self.ro1_f.update(zip(ro1[0], ro1[1]))
+        self.ro2_f.update(zip(ro2[0], ro2[1]))
+        drains = [0.55, 0.7, 0.85]
+        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
+        r1 = r1_run(self.folder, h, n, temp, [0.35, 0.5, 0.65])
+        amp = amp_run(self.folder, h, n, temp, drains, 0.24)
+        state = bm.Loop(ro1, ro2, pair, r1, amp).solve()
+        self.log(f"pilot {temp:g} C: vfast {state['vfast']:.4f}, vslow {state['vslow']:.4f}")
+        return round(state["vfast"], 3), round(state["vslow"], 3)
+
+    def run(self, temps):
+        order = list(temps)
+        centre = self.pilot(order[0])
+        for temp in order:
+            done = sorted(self.solved)
+            if len(done) >= 2:
+                near = sorted(done, key=lambda t: abs(t - temp))[:2]
+                t0, t1 = near
+                s0, s1 = self.solved[t0], self.solved[t1]
+                k = (temp - t0) / (t1 - t0)
+                centre = (round(s0["vfast"] + k * (s1["vfast"] - s0["vfast"]), 3),
+                          round(s0["vslow"] + k * (s1["vslow"] - s0["vslow"]), 3))
+            elif len(done) == 1:
+                s = self.solved[done[0]]
+                centre = (round(s["vfast"], 3), round(s["vslow"], 3))
+            self.solve(temp, *centre)
+        return self.solved
+
+
+# ---- the transistor reference -------------------------------------------------------------------
+
+def reference_deck(header, netlist, temps):
+    """tcurve's deck (benches/tcurve.sp) on the configured netlists, its points at temps, each
+    chained point REF_CHAIN_S long: the shortest transistor run that gives f_slow here."""
+    with open(os.path.join(ROOT, "benches", "harness.spice")) as handle:
+        harness = handle.read()
+    harness = harness.replace(".include ../design/ts_core.spice\n", "")
+    harness = harness.replace(".include ../design/bobtherm_analog.spice",
+                              f".include {ROOT}/design/bobtherm_analog.spice")
+    with open(os.path.join(ROOT, "benches", "tcurve.sp")) as handle:
+        deck = handle.read()
+    stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    head = blocks.preamble("model: the transistor reference (tcurve's deck, the model's temperatures)", header, netlist)
+    head += f".include {stdcell}\n"
+    for old, new in ((".include harness.spice\n", head + harness),
+                     ("foreach tc -20 0 25 40 55 70 85", "foreach tc " + " ".join(f"{t:g}" for t in temps)),
+                     ("set tchain = 1.4u", f"set tchain = {REF_CHAIN_S}")):
+        if old not in deck:
+            raise blocks.BlockError(f"benches/tcurve.sp no longer holds '{old.strip()}'")
+        deck = deck.replace(old, new, 1)
+    return deck
+
+
+def reference_f(path, vdd):
+    """f_slow of one reference point over its last REF_READ_S, in the correct state, its two
+    halves within REF_AGREE (fails otherwise: the reference is not accepted)."""
+    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
+    wave = waves.read_wrdata(path, names)
+    t = wave["time"]
+    stop = t[-1]
+    start = stop - REF_READ_S
+    mid = (start + stop) / 2
+    f2 = wave["v(xana.xo.f2)"]
+    level = waves.midlevel(t, f2, start, stop)
+    f = waves.frequency(t, f2, level, start, stop)
+    fa, fb = waves.frequency(t, f2, level, start, mid), waves.frequency(t, f2, level, mid, stop)
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], start, stop)
+    pg = waves.mean(t, wave["v(xana.pg)"], start, stop)
+    if not waves.loop_right(f, dv, pg, vdd):
+        raise waves.MeasureError(f"{path}: the reference is not in the correct state")
+    if abs(fb / fa - 1) > REF_AGREE:
+        raise waves.MeasureError(f"{path}: the reference's read windows differ by {abs(fb / fa - 1) * 100:.4f} % "
+                                 f"({fa/1e6:.5f}, {fb/1e6:.5f} MHz), over 0.02 %: not accepted")
+    means = {n: waves.mean(t, wave[n], start, stop) for n in names[1:]}
+    return f, means
+
+
+# ---- figures ------------------------------------------------------------------------------------
+
+def slope_at(temps, fs, t):
+    """df/dT of the model's f_slow(T) at t: by the cubic through the four nearest solved points,
+    or, with fewer (the short form), the secant of the two."""
+    if len(temps) < 4:
+        if len(temps) != 2:
+            raise bm.ModelError("a slope needs two solved temperatures, or four or more")
+        return (fs[1] - fs[0]) / (temps[1] - temps[0])
+    curve = bm.Curve(temps, fs, "f_slow(T)")
+    lo, hi = max(t - 1, min(temps)), min(t + 1, max(temps))
+    return (curve(hi) - curve(lo)) / (hi - lo)
+
+
+def trimmed_error(temps, fs, t_eval, k2=transfer.K2):
+    """Continuous trimmed error at each of t_eval: trim at 25 and 85 C, the fixed K2."""
+    curve = bm.Curve(temps, fs, "f_slow(T)")
+    f25, f85 = curve(25.0), curve(85.0)
+    return [transfer.temperature(curve(t), f25, f85, k2) - t for t in t_eval]
+
+
+def worst(values):
+    return max(values, key=abs)
+
+
+def quantized_errors(temps, fs, nref=NREF):
+    """The product's error over -20..85 C at 1.2 V with every count off by -1, 0 or +1: the trim
+    counts (8 x NREF windows, 3 fractional bits) and the reading, worst case (R5). Uses the float
+    transfer; returns the worst signed error."""
+    curve = bm.Curve(temps, fs, "f_slow(T)")
+    n8 = {t: curve(t) * 8 * nref / bm.F_REF for t in (25.0, 85.0)}
+    out = []
+    for t in np.arange(-20.0, 85.01, 1.0):
+        x = curve(t) * nref / bm.F_REF
+        for d25 in (-1, 1):
+            for d85 in (-1, 1):
+                for dn in (-1, 1):
+                    n25 = (math.floor(n8[25.0]) + (d25 > 0)) / 8
+                    n85 = (math.floor(n8[85.0]) + (d85 > 0)) / 8
+                    n = math.floor(x) + (dn > 0)
+                    out.append(transfer.temperature(n, n25, n85) - t)
+    return worst(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--at27", action="store_true", help="27 C alone: the short form")
+    args = parser.parse_args()
+    t_start = time.time()
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(header) as handle:
+        sample = "_mismatch" in handle.read()
+    work = os.path.join(folder, "model")
+    os.makedirs(work, exist_ok=True)
+    blocks.spiceinit(work)
+    logf = open(os.path.join(folder, "model.log"), "w", buffering=1)
+
+    def log(msg):
+        print(msg, flush=True)
+        logf.write(msg + "\n")
+
+    corner = Corner(work, header, netlist, vdd, log)
+    log(f"RO2 as the model holds it: {bm.N_RO2} rings of RO1's extracted devices; the extraction's "
+        f"capacitance on RO2's nodes: " + ", ".join(f"{k} {v*1e15:.1f} fF" for k, v in corner.ro2_total.items())
+        + f"; of it {corner.grounded*1e15:.2f} fF to nets other than vss and vslow, taken to vss")
+    if args.at27:
+        temps, ref_temps = [27, 30], [27]
+    elif sample:
+        temps, ref_temps = SAMPLE_TEMPS, []
+        log("mismatch sample: the transistor reference is skipped (block runs only, 25 to 85 C)")
+    else:
+        temps, ref_temps = NOMINAL_TEMPS, REF_TEMPS
+    solved = corner.run(temps)
+    log(f"block runs and solves: {time.time() - t_start:.0f} s")
+
+    ts = sorted(solved)
+    fs = [solved[t]["f_slow"] for t in ts]
+    if ref_temps:
+        t_ref = time.time()
+        blocks.run_deck(work, "reference", reference_deck(header, netlist, ref_temps), timeout=3600)
+        worst_c = 0.0
+        for t in ref_temps:
+            f_ref, means = reference_f(os.path.join(work, f"point_t{t:g}.txt"), vdd)
+            f_mod = solved[t]["f_slow"]
+            slope = slope_at(ts, fs, t)
+            dc = (f_mod - f_ref) / slope
+            worst_c = max(worst_c, abs(dc))
+            log(f"reference {t:g} C: f_slow {f_ref/1e6:.5f} MHz (model {f_mod/1e6:.5f}, {(f_mod/f_ref-1)*100:+.4f} %, "
+                f"{dc:+.4f} C at {slope/1e6:.4f} MHz/C); means vfast {means['v(xana.xo.vfast)']:.4f} "
+                f"vres {means['v(xana.xo.vres)']:.4f} vslow {means['v(xana.xo.vslow)']:.4f} PG {means['v(xana.pg)']:.4f}")
+            print(f"ref_fslow_mhz_t{t:g} = {f_ref/1e6:.6f}".replace("t-", "tm"))
+        log(f"transistor reference: {time.time() - t_ref:.0f} s")
+        print(f"{'agree27_c' if args.at27 else 'agree_c'} = {worst_c:.5f}")
+    for t in ts:
+        print(f"model_fslow_mhz_t{t:g} = {solved[t]['f_slow']/1e6:.6f}".replace("t-", "tm"))
+    if not args.at27:
+        err = trimmed_error(ts, fs, np.arange(30.0, 45.01, 0.5))
+        print(f"err_30_45_c = {worst(err):.5f}")
+    if not args.at27 and not sample:
+        full = trimmed_error(ts, fs, np.arange(-20.0, 85.01, 0.5))
+        print(f"err_model_max_c = {abs(worst(full)):.5f}")
+        print(f"prod_err_max_c = {abs(quantized_errors(ts, fs)):.5f}")
+    log(f"model bench: {time.time() - t_start:.0f} s in all")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockError, bm.ModelError, waves.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"model: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

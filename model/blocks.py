@@ -1,0 +1,283 @@
+"""The model's block runs: ngspice decks of the blocks it takes its parameters from, run at the
+corner that signoff gives (its $SIGNOFF_HEADER: models, corner, seed, options; its
+$SIGNOFF_NETLIST: the extracted ts_core and the leaf cells), and the parsers of what they write.
+
+Blocks (design review G2):
+  ro1    the extracted ts_core through its ports: PG at VDD (MA, MB off), vfast driven through
+         10 ohm on a grid, RO1 running with the analog top's load on f1 (a 2 x 2 um cap_cmim):
+         RO1's frequency and supply current against its supply.
+  ro2    RO2 as the design's eight rings, a constant of the model: eight copies of one ring built
+         from RO1's extracted devices (the same drawn ring5 cell), their corresponding nodes tied,
+         loaded by the capacitance that the extraction puts on RO2's five nodes (every C line that
+         touches them; couplings between two of RO2's nodes kept as couplings, those to vslow to the
+         ring supply, all others to VSS) and on f2 by the analog top's tap (ts_lshift); vslow driven
+         through 10 ohm on a grid: RO2's frequency and current against its supply. The rings that
+         the extraction actually holds on RO2's nodes are never simulated here.
+  pair   the extracted ts_core with vfast and vres held by two sources and PG swept: MA's and
+         MB's drain currents, each as its source's current less the same at PG = VDD (the ring
+         loads on the held nodes draw the same in both).
+  r1     the extracted ts_core with PG at VDD, vslow held and vres swept: R1's current, less its
+         value at vres = vslow (MB's leakage and the wiring), against vres - vslow.
+  amp    ts_amp's offset in its own loop (benches/amp_offset.sp's set-up on the extracted core:
+         the ring supplies held by bench sources at 10 ohm), vres - vfast at a DC point, for a
+         few common-mode voltages.
+
+Every ring run uses the benches' time step (0.1 ns) and the configuration's options (method,
+reltol) from the header, as the transistor reference does (design review F3).
+"""
+import os
+import re
+import subprocess
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+TSTEP = "0.1n"          # the benches' step (F3): never coarsened
+RING_PERIODS = 14       # periods read after the first two, in two windows of seven
+RO1_NODES = ["f1", "a2", "a3", "a4", "a5"]
+RO2_NODES = ["f2", "b2", "b3", "b4", "b5"]
+
+
+class BlockError(Exception):
+    """A block run that failed or wrote something that cannot be read."""
+
+
+def spiceinit(folder):
+    """ngspice's start file for runs in folder: one thread and the kit's compiled device models."""
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, timeout=1800):
+    """Write folder/name.sp, run ngspice on it there, fail on any error. Returns its log text."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, name + ".log")
+    with open(log_path, "w") as log:
+        proc = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    with open(log_path) as handle:
+        log_text = handle.read()
+    bad = re.search(r"^(error|.*simulation interrupted|.*no such|.*timestep too small|.*could not)",
+                    log_text, re.I | re.M)
+    if proc.returncode != 0 or bad:
+        raise BlockError(f"{name}: ngspice failed ({bad.group(0) if bad else 'exit ' + str(proc.returncode)}); see {log_path}")
+    return log_text
+
+
+# ---- the extracted netlist -------------------------------------------------------------------
+
+def subckt_lines(netlist_text, name):
+    """Lines of .subckt name ... .ends (continuations joined)."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    lines = text.splitlines()
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return lines[start:i + 1]
+    raise BlockError(f"no subcircuit {name} in the netlist")
+
+
+def ring_from_ro1(core_lines):
+    """One ring's devices, taken from RO1's extracted devices (drain, gate, source, bulk all among
+    RO1's nodes, its supply vfast and vss), renamed onto the ports vsup vss n1..n5."""
+    rename = {n: f"n{i + 1}" for i, n in enumerate(RO1_NODES)}
+    rename.update({"vfast": "vsup", "vss": "vss"})
+    devices = []
+    for line in core_lines:
+        words = line.split()
+        if not words or words[0][0].upper() != "X" or len(words) < 6:
+            continue
+        model = words[5]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        nodes = words[1:5]
+        if all(n in rename for n in nodes) and any(n in RO1_NODES for n in nodes):
+            devices.append(" ".join([words[0] + "r"] + [rename[n] for n in nodes] + words[5:]))
+    nmos = sum(" sg13_lv_nmos " in d for d in devices)
+    pmos = sum(" sg13_lv_pmos " in d for d in devices)
+    if nmos != 5 or pmos != 5:
+        raise BlockError(f"RO1 in the extracted netlist has {nmos} NMOS and {pmos} PMOS, not 5 and 5")
+    return devices
+
+
+def capacitance_on(core_lines, nodes):
+    """C lines of the extracted core that touch any of nodes: [(a, b, farads)], a in nodes."""
+    out = []
+    for line in core_lines:
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise BlockError(f"a capacitor line with no value: {line}")
+        a, b = words[1], words[2]
+        try:
+            value = parse_value(words[3])
+        except ValueError as error:
+            raise BlockError(f"a capacitor value that is not a number: {line}") from error
+        if a in nodes:
+            out.append((a, b, value))
+        elif b in nodes:
+            out.append((b, a, value))
+    return out
+
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)\w*", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def ro2_loads(core_lines):
+    """RO2's load as the model holds it: the capacitance of the extraction on RO2's nodes, mapped
+    onto the model ring's nodes m1..m5 (couplings between two RO2 nodes stay couplings), msup
+    (vslow) and 0 (every other net). Returns (spice lines, {node: total F}, grounded F)."""
+    m = {n: f"m{i + 1}" for i, n in enumerate(RO2_NODES)}
+    lines, total, grounded = [], {n: 0.0 for n in RO2_NODES}, 0.0
+    for k, (a, b, value) in enumerate(capacitance_on(core_lines, RO2_NODES)):
+        total[a] += value
+        if b in m:
+            total[b] += value
+            other = m[b]
+        elif b == "vslow":
+            other = "msup"
+        else:
+            other = "0"
+            if b != "vss":
+                grounded += value
+        lines.append(f"CL{k} {m[a]} {other} {value:.6g}")
+    if min(total.values()) <= 0:
+        raise BlockError("the extraction puts no capacitance on one of RO2's nodes")
+    return lines, total, grounded
+
+
+# ---- deck texts ---------------------------------------------------------------------------------
+
+def preamble(title, header, netlist):
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
+
+
+def ring_ic(prefix, nodes, vname):
+    """.ic putting a ring's nodes alternately at its supply and 0, as a running ring has them."""
+    parts = [f"v({prefix}{n})={{{vname}}}" if i % 2 else f"v({prefix}{n})=0"
+             for i, n in enumerate(nodes[:4])]
+    return ".ic " + " ".join(parts) + "\n"
+
+
+def ring_control(points, probe, source, tag):
+    """Control lines: for each (temp, volt, tstop) a transient written to {tag}_{i}.txt."""
+    out = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for i, (temp, volt, tstop) in enumerate(points):
+        out += [f"alterparam v0={volt:.6f}", "reset", f"option temp={temp:g}",
+                f"save {probe} i({source})", f"tran {TSTEP} {tstop:.4g}",
+                f"wrdata {tag}_{i}.txt {probe} i({source})", "destroy all"]
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def ro1_deck(header, netlist, points):
+    text = preamble("model block run: RO1 of the extracted ts_core, PG at VDD, vfast driven", header, netlist)
+    text += """.param v0=0.7
+Vdd vdd 0 {vdd}
+Rpg vdd pg 1k
+Vf vf_s 0 {v0}
+Rf vf_s vfast 10
+Vs vslow 0 0
+XC vdd 0 pg vfast vres vslow f1 f2 ts_core
+* the analog top's load on f1
+XCF1 f1 0 cap_cmim w=2u l=2u m=1
+"""
+    text += ring_ic("xc.", RO1_NODES, "v0").replace("v(xc.f1)", "v(f1)")
+    return text + ring_control(points, "v(f1)", "vf", "ro1")
+
+
+def ro2_deck(header, netlist, ring_devices, load_lines, points):
+    text = preamble("model block run: RO2 as eight rings of RO1's extracted devices, with the extraction's RO2 loads", header, netlist)
+    text += ".subckt model_ring vsup vss n1 n2 n3 n4 n5\n" + "\n".join(ring_devices) + "\n.ends model_ring\n"
+    text += """.param v0=0.45
+Vdd vdd 0 {vdd}
+Vs vs_s 0 {v0}
+Rs vs_s msup 10
+"""
+    text += "".join(f"XR{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(8))
+    text += "\n".join(load_lines) + "\n"
+    text += """* the analog top's tap on f2 (ts_lshift), its vmid near the ring's supply level
+Ven en 0 {vdd}
+Vmid vmid 0 0.65
+XLS vdd 0 en vmid m1 fsl ts_lshift
+"""
+    text += ring_ic("", ["m1", "m2", "m3", "m4", "m5"], "v0")
+    return text + ring_control(points, "v(m1)", "vs", "ro2")
+
+
+def pair_deck(header, netlist, temps, vdd, drains, pg_lo):
+    text = preamble("model block run: MA and MB of the extracted ts_core, PG swept, drains held", header, netlist)
+    text += """.param vd=0.7
+Vdd vdd 0 {vdd}
+Vpg pg 0 {vdd}
+Vf vfast 0 {vd}
+Vr vres 0 {vd}
+XC vdd 0 pg vfast vres vslow f1 f2 ts_core
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+    for i, temp in enumerate(temps):
+        for j, vd in enumerate(drains):
+            text += (f"alterparam vd={vd:.6f}\nreset\noption temp={temp:g}\n"
+                     f"dc vpg {pg_lo:.4f} {vdd:.4f} 0.005\n"
+                     f"wrdata pair_{i}_{j}.txt i(vf) i(vr)\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def r1_deck(header, netlist, temps, slows, spans):
+    text = preamble("model block run: R1 of the extracted ts_core, PG at VDD, vslow held, vres swept", header, netlist)
+    text += """.param vs=0.45
+Vdd vdd 0 {vdd}
+Vpg pg 0 {vdd}
+Vf vfast 0 0.7
+Vs vslow 0 {vs}
+Vr vres 0 {vs}
+XC vdd 0 pg vfast vres vslow f1 f2 ts_core
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+    for i, temp in enumerate(temps):
+        for j, vs in enumerate(slows):
+            text += (f"alterparam vs={vs:.6f}\nreset\noption temp={temp:g}\n"
+                     f"dc vr {vs:.6f} {vs + spans:.6f} 0.01\n"
+                     f"wrdata r1_{i}_{j}.txt i(vr)\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def amp_deck(header, netlist, temps, commons, dv):
+    text = preamble("model block run: ts_amp's offset in its own loop through MB and R1 (amp_offset's set-up)", header, netlist)
+    text += """.param vf0=0.68 vs0=0.45
+Vdd vdd 0 {vdd}
+Vda vda 0 {vdd}
+Iib vdd ib 1u
+Vhold hold 0 0
+XA vda 0 vres vfast pg ib hold ts_amp
+Xc vdd 0 pg vfast vres vslow f1 f2 ts_core
+Vf vf_s 0 {vf0}
+Rf vf_s vfast 10
+Vs vs_s 0 {vs0}
+Rs vs_s vslow 10
+.control
+"""
+    for i, temp in enumerate(temps):
+        for j, vc in enumerate(commons):
+            text += (f"alterparam vf0={vc:.6f}\nalterparam vs0={vc - dv:.6f}\nreset\noption temp={temp:g}\nop\n"
+                     f"echo \"amp {i} {j} $&v(vres) $&v(vfast) $&v(pg)\"\ndestroy all\n")
+    return text + ".endc\n.end\n"
