@@ -14,6 +14,8 @@
 #                   outside CI; logs in build/blocks/CORNER
 #   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
 #                   outside CI; prints a table (build/crossings/table.md)
+#   make flow       the controller alone through the kit's stock OpenROAD flow (flow/run.sh, about
+#                   1.5 minutes): prints slack_slow_ns, slack_fast_ns, drc_count, leakage_nw
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift
@@ -109,6 +111,10 @@ crossings: $(NETLISTS) build/spiceinit
 	@mkdir -p build/crossings
 	$(PY) benches/post/crossings.py --out build/crossings
 
+# The controller through the kit's stock OpenROAD flow, alone (also the bench flow in signoff).
+flow:
+	flow/run.sh
+
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
 
@@ -166,4 +172,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists layout ctrl-bench pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling
+.PHONY: all deps flow netlists layout ctrl-bench pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling

@@ -12,8 +12,8 @@ reference after a fixed settle time and raises done. One supply, 1.08 to 1.32 V,
 Every analog block is schematic transistors of the kit except the sensing core ts_core (MA/MB, RO1,
 RO2, R1 and their decoupling), which is drawn in Magic Tcl from the kit's own device generators
 (layout/ts_core.tcl), DRC-clean in the kit's KLayout deck, LVS-matched by netgen, and extracted
-(capacitance) into every bench. The model, the trim arithmetic and procedure, the logic's flow and
-the datasheet are still to come (signoff/pending lists every one).
+(capacitance) into every bench. The model, the trim arithmetic and procedure and the datasheet are
+still to come (signoff/pending lists every one).
 
 ## Block diagram
 
@@ -37,7 +37,8 @@ Files: design/xschem/ (leaf cells: ring5, ts_amp, ts_bias, ts_start, ts_vmid, ts
 design/ts_core.spice and design/bobtherm_analog.spice (hand-written levels above them),
 rtl/bobtherm_ctrl.sv, benches/ (ngspice decks; benches/post/ their measurements in Python;
 benches/blocks/ the blocks' own benches), layout/ (the core's Magic Tcl script, its EXTBlock step
-and plot), trim/transfer.py (the temperature transfer), signoff/ (limits, bobtherm.toml, core.toml,
+and plot), trim/transfer.py (the temperature transfer), flow/ (the controller through the kit's stock
+OpenROAD flow), signoff/ (limits, bobtherm.toml, core.toml,
 pending list), tests/ (tests/faults: the planted faults), docs/ (design notes, review table, plots).
 
 ## The drawn core
@@ -93,6 +94,25 @@ K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core (tcurve p
 the working tree and -9.13e-4 in the CI run). Empty cells: the row holds at one corner only, or
 the bench does not print it there. The core's own row (signoff/core.toml, core bench, extracted):
 f_slow 44.64 / 31.65 / 64.77 MHz at tt / ss / ff.
+
+## The controller's flow
+
+`make flow` (flow/run.sh, the bench flow) takes rtl/bobtherm_ctrl.sv as it stands (NREF = 1000,
+NSETTLE = 250) through the stock ORFS flow for ihp-sg13g2 in $FLOW_HOME with flow/config.mk and
+flow/constraint.sdc (clk_ref 20 ns, fslow 6 ns and asynchronous to it, 5 % derate early and late,
+CORNERS = slow fast), every output under build/flow, then times the routed block with OpenRCX's
+parasitics at each library alone (flow/sta.tcl). The flow's `make lvs` fails as installed and is
+not run. Controller before the trim arithmetic (231 cells after synthesis, 55 of them flip-flops;
+die 146 x 146 um, cells 4736 um^2, 39 % of the core), `signoff sim signoff/bobtherm.toml flow --corner tt`:
+
+| figure | value | limit |
+|---|---|---|
+| worst setup or hold slack, slow library (1.08 V, 125 C), routed, 5 % derate | 0.328 ns (hold; setup 3.670) | >= 0 |
+| worst setup or hold slack, fast library (1.32 V, -40 C) | 0.108 ns (hold; setup 4.918) | >= 0 |
+| routing violations after detailed routing | 0 | 0 |
+| standard-cell leakage, slow library, 125 C (printed) | 236.87 nW | |
+
+About 78 s wall on two cores.
 
 ## Use
 

@@ -266,6 +266,17 @@ bobtherm's rows 10928 s and the core's row about 270 s, 3.1 core-hours, in agree
 19. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
     at twice the rate). Fix: one threshold at VDD/2 in every bridge.
 
+### The controller's flow (flow/run.sh, bench flow)
+- flow 1. The first bound on en (set_max_delay 5 ns from the port) also covered en -> en_a and
+  en -> done, whose 4 ns output delay counts inside it: 1 ns for the input buffer, the AND gate and
+  the output buffer. That path set the slow corner's worst slack (0.189 ns, setup), and the flow's
+  repair at global routing, with its 0.1 ns margin, reported that it could not repair all setup
+  violations. Cause: the exception's number, not the logic. Fix: 10 ns from en (6 ns inside to
+  the outputs; en has no timing need of its own beyond being bounded). Slow-corner worst slack
+  then 0.328 ns, set by hold; setup 3.670 ns.
+- Run time: 76 s wall for synthesis to GDS on two cores, 2 s for the two STA runs; the bench
+  through `signoff sim` 78 s. Two runs gave the same four figures.
+
 ## Attempts at rows still missed
 
 ### startup_state (settle.right_state, at least 1)
