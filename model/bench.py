@@ -14,7 +14,8 @@ Figures (each printed as "name = value"):
   agree_c          worst |f_model - f_transistors| / slope at -20, 27 and 85 C (model_agreement)
   agree27_c        the same at 27 C alone (the --at27 form)
   err_30_45_c      trimmed error from 30 to 45 C, the signed value of largest size (mismatch_error)
-  res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000: quantization over a
+  res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000
+RUNS = [0]                         # ring runs so far: each run's files get their own number: quantization over a
                    random phase and the count noise of model/noise.py's .noise estimate
   conv1000_err_c   one 1000-cycle conversion at 27 C through the controller's integer transfer
   prod_err_max_c   the quantized product error over -20..85 C at 1.2 V: trim counts and reading
@@ -42,12 +43,16 @@ import waves  # noqa: E402
 REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
 NOMINAL_TEMPS = [27, 25, 45, 65, 85, 0, -20]   # run order: each centred on the ones before
 SAMPLE_TEMPS = [35, 25, 45, 85]    # mismatch samples: the trim points and 30..45 C
-GRID_STEP = 0.02                   # V between ring-run supplies
-GRID_HALF = 2                      # points either side of the centre
+GRID_STEP = 0.02                   # V between ring-run supplies: four, centre -30, -10, +10, +30 mV
+RING_PERIODS = 8                   # periods read in a ring run (after the first two), two windows of 4
+RING_AGREE = 2e-4                  # ... whose frequencies agree within 0.02 %
+PILOT_PERIODS = 4                  # the pilot's coarse runs
+PILOT_AGREE = 2e-3
 REF_AGREE = 2e-4                   # the reference's two read windows agree within 0.02 % (G2)
 REF_READ_S = 0.8e-6                # the reference's read window (two halves of 0.4 us)
 REF_CHAIN_S = "2.0u"               # each chained reference point's length
 NREF = 1000
+RUNS = [0]                         # ring runs so far: each run's files get their own number
 PHASE_SEED = 20261223
 
 
@@ -58,29 +63,33 @@ def f_guess(volt):
     return max(8e6, 0.45 * 6.0e8 * (volt - 0.33))
 
 
-def ring_runs(folder, kind, deck_of, temp, volts, f_est, drop_slow=False):
+def ring_runs(folder, kind, deck_of, temp, volts, f_est, pilot=False):
     """Run the ring block `kind` ('ro1' or 'ro2') at temp for each supply in volts. Each point runs
-    long enough for 2 + RING_PERIODS periods at the estimated frequency, and is run again, longer,
-    if it has fewer. Returns (volts, hz, amps) of the points that ran."""
+    long enough for 2 + RING_PERIODS periods at the estimated frequency (PILOT_PERIODS in the
+    pilot), and is run again, longer, if it has fewer; the pilot leaves out a supply too low to
+    run. Returns (volts, hz, amps) of the points that ran."""
+    periods = PILOT_PERIODS if pilot else RING_PERIODS
     todo = list(volts)
     results = {}
+    RUNS[0] += 1
     stretch = 1.0
-    for attempt in range(1 if drop_slow else 3):
+    for attempt in range(1 if pilot else 3):
         if not todo:
             break
-        points = [(temp, v, stretch * (blocks.RING_PERIODS + 4) / f_est(v) + 5e-9) for v in todo]
-        tag = f"{kind}_t{temp:g}_a{attempt}".replace("-", "m").replace(".", "p")
+        points = [(temp, v, stretch * (periods + 3.5) / f_est(v) + 5e-9) for v in todo]
+        tag = f"{kind}_r{RUNS[0]}_t{temp:g}_a{attempt}".replace("-", "m").replace(".", "p")
         blocks.run_deck(folder, tag, deck_of(points).replace(f"wrdata {kind}_", f"wrdata {tag}_"))
         again = []
         for i, v in enumerate(todo):
             try:
-                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), v)
+                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), v, periods,
+                                          PILOT_AGREE if pilot else RING_AGREE)
             except waves.MeasureError as error:
                 if "rising edges" not in str(error):
                     raise
                 again.append(v)
         todo, stretch = again, stretch * 3
-    if todo and drop_slow and len(results) >= 4:
+    if todo and pilot and len(results) >= 4:
         todo = []           # the pilot's wide grid: supplies too low to run are left out
     if todo:
         raise blocks.BlockError(f"{kind} at {temp} C: no steady oscillation at {todo} V")
@@ -88,21 +97,22 @@ def ring_runs(folder, kind, deck_of, temp, volts, f_est, drop_slow=False):
     return vs, [results[v][0] for v in vs], [results[v][1] for v in vs]
 
 
-def ring_figures(path, volt):
-    """Frequency and mean supply current of one ring run: the periods after the first two, read
-    in two windows that must agree within 0.02 %; the current over the same whole periods."""
+def ring_figures(path, volt, n=None, agree=None):
+    """Frequency and mean supply current of one ring run: n periods after the first two, read
+    in two windows that must agree within `agree`; the current over the same whole periods."""
+    n = RING_PERIODS if n is None else n
+    agree = RING_AGREE if agree is None else agree
     with open(path) as handle:
         names = handle.readline().split()[1:]
     wave = waves.read_wrdata(path, names)
     t, v, i = wave["time"], wave[names[0]], wave[names[1]]
     edges = waves.crossings(t, v, volt / 2)
-    n = blocks.RING_PERIODS
     if edges.size < n + 3:
         raise waves.MeasureError(f"{edges.size} rising edges: too few for a frequency")
     e = edges[2:n + 3]
     half = n // 2
     fa, fb = half / (e[half] - e[0]), (n - half) / (e[n] - e[half])
-    if abs(fb / fa - 1) > 2e-4:
+    if abs(fb / fa - 1) > agree:
         raise waves.MeasureError(f"{path}: the ring's two windows differ: {fa:.6g} and {fb:.6g} Hz")
     f = n / (e[n] - e[0])
     amps = -waves.mean(t, i, e[0], e[n])
@@ -113,6 +123,28 @@ def ring_figures(path, volt):
 
 # ---- DC block runs -----------------------------------------------------------------------------
 
+def read_sweep(path, names):
+    """Columns of a DC sweep's wrdata file: 'scale' (the swept source's value, ngspice's
+    v-sweep) and each of names; fails on a missing file or column, or a non-finite value."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise waves.MeasureError(f"{path}: {error}") from error
+    if len(header) < 2 or header[0].lower() != "v-sweep" or rows.size == 0 or rows.shape[1] != len(header):
+        raise waves.MeasureError(f"{path}: not a DC sweep's table")
+    if not np.all(np.isfinite(rows)):
+        raise waves.MeasureError(f"{path}: a value is not finite")
+    cols = {n.lower(): rows[:, k] for k, n in enumerate(header)}
+    out = {"scale": cols["v-sweep"]}
+    for name in names:
+        if name not in cols:
+            raise waves.MeasureError(f"{path}: no column {name}")
+        out[name] = cols[name]
+    return out
+
+
 def pair_run(folder, header, netlist, temp, vdd, drains):
     pg_lo = 0.15
     tag = f"pair_t{temp:g}".replace("-", "m").replace(".", "p")
@@ -120,12 +152,13 @@ def pair_run(folder, header, netlist, temp, vdd, drains):
     blocks.run_deck(folder, tag, text)
     ima, imb, pgs = [], [], None
     for j, _ in enumerate(drains):
-        wave = waves.read_wrdata(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vf)", "i(vr)"])
-        pg = wave["time"]          # wrdata's scale is the swept source's voltage
+        wave = read_sweep(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vf)", "i(vr)"])
+        pg = wave["scale"]
         if pg.size < 10 or abs(pg[-1] - vdd) > 1e-6:
             raise blocks.BlockError(f"{tag}: the PG sweep does not end at VDD")
-        ia = -(wave["i(vf)"] - wave["i(vf)"][-1])
-        ib = -(wave["i(vr)"] - wave["i(vr)"][-1])
+        # the held sources take MA's and MB's currents (ngspice: into the + terminal)
+        ia = wave["i(vf)"] - wave["i(vf)"][-1]
+        ib = wave["i(vr)"] - wave["i(vr)"][-1]
         pgs = pg
         ima.append(ia)
         imb.append(ib)
@@ -139,8 +172,8 @@ def r1_run(folder, header, netlist, temp, slows):
     blocks.run_deck(folder, tag, text)
     rows, dvs = [], None
     for j, vs in enumerate(slows):
-        wave = waves.read_wrdata(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vr)"])
-        dv = wave["time"] - vs
+        wave = read_sweep(os.path.join(folder, f"{tag}_0_{j}.txt"), ["i(vr)"])
+        dv = wave["scale"] - vs
         if dv.size < 10 or abs(dv[0]) > 1e-6:
             raise blocks.BlockError(f"{tag}: the vres sweep does not start at vslow")
         rows.append(-(wave["i(vr)"] - wave["i(vr)"][0]))
@@ -188,7 +221,7 @@ class Corner:
 
     def loop_at(self, temp, vf_c, vs_c, n_ro2=bm.N_RO2):
         h, n = self.header, self.netlist
-        off = [GRID_STEP * k for k in range(-GRID_HALF, GRID_HALF + 1)]
+        off = [GRID_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
         vf = [round(vf_c + d, 4) for d in off]
         vs = [round(vs_c + d, 4) for d in off]
         ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f))
@@ -209,7 +242,7 @@ class Corner:
         for _ in range(3):
             state = self.loop_at(temp, vf_c, vs_c).solve()
             off_f, off_s = state["vfast"] - vf_c, state["vslow"] - vs_c
-            if abs(off_f) <= GRID_STEP * 1.01 and abs(off_s) <= GRID_STEP * 1.01:
+            if abs(off_f) <= GRID_STEP and abs(off_s) <= GRID_STEP:
                 self.solved[temp] = state
                 self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.4f}, "
                          f"vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, I {state['i_mb']*1e6:.4f} uA, "
@@ -221,9 +254,8 @@ class Corner:
     def pilot(self, temp):
         """A coarse first solve at temp: wide ring runs, for the first centre."""
         h, n = self.header, self.netlist
-        vf = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
-        vs = [0.36, 0.43, 0.5, 0.57, 0.64, 0.71]
-        vf = [v for v in vf if v < self.vdd - 0.15]
+        vf = [0.5, 0.62, 0.74, 0.86]
+        vs = [0.38, 0.45, 0.52, 0.59, 0.66]
         ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f), True)
         ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p),
                         temp, vs, self.f_est(self.ro2_f), True)
@@ -361,11 +393,8 @@ def main():
     work = os.path.join(folder, "model")
     os.makedirs(work, exist_ok=True)
     blocks.spiceinit(work)
-    logf = open(os.path.join(folder, "model.log"), "w", buffering=1)
-
     def log(msg):
-        print(msg, flush=True)
-        logf.write(msg + "\n")
+        print(msg, flush=True)      # signoff keeps it as command.log
 
     corner = Corner(work, header, netlist, vdd, log)
     log(f"RO2 as the model holds it: {bm.N_RO2} rings of RO1's extracted devices; the extraction's "

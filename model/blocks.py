@@ -34,7 +34,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 TSTEP = "0.1n"          # the benches' step (F3): never coarsened
-RING_PERIODS = 14       # periods read after the first two, in two windows of seven
+
 RO1_NODES = ["f1", "a2", "a3", "a4", "a5"]
 RO2_NODES = ["f2", "b2", "b3", "b4", "b5"]
 

@@ -1,0 +1,213 @@
+"""The model's own arithmetic (model/bobtherm_model.py, model/bench.py, model/blocks.py): known
+answers, worst-case picks in both orders, and garbled block-run files that must fail."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench  # noqa: E402
+import blocks  # noqa: E402
+import bobtherm_model as bm  # noqa: E402
+import waves  # noqa: E402  (benches/post, put on the path by bench)
+
+
+def test_curve_is_exact_for_a_cubic_and_inverts():
+    x = np.linspace(0.4, 0.8, 6)
+    y = 3 * x ** 3 - x + 0.2
+    c = bm.Curve(x, y, "cubic")
+    assert c(0.537) == pytest.approx(3 * 0.537 ** 3 - 0.537 + 0.2, rel=1e-12)
+    assert c.inverse(c(0.61)) == pytest.approx(0.61, abs=1e-9)
+
+
+def test_curve_refuses_outside_its_range_and_too_few_points():
+    c = bm.Curve([0.1, 0.2, 0.3, 0.4], [1, 2, 3, 4], "line")
+    with pytest.raises(bm.ModelError):
+        c(0.45)
+    with pytest.raises(bm.ModelError):
+        bm.Curve([0.1, 0.2, 0.3], [1, 2, 3], "short")
+    with pytest.raises(bm.ModelError):
+        bm.Curve([0.1, 0.2, 0.3, 0.4], [1, 2, float("nan"), 4], "nan")
+
+
+def synthetic_loop(n_ro2=8):
+    """Linear blocks with a known solution: RO1 takes 100 uA/V above 0.5 V, RO2 eight rings of
+    100 uA/V above 0.42 V, MA = MB = 50 uA/V below PG = 1 V, R1 12.75 kohm, no offset:
+    I = 20 uA, vfast 0.7 V, PG 0.6 V, vslow 0.445 V; f_slow = 1 GHz/V x vslow."""
+    v = np.linspace(0.60, 0.80, 5)
+    ro1 = (v, 1e9 * v, 100e-6 * (v - 0.5))
+    vs = np.linspace(0.40, 0.50, 5)
+    ro2 = (vs, 1e9 * vs, 8 * 100e-6 * (vs - 0.42))
+    pg = np.linspace(0.2, 1.2, 101)
+    drains = [0.65, 0.7, 0.75]
+    i_pair = np.array([50e-6 * (1.0 - pg) for _ in drains])
+    pair = (pg, drains, i_pair, i_pair)
+    dvs = np.linspace(0.0, 0.45, 46)
+    slows = [0.4, 0.45, 0.5]
+    r1 = (slows, dvs, np.array([dvs / 12750.0 for _ in slows]))
+    amp = ([0.65, 0.7, 0.75], [0.0, 0.0, 0.0])
+    return bm.Loop(ro1, ro2, pair, r1, amp, n_ro2)
+
+
+def test_loop_solves_a_known_circuit():
+    s = synthetic_loop().solve()
+    assert s["vfast"] == pytest.approx(0.7, abs=1e-6)
+    assert s["pg"] == pytest.approx(0.6, abs=1e-6)
+    assert s["vslow"] == pytest.approx(0.445, abs=1e-6)
+    assert s["i_mb"] == pytest.approx(20e-6, rel=1e-5)
+    assert s["f_slow"] == pytest.approx(445e6, rel=1e-6)
+
+
+def test_a_ring_count_other_than_eight_moves_f_slow():
+    # seven rings at the same current sit higher on their curve: f_slow rises
+    eight, seven = synthetic_loop(8).solve(), synthetic_loop(7).solve()
+    assert seven["f_slow"] > eight["f_slow"] * 1.005
+
+
+def test_offset_moves_the_solution_the_right_way():
+    loop = synthetic_loop()
+    loop.amp = ([0.65, 0.7, 0.75], [0.002, 0.002, 0.002])   # vres 2 mV above vfast
+    s = loop.solve()
+    # by hand: vfast + 2 mV - (0.42 + I/800 uA/V) = 12.75 kohm I with I = 100 uA/V (vfast - 0.5)
+    # gives -0.4 vfast = -0.282, vfast = 0.705 V
+    assert s["vres"] - s["vfast"] == pytest.approx(0.002, abs=1e-9)
+    assert s["vfast"] == pytest.approx(0.705, abs=1e-6)
+
+
+def test_count_and_quantization():
+    assert bm.count(45.3e6, 1000, 0.0) == 906
+    assert bm.count(45.3e6, 1000, 0.99) == 906
+    assert bm.count(45.31e6, 1000, 0.9) == 907
+    with pytest.raises(ValueError):
+        bm.count(45e6, 1000, 1.0)
+    assert bm.quantization_rms(45.0e6, 1000) == pytest.approx(0.0, abs=1e-9)
+    assert bm.quantization_rms(45.025e6, 1000) == pytest.approx(0.5, rel=1e-6)
+    assert bm.QUANT_RMS_MEAN == pytest.approx(0.408248, rel=1e-5)
+
+
+def test_worst_picks_the_largest_size_in_both_orders():
+    assert bench.worst([0.1, -0.3, 0.2]) == -0.3
+    assert bench.worst([0.2, -0.3, 0.1][::-1]) == -0.3
+    assert bench.worst([0.4, -0.3]) == 0.4
+    assert bench.worst([-0.3, 0.4]) == 0.4
+
+
+def test_slope_and_trimmed_error_of_a_straight_line_are_exact():
+    temps = [-20, 0, 25, 45, 65, 85]
+    fs = [40e6 + 0.15e6 * (t - 25) for t in temps]
+    assert bench.slope_at(temps, fs, 27) == pytest.approx(0.15e6, rel=1e-9)
+    assert bench.slope_at([27, 30], [45e6, 45.6e6], 27) == pytest.approx(0.2e6)
+    errs = bench.trimmed_error(temps, fs, [30, 40], k2=0.0)
+    assert errs == pytest.approx([0.0, 0.0], abs=1e-9)
+    # with K2 the straight line reads off by K2 (T-25)(T-85) at T = 55: -9e-4 x 30 x -30 = +0.81
+    assert bench.trimmed_error(temps, fs, [55], k2=-9e-4)[0] == pytest.approx(0.81, rel=1e-6)
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def test_read_sweep_known_and_garbled(tmp_path):
+    good = write(tmp_path / "s.txt", " v-sweep  i(vf)  i(vr)\n 0.1 1e-6 2e-6\n 0.2 3e-6 4e-6\n")
+    d = bench.read_sweep(good, ["i(vf)", "i(vr)"])
+    assert list(d["scale"]) == [0.1, 0.2] and list(d["i(vr)"]) == [2e-6, 4e-6]
+    with pytest.raises(waves.MeasureError):
+        bench.read_sweep(good, ["i(vx)"])
+    with pytest.raises(waves.MeasureError):
+        bench.read_sweep(write(tmp_path / "t.txt", " time  i(vf)\n 0 1\n 1 2\n"), ["i(vf)"])
+    with pytest.raises(waves.MeasureError):
+        bench.read_sweep(write(tmp_path / "g.txt", " v-sweep  i(vf)\n 0.1 abc\n"), ["i(vf)"])
+    with pytest.raises(waves.MeasureError):
+        bench.read_sweep(tmp_path / "missing.txt", ["i(vf)"])
+
+
+def ring_file(path, f, amps, periods=12, offset=0.0):
+    t = np.arange(0, periods / f, 1e-11)
+    v = 0.35 + 0.35 * np.sin(2 * math.pi * f * t + offset)
+    i = -amps * (1 + 0.5 * np.sin(2 * math.pi * 2 * f * t))      # supply current, ripple averages out
+    with open(path, "w") as handle:
+        handle.write(" time v(f1) i(vf)\n")
+        for row in zip(t, v, i):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    return path
+
+
+def test_ring_figures_known_frequency_and_current(tmp_path):
+    f, amps = bench.ring_figures(ring_file(tmp_path / "r.txt", 200e6, 18e-6), 0.7, 8, 2e-4)
+    assert f == pytest.approx(200e6, rel=1e-4)
+    assert amps == pytest.approx(18e-6, rel=1e-3)
+
+
+def test_ring_figures_too_few_edges_or_drifting_fail(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        bench.ring_figures(ring_file(tmp_path / "s.txt", 200e6, 18e-6, periods=6), 0.7, 8, 2e-4)
+    # a ring whose frequency moves by 1 % between the windows is not read
+    t = np.arange(0, 14 / 200e6, 1e-11)
+    phase = 2 * math.pi * 200e6 * (t + 0.5 * 0.01 * t * t * 200e6 / 14)
+    with open(tmp_path / "d.txt", "w") as handle:
+        handle.write(" time v(f1) i(vf)\n")
+        for a, b in zip(t, 0.35 + 0.35 * np.sin(phase)):
+            handle.write(f"{a:.12e} {b:.12e} -1e-5\n")
+    with pytest.raises(waves.MeasureError):
+        bench.ring_figures(tmp_path / "d.txt", 0.7, 8, 2e-4)
+
+
+CORE = """.subckt ts_core vdd vss pg vfast vres vslow f1 f2
+X1 a2 f1 vfast vfast sg13_lv_pmos w=2.4u l=0.5u
+X2 a2 f1 vss vss sg13_lv_nmos w=1.2u l=0.5u
+X3 a3 a2 vfast vfast sg13_lv_pmos w=2.4u l=0.5u
+X4 a3 a2 vss vss sg13_lv_nmos w=1.2u l=0.5u
+X5 a4 a3 vfast vfast sg13_lv_pmos w=2.4u l=0.5u
+X6 a4 a3 vss vss sg13_lv_nmos w=1.2u l=0.5u
+X7 a5 a4 vfast vfast sg13_lv_pmos w=2.4u l=0.5u
+X8 a5 a4 vss vss sg13_lv_nmos w=1.2u l=0.5u
+X9 f1 a5 vfast vfast sg13_lv_pmos w=2.4u l=0.5u
+X10 f1 a5 vss vss sg13_lv_nmos w=1.2u l=0.5u
+X11 vfast pg vdd vdd sg13_lv_pmos w=8u l=2u
+X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u
+Cw0 b2 b3 4e-15
+Cw1 f2 vss 10f
+Cw2 b4 vslow 2e-15
+Cw3 b5 a2 1e-16
+Cw4 b3 vss 3e-15
+Cw5 b4 vss 3e-15
+Cw6 b5 vss 3e-15
+.ends ts_core
+"""
+
+
+def test_ring_from_ro1_takes_ten_devices_and_no_other():
+    lines = blocks.subckt_lines(CORE, "ts_core")
+    ring = blocks.ring_from_ro1(lines)
+    assert len(ring) == 10
+    assert all(" vsup " in d or " vss " in d for d in ring)
+    assert not any("pg" in d or "b2" in d for d in ring)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_from_ro1(blocks.subckt_lines(CORE.replace("X10 f1 a5 vss", "X10 f1 a5 vdd"), "ts_core"))
+    with pytest.raises(blocks.BlockError):
+        blocks.subckt_lines(CORE, "ts_nothing")
+
+
+def test_ro2_loads_map_couplings_supply_and_ground():
+    lines, total, grounded = blocks.ro2_loads(blocks.subckt_lines(CORE, "ts_core"))
+    assert "CL0 m2 m3 4e-15" in lines            # a coupling between two RO2 nodes stays one
+    assert any(l.endswith("m4 msup 2e-15") for l in lines)
+    assert any(l.startswith("CL") and " m5 0 1e-16" in l for l in lines)
+    assert total["b2"] == pytest.approx(4e-15) and total["f2"] == pytest.approx(10e-15)
+    assert grounded == pytest.approx(1e-16)
+    with pytest.raises(blocks.BlockError):
+        blocks.ro2_loads(blocks.subckt_lines(CORE.replace("Cw1 f2 vss 10f", "Cw1 f2 vss xyz"), "ts_core"))
+    with pytest.raises(blocks.BlockError):       # a node with no capacitance at all
+        blocks.ro2_loads(blocks.subckt_lines(CORE.replace("Cw1 f2 vss 10f\n", ""), "ts_core"))
+
+
+def test_parse_value():
+    assert blocks.parse_value("43f") == pytest.approx(43e-15)
+    assert blocks.parse_value("1.2e-15") == pytest.approx(1.2e-15)
+    with pytest.raises(ValueError):
+        blocks.parse_value("abc")
