@@ -235,6 +235,17 @@ bobtherm's rows 10928 s and the core's row about 270 s, 3.1 core-hours, in agree
     core's rings ran through the 5 us idle transient. Fix: the load's ring supplies are altered to
     0 V before that transient.
 
+### Planted faults (tests/faults)
+47. ro2_seven_rings (G3): with the upper-right ring left out of the array, DRC failed pSD.k
+    (0.238 um^2 against 0.25) at (36.9, 26.65). Cause: the top row's last piece of substrate tie
+    (0.6 x 0.3 um) was within reach of the missing ring's own tie, and Magic's pSD output had
+    merged the two. Fix: in the patch, the top row's tie runs on under the empty position. On a
+    copy (make all, then `signoff run signoff/core.toml -j 1`): DRC, LVS (90 devices, 8 ports),
+    pex, core_fslow and core_tie_open all pass, SIGNOFF PASS, 4 min 28 s. f_slow at tt,
+    benches/core.sp: 45.448 MHz (8 rings) against 46.537 MHz (7 rings), +2.4 % (ss 33.10, ff
+    67.10 MHz with 7 rings); quick at tt: f2 45.448 against 46.536 MHz, quick_state met both
+    ways (ok = 1), so quick_state cannot catch this fault.
+
 ### ts_amp (first cut, benches/blocks/ts_amp_tb.sp)
 8. Simple two-stage amplifier: 64 dB at tt. Cause: lv NMOS gm/gds of only 21..49. Fix: folded
    cascode first stage: 98 dB at tt, 90 dB at ff.
