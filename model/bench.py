@@ -43,10 +43,16 @@ import waves  # noqa: E402
 REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
 NOMINAL_TEMPS = [27, 25, 45, 65, 85, 0, -20]   # run order: each centred on the ones before
 SAMPLE_TEMPS = [35, 25, 45, 85]    # mismatch samples: the trim points and 30..45 C
-GRID_STEP = 0.02                   # V between ring-run supplies: four, centre -30, -10, +10, +30 mV
-RING_PERIODS = 8                   # periods read in a ring run (after the first two), two windows of 4
+VMID_FAST = 0.004                  # RO2's run holds ts_vmid's inputs at the centre's vfast: within 4 mV
+                                   # of the solution (vmid follows vfast; 4 mV is 0.016 % of f_slow)
+CURRENT_STEP = 0.04                # ring runs at four currents: the centre's x (1 -6, -2, +2, +6 %)
+RING_SKIP = 8                      # a ring run's first periods, left unread: from the .ic start the
+                                   # period settles by -7e-4 .. -1e-5 over about eight periods
+                                   # (RO2 at -20 C, tt), as f2's tap and the waveform settle
+RING_PERIODS = 6                   # periods read after them, two windows of 3
 RING_AGREE = 2e-4                  # ... whose frequencies agree within 0.02 %
-PILOT_PERIODS = 4                  # the pilot's coarse runs
+PILOT_PERIODS = 4                  # the pilot's coarse runs (after two periods)
+PILOT_SKIP = 2
 PILOT_AGREE = 2e-3
 REF_AGREE = 2e-4                   # the reference's two read windows agree within 0.02 % (G2)
 REF_READ_S = 0.8e-6                # the reference's read window (two halves of 0.4 us)
@@ -58,32 +64,39 @@ PHASE_SEED = 20261223
 
 # ---- ring block runs ----------------------------------------------------------------------------
 
-def f_guess(volt):
-    """A low guess of a ring's frequency at supply volt (Hz), for the length of its first run."""
-    return max(8e6, 0.45 * 6.0e8 * (volt - 0.33))
+# First guesses for a ring fed a current, before any run at that temperature (tt, 27 C: RO1
+# 198 MHz at 0.70 V on 18 uA; RO2, eight rings, 45 MHz at 0.46 V on 18 uA): frequency per ampere
+# taken low by 0.6 (the run is then long enough), supply for the .ic.
+FIRST_GUESS = {"ro1": (0.6 * 198e6 / 18e-6, 0.45, 0.25), "ro2": (0.6 * 45e6 / 18e-6, 0.33, 0.125)}
 
 
-def ring_runs(folder, kind, deck_of, temp, volts, f_est, pilot=False):
-    """Run the ring block `kind` ('ro1' or 'ro2') at temp for each supply in volts. Each point runs
-    long enough for 2 + RING_PERIODS periods at the estimated frequency (PILOT_PERIODS in the
-    pilot), and is run again, longer, if it has fewer; the pilot leaves out a supply too low to
-    run. Returns (volts, hz, amps) of the points that ran."""
+def first_guess(kind, amps):
+    hz_per_a, v_base, v_span = FIRST_GUESS[kind]
+    return hz_per_a * amps, v_base + v_span * math.sqrt(amps / 18e-6)
+
+
+def ring_runs(folder, kind, deck_of, temp, currents, estimate, pilot=False):
+    """Run the ring block `kind` ('ro1' or 'ro2') at temp for each feed current. Each point runs
+    long enough for RING_SKIP + RING_PERIODS periods at the estimated frequency (the pilot's
+    fewer), and is run again, longer, if it has fewer; the pilot leaves out a current too low to
+    run. estimate(amps) gives (low Hz, volts). Returns (amps, hz, volts) of the points that ran."""
     periods = PILOT_PERIODS if pilot else RING_PERIODS
-    todo = list(volts)
+    skip = PILOT_SKIP if pilot else RING_SKIP
+    todo = list(currents)
     results = {}
     RUNS[0] += 1
     stretch = 1.0
     for attempt in range(1 if pilot else 3):
         if not todo:
             break
-        points = [(temp, v, stretch * (periods + 3.5) / f_est(v) + 5e-9) for v in todo]
+        points = [(temp, a, stretch * (skip + periods + 1.5) / estimate(a)[0] + 5e-9, estimate(a)[1]) for a in todo]
         tag = f"{kind}_r{RUNS[0]}_t{temp:g}_a{attempt}".replace("-", "m").replace(".", "p")
         blocks.run_deck(folder, tag, deck_of(points).replace(f"wrdata {kind}_", f"wrdata {tag}_"))
         again = []
         for i, v in enumerate(todo):
             try:
-                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), v, periods,
-                                          PILOT_AGREE if pilot else RING_AGREE)
+                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), periods,
+                                          PILOT_AGREE if pilot else RING_AGREE, skip)
             except waves.MeasureError as error:
                 if "rising edges" not in str(error):
                     raise
@@ -92,33 +105,40 @@ def ring_runs(folder, kind, deck_of, temp, volts, f_est, pilot=False):
     if todo and pilot and len(results) >= 4:
         todo = []           # the pilot's wide grid: supplies too low to run are left out
     if todo:
-        raise blocks.BlockError(f"{kind} at {temp} C: no steady oscillation at {todo} V")
-    vs = sorted(results)
-    return vs, [results[v][0] for v in vs], [results[v][1] for v in vs]
+        raise blocks.BlockError(f"{kind} at {temp} C: no steady oscillation at {todo} A")
+    amps = sorted(results)
+    return amps, [results[a][0] for a in amps], [results[a][1] for a in amps]
 
 
-def ring_figures(path, volt, n=None, agree=None):
-    """Frequency and mean supply current of one ring run: n periods after the first two, read
-    in two windows that must agree within `agree`; the current over the same whole periods."""
+def ring_figures(path, n=None, agree=None, skip=None):
+    """Frequency and mean supply voltage of one ring run (columns: a ring node, the supply): n
+    periods after the first `skip`, read in two windows that must agree within `agree`, the
+    edges at the node's mid-level over the run's second half; the supply's mean over the same
+    whole periods."""
     n = RING_PERIODS if n is None else n
+    skip = RING_SKIP if skip is None else skip
     agree = RING_AGREE if agree is None else agree
     with open(path) as handle:
         names = handle.readline().split()[1:]
     wave = waves.read_wrdata(path, names)
-    t, v, i = wave["time"], wave[names[0]], wave[names[1]]
-    edges = waves.crossings(t, v, volt / 2)
-    if edges.size < n + 3:
+    if len(names) not in (2, 3):
+        raise waves.MeasureError(f"{path}: a ring run writes a node and its supply (and vmid), not {names}")
+    if len(names) == 3 and not 0.3 < float(np.mean(wave[names[2]])) < 1.1:
+        raise waves.MeasureError(f"{path}: vmid at {float(np.mean(wave[names[2]])):.3f} V: ts_bias or ts_vmid is not on")
+    t, v, sup = wave["time"], wave[names[0]], wave[names[1]]
+    edges = waves.crossings(t, v, waves.midlevel(t, v, t[-1] / 2, t[-1]))
+    if edges.size < skip + n + 1:
         raise waves.MeasureError(f"{edges.size} rising edges: too few for a frequency")
-    e = edges[2:n + 3]
+    e = edges[skip:skip + n + 1]
     half = n // 2
     fa, fb = half / (e[half] - e[0]), (n - half) / (e[n] - e[half])
     if abs(fb / fa - 1) > agree:
         raise waves.MeasureError(f"{path}: the ring's two windows differ: {fa:.6g} and {fb:.6g} Hz")
     f = n / (e[n] - e[0])
-    amps = -waves.mean(t, i, e[0], e[n])
-    if not (amps > 0 and f > 0):
-        raise waves.MeasureError(f"{path}: no supply current or frequency")
-    return f, amps
+    volts = waves.mean(t, sup, e[0], e[n])
+    if not (volts > 0 and f > 0):
+        raise waves.MeasureError(f"{path}: no supply voltage or frequency")
+    return f, volts
 
 
 # ---- DC block runs -----------------------------------------------------------------------------
@@ -205,86 +225,87 @@ class Corner:
             core = blocks.subckt_lines(handle.read(), "ts_core")
         self.ring = blocks.ring_from_ro1(core)
         self.loads, self.ro2_total, self.grounded = blocks.ro2_loads(core)
-        self.ro1_f, self.ro2_f = {}, {}     # volts -> Hz seen so far, for run lengths
+        self.ro1_seen, self.ro2_seen = {}, {}   # temp -> {amps: (Hz, volts)} so far, for run lengths
         self.solved = {}                     # temp -> loop state
 
-    def f_est(self, seen):
-        def est(v):
+    def estimate(self, kind, seen_by_temp, temp):
+        """(low frequency, supply) of a ring fed a current at temp: from the nearest temperature's
+        runs so far, the frequency taken at 0.75 (a ring fed a fixed current moves a few % in
+        20 C), or the first guess."""
+        seen = {}
+        if seen_by_temp:
+            seen = seen_by_temp[min(seen_by_temp, key=lambda t: abs(t - temp))]
+
+        def est(a):
             if len(seen) >= 2:
-                vs = sorted(seen)
-                fs = [seen[x] for x in vs]
-                slope = (fs[-1] - fs[0]) / (vs[-1] - vs[0]) if vs[-1] > vs[0] else 0
-                guess = np.interp(v, vs, fs) if vs[0] <= v <= vs[-1] else fs[0] + slope * (v - vs[0])
-                return max(5e6, 0.8 * guess)
-            return f_guess(v)
+                amps = sorted(seen)
+                f = np.interp(a, amps, [seen[x][0] for x in amps]) * (a / amps[-1] if a > amps[-1] else 1)
+                v = np.interp(a, amps, [seen[x][1] for x in amps])
+                return max(3e6, 0.75 * f), float(v)
+            f, v = first_guess(kind, a)
+            return max(3e6, f), v
         return est
 
-    def loop_at(self, temp, vf_c, vs_c, n_ro2=bm.N_RO2):
+    def rings(self, temp, currents, vfast, pilot=False):
         h, n = self.header, self.netlist
-        off = [GRID_STEP * k for k in (-1.5, -0.5, 0.5, 1.5)]
-        vf = [round(vf_c + d, 4) for d in off]
-        vs = [round(vs_c + d, 4) for d in off]
-        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f))
-        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p),
-                        temp, vs, self.f_est(self.ro2_f))
-        self.ro1_f.update(zip(ro1[0], ro1[1]))
-        self.ro2_f.update(zip(ro2[0], ro2[1]))
-        drains = [round(vf_c + d, 4) for d in (-0.05, 0.0, 0.05)]
-        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
-        slows = [round(vs_c + d, 4) for d in (-0.05, 0.0, 0.05)]
-        r1 = r1_run(self.folder, h, n, temp, slows)
-        amp = amp_run(self.folder, h, n, temp, drains, vf_c - vs_c)
-        return bm.Loop(ro1, ro2, pair, r1, amp, n_ro2)
+        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, currents,
+                        self.estimate("ro1", self.ro1_seen, temp), pilot)
+        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p, vfast),
+                        temp, currents, self.estimate("ro2", self.ro2_seen, temp), pilot)
+        self.ro1_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro1)})
+        self.ro2_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro2)})
+        return ro1, ro2
 
-    def solve(self, temp, vf_c, vs_c):
-        """The loop at temp, its ring runs centred on the solution (run again, centred, when the
-        first centre was more than one grid step off)."""
+    def dc(self, temp, vf_c, vs_c, step):
+        h, n = self.header, self.netlist
+        drains = [round(vf_c + d, 4) for d in (-step, 0.0, step)]
+        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
+        r1 = r1_run(self.folder, h, n, temp, [round(vs_c + d, 4) for d in (-step, 0.0, step)])
+        amp = amp_run(self.folder, h, n, temp, drains, vf_c - vs_c)
+        return pair, r1, amp
+
+    def solve(self, temp, centre):
+        """The loop at temp: ring runs at four currents about the centre's (I, vfast, vslow), DC
+        runs about its voltages; run again, centred, when the solution lies more than one grid
+        step (4 % of I, 30 mV) off."""
+        i_c, vf_c, vs_c = centre
         for _ in range(3):
-            state = self.loop_at(temp, vf_c, vs_c).solve()
-            off_f, off_s = state["vfast"] - vf_c, state["vslow"] - vs_c
-            if abs(off_f) <= GRID_STEP and abs(off_s) <= GRID_STEP:
+            currents = [i_c * (1 + CURRENT_STEP * k) for k in (-1.5, -0.5, 0.5, 1.5)]
+            ro1, ro2 = self.rings(temp, currents, vf_c)
+            state = bm.Loop(ro1, ro2, *self.dc(temp, vf_c, vs_c, 0.03)).solve()
+            near = (abs(state["i_ma"] / i_c - 1) <= CURRENT_STEP and abs(state["i_mb"] / i_c - 1) <= CURRENT_STEP
+                    and abs(state["vfast"] - vf_c) <= VMID_FAST and abs(state["vslow"] - vs_c) <= 0.03)
+            if near:
                 self.solved[temp] = state
                 self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.4f}, "
-                         f"vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, I {state['i_mb']*1e6:.4f} uA, "
-                         f"f1 {state['f1']/1e6:.3f} MHz")
+                         f"vres {state['vres']:.4f}, vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, "
+                         f"I {state['i_ma']*1e6:.4f} / {state['i_mb']*1e6:.4f} uA, f1 {state['f1']/1e6:.3f} MHz")
                 return state
-            vf_c, vs_c = round(state["vfast"], 3), round(state["vslow"], 3)
+            i_c, vf_c, vs_c = state["i_ma"], round(state["vfast"], 4), round(state["vslow"], 4)
         raise bm.ModelError(f"at {temp} C the solution does not settle inside its ring runs")
 
     def pilot(self, temp):
-        """A coarse first solve at temp: wide ring runs, for the first centre."""
-        h, n = self.header, self.netlist
-        vf = [0.5, 0.62, 0.74, 0.86]
-        vs = [0.38, 0.45, 0.52, 0.59, 0.66]
-        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, vf, self.f_est(self.ro1_f), True)
-        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p),
-                        temp, vs, self.f_est(self.ro2_f), True)
-        self.ro1_f.update(zip(ro1[0], ro1[1]))
-        self.ro2_f.update(zip(ro2[0], ro2[1]))
-        drains = [0.55, 0.7, 0.85]
-        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
-        r1 = r1_run(self.folder, h, n, temp, [0.35, 0.5, 0.65])
-        amp = amp_run(self.folder, h, n, temp, drains, 0.24)
-        state = bm.Loop(ro1, ro2, pair, r1, amp).solve()
-        self.log(f"pilot {temp:g} C: vfast {state['vfast']:.4f}, vslow {state['vslow']:.4f}")
-        return round(state["vfast"], 3), round(state["vslow"], 3)
+        """A coarse first solve at temp: ring runs over a wide range of currents, for the first
+        centre."""
+        ro1, ro2 = self.rings(temp, [5e-6, 9e-6, 15e-6, 24e-6, 38e-6], 0.7, pilot=True)
+        state = bm.Loop(ro1, ro2, *self.dc(temp, 0.7, 0.46, 0.15)).solve()
+        self.log(f"pilot {temp:g} C: I {state['i_ma']*1e6:.3f} uA, vfast {state['vfast']:.4f}, vslow {state['vslow']:.4f}")
+        return state["i_ma"], round(state["vfast"], 4), round(state["vslow"], 4)
 
     def run(self, temps):
         order = list(temps)
         centre = self.pilot(order[0])
+        keys = ("i_ma", "vfast", "vslow")
         for temp in order:
             done = sorted(self.solved)
             if len(done) >= 2:
-                near = sorted(done, key=lambda t: abs(t - temp))[:2]
-                t0, t1 = near
+                t0, t1 = sorted(done, key=lambda t: abs(t - temp))[:2]
                 s0, s1 = self.solved[t0], self.solved[t1]
                 k = (temp - t0) / (t1 - t0)
-                centre = (round(s0["vfast"] + k * (s1["vfast"] - s0["vfast"]), 3),
-                          round(s0["vslow"] + k * (s1["vslow"] - s0["vslow"]), 3))
+                centre = tuple(s0[x] + k * (s1[x] - s0[x]) for x in keys)
             elif len(done) == 1:
-                s = self.solved[done[0]]
-                centre = (round(s["vfast"], 3), round(s["vslow"], 3))
-            self.solve(temp, *centre)
+                centre = tuple(self.solved[done[0]][x] for x in keys)
+            self.solve(temp, centre)
         return self.solved
 
 

@@ -3,23 +3,28 @@ corner that signoff gives (its $SIGNOFF_HEADER: models, corner, seed, options; i
 $SIGNOFF_NETLIST: the extracted ts_core and the leaf cells), and the parsers of what they write.
 
 Blocks (design review G2):
-  ro1    the extracted ts_core through its ports: PG at VDD (MA, MB off), vfast driven through
-         10 ohm on a grid, RO1 running with the analog top's load on f1 (a 2 x 2 um cap_cmim):
-         RO1's frequency and supply current against its supply.
+  ro1    the extracted ts_core through its ports: PG at VDD (MA, MB off), vfast fed a current
+         on a grid, as MA feeds it, RO1 running with the analog top's load on f1 (a 2 x 2 um
+         cap_cmim): RO1's frequency and mean supply voltage against its current. A current feed,
+         not a stiff voltage, so that each edge's charge comes from C_fast as in the loop.
   ro2    RO2 as the design's eight rings, a constant of the model: eight copies of one ring built
          from RO1's extracted devices (the same drawn ring5 cell), their corresponding nodes tied,
          loaded by the capacitance that the extraction puts on RO2's five nodes (every C line that
          touches them; couplings between two of RO2's nodes kept as couplings, those to vslow to the
-         ring supply, all others to VSS) and on f2 by the analog top's tap (ts_lshift); vslow driven
-         through 10 ohm on a grid: RO2's frequency and current against its supply. The rings that
-         the extraction actually holds on RO2's nodes are never simulated here.
+         ring supply, all others to VSS) and on f2 by the analog top's tap (ts_lshift); their
+         supply carries the extraction's decoupling on vslow (its cap_cmim and wiring) and is fed a
+         current on a grid, as MB and R1 feed it: RO2's frequency and mean supply voltage against its
+         current. (With a stiff 10 ohm feed in place of C_slow, RO2 ran 0.75 % slower than in the
+         loop at the same mean voltage: each edge's charge sags C_slow.) The rings that the
+         extraction actually holds on RO2's nodes are never simulated here.
   pair   the extracted ts_core with vfast and vres held by two sources and PG swept: MA's and
          MB's drain currents, each as its source's current less the same at PG = VDD (the ring
          loads on the held nodes draw the same in both).
   r1     the extracted ts_core with PG at VDD, vslow held and vres swept: R1's current, less its
          value at vres = vslow (MB's leakage and the wiring), against vres - vslow.
   amp    ts_amp's offset in its own loop (benches/amp_offset.sp's set-up on the extracted core:
-         the ring supplies held by bench sources at 10 ohm), vres - vfast at a DC point, for a
+         the ring supplies held by bench sources at 10 ohm; its bias from ts_bias, whose operating
+         point lands in the on state), vres - vfast at a DC point, for a
          few common-mode voltages.
 
 Every ring run uses the benches' time step (0.1 ns) and the configuration's options (method,
@@ -141,7 +146,9 @@ def parse_value(text):
 def ro2_loads(core_lines):
     """RO2's load as the model holds it: the capacitance of the extraction on RO2's nodes, mapped
     onto the model ring's nodes m1..m5 (couplings between two RO2 nodes stay couplings), msup
-    (vslow) and 0 (every other net). Returns (spice lines, {node: total F}, grounded F)."""
+    (vslow) and 0 (every other net); and the decoupling of vslow (its kit capacitor, and the
+    C lines from vslow to nets other than RO2's, to 0). Returns (spice lines, {node: total F},
+    grounded F)."""
     m = {n: f"m{i + 1}" for i, n in enumerate(RO2_NODES)}
     lines, total, grounded = [], {n: 0.0 for n in RO2_NODES}, 0.0
     for k, (a, b, value) in enumerate(capacitance_on(core_lines, RO2_NODES)):
@@ -158,6 +165,17 @@ def ro2_loads(core_lines):
         lines.append(f"CL{k} {m[a]} {other} {value:.6g}")
     if min(total.values()) <= 0:
         raise BlockError("the extraction puts no capacitance on one of RO2's nodes")
+    for k, (a, b, value) in enumerate(capacitance_on(core_lines, ["vslow"])):
+        if b not in m:
+            lines.append(f"CS{k} msup 0 {value:.6g}")
+    decaps = [line.split() for line in core_lines
+              if line.split() and line.split()[0][0].upper() == "X" and " cap_cmim " in f" {line} "
+              and "vslow" in line.split()[1:3]]
+    if len(decaps) != 1:
+        raise BlockError(f"{len(decaps)} kit capacitors on vslow in the extraction, not one (C_slow)")
+    words = decaps[0]
+    other = words[2] if words[1] == "vslow" else words[1]
+    lines.append(f"XCSLOW msup {'0' if other == 'vss' else other} " + " ".join(words[3:]))
     return lines, total, grounded
 
 
@@ -174,50 +192,55 @@ def ring_ic(prefix, nodes, vname):
     return ".ic " + " ".join(parts) + "\n"
 
 
-def ring_control(points, probe, source, tag):
-    """Control lines: for each (temp, volt, tstop) a transient written to {tag}_{i}.txt."""
+def ring_control(points, probe, supply, tag):
+    """Control lines: for each (temp, amps, tstop, volts guess) a transient written to
+    {tag}_{i}.txt (the ring node, then the supply)."""
     out = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for i, (temp, volt, tstop) in enumerate(points):
-        out += [f"alterparam v0={volt:.6f}", "reset", f"option temp={temp:g}",
-                f"save {probe} i({source})", f"tran {TSTEP} {tstop:.4g}",
-                f"wrdata {tag}_{i}.txt {probe} i({source})", "destroy all"]
+    for i, (temp, amps, tstop, volt) in enumerate(points):
+        out += [f"alterparam i0={amps:.6e}", f"alterparam v0={volt:.4f}", "reset", f"option temp={temp:g}",
+                f"save {probe} {supply}", f"tran {TSTEP} {tstop:.4g}",
+                f"wrdata {tag}_{i}.txt {probe} {supply}", "destroy all"]
     out += [".endc", ".end", ""]
     return "\n".join(out)
 
 
 def ro1_deck(header, netlist, points):
-    text = preamble("model block run: RO1 of the extracted ts_core, PG at VDD, vfast driven", header, netlist)
-    text += """.param v0=0.7
+    text = preamble("model block run: RO1 of the extracted ts_core, PG at VDD, vfast fed a current", header, netlist)
+    text += """.param v0=0.7 i0=18u
 Vdd vdd 0 {vdd}
 Rpg vdd pg 1k
-Vf vf_s 0 {v0}
-Rf vf_s vfast 10
+If 0 vfast {i0}
 Vs vslow 0 0
 XC vdd 0 pg vfast vres vslow f1 f2 ts_core
 * the analog top's load on f1
 XCF1 f1 0 cap_cmim w=2u l=2u m=1
 """
-    text += ring_ic("xc.", RO1_NODES, "v0").replace("v(xc.f1)", "v(f1)")
-    return text + ring_control(points, "v(f1)", "vf", "ro1")
+    text += ring_ic("xc.", RO1_NODES, "v0").replace("v(xc.f1)", "v(f1)").rstrip("\n") + " v(vfast)={v0}\n"
+    return text + ring_control(points, "v(f1)", "v(vfast)", "ro1")
 
 
-def ro2_deck(header, netlist, ring_devices, load_lines, points):
+def ro2_deck(header, netlist, ring_devices, load_lines, points, vfast):
     text = preamble("model block run: RO2 as eight rings of RO1's extracted devices, with the extraction's RO2 loads", header, netlist)
     text += ".subckt model_ring vsup vss n1 n2 n3 n4 n5\n" + "\n".join(ring_devices) + "\n.ends model_ring\n"
-    text += """.param v0=0.45
+    text += """.param v0=0.45 i0=18u
 Vdd vdd 0 {vdd}
-Vs vs_s 0 {v0}
-Rs vs_s msup 10
+Is 0 msup {i0}
 """
     text += "".join(f"XR{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(8))
     text += "\n".join(load_lines) + "\n"
-    text += """* the analog top's tap on f2 (ts_lshift), its vmid near the ring's supply level
-Ven en 0 {vdd}
-Vmid vmid 0 0.65
+    text += f"""* the analog top's tap on f2: ts_lshift on vmid from ts_vmid (biased by ts_bias, ib into a
+* bench diode level), whose inputs are held at the loop's vfast = vres; vmid moves f_slow by about
+* -0.4 % per 100 mV (RO2 at tt, 27 C), so the tap is not given a guessed vmid
+Ven en 0 {{vdd}}
+Vfx vfx 0 {vfast:.4f}
+Vrx vrx 0 {vfast:.4f}
+XB vdd 0 en ibo ibs ibv ts_bias
+Vib ibo 0 0.5
+XV vdd 0 en vfx vrx ibv vmid ts_vmid
 XLS vdd 0 en vmid m1 fsl ts_lshift
 """
-    text += ring_ic("", ["m1", "m2", "m3", "m4", "m5"], "v0")
-    return text + ring_control(points, "v(m1)", "vs", "ro2")
+    text += ring_ic("", ["m1", "m2", "m3", "m4", "m5"], "v0").rstrip("\n") + " v(msup)={v0}\n"
+    return text + ring_control(points, "v(m1)", "v(msup) v(vmid)", "ro2")
 
 
 def pair_deck(header, netlist, temps, vdd, drains, pg_lo):
@@ -266,7 +289,10 @@ def amp_deck(header, netlist, temps, commons, dv):
     text += """.param vf0=0.68 vs0=0.45
 Vdd vdd 0 {vdd}
 Vda vda 0 {vdd}
-Iib vdd ib 1u
+* the amplifier's bias from ts_bias, as in the macro (its ibv into a bench diode level)
+Ven en 0 {vdd}
+XB vdd 0 en ib ibs ibv ts_bias
+Vibv ibv 0 0.3
 Vhold hold 0 0
 XA vda 0 vres vfast pg ib hold ts_amp
 Xc vdd 0 pg vfast vres vslow f1 f2 ts_core

@@ -99,62 +99,61 @@ class Surface:
 class Loop:
     """The loop at one temperature, from that temperature's block runs.
 
-    ro1: (volts, hz, amps) of RO1; ro2: (volts, hz, amps) of the model's eight-ring RO2;
-    pair: (pg volts, drain volts, I_MA[drain][pg], I_MB[drain][pg]); r1: (slow volts, dv volts,
-    I[slow][dv]); amp: (common volts, offset volts)."""
+    ro1: (amps, hz, volts) of RO1 fed a current; ro2: (amps, hz, volts) of the model's eight-ring
+    RO2 fed a current; pair: (pg volts, drain volts, I_MA[drain][pg], I_MB[drain][pg]); r1: (slow
+    volts, dv volts, I[slow][dv]); amp: (common volts, offset volts). With n_ro2 other than eight
+    the RO2 run's rings are scaled (a model of another ring count, for the tests)."""
 
     def __init__(self, ro1, ro2, pair, r1, amp, n_ro2=N_RO2):
         self.f1 = Curve(ro1[0], ro1[1], "RO1 frequency")
-        self.i1 = Curve(ro1[0], ro1[2], "RO1 current")
-        self.f2 = Curve(ro2[0], ro2[1], "RO2 frequency")
-        # the block run holds eight rings; n_ro2 scales its current (a model of another count)
-        self.i2 = Curve(ro2[0], np.asarray(ro2[2], float) * n_ro2 / N_RO2, "RO2 current")
+        self.v1 = Curve(ro1[0], ro1[2], "RO1 supply")
+        scale = N_RO2 / n_ro2          # each of n rings carries I / n: as eight carrying I * 8 / n
+        i2 = np.asarray(ro2[0], float) / scale
+        self.f2 = Curve(i2, ro2[1], "RO2 frequency")
+        self.v2 = Curve(i2, ro2[2], "RO2 supply")
         self.ima = Surface(pair[0], pair[1], pair[2], "I_MA")
         self.imb = Surface(pair[0], pair[1], pair[3], "I_MB")
         self.ir1 = Surface(r1[1], r1[0], r1[2], "I_R1")
-        self.vos = Curve(amp[0], amp[1], "offset") if len(amp[0]) >= 4 else None
         self.amp = amp
 
     def offset(self, vfast):
-        if self.vos is not None:
-            return self.vos(vfast)
         xs, ys = np.asarray(self.amp[0], float), np.asarray(self.amp[1], float)
         if not (xs.min() - 0.03 <= vfast <= xs.max() + 0.03):
             raise ModelError(f"offset: {vfast:.4f} V is outside the amplifier's common-mode points")
-        return float(np.polyval(np.polyfit(xs, ys, len(xs) - 1), vfast))
+        return float(np.polyval(np.polyfit(xs, ys, min(len(xs) - 1, 2)), vfast))
 
-    def state(self, vfast):
-        """Every quantity of the loop for a given vfast, and the residual of R1's equation."""
-        i = self.i1(vfast)
+    def state(self, i):
+        """Every quantity of the loop for a given branch current i (MA's), and the residual of
+        R1's equation."""
+        vfast = self.v1(i)
         pg_grid = self.ima.rows[0].x
         pg = Curve(pg_grid, [self.ima(p, vfast) for p in pg_grid], "I_MA(PG)").inverse(i)
         vres = vfast + self.offset(vfast)
         ib = self.imb(pg, vres)
-        vslow = self.i2.inverse(ib)
+        vslow = self.v2(ib)
         dv_grid = self.ir1.rows[0].x
         dv = Curve(dv_grid, [self.ir1(d, vslow) for d in dv_grid], "I_R1(dv)").inverse(ib)
         return {"vfast": vfast, "i_ma": i, "pg": pg, "vres": vres, "i_mb": ib, "vslow": vslow,
-                "residual": vres - vslow - dv, "f_slow": self.f2(vslow), "f1": self.f1(vfast)}
+                "residual": vres - vslow - dv, "f_slow": self.f2(ib), "f1": self.f1(i)}
 
     def solve(self):
-        lo, hi = self.i1.x[0], self.i1.x[-1]
+        lo, hi = self.v1.x[0], self.v1.x[-1]
 
-        def g(v):
+        def g(i):
             try:
-                return self.state(v)["residual"]
+                return self.state(i)["residual"]
             except ModelError:
                 return None
 
-        # the residual rises with vfast (more current, more drop across R1 than RO2 takes)
         grid = np.linspace(lo, hi, 17)
-        vals = [g(v) for v in grid]
+        vals = [g(i) for i in grid]
         bracket = None
         for a, b, ga, gb in zip(grid[:-1], grid[1:], vals[:-1], vals[1:]):
             if ga is not None and gb is not None and ga * gb <= 0:
                 bracket = (a, b, ga)
                 break
         if bracket is None:
-            raise ModelError(f"the loop has no solution for vfast in {lo:.4f} to {hi:.4f} V")
+            raise ModelError(f"the loop has no solution for I in {lo*1e6:.3f} to {hi*1e6:.3f} uA")
         a, b, ga = bracket
         for _ in range(60):
             mid = (a + b) / 2

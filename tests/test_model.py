@@ -38,9 +38,9 @@ def synthetic_loop(n_ro2=8):
     100 uA/V above 0.42 V, MA = MB = 50 uA/V below PG = 1 V, R1 12.75 kohm, no offset:
     I = 20 uA, vfast 0.7 V, PG 0.6 V, vslow 0.445 V; f_slow = 1 GHz/V x vslow."""
     v = np.linspace(0.60, 0.80, 5)
-    ro1 = (v, 1e9 * v, 100e-6 * (v - 0.5))
+    ro1 = (100e-6 * (v - 0.5), 1e9 * v, v)                 # fed a current: (amps, hz, volts)
     vs = np.linspace(0.40, 0.50, 5)
-    ro2 = (vs, 1e9 * vs, 8 * 100e-6 * (vs - 0.42))
+    ro2 = (8 * 100e-6 * (vs - 0.42), 1e9 * vs, vs)
     pg = np.linspace(0.2, 1.2, 101)
     drains = [0.65, 0.7, 0.75]
     i_pair = np.array([50e-6 * (1.0 - pg) for _ in drains])
@@ -129,32 +129,32 @@ def test_read_sweep_known_and_garbled(tmp_path):
 def ring_file(path, f, amps, periods=12, offset=0.0):
     t = np.arange(0, periods / f, 1e-11)
     v = 0.35 + 0.35 * np.sin(2 * math.pi * f * t + offset)
-    i = -amps * (1 + 0.5 * np.sin(2 * math.pi * 2 * f * t))      # supply current, ripple averages out
+    i = amps * (1 + 0.5 * np.sin(2 * math.pi * 2 * f * t))      # the supply, its ripple averages out
     with open(path, "w") as handle:
-        handle.write(" time v(f1) i(vf)\n")
+        handle.write(" time v(f1) v(vfast)\n")
         for row in zip(t, v, i):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
     return path
 
 
 def test_ring_figures_known_frequency_and_current(tmp_path):
-    f, amps = bench.ring_figures(ring_file(tmp_path / "r.txt", 200e6, 18e-6), 0.7, 8, 2e-4)
+    f, volts = bench.ring_figures(ring_file(tmp_path / "r.txt", 200e6, 0.7), 8, 2e-4, 2)
     assert f == pytest.approx(200e6, rel=1e-4)
-    assert amps == pytest.approx(18e-6, rel=1e-3)
+    assert volts == pytest.approx(0.7, rel=1e-3)
 
 
 def test_ring_figures_too_few_edges_or_drifting_fail(tmp_path):
     with pytest.raises(waves.MeasureError):
-        bench.ring_figures(ring_file(tmp_path / "s.txt", 200e6, 18e-6, periods=6), 0.7, 8, 2e-4)
+        bench.ring_figures(ring_file(tmp_path / "s.txt", 200e6, 18e-6, periods=6), 8, 2e-4, 2)
     # a ring whose frequency moves by 1 % between the windows is not read
     t = np.arange(0, 14 / 200e6, 1e-11)
     phase = 2 * math.pi * 200e6 * (t + 0.5 * 0.01 * t * t * 200e6 / 14)
     with open(tmp_path / "d.txt", "w") as handle:
-        handle.write(" time v(f1) i(vf)\n")
+        handle.write(" time v(f1) v(vfast)\n")
         for a, b in zip(t, 0.35 + 0.35 * np.sin(phase)):
-            handle.write(f"{a:.12e} {b:.12e} -1e-5\n")
+            handle.write(f"{a:.12e} {b:.12e} 0.7\n")
     with pytest.raises(waves.MeasureError):
-        bench.ring_figures(tmp_path / "d.txt", 0.7, 8, 2e-4)
+        bench.ring_figures(tmp_path / "d.txt", 8, 2e-4, 2)
 
 
 CORE = """.subckt ts_core vdd vss pg vfast vres vslow f1 f2
@@ -177,6 +177,7 @@ Cw3 b5 a2 1e-16
 Cw4 b3 vss 3e-15
 Cw5 b4 vss 3e-15
 Cw6 b5 vss 3e-15
+X13 vslow vss cap_cmim w=8u l=8u
 .ends ts_core
 """
 
@@ -199,6 +200,7 @@ def test_ro2_loads_map_couplings_supply_and_ground():
     assert any(l.endswith("m4 msup 2e-15") for l in lines)
     assert any(l.startswith("CL") and " m5 0 1e-16" in l for l in lines)
     assert total["b2"] == pytest.approx(4e-15) and total["f2"] == pytest.approx(10e-15)
+    assert lines[-1] == "XCSLOW msup 0 cap_cmim w=8u l=8u"   # C_slow, from the extraction
     assert grounded == pytest.approx(1e-16)
     with pytest.raises(blocks.BlockError):
         blocks.ro2_loads(blocks.subckt_lines(CORE.replace("Cw1 f2 vss 10f", "Cw1 f2 vss xyz"), "ts_core"))
