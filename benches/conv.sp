@@ -34,12 +34,14 @@ XANA vdda 0 en_a fslow bobtherm_analog
 aadc [clk_b en_b fslow_b] [dclk den dfs] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * d_cosim vectors, most significant bit first: inputs clk_ref, en, trim_n25[15:0],
-* trim_gain[15:0], fslow; outputs en_a, count[12:0], code[11:0], done. Trim words are 0.
+* trim_gain[15:0], trim_win, fslow; outputs en_a, count[12:0], count_frac[2:0], code[11:0], done.
+* Trim words and trim_win are 0: the window is NREF cycles, count_frac stays 0, and the code reads
+* 400 (25 C) whatever the count; the trim arithmetic is checked by the logic's bench (ctrl).
 Vz z 0 0
 aadz [z] [dz] adc
 actl [dclk den dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
-+     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
-+    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
++    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 q2 q1 q0
 +     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
 adac [dena ddone] [ena_d done] dac
