@@ -8,8 +8,13 @@
 #                   escape disabled (tests/faults/escape_disabled.patch): must end in runaway
 #   make pulling    the pulling of RO1 and RO2 near a whole or half f1/f_slow ratio at tt, ss, ff
 #                   (recorded, not in CI): build/pulling/table.md and a PNG a corner
+#   make ctrl-bench the controller's Icarus bench (tests/ctrl/tb_ctrl.sv through tests/ctrl/run.py,
+#                   the bench "ctrl" of the sign-off): prints fail_count, x_outputs, done_us
+#   make vectors    remakes tests/ctrl/vectors.txt (the bench's expected codes) from trim/transfer.py
 #   make test       installs the Python test packages, runs the Python tests, the controller's
 #                   Icarus bench, then signoff run (whole)
+# The production trim is a command, not a target: python3 trim/trim.py POINTS [--out FILE] (the
+# trim words from the 25 and 85 C trim-window counts; see its --help).
 #   make blocks     the leaf blocks' own benches (benches/blocks) at tt, ss, ff, plain ngspice,
 #                   outside CI; logs in build/blocks/CORNER
 #   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
@@ -59,17 +64,21 @@ docs/ts_core_layout.png: build/layout/ts_core.gds layout/plot.py
 # after NSETTLE = 125 (2.5 us; the product has 250, the 5 us of settle_time): the run's count is
 # judged against RO2's own edges in the same window, and the wake rows show the loop settled
 # within 1.9 us at every corner, so the window opens on a settled loop 2.5 us sooner.
+# The port list (d_cosim vectors of benches/conv.sp) has trim_win and count_frac since the trim
+# arithmetic: a .vvp of an older RTL would not match the deck, so it is rebuilt from the RTL.
 build/ctrl.vvp: rtl/bobtherm_ctrl.sv Makefile
 	@mkdir -p build
 	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=125 $<
 
-build/tb_ctrl_count.vvp: tests/ctrl/tb_ctrl_count.sv rtl/bobtherm_ctrl.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
+# The controller's bench: exits non-zero when a check fails or an output was unknown.
+ctrl-bench:
+	@mkdir -p build/ctrl
+	set -o pipefail; $(PY) tests/ctrl/run.py | tee build/ctrl/figures.txt
+	grep -qx 'fail_count = 0' build/ctrl/figures.txt
+	grep -qx 'x_outputs = 0' build/ctrl/figures.txt
 
-ctrl-bench: build/tb_ctrl_count.vvp
-	vvp -n $< | tee build/tb_ctrl_count.log
-	tail -n 1 build/tb_ctrl_count.log | grep -q ' 0 failed$$'
+vectors:
+	$(PY) tests/ctrl/make_vectors.py
 
 # ---- Plain ngspice runs outside signoff (blocks, crossings) ----------------------------------
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -166,4 +175,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps netlists layout ctrl-bench pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling
+.PHONY: all deps netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling
