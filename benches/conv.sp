@@ -8,7 +8,10 @@
 * Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the same
 * reference window|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
 * supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
-* Run time at tt: about 25 min (1481 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* The run ends at 5.8 us: done rose at 5.365 us at tt (0.1 us, 3 + 1 + 125 + 100 cycles, the
+* handshake, then MATH's 31 cycles); a run to 5.2 us ended before done once MATH was built.
+* Run time at tt: about 25 min (1481 s) to 5.2 us, one thread, with 8 to 14 runs sharing 8 cores
+* (signoff run, 2026-12-23); 409 s to 5.8 us with two or three other runs on 8 cores (signoff sim).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 
@@ -53,7 +56,7 @@ Cdone done 0 2f
 set wr_singlescale
 set wr_vecnames
 save clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
-tran 0.1n 5.2u
+tran 0.1n 5.8u
 wrdata conv_wave.txt clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc

@@ -12,8 +12,10 @@ reference after a fixed settle time and raises done. One supply, 1.08 to 1.32 V,
 Every analog block is schematic transistors of the kit except the sensing core ts_core (MA/MB, RO1,
 RO2, R1 and their decoupling), which is drawn in Magic Tcl from the kit's own device generators
 (layout/ts_core.tcl), DRC-clean in the kit's KLayout deck, LVS-matched by netgen, and extracted
-(capacitance) into every bench. The model, the trim arithmetic and procedure, the logic's flow and
-the datasheet are still to come (signoff/pending lists every one).
+(capacitance) into every bench. The controller applies the two-point trim and the fixed
+second-order correction in fixed point (bit for bit trim/transfer.py), and trim/trim.py is the
+production trim. The model, the logic's flow and the datasheet are still to come (signoff/pending
+lists every one).
 
 ## Block diagram
 
@@ -35,10 +37,13 @@ en_a ─►│ ts_bias    │ ib  ┌──────┐ │ PG   ┌───
 
 Files: design/xschem/ (leaf cells: ring5, ts_amp, ts_bias, ts_start, ts_vmid, ts_lshift),
 design/ts_core.spice and design/bobtherm_analog.spice (hand-written levels above them),
-rtl/bobtherm_ctrl.sv, benches/ (ngspice decks; benches/post/ their measurements in Python;
-benches/blocks/ the blocks' own benches), layout/ (the core's Magic Tcl script, its EXTBlock step
-and plot), trim/transfer.py (the temperature transfer), signoff/ (limits, bobtherm.toml, core.toml,
-pending list), tests/ (tests/faults: the planted faults), docs/ (design notes, review table, plots).
+rtl/bobtherm_ctrl.sv (the controller and its trim arithmetic), benches/ (ngspice decks;
+benches/post/ their measurements in Python; benches/blocks/ the blocks' own benches), layout/ (the
+core's Magic Tcl script, its EXTBlock step and plot), trim/transfer.py (the temperature transfer:
+the float one and the controller's integer one), trim/trim.py (the production trim), signoff/
+(limits, bobtherm.toml, core.toml, pending list), tests/ (tests/ctrl: the logic's bench, its
+vectors and their generator; tests/faults: the planted faults; tests/cases: inputs the tests
+write), docs/ (design notes, review table, plots).
 
 ## The drawn core
 
@@ -94,6 +99,15 @@ the working tree and -9.13e-4 in the CI run). Empty cells: the row holds at one 
 the bench does not print it there. The core's own row (signoff/core.toml, core bench, extracted):
 f_slow 44.64 / 31.65 / 64.77 MHz at tt / ss / ff.
 
+The controller with its trim arithmetic (after the CI run above; `signoff sim
+signoff/bobtherm.toml BENCH --corner tt` on this tree): the bench ctrl (Icarus, no corner) prints
+fail_count 0 (4222 checks: 3720 MATH vectors from trim/transfer.py, 34 whole conversions at
+NREF = 100 and 1000, both windows, saturation, timeouts, en dropped in every state), x_outputs 0
+from power-up with en low and clk_ref stopped, and done_us 25.815 (NREF = 1000, f_slow 25 MHz; at
+most 30). conv at tt with the new ports and MATH: count_err 0 (90 / 90), right state, 60.4 uA,
+done at 5.365 us; not yet run at ss and ff. The planted logic fault math_sign_unsigned, applied to
+a copy, gives fail_count 1602.
+
 ## Use
 
 - en: asynchronous. High converts once; low powers the analog down (PG at VDD, ring supplies at
@@ -101,7 +115,43 @@ f_slow 44.64 / 31.65 / 64.77 MHz at tt / ss / ff.
   low while VDD comes up and for at least one clk_ref edge after it is valid.
 - done rises at the end of the conversion and stays high until en falls; count holds the number of
   f_slow edges over NREF reference cycles (1000 in the product, 100 in the whole-circuit run) and
-  saturates. code is 0 until the trim arithmetic is built (-2048 when f_slow is dead).
+  saturates; code holds the trimmed temperature while done is high.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.08 to 1.32 V, one domain for analog and logic |
+| en | in | 1 | asynchronous; high: convert once; low: power-down, every output low |
+| clk_ref | in | 1 | 50 MHz reference |
+| trim_n25 | in | 16 (COUNT_W + 3) | static: the 25 C trim count with 3 fractional bits (trim/trim.py) |
+| trim_gain | in | 16 (GAIN_W) | static: round(2^9 · 16 · 60 · 8 / (n8_85 − n8_25)), unsigned (trim/trim.py) |
+| trim_win | in | 1 | static while en is high: 1 takes the count over one window of 8 × NREF cycles (production trim), 0 over NREF (a conversion) |
+| count | out | 13 (COUNT_W) | f_slow edges per NREF reference cycles (with trim_win: the window's count / 8, integer part); saturates at all ones |
+| count_frac | out | 3 | with trim_win: the eighths of count; 0 otherwise |
+| code | out | 12 | 16 T, two's complement, 1/16 C, −2047 to 2047 (saturates); −2048 only when f_slow is dead (timeout); valid while done is high, 0 otherwise |
+| done | out | 1 | high from the end of the conversion until en falls |
+
+  The code is the one transfer of trim/transfer.py: T_lin = 25 + (N − N25)·60/(N85 − N25),
+  T = T_lin + K2 (T_lin − 25)(T_lin − 85), code = 16 T, in fixed point (trim/transfer.py,
+  code_int: GS = 9, K2 = −9.0e-4 /C as −944 / 2^20, T_lin clamped to −231..281 C before the
+  quadratic, x and t rounded half up): within 1.1 LSB of the float transfer from −20 to 85 C. MATH
+  takes 31 clk_ref cycles. Enable to done is 25.8 us at NREF = 1000 (the bench ctrl, done_us), and
+  165.8 us with the trim window.
+
+## Production trim
+
+At 25 C and at 85 C, 1.2 V: one conversion with trim_win high each; read n8 = 8 × count +
+count_frac (the mean count per NREF cycles with 3 fractional bits, from one continuous window of
+8 × NREF cycles). Then
+
+    python3 trim/trim.py points.txt --out words.txt    # points.txt: "25 N8" and "85 N8", any order
+    python3 trim/trim.py --point 25=7200 --point 85=8640
+
+prints (and writes) trim_n25 and trim_gain, and the codes they give at the two counts (400 and
+1360, 25.0 and 85.0 C) as a check. The trim takes the trim-window counts, not codes: a code is
+already a trimmed reading, and the counts carry the 3 fractional bits the words need. Garbled input
+(a point missing or twice, another temperature, a count that is not an integer, outside 1..65534
+or saturated, equal or falling counts, a gain that does not fit 16 bits) stops it with exit status
+2 and writes nothing. tests/test_trim.py holds its cases.
 
 ## Set-up and use
 
@@ -111,6 +161,7 @@ Icarus, Magic, netgen, KLayout and signoff, and the IHP kit under PDK_ROOT, come
     make conv27        # builds the netlists, the drawn core and the controller, runs one
                        # whole-circuit conversion at tt, 27 C, and prints count and fslow_mhz
                        # (about 7 minutes: 378 s for the run at tt in the CI run)
+    make ctrl-bench    # the controller's Icarus bench (about 4 s): fail_count, x_outputs, done_us
     make test          # Python tests, the controller's Icarus bench, then signoff run on
                        # signoff/core.toml and signoff/bobtherm.toml, whole
 

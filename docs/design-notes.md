@@ -259,12 +259,48 @@ bobtherm's rows 10928 s and the core's row about 270 s, 3.1 core-hours, in agree
     eighth; RO1 carries an equal tap by design, so the load is part of the core's ratio. Open:
     a bias device with less gate area on the coupled node.
 
-### Controller (first cut, tests/ctrl/tb_ctrl_count.sv)
+### Controller (first cut, tests/ctrl/tb_ctrl_count.sv, now tests/ctrl/tb_ctrl.sv)
 18. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
     clear fires on an edge). Fix: en_a and done are also gated by en itself; the first clock edge
     with en low clears every flop. en must be low for one clk_ref edge after power-up.
 19. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
     at twice the rate). Fix: one threshold at VDD/2 in every bridge.
+
+### Controller: trim arithmetic and trim window (rtl/bobtherm_ctrl.sv, tests/ctrl/tb_ctrl.sv)
+The fixed point (trim/transfer.py, code_int): d = n8 - trim_n25; x = 16 (T_lin - 25) =
+(d trim_gain + 2^11) >> 12 clamped to 13 bits; t = (x (K2Q (x - 960)) + 2^23) >> 24 with
+K2Q = -944 (K2 2^20); code = clamp(400 + x + t, +-2047). GS = 9 keeps trim_gain in 16 bits down to
+7.6 counts between the trim points (NREF = 100, 0.063 MHz/C) and its rounding below 0.011 C at
+-20 C at tt's slopes at NREF = 1000. One shift-add multiplier makes both products in 31 cycles.
+Measured with Yosys and ABC on the slow library (generic mapping, no flow; the flow is pending):
+16200 um^2 for the controller, 10900 of it MATH (75 flops), against 4000 um^2 before MATH; the
+slowest clk_ref path 8.6 ns of 20, fslow's 2.9 ns of 6 (OpenSTA, no wires, ideal clocks).
+47. The first MATH (multiplier bit most significant first into a 38-bit accumulator, K2Q applied
+    by a generic multiply) mapped to 19800 um^2. Causes: the accumulator's width, and the
+    constant multiply of a negative K2Q, whose sign extension gave 17 partial products. Fix: the
+    multiplier takes the least significant bit first (the adder only as wide as the
+    multiplicand, the product's low bits shift into the multiplier's register), the rounding
+    offsets are hi's start values, x is added through M2 = K2Q (x - 960) + 2^24, and K2Q is
+    applied on its canonical signed digits (1024 - 64 - 16: two adders): 16200 um^2.
+48. Negative codes read +2047 (1587 of 3720 MATH vectors wrong). Cause: a part-select of a signed
+    vector is unsigned, so the size cast before + 400 zero-extended hi's top bits. Fix:
+    $signed() before the cast. Caught by the Python vectors, not by conversions near 25 C.
+49. The code output moved through every MATH cycle and read 400 before it (seen in a d_cosim
+    check of the port order: a logic-only deck, build/cosim_check). Fix: code is gated by done,
+    0 until the result stands.
+50. The integer code was first expected within half an LSB of the float transfer; a sweep of
+    1000 random sensors gave 1.08 LSB at -20 C: x and t are each rounded, and x's error grows by
+    the quadratic's slope (1.14 at -20 C). Not a fault: the bound stated and tested is 1.1 LSB
+    (0.07 C) besides trim_gain's rounding, far below one count (0.25 to 0.37 C at NREF = 1000
+    at tt's slopes).
+51. Icarus's $fscanf cannot write an element of a two-dimensional array or one with a computed
+    index (the bench's C lines). Fix: read into scalars, then copy.
+52. The whole-circuit conversion (conv, tt) read count_err 999 with count = edges = 90: done had
+    not risen by the run's end at 5.2 us, since MATH's 31 cycles (0.62 us) came after it. Fix:
+    conv runs to 5.8 us; at tt done rose at 5.365 us, count_err 0, right_state 1, 60.4 uA
+    (`signoff sim signoff/bobtherm.toml conv --corner tt`, 409 s). ss and ff not run since.
+Left as it is: the rings stay on through MATH (31 cycles, 0.62 us, about 2.4 % of a conversion's
+energy at NREF = 1000), because en_a falls with done, as the counting path's checks expect.
 
 ## Attempts at rows still missed
 

@@ -12,14 +12,14 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | R1 escape disabled must turn startup_state to 0 from start 1 | make escape-check (tests/faults/escape_disabled.patch on a copy) | run, unmet: the loop leaves runaway by itself from start 1 (signoff/pending: escape_check) |
 | R2 bias from a supply-independent reference; start-up only from the stacked-diode branch; hold; bounded kick; timed escape | ts_bias (stacked-diode branch, constant-gm reference on rppd, its start-up shown in benches/blocks/ts_bias_tb.sp at tt/ss/ff), ts_start (kick through a replica pre-bias, hold, escape latch and timer), ts_amp (hold with o1 clamp); loop prints amp_ib_ua | loop at tt, ss, ff in CI (60.1 to 75.9 deg); ts_bias's start-up rows at every corner (bias_start) |
 | R3 whole-circuit figures passed with the loop dead | benches/post/conv.py: count against f2's own edges in the controller's window; 999 unless f2, vres - vfast, PG and done are right; loop checks its state and fails with no crossover; two planted faults (tests/faults) | run conv at tt: count_err 1, right state; faults run by signoff's faults check |
-| R4 READ before the f_slow counter stopped; frozen f_slow domain | rtl/bobtherm_ctrl.sv: stopped flag synchronised back, timeout, f_slow domain cleared while en_a is low, saturating count; tests/ctrl/tb_ctrl_count.sv at 10, 20, 37, 56, 150 MHz, en dropped in every state | Icarus bench: 245 passed, 0 failed; conv at ss in step 2 |
+| R4 READ before the f_slow counter stopped; frozen f_slow domain | rtl/bobtherm_ctrl.sv: stopped flag synchronised back, timeout, f_slow domain cleared while en_a is low, saturating count; tests/ctrl/tb_ctrl_count.sv at 10, 20, 37, 56, 150 MHz, en dropped in every state, now kept in tests/ctrl/tb_ctrl.sv (the bench ctrl) | Icarus bench: 245 passed, 0 failed; the bench ctrl with the trim arithmetic: 4222 passed, 0 failed; conv at ss in step 2 |
 | R5 f_slow band and accuracy budget | f_slow 49.6 MHz at tt (conv); tcurve prints slope_min, err_max and k2_fit at each corner; the model's quantized error: step 3 | tcurve at tt run; corners step 2; model step 3 |
 | R6 CI budget | 1 us of the whole analog at ff timed first (161 s); reltol 1e-3; settle runs 5.5 us; run times in docs/design-notes.md | recorded |
 | R7 .noise at a DC point that is not the converting one | not built yet (step 3, with the model) | pending (noise_estimate) |
 | S1 no settling run from the power-down state of every conversion | benches/wake.sp and the project's rows wake_settle_time and wake_state (en low 0.3 us, then a real edge; same 5 us, 0.05 % and right-state limits, both temperature ends, every corner) | run wake at tt |
 | S2 voltage injection alone reads the margin high | benches/loop.sp injects voltage, then current, with the same tones; T = (Tv Ti - 1)/(Tv + Ti + 2); loop prints pm_deg from T and pm_voltage_only_deg beside it; tests/test_loop_post.py holds the case's numbers (39 degrees true, over 80 read by voltage alone) | run loop at tt |
-| S3 averaging eight trim conversions need not reduce the count error | the trim arithmetic is not built yet: its description (pending key trim_arithmetic) takes each trim count over one continuous window of 8 x NREF cycles with a counter of COUNT_W + 3 bits | not built yet (step 3) |
-| S4 power-down needs a running clk_ref; no defined reset | rtl/bobtherm_ctrl.sv: en low clears the FSM, en_a and done asynchronously, release synchronised; en_a and done also gated by en itself; tests/ctrl/tb_ctrl_count.sv: power-up with en low and clk_ref stopped, and en falling with the clock stopping in COUNT | Icarus bench passes both; en must be low until VDD is valid (README of the controller's ports, rtl header) |
+| S3 averaging eight trim conversions need not reduce the count error | rtl/bobtherm_ctrl.sv: the static input trim_win makes one continuous window of 8 x NREF reference cycles on a COUNT_W + 3 bit counter; count and the new output count_frac give it with 3 fractional bits (8 x count + count_frac is trim_n25's format); trim/trim.py makes the words from the two window counts; tests/ctrl/tb_ctrl.sv checks the window's length (exactly 8 x NREF cycles), its count against the edges and the ideal count (+-1 in eighths), its saturation and its timeout, at NREF = 100 and 1000 | bench ctrl: fail_count 0 (signoff sim, tt) |
+| S4 power-down needs a running clk_ref; no defined reset | rtl/bobtherm_ctrl.sv: en low clears the FSM, en_a and done asynchronously, release synchronised; en_a and done also gated by en itself; tests/ctrl/tb_ctrl.sv (was tb_ctrl_count.sv): power-up with en low and clk_ref stopped, and en falling with the clock stopping in COUNT; count, count_frac and code are now gated too (by en, code by done), and any unknown output from power-up counts in the row ctrl_reset | Icarus bench passes both, x_outputs 0; en must be low until VDD is valid (README of the controller's ports, rtl header) |
 
 ## Review of the first cut (F1 to F6) and of the plan (G1 to G5)
 
