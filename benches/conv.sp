@@ -8,7 +8,10 @@
 * Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the same
 * reference window|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
 * supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
-* Run time at tt: about 25 min (1481 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* The run ends at 5.8 us: done rose at 5.365 us at tt (0.1 us, 3 + 1 + 125 + 100 cycles, the
+* handshake, then MATH's 31 cycles); a run to 5.2 us ended before done once MATH was built.
+* Run time at tt: about 25 min (1481 s) to 5.2 us, one thread, with 8 to 14 runs sharing 8 cores
+* (signoff run, 2026-12-23); 409 s to 5.8 us with two or three other runs on 8 cores (signoff sim).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
 
@@ -34,12 +37,14 @@ XANA vdda 0 en_a fslow bobtherm_analog
 aadc [clk_b en_b fslow_b] [dclk den dfs] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * d_cosim vectors, most significant bit first: inputs clk_ref, en, trim_n25[15:0],
-* trim_gain[15:0], fslow; outputs en_a, count[12:0], code[11:0], done. Trim words are 0.
+* trim_gain[15:0], trim_win, fslow; outputs en_a, count[12:0], count_frac[2:0], code[11:0], done.
+* Trim words and trim_win are 0: the window is NREF cycles, count_frac stays 0, and the code reads
+* 400 (25 C) whatever the count; the trim arithmetic is checked by the logic's bench (ctrl).
 Vz z 0 0
 aadz [z] [dz] adc
 actl [dclk den dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
-+     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
-+    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
++    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 q2 q1 q0
 +     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
 adac [dena ddone] [ena_d done] dac
@@ -51,7 +56,7 @@ Cdone done 0 2f
 set wr_singlescale
 set wr_vecnames
 save clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
-tran 0.1n 5.2u
+tran 0.1n 5.8u
 wrdata conv_wave.txt clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc
