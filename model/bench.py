@@ -37,19 +37,25 @@ sys.path.insert(0, os.path.join(ROOT, "trim"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import blocks  # noqa: E402
 import bobtherm_model as bm  # noqa: E402
+import noise  # noqa: E402
 import transfer  # noqa: E402
 import waves  # noqa: E402
 
 REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
-NOMINAL_TEMPS = [27, 25, 45, 65, 85, 0, -20]   # run order: each centred on the ones before
-SAMPLE_TEMPS = [35, 25, 45, 85]    # mismatch samples: the trim points and 30..45 C
+NOMINAL_TEMPS = [27, 25, 45, 85, 0, -20]   # run order: each centred on the ones before
+SAMPLE_TEMPS = [25, 45, 35, 85]    # mismatch samples: the trim points and 30..45 C
+# The loop at 27 C at each corner (I, vfast, vslow), as this bench printed it (tt: model 27 C on
+# the drawn core): only the first centre of the ring runs, which are run again about the
+# solution when it lies off; a corner not listed starts with a coarse pilot solve.
+FIRST_CENTRE = {"tt": (18.33e-6, 0.702, 0.456)}
 VMID_FAST = 0.004                  # RO2's run holds ts_vmid's inputs at the centre's vfast: within 4 mV
                                    # of the solution (vmid follows vfast; 4 mV is 0.016 % of f_slow)
-CURRENT_STEP = 0.04                # ring runs at four currents: the centre's x (1 -6, -2, +2, +6 %)
-RING_SKIP = 8                      # a ring run's first periods, left unread: from the .ic start the
+CURRENT_STEP = 0.04                # ring runs at three currents: the centre's x (1 - 4 %, 1, 1 + 4 %)
+RING_SKIP = 6                      # a ring run's first periods, left unread: from the .ic start the
                                    # period settles by -7e-4 .. -1e-5 over about eight periods
                                    # (RO2 at -20 C, tt), as f2's tap and the waveform settle
-RING_PERIODS = 6                   # periods read after them, two windows of 3
+RING_PERIODS = 8                   # periods read after them, two windows of 4 (RO1's periods
+                                   # alternate by about 1e-4: an even window cancels it)
 RING_AGREE = 2e-4                  # ... whose frequencies agree within 0.02 %
 PILOT_PERIODS = 4                  # the pilot's coarse runs (after two periods)
 PILOT_SKIP = 2
@@ -227,6 +233,7 @@ class Corner:
         self.loads, self.ro2_total, self.grounded = blocks.ro2_loads(core)
         self.ro1_seen, self.ro2_seen = {}, {}   # temp -> {amps: (Hz, volts)} so far, for run lengths
         self.solved = {}                     # temp -> loop state
+        self.loops = {}                      # temp -> bm.Loop
 
     def estimate(self, kind, seen_by_temp, temp):
         """(low frequency, supply) of a ring fed a current at temp: from the nearest temperature's
@@ -267,16 +274,18 @@ class Corner:
     def solve(self, temp, centre):
         """The loop at temp: ring runs at four currents about the centre's (I, vfast, vslow), DC
         runs about its voltages; run again, centred, when the solution lies more than one grid
-        step (4 % of I, 30 mV) off."""
+        step (4 % of I, 30 mV) off, or vfast more than VMID_FAST from the centre's."""
         i_c, vf_c, vs_c = centre
         for _ in range(3):
-            currents = [i_c * (1 + CURRENT_STEP * k) for k in (-1.5, -0.5, 0.5, 1.5)]
+            currents = [i_c * (1 + CURRENT_STEP * k) for k in (-1, 0, 1)]
             ro1, ro2 = self.rings(temp, currents, vf_c)
-            state = bm.Loop(ro1, ro2, *self.dc(temp, vf_c, vs_c, 0.03)).solve()
+            loop = bm.Loop(ro1, ro2, *self.dc(temp, vf_c, vs_c, 0.03))
+            state = loop.solve()
             near = (abs(state["i_ma"] / i_c - 1) <= CURRENT_STEP and abs(state["i_mb"] / i_c - 1) <= CURRENT_STEP
                     and abs(state["vfast"] - vf_c) <= VMID_FAST and abs(state["vslow"] - vs_c) <= 0.03)
             if near:
                 self.solved[temp] = state
+                self.loops[temp] = loop
                 self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.4f}, "
                          f"vres {state['vres']:.4f}, vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, "
                          f"I {state['i_ma']*1e6:.4f} / {state['i_mb']*1e6:.4f} uA, f1 {state['f1']/1e6:.3f} MHz")
@@ -294,7 +303,8 @@ class Corner:
 
     def run(self, temps):
         order = list(temps)
-        centre = self.pilot(order[0])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        centre = FIRST_CENTRE[corner] if corner in FIRST_CENTRE else self.pilot(order[0])
         keys = ("i_ma", "vfast", "vslow")
         for temp in order:
             done = sorted(self.solved)
@@ -382,23 +392,60 @@ def worst(values):
     return max(values, key=abs)
 
 
-def quantized_errors(temps, fs, nref=NREF):
-    """The product's error over -20..85 C at 1.2 V with every count off by -1, 0 or +1: the trim
-    counts (8 x NREF windows, 3 fractional bits) and the reading, worst case (R5). Uses the float
-    transfer; returns the worst signed error."""
+def n8_count(f, nref, phase):
+    """The trim window's count with 3 fractional bits: edges in 8 x nref reference cycles."""
+    return bm.count(f, 8 * nref, phase)
+
+
+def conversion_error(temps, fs, t, nref=NREF, phases=(0.5, 0.5, 0.5)):
+    """One conversion at t through the controller's integer arithmetic (trim/transfer.py's
+    code_int, bit for bit the RTL's): trim counts at 25 and 85 C over 8 x nref windows, the
+    words from trim_words, the count at t over nref; phases of the three windows' first edges.
+    Returns the code's temperature less t."""
     curve = bm.Curve(temps, fs, "f_slow(T)")
-    n8 = {t: curve(t) * 8 * nref / bm.F_REF for t in (25.0, 85.0)}
+    n8_25 = n8_count(curve(25.0), nref, phases[0])
+    n8_85 = n8_count(curve(85.0), nref, phases[1])
+    trim_n25, trim_gain = transfer.trim_words(n8_25, n8_85)
+    code = transfer.code_int(bm.count(curve(t), nref, phases[2]), trim_n25, trim_gain)
+    return code / 16 - t
+
+
+def quantized_errors(temps, fs, nref=NREF):
+    """The product's error over -20..85 C at 1.2 V through the controller's integer arithmetic,
+    every window's count at either of its two values (first edge early or late in the ring's
+    period), worst case (R5). Returns the worst signed error."""
     out = []
     for t in np.arange(-20.0, 85.01, 1.0):
-        x = curve(t) * nref / bm.F_REF
-        for d25 in (-1, 1):
-            for d85 in (-1, 1):
-                for dn in (-1, 1):
-                    n25 = (math.floor(n8[25.0]) + (d25 > 0)) / 8
-                    n85 = (math.floor(n8[85.0]) + (d85 > 0)) / 8
-                    n = math.floor(x) + (dn > 0)
-                    out.append(transfer.temperature(n, n25, n85) - t)
+        for p25 in (0.0, 0.999999):
+            for p85 in (0.0, 0.999999):
+                for pn in (0.0, 0.999999):
+                    out.append(conversion_error(temps, fs, t, nref, (p25, p85, pn)))
     return worst(out)
+
+
+def resolution(work, header, netlist, loop, means, temps, fs, nref=NREF):
+    """Single-conversion rms resolution at 27 C (tt): quantization over a random phase
+    (1/sqrt(6) of a count, bm.QUANT_RMS_MEAN) with the count noise of model/noise.py's .noise
+    estimate about the converting state of the transistor reference's 27 C point. The branch
+    current is R1's at the reference's mean vres - vslow (the R1 block run); the rings' dI/dV and
+    RO2's df/dV come from the ring block runs at that current."""
+    vres, vslow = means["v(xana.xo.vres)"], means["v(xana.xo.vslow)"]
+    dv_grid = loop.ir1.rows[0].x
+    i_branch = bm.Curve(dv_grid, [loop.ir1(d, vslow) for d in dv_grid], "I_R1(dv)")(vres - vslow)
+    d = 0.01 * i_branch
+    g1 = 2 * d / (loop.v1(i_branch + d) - loop.v1(i_branch - d))
+    dv2 = loop.v2(i_branch + d) - loop.v2(i_branch - d)
+    g2 = 2 * d / dv2
+    dfdv = (loop.f2(i_branch + d) - loop.f2(i_branch - d)) / dv2
+    slope = slope_at(temps, fs, 27.0)
+    os.makedirs(os.path.join(work, "noise"), exist_ok=True)
+    figs = noise.noise_estimate(os.path.join(work, "noise"), header, netlist,
+                                vfast=means["v(xana.xo.vfast)"], vres=vres, vslow=vslow,
+                                pg=means["v(xana.pg)"], i_branch=i_branch, g_ro1=g1, g_ro2=g2,
+                                dfdv_ro2=dfdv, f_slow=means["f_slow"], slope_mhz_per_c=slope / 1e6,
+                                nref=nref, temp_c=27.0)
+    quant = bm.QUANT_RMS_MEAN * figs["lsb_c"]
+    return math.hypot(quant, figs["noise_c_rms"])
 
 
 def main():
@@ -437,8 +484,10 @@ def main():
         t_ref = time.time()
         blocks.run_deck(work, "reference", reference_deck(header, netlist, ref_temps), timeout=3600)
         worst_c = 0.0
+        ref_means = {}
         for t in ref_temps:
             f_ref, means = reference_f(os.path.join(work, f"point_t{t:g}.txt"), vdd)
+            ref_means[t] = dict(means, f_slow=f_ref)
             f_mod = solved[t]["f_slow"]
             slope = slope_at(ts, fs, t)
             dc = (f_mod - f_ref) / slope
@@ -448,6 +497,9 @@ def main():
                 f"vres {means['v(xana.xo.vres)']:.4f} vslow {means['v(xana.xo.vslow)']:.4f} PG {means['v(xana.pg)']:.4f}")
             print(f"ref_fslow_mhz_t{t:g} = {f_ref/1e6:.6f}".replace("t-", "tm"))
         log(f"transistor reference: {time.time() - t_ref:.0f} s")
+        if 27 in ref_temps and not args.at27 and os.environ.get("SIGNOFF_CORNER") == "tt":
+            res = resolution(work, header, netlist, corner.loops[27], ref_means[27], ts, fs)
+            print(f"res_rms_c = {res:.5f}")
         print(f"{'agree27_c' if args.at27 else 'agree_c'} = {worst_c:.5f}")
     for t in ts:
         print(f"model_fslow_mhz_t{t:g} = {solved[t]['f_slow']/1e6:.6f}".replace("t-", "tm"))
@@ -458,12 +510,16 @@ def main():
         full = trimmed_error(ts, fs, np.arange(-20.0, 85.01, 0.5))
         print(f"err_model_max_c = {abs(worst(full)):.5f}")
         print(f"prod_err_max_c = {abs(quantized_errors(ts, fs)):.5f}")
+        rng = np.random.default_rng(PHASE_SEED)
+        phases = tuple(float(x) for x in rng.random(3))
+        print(f"conv1000_err_c = {conversion_error(ts, fs, 27.0, NREF, phases):.5f}")
     log(f"model bench: {time.time() - t_start:.0f} s in all")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockError, bm.ModelError, waves.MeasureError, OSError, KeyError, ValueError) as error:
+    except (blocks.BlockError, bm.ModelError, waves.MeasureError, noise.NoiseError, OSError, KeyError,
+            ValueError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

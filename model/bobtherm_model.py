@@ -34,24 +34,27 @@ class ModelError(Exception):
 
 class Curve:
     """y(x) through measured points: a cubic through the four nearest points (two either side
-    where it can), so that a point between grid values of 20 mV is read to about 1e-5."""
+    where it can), or the parabola through three: a ring's frequency and supply against its
+    current, over +-4 %, are read to about 1e-5."""
 
     def __init__(self, x, y, name):
         x, y = np.asarray(x, float), np.asarray(y, float)
         order = np.argsort(x)
         self.x, self.y, self.name = x[order], y[order], name
-        if self.x.size < 4 or np.any(np.diff(self.x) <= 0) or not np.all(np.isfinite(self.y)):
-            raise ModelError(f"{name}: needs four or more distinct finite points")
+        if self.x.size < 3 or np.any(np.diff(self.x) <= 0) or not np.all(np.isfinite(self.y)):
+            raise ModelError(f"{name}: needs three or more distinct finite points")
+        self.k = min(4, self.x.size)
 
     def __call__(self, x):
         if not (self.x[0] - 1e-9 <= x <= self.x[-1] + 1e-9):
             raise ModelError(f"{self.name}: {x:.4f} is outside the run's range {self.x[0]:.4f} to {self.x[-1]:.4f}")
-        i = int(np.clip(np.searchsorted(self.x, x) - 2, 0, self.x.size - 4))
-        xs, ys = self.x[i:i + 4], self.y[i:i + 4]
+        k4 = self.k
+        i = int(np.clip(np.searchsorted(self.x, x) - 2, 0, self.x.size - k4))
+        xs, ys = self.x[i:i + k4], self.y[i:i + k4]
         total = 0.0
-        for j in range(4):
+        for j in range(k4):
             term = ys[j]
-            for k in range(4):
+            for k in range(k4):
                 if k != j:
                     term *= (x - xs[k]) / (xs[j] - xs[k])
             total += term

@@ -28,7 +28,9 @@ def test_curve_refuses_outside_its_range_and_too_few_points():
     with pytest.raises(bm.ModelError):
         c(0.45)
     with pytest.raises(bm.ModelError):
-        bm.Curve([0.1, 0.2, 0.3], [1, 2, 3], "short")
+        bm.Curve([0.1, 0.2], [1, 2], "short")
+    parabola = bm.Curve([0.1, 0.2, 0.3], [0.01, 0.04, 0.09], "x^2")
+    assert parabola(0.25) == pytest.approx(0.0625, rel=1e-12)
     with pytest.raises(bm.ModelError):
         bm.Curve([0.1, 0.2, 0.3, 0.4], [1, 2, float("nan"), 4], "nan")
 
@@ -213,3 +215,18 @@ def test_parse_value():
     assert blocks.parse_value("1.2e-15") == pytest.approx(1.2e-15)
     with pytest.raises(ValueError):
         blocks.parse_value("abc")
+
+
+def test_conversion_error_of_a_straight_sensor_is_within_a_count():
+    # 0.15 MHz/C through 45 MHz at 27 C: one count at NREF = 1000 is 0.33 C; K2's term reads a
+    # straight sensor off by K2 (T-25)(T-85) = +0.104 C at 27 C
+    temps = [-20, 0, 25, 27, 45, 65, 85]
+    fs = [45e6 + 0.15e6 * (t - 27) for t in temps]
+    err = bench.conversion_error(temps, fs, 27.0, 1000, (0.5, 0.5, 0.5))
+    assert abs(err - 0.104) < 0.35
+    # a late first edge adds one count (+0.33 C) against an early one
+    # (at 27.5 C the count is 901.5: 901 or 902)
+    lo = bench.conversion_error(temps, fs, 27.5, 1000, (0.5, 0.5, 0.0))
+    hi = bench.conversion_error(temps, fs, 27.5, 1000, (0.5, 0.5, 0.999999))
+    assert hi - lo == pytest.approx(1 / (0.15e6 * 1000 / 50e6), abs=0.07)
+    assert abs(bench.quantized_errors(temps, fs)) > abs(err)
