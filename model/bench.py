@@ -47,16 +47,20 @@ SAMPLE_TEMPS = [25, 45, 35, 85]    # mismatch samples: the trim points and 30..4
 # The loop at 27 C at each corner (I, vfast, vslow), as this bench printed it (tt: model 27 C on
 # the drawn core): only the first centre of the ring runs, which are run again about the
 # solution when it lies off; a corner not listed starts with a coarse pilot solve.
-FIRST_CENTRE = {"tt": (18.33e-6, 0.702, 0.456)}
+FIRST_CENTRE = {"tt": (18.33e-6, 0.702, 0.456), "ss": (16.04e-6, 0.7315, 0.496),
+                "ff": (21.20e-6, 0.6733, 0.4158)}
 VMID_FAST = 0.004                  # RO2's run holds ts_vmid's inputs at the centre's vfast: within 4 mV
                                    # of the solution (vmid follows vfast; 4 mV is 0.016 % of f_slow)
 CURRENT_STEP = 0.04                # ring runs at three currents: the centre's x (1 - 4 %, 1, 1 + 4 %)
 RING_SKIP = 6                      # a ring run's first periods, left unread: from the .ic start the
                                    # period settles by -7e-4 .. -1e-5 over about eight periods
                                    # (RO2 at -20 C, tt), as f2's tap and the waveform settle
-RING_PERIODS = 8                   # periods read after them, two windows of 4 (RO1's periods
-                                   # alternate by about 1e-4: an even window cancels it)
-RING_AGREE = 2e-4                  # ... whose frequencies agree within 0.02 %
+RING_PERIODS = {"ro1": 16, "ro2": 8}   # periods read after them, in two equal windows
+RING_AGREE = 5e-4                  # ... whose frequencies agree within 0.05 %: at the 0.1 ns step a
+                                   # single period carries up to +-8e-4 of numerical jitter that
+                                   # repeats every few periods (RO1 at -20 C, tt), so a window of a
+                                   # few periods reads a few 1e-4 either way; RO1's runs are short
+                                   # and read 16 periods, RO2's 8
 PILOT_PERIODS = 4                  # the pilot's coarse runs (after two periods)
 PILOT_SKIP = 2
 PILOT_AGREE = 2e-3
@@ -86,7 +90,7 @@ def ring_runs(folder, kind, deck_of, temp, currents, estimate, pilot=False):
     long enough for RING_SKIP + RING_PERIODS periods at the estimated frequency (the pilot's
     fewer), and is run again, longer, if it has fewer; the pilot leaves out a current too low to
     run. estimate(amps) gives (low Hz, volts). Returns (amps, hz, volts) of the points that ran."""
-    periods = PILOT_PERIODS if pilot else RING_PERIODS
+    periods = PILOT_PERIODS if pilot else RING_PERIODS[kind]
     skip = PILOT_SKIP if pilot else RING_SKIP
     todo = list(currents)
     results = {}
@@ -121,7 +125,7 @@ def ring_figures(path, n=None, agree=None, skip=None):
     periods after the first `skip`, read in two windows that must agree within `agree`, the
     edges at the node's mid-level over the run's second half; the supply's mean over the same
     whole periods."""
-    n = RING_PERIODS if n is None else n
+    n = RING_PERIODS["ro2"] if n is None else n
     skip = RING_SKIP if skip is None else skip
     agree = RING_AGREE if agree is None else agree
     with open(path) as handle:
@@ -276,11 +280,17 @@ class Corner:
         runs about its voltages; run again, centred, when the solution lies more than one grid
         step (4 % of I, 30 mV) off, or vfast more than VMID_FAST from the centre's."""
         i_c, vf_c, vs_c = centre
-        for _ in range(3):
+        for _ in range(4):
             currents = [i_c * (1 + CURRENT_STEP * k) for k in (-1, 0, 1)]
             ro1, ro2 = self.rings(temp, currents, vf_c)
             loop = bm.Loop(ro1, ro2, *self.dc(temp, vf_c, vs_c, 0.03))
-            state = loop.solve()
+            try:
+                state = loop.solve()
+            except bm.ModelError as error:
+                # outside the runs (a mismatch draw moves the loop by several %): centre again
+                i_c, vf_c, vs_c = loop.outside_guess()
+                self.log(f"{temp:g} C: {error}; runs again about {i_c*1e6:.3f} uA")
+                continue
             near = (abs(state["i_ma"] / i_c - 1) <= CURRENT_STEP and abs(state["i_mb"] / i_c - 1) <= CURRENT_STEP
                     and abs(state["vfast"] - vf_c) <= VMID_FAST and abs(state["vslow"] - vs_c) <= 0.03)
             if near:

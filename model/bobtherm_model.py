@@ -169,6 +169,29 @@ class Loop:
                 b = mid
         return self.state((a + b) / 2)
 
+    def outside_guess(self):
+        """Where the loop's solution lies when it is outside the ring runs' currents: the root of a
+        line through the residuals that can be evaluated, and the rings' supplies there by lines
+        through their runs (a new centre for the runs, not a solution). Returns (I, vfast, vslow)."""
+        xs, gs = [], []
+        for i in np.linspace(self.v1.x[0], self.v1.x[-1], 9):
+            try:
+                gs.append(self.state(i)["residual"])
+                xs.append(i)
+            except ModelError:
+                pass
+        if len(xs) < 2:
+            raise ModelError("the loop's residual cannot be evaluated at two currents of the ring runs")
+        slope, offset = np.polyfit(xs, gs, 1)
+        if slope == 0:
+            raise ModelError("the loop's residual does not change with the current")
+        i = -offset / slope
+        span = self.v1.x[-1] - self.v1.x[0]
+        i = float(np.clip(i, self.v1.x[0] - 2 * span, self.v1.x[-1] + 2 * span))
+        vf = float(np.polyval(np.polyfit(self.v1.x, self.v1.y, 1), i))
+        vs = float(np.polyval(np.polyfit(self.v2.x, self.v2.y, 1), i))
+        return i, vf, vs
+
 
 def interpolate_temperature(temps, values, t):
     """A value at temperature t from the solved temperatures: a cubic through the four nearest

@@ -230,3 +230,15 @@ def test_conversion_error_of_a_straight_sensor_is_within_a_count():
     hi = bench.conversion_error(temps, fs, 27.5, 1000, (0.5, 0.5, 0.999999))
     assert hi - lo == pytest.approx(1 / (0.15e6 * 1000 / 50e6), abs=0.07)
     assert abs(bench.quantized_errors(temps, fs)) > abs(err)
+
+
+def test_outside_guess_points_at_a_solution_beyond_the_runs():
+    loop = synthetic_loop()
+    loop.amp = ([0.55, 0.65, 0.75], [-0.06, -0.06, -0.06])   # 60 mV of offset: I falls below the runs
+    with pytest.raises(bm.ModelError):
+        loop.solve()
+    i, vf, vs = loop.outside_guess()
+    # by hand: vfast - 60 mV - 0.42 - 0.125 (vfast - 0.5) = 1.275 (vfast - 0.5): vfast = 0.55,
+    # I = 5 uA (the runs hold 10 to 30 uA)
+    assert i == pytest.approx(5e-6, rel=0.02)
+    assert vf == pytest.approx(0.55, abs=0.002)

@@ -324,6 +324,50 @@ slowest clk_ref path 8.6 ns of 20, fslow's 2.9 ns of 6 (OpenSTA, no wires, ideal
 Left as it is: the rings stay on through MATH (31 cycles, 0.62 us, about 2.4 % of a conversion's
 energy at NREF = 1000), because en_a falls with done, as the counting path's checks expect.
 
+### The model (model/bench.py, bobtherm_model.py, blocks.py, noise.py; benches model, model27)
+How it stands: the loop's equations (model/bobtherm_model.py) solved on block runs that the bench
+makes at its corner (model/blocks.py): RO1 in the extracted core fed a current (its frequency and
+mean supply), RO2 as eight rings built from RO1's extracted devices with the extraction's
+capacitance on RO2's nodes, C_slow and f2's tap (ts_lshift on ts_vmid's vmid, ts_bias), fed a
+current; MA/MB with PG swept and the drains held; R1 with vres swept; ts_amp's offset in its own
+loop, biased by ts_bias. Ring runs: three currents 4 % apart about the solution, 6 periods left
+unread, 16 (RO1) or 8 (RO2) read; DC runs about the solution's voltages. Temperatures 27, 25, 45,
+85, 0 and -20 C (mismatch samples 25, 45, 35 and 85), each centred on the ones before, run again
+about the solution when it falls off. Transistor reference: tcurve's deck on the configured
+netlists at -20, 27 and 85 C (first point woken, the others chained, 2.0 us each, read over the
+last 0.8 us, halves within 0.02 %). Run time at tt: block runs and solves about 330 s, reference
+290 s (`signoff sim`, 2026-12-23).
+
+Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438 MHz):
+- model 1. The DC sweeps' wrdata scale is `v-sweep`, not time: the first run stopped reading them.
+  Fix: their own reader (read_sweep), with tests.
+- model 2. Ring runs read from the second period: RO2's period settles by -7e-4 .. -1e-5 over
+  the first eight periods from the .ic start (f2's tap and the waveform), and RO1's periods carry
+  up to +-8e-4 of numerical jitter repeating every few periods at the 0.1 ns step; windows of
+  3 periods disagreed by 2.2e-4. Fix: 6 periods left unread, 16 (RO1) or 8 (RO2) read in two
+  windows that agree within 0.05 %.
+- model 3 (attempt 1 at model_agreement). Rings driven by a stiff source (10 ohm) on a voltage grid:
+  the model's f_slow was 45.336 MHz, -0.22 % (-0.7 C), -0.54 % at -20 C. Cause: in the loop each
+  ring edge's charge comes from C_slow (RO2's eight rings on 100 fF), and f at a given mean supply
+  differs from a stiff supply's by 0.75 %. Fix: rings fed a current with their decoupling.
+- model 4 (attempt 2). Current-fed rings, f2's tap on a bench vmid of 0.65 V: +0.16 % (45.512 MHz).
+  RO2 moves -0.4 % per 100 mV of vmid (the real extracted RO2 in the same set-up: 45.70, 45.52,
+  45.32 MHz at vmid 0.5, 0.65, 0.8 V). Fix: the tap on ts_vmid's own vmid, its inputs at the loop's
+  vfast, biased by ts_bias (whose operating point lands in its on state: 1.00 uA at tt, 27 C).
+- model 5 (attempt 3). With the tap's vmid from ts_vmid: tt +0.174 / +0.079 / +0.004 % at -20 / 27
+  / 85 C (agree_c 0.504 C), ss +0.215 / +0.096 / +0.001 % (0.611 C), ff +0.127 / +0.042 /
+  +0.007 % (0.380 C). The error falls with temperature at every corner. Found at ss, -20 C, at the
+  reference's own current (13.596 uA): RO1 block 0.70335 V against the loop's 0.70331 V, offset
+  -0.189 mV against -0.216 mV, but RO2 0.35 mV low (0.50427 V against 0.50462 V): of it 0.14 mV
+  between the model's eight rings and the extracted RO2 in the same block set-up (0.50442 V; 0.10
+  mV at 85 C), 0.20 mV between that block and the loop (0.04 mV at 85 C). The loop turns 0.35 mV of
+  its 0.198 V across R1 into 0.35 % of current. Not a step effect of the block runs (RO2 block at
+  0.05 ns: -0.02 %, both the model's rings and the extracted RO2), not the reference's chaining
+  (the reference run in the order 85, 27, -20 C: 45.4887 and 37.8415 MHz against 45.4890 and
+  37.8437), not R1's feed (the extracted RO2 fed through R1: the same 0.50444 V). The whole
+  analog's own numerical part is -0.32 to -0.37 % from 85 to -20 C (Numerics, below): the
+  reference and the block runs differ in it by about what the row allows.
+
 ## Attempts at rows still missed
 
 ### startup_state (settle.right_state, at least 1)
