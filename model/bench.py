@@ -324,7 +324,10 @@ class Corner:
                 k = (temp - t0) / (t1 - t0)
                 centre = tuple(s0[x] + k * (s1[x] - s0[x]) for x in keys)
             elif len(done) == 1:
-                centre = tuple(self.solved[done[0]][x] for x in keys)
+                # one temperature solved: step along the loop's typical drift (tt, 25 to 45 C:
+                # I +0.34 %/C, vfast +0.64 mV/C, vslow -0.21 mV/C), a first centre only
+                s0, dt = self.solved[done[0]], temp - done[0]
+                centre = (s0["i_ma"] * (1 + 0.0034 * dt), s0["vfast"] + 0.00064 * dt, s0["vslow"] - 0.00021 * dt)
             self.solve(temp, centre)
         return self.solved
 

@@ -107,26 +107,41 @@ NSETTLE = 250) through the stock ORFS flow for ihp-sg13g2 in $FLOW_HOME with flo
 flow/constraint.sdc (clk_ref 20 ns, fslow 6 ns and asynchronous to it, 5 % derate early and late,
 CORNERS = slow fast), every output under build/flow, then times the routed block with OpenRCX's
 parasitics at each library alone (flow/sta.tcl). The flow's `make lvs` fails as installed and is
-not run. Controller before the trim arithmetic (231 cells after synthesis, 55 of them flip-flops;
-die 146 x 146 um, cells 4736 um^2, 39 % of the core), `signoff sim signoff/bobtherm.toml flow --corner tt`:
+not run. The controller with its trim arithmetic (1854 cells after synthesis, 23759 um^2),
+`signoff sim signoff/bobtherm.toml flow --corner tt` on commit 24c3da7 (2026-12-23):
 
 | figure | value | limit |
 |---|---|---|
-| worst setup or hold slack, slow library (1.08 V, 125 C), routed, 5 % derate | 0.328 ns (hold; setup 3.670) | >= 0 |
-| worst setup or hold slack, fast library (1.32 V, -40 C) | 0.108 ns (hold; setup 4.918) | >= 0 |
+| worst setup or hold slack, slow library (1.08 V, 125 C), routed, 5 % derate | 0.333 ns | >= 0 |
+| worst setup or hold slack, fast library (1.32 V, -40 C) | 0.104 ns | >= 0 |
 | routing violations after detailed routing | 0 | 0 |
-| standard-cell leakage, slow library, 125 C (printed) | 236.87 nW | |
+| standard-cell leakage, slow library, 125 C (printed) | 1392.9 nW | |
 
-About 78 s wall on two cores.
+About 270 s wall on two cores. (Before the trim arithmetic: 231 cells, 0.328 / 0.108 ns, 236.9 nW,
+78 s.)
 
-The controller with its trim arithmetic (after the CI run above; `signoff sim
-signoff/bobtherm.toml BENCH --corner tt` on this tree): the bench ctrl (Icarus, no corner) prints
-fail_count 0 (4222 checks: 3720 MATH vectors from trim/transfer.py, 34 whole conversions at
-NREF = 100 and 1000, both windows, saturation, timeouts, en dropped in every state), x_outputs 0
-from power-up with en low and clk_ref stopped, and done_us 25.815 (NREF = 1000, f_slow 25 MHz; at
-most 30). conv at tt with the new ports and MATH: count_err 0 (90 / 90), right state, 60.4 uA,
-done at 5.365 us; not yet run at ss and ff. The planted logic fault math_sign_unsigned, applied to
-a copy, gives fail_count 1602.
+The logic's own bench, ctrl (Icarus, no corner; same tree): fail_count 0 (4222 checks: 3720 MATH
+vectors from trim/transfer.py, 34 whole conversions at NREF = 100 and 1000, both windows,
+saturation, timeouts, en dropped in every state), x_outputs 0 from power-up with en low and
+clk_ref stopped, and done_us 25.815 (NREF = 1000, f_slow 25 MHz; at most 30). The planted logic
+fault math_sign_unsigned, applied to a copy, gives fail_count 1602.
+
+## The model
+
+`signoff sim signoff/bobtherm.toml model --corner tt` (model/bench.py): the loop's equations
+(model/bobtherm_model.py; Vinshtok-Melnik and Shor, "Ultra Miniature 1850 um^2 Ring Oscillator
+Based Temperature Sensor", IEEE Access 2020, Sec. II, eqs. 1 to 8) solved on block runs that the
+bench makes at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/blocks.py): RO1 of
+the extracted ts_core fed a current, RO2 as the design's eight rings (a constant of the model)
+built from RO1's extracted devices with the extraction's load on RO2's nodes and f2's tap, MA/MB
+with PG swept, R1 with vres swept, ts_amp's offset. Its transistor reference is tcurve's deck on
+the same netlists at -20, 27 and 85 C, accepted only when the two halves of its read window agree
+within 0.02 %. The block runs and the reference use the same step and tolerance: tran step 0.1 ns
+(the benches'), method gear, reltol 1e-3 ([spice] of signoff/bobtherm.toml). A mismatch sample
+runs the block runs only (25 to 85 C) and says so. model/noise.py is the .noise estimate of the
+count noise (an estimate: ngspice has no periodic noise analysis). The bench model27 is the same
+at 27 C alone, for the planted fault ro2_seven_rings (RO2 drawn and netlisted with seven rings):
+0.248 C at tt on the design, 0.736 C (caught) on the patched copy.
 
 ## Use
 
