@@ -17,6 +17,8 @@
 # trim words from the 25 and 85 C trim-window counts; see its --help).
 #   make blocks     the leaf blocks' own benches (benches/blocks) at tt, ss, ff, plain ngspice,
 #                   outside CI; logs in build/blocks/CORNER
+#   make plots RUN="CI run of commit X"   the datasheet's curves (docs/*.png) from the last
+#                   signoff run's outputs (build/signoff/bobtherm/spec), by docs/plots.py
 #   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
 #                   outside CI; prints a table (build/crossings/table.md)
 #   make flow       the controller alone through the kit's stock OpenROAD flow (flow/run.sh, about
@@ -124,6 +126,9 @@ crossings: $(NETLISTS) build/spiceinit
 flow:
 	flow/run.sh
 
+plots:
+	$(PY) docs/plots.py --spec build/signoff/bobtherm/spec --run "$(RUN)" --out docs
+
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
 
@@ -181,4 +186,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling
+.PHONY: all deps plots flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling

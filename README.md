@@ -14,8 +14,10 @@ RO2, R1 and their decoupling), which is drawn in Magic Tcl from the kit's own de
 (layout/ts_core.tcl), DRC-clean in the kit's KLayout deck, LVS-matched by netgen, and extracted
 (capacitance) into every bench. The controller applies the two-point trim and the fixed
 second-order correction in fixed point (bit for bit trim/transfer.py), trim/trim.py is the
-production trim, and the controller goes through the kit's stock OpenROAD flow. The model and
-the datasheet are still to come (signoff/pending lists every one).
+production trim, and the controller goes through the kit's stock OpenROAD flow. The Python model
+of errors and noise (model/) takes its parameters from block runs at each corner and is compared
+with the transistors; docs/datasheet.md is the user guide. What is not met stands in
+signoff/pending: the model's agreement at -20 C, and the project's own records listed there.
 
 ## Block diagram
 
@@ -64,41 +66,50 @@ pex, the row core_fslow at tt, ss, ff, and the planted layout fault core_tie_ope
 
 ## Results
 
-ngspice 45, reltol 1e-3, gear, step 0.1 ns. "Extracted" is the CI run of 2026-12-23 (`.ci/run` on a
-clean clone of commit b9b7a7b; `signoff run
-signoff/bobtherm.toml` with ts_core extracted, the other blocks schematic); the run's own table is
-build/signoff/bobtherm/spec/table.md. "First cut, schematic" is the previous design (rings
-0.3/0.5 and 0.6/0.5 um, MA/MB 4/2 um, R1 100 um, estimated wire loads, a second ts_lshift on f1)
-from its own CI run of the same day: not the same circuit, so the two columns differ by design,
-not only by extraction. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R
-and C low.
+ngspice 45, reltol 1e-3, gear, step 0.1 ns. "Extracted" is the CI run of commit 82c10c4
+(`.ci/run` on a clean clone, empty HOME, CI=true, 2026-12-23: `signoff run
+signoff/bobtherm.toml` with ts_core extracted, capacitance only, the other blocks schematic; the
+run's own table is build/signoff/bobtherm/spec/table.md). "Schematic" is `signoff sim
+signoff/bobtherm.toml BENCH --corner tt,ss,ff --schematic` on the same commit for the benches
+conv, pd, loop, tcurve and supply (ts_core from design/ts_core.spice with its estimated wire
+loads, which run it about 20 % faster than the extraction: sign-off is on the extraction); blank:
+not run there or a row of one corner. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff
+1.32 V 85 C, R and C low. docs/datasheet.md is the user guide with the main curves.
 
-| figure | tt extracted | ss extracted | ff extracted | tt first cut | ss first cut | ff first cut | limit | bench |
-|---|---|---|---|---|---|---|---|---|
-| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 1 | 1 | 0 | <= 1 | conv |
-| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 49.63 | 35.79 | 71.80 | | conv |
-| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.634 | 0.488 | | | conv |
-| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 46.4 | 37.1 | | <= 120 at tt | conv |
-| power-down current, analog | | | 102.5 nA | | | 108.7 | <= 200 at ff | pd |
-| phase margin (voltage and current injection) | 66.8 deg at 3.68 MHz | 75.9 deg at 3.38 MHz | 60.1 deg at 4.29 MHz | 80.7 | 84.4 | 73.6 | >= 50 | loop |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | 0.43..0.79 | 0.46..2.51 | 0.35..0.54 | <= 5 | settle |
-| startup_state (start set at the edge and correct end) | 1 | 1 | 1 | 0 | 0 | 0 | >= 1 | settle |
-| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | 0.70 / 0.66 | 1.90 / 1.01 | 0.47 / 0.45 | <= 5 | wake |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.152 | 0.126 | 0.184 | >= 0.1 | tcurve |
-| error after two-point trim and K2 (fixed at tt) | 0.21 C | 0.59 C | 0.83 C | 0.19 | 0.62 | 0.98 | <= 2 | tcurve |
-| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 2.95 | 3.36 | 2.49 | <= 6 | supply |
-| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.163 | 0.126 | 0.200 | >= 0.1 | supply |
-| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 | brownout |
-| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 | ramp |
-| ts_bias start from en, -20 / 85 C | 0.082 / 0.101 us | 0.225 / 0.187 us | 0.055 / 0.073 us | | | | <= 1 us | bias_start |
-| wake under mismatch, 3 samples at tt | 0.67..0.70 us, all in the correct state | | | | | | <= 5 us | wake |
-| amplifier offset under mismatch, 30 samples (printed) | 9.7 mV (3 sigma) | | | | | | | amp_offset |
-| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | | pair_ratio |
+| figure | tt extracted | ss extracted | ff extracted | tt schematic | ss schematic | ff schematic | limit |
+|---|---|---|---|---|---|---|---|
+| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 0 (110 / 110) | 0 (80 / 80) | 0 (154 / 154) | <= 1 |
+| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 54.85 | 39.86 | 77.22 | |
+| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.621 | 0.480 | 0.759 | |
+| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 61.0 | 45.2 | 87.4 | <= 120 at tt |
+| power-down current, analog (transient) | | | 102.5 nA | | | 102.6 | <= 200 at ff |
+| phase margin (Middlebrook injection), crossover | 66.8 deg | 75.9 deg | 60.1 deg | 66.5 deg, 3.69 MHz | 72.9, 3.06 | 60.1, 4.26 | >= 50 |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | | | | <= 5 |
+| startup_state (start set at the edge, correct end) | 1 | 1 | 1 | | | | >= 1 |
+| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | | | | <= 5 |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.159 | 0.137 | 0.186 | >= 0.1 |
+| error after two-point trim and K2 (fixed at tt, extracted) | 0.21 C | 0.59 C | 0.83 C | 1.03 | 0.59 | 1.99 | <= 2 |
+| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 1.57 | 1.84 | 1.34 | <= 6 |
+| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.169 | 0.136 | 0.198 | >= 0.1 |
+| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 |
+| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 |
+| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | | | | <= 1 us |
+| wake under mismatch, 3 samples at tt | 0.67..0.70 us, correct state | | | | | | <= 5 us |
+| amplifier offset under mismatch, 30 samples (printed) | -9.7 / +8.8 mV (mean -+ 3 sigma) | | | | | | |
+| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | |
+| model against transistors, worst of -20 / 27 / 85 C | 0.49 C | 0.63 C | 0.38 C | | | | <= 0.3 (unmet) |
+| model at 27 C alone (model27) | 0.248 C | | | | | | <= 0.3 |
+| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.12..0.17 C | | | | | | <= 1 (stretch) |
+| model: rms resolution, NREF = 1000 (.noise estimate) | 0.171 C | | | | | | <= 0.3 (stretch) |
+| model: one 1000-cycle conversion at 27 C | 0.19 C | 0.19 C | 0.06 C | | | | printed |
+| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | | | | 0, 0, <= 30 us |
+| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | | | | >= 0, 0 |
+| flow: standard-cell leakage, slow library, 125 C | 1392.9 nW | | | | | | printed |
 
-K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core (tcurve printed -9.03e-4 in
-the working tree and -9.13e-4 in the CI run). Empty cells: the row holds at one corner only, or
-the bench does not print it there. The core's own row (signoff/core.toml, core bench, extracted):
-f_slow 44.64 / 31.65 / 64.77 MHz at tt / ss / ff.
+K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core (tcurve prints the K2 each
+corner would fit: -9.1e-4 at tt in this run). On the schematic the same K2 leaves 1.99 C at ff,
+since its curvature differs (k2_fit -4.2e-4 there). The core's own row (signoff/core.toml, core
+bench, extracted) and the model's per-temperature figures are in the run's logs.
 
 ## The controller's flow
 
@@ -209,9 +220,11 @@ ss), `make escape-check`, `make pulling`.
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints. CI took 1691 s on 8 cores (`.ci/run` on a clean
-clone of commit b9b7a7b with an empty HOME, 2026-12-23; 1594 s again on commit 5726fc7): signoff/core.toml SIGNOFF PASS,
-signoff/bobtherm.toml SIGNOFF OPEN (every failure on the pending list: the model, the logic's bench
-and flow), exit 0. Simulation summed from the run logs: about 11200 s, 3.1 core-hours (the
-machine's busy CPU time over the run, from /proc/stat, 11257 s, agrees); docs/design-notes.md
-has each bench's share.
+the pending list, signoff/pending, which CI prints. CI took 2312 s on 8 cores (`.ci/run` on a clean
+clone of commit 82c10c4 with an empty HOME, 2026-12-23): signoff/core.toml SIGNOFF PASS (its fault
+core_tie_open caught), signoff/bobtherm.toml SIGNOFF OPEN (33 of 34 rows met; the one failure,
+model_agreement, is on the pending list; faults 4 of 4 caught: kick_disconnected and
+vmid_bias_removed on quick_state, ro2_seven_rings on model_agree27, math_sign_unsigned on
+ctrl_bench), exit 0. Simulation summed from the run logs (each run from its .cmd file to its log's
+last write): 15777 s, 4.4 core-hours, over the 3.5 aimed at (signoff/pending, ci_budget);
+docs/design-notes.md has each bench's share.

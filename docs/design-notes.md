@@ -102,6 +102,33 @@ bobtherm's rows 10928 s and the core's row about 270 s, 3.1 core-hours, in agree
 | pd | 1 | 6 | 6 |
 | core (signoff/core.toml, 2 us) | 3 | about 90 | about 270 |
 
+The CI run of commit 82c10c4 (`.ci/run` on a clean clone, empty HOME, CI=true, 8 cores, nothing
+else running, 2026-12-23), with the model, the logic's bench and its flow added: 2312 s wall,
+exit 0. Summed from the run logs in the same way (each run from its .cmd file to its log's last
+write): 15777 s, 4.38 core-hours, over the 3.5 aimed at; the flow's 349 s ran on two cores.
+
+| bench | runs | seconds in all |
+|---|---|---|
+| model (3 corners with the transistor reference, 8 mismatch samples at tt) | 11 | 3540 |
+| settle | 18 | 2918 |
+| wake (6 at the corners, 3 mismatch samples) | 9 | 1802 |
+| tcurve | 3 | 1519 |
+| conv (5.8 us: MATH's 31 cycles before done) | 3 | 1371 |
+| supply | 3 | 1106 |
+| loop | 3 | 940 |
+| faults (quick_state twice, model_agree27 with the seven-ring core, ctrl_bench) | 20 | 703 |
+| ring_tap (30 samples) | 30 | 361 |
+| flow (two cores) | 1 | 349 |
+| core.toml's core bench | 3 | 225 |
+| model27 | 1 | 210 |
+| bias_start, brownout, ramp, quick, amp_offset, pair_ratio, pd, ctrl, posts | | 733 |
+
+Of the model's 3540 s the eight mismatch samples took about 2000 s (block runs only, four
+temperatures, 217 to 279 s each) and the three nominal runs about 510 s each (block runs 220 to
+330 s, reference 270 to 320 s). Not cut: the step, the tolerance, the locked rows' corners and
+samples. Levers left for a later change: the samples' four temperatures to three, one transient
+for the three ring currents in place of three starts, and the RO2 runs' six unread periods.
+
 ## Failures, causes, fixes
 
 ### Core and loop

@@ -13,9 +13,9 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | R2 bias from a supply-independent reference; start-up only from the stacked-diode branch; hold; bounded kick; timed escape | ts_bias (stacked-diode branch, constant-gm reference on rppd, its start-up shown in benches/blocks/ts_bias_tb.sp at tt/ss/ff), ts_start (kick through a replica pre-bias, hold, escape latch and timer), ts_amp (hold with o1 clamp); loop prints amp_ib_ua | loop at tt, ss, ff in CI (60.1 to 75.9 deg); ts_bias's start-up rows at every corner (bias_start) |
 | R3 whole-circuit figures passed with the loop dead | benches/post/conv.py: count against f2's own edges in the controller's window; 999 unless f2, vres - vfast, PG and done are right; loop checks its state and fails with no crossover; two planted faults (tests/faults) | run conv at tt: count_err 1, right state; faults run by signoff's faults check |
 | R4 READ before the f_slow counter stopped; frozen f_slow domain | rtl/bobtherm_ctrl.sv: stopped flag synchronised back, timeout, f_slow domain cleared while en_a is low, saturating count; tests/ctrl/tb_ctrl_count.sv at 10, 20, 37, 56, 150 MHz, en dropped in every state, now kept in tests/ctrl/tb_ctrl.sv (the bench ctrl) | Icarus bench: 245 passed, 0 failed; the bench ctrl with the trim arithmetic: 4222 passed, 0 failed; conv at ss in step 2 |
-| R5 f_slow band and accuracy budget | f_slow 49.6 MHz at tt (conv); tcurve prints slope_min, err_max and k2_fit at each corner; the model's quantized error: step 3 | tcurve at tt run; corners step 2; model step 3 |
+| R5 f_slow band and accuracy budget | f_slow 45.3 / 32.2 / 65.5 MHz at tt / ss / ff (conv, CI run of 82c10c4); tcurve prints slope_min, err_max and k2_fit at each corner; the model prints the quantized product error over -20..85 C with every count +-1 through the controller's arithmetic (prod_err_max_c) | CI: 0.63 / 1.13 / 1.06 C at tt / ss / ff (model), within +-2 C |
 | R6 CI budget | 1 us of the whole analog at ff timed first (161 s); reltol 1e-3; settle runs 5.5 us; run times in docs/design-notes.md | recorded |
-| R7 .noise at a DC point that is not the converting one | not built yet (step 3, with the model) | pending (noise_estimate) |
+| R7 .noise at a DC point that is not the converting one | model/noise.py: .noise with the rings replaced by linearised bench loads at the transistor reference's 27 C means, its operating point checked within 2 % of them; rppd's noise shown by a second deck with R1 made noiseless and by ngspice's own split; integrated through the counting window; labelled an estimate | CI: res_rms_c 0.171 C at tt (resolution, stretch) |
 | S1 no settling run from the power-down state of every conversion | benches/wake.sp and the project's rows wake_settle_time and wake_state (en low 0.3 us, then a real edge; same 5 us, 0.05 % and right-state limits, both temperature ends, every corner) | run wake at tt |
 | S2 voltage injection alone reads the margin high | benches/loop.sp injects voltage, then current, with the same tones; T = (Tv Ti - 1)/(Tv + Ti + 2); loop prints pm_deg from T and pm_voltage_only_deg beside it; tests/test_loop_post.py holds the case's numbers (39 degrees true, over 80 read by voltage alone) | run loop at tt |
 | S3 averaging eight trim conversions need not reduce the count error | rtl/bobtherm_ctrl.sv: the static input trim_win makes one continuous window of 8 x NREF reference cycles on a COUNT_W + 3 bit counter; count and the new output count_frac give it with 3 fractional bits (8 x count + count_frac is trim_n25's format); trim/trim.py makes the words from the two window counts; tests/ctrl/tb_ctrl.sv checks the window's length (exactly 8 x NREF cycles), its count against the edges and the ideal count (+-1 in eighths), its saturation and its timeout, at NREF = 100 and 1000 | bench ctrl: fail_count 0 (signoff sim, tt) |
@@ -31,8 +31,8 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | F4 the loop bench wrote the wiring twice | design/bobtherm_analog.spice: bobtherm_open holds the wiring with the amplifier's output (pgo) and PG, and the bias output and the amplifier's bias input, as ports; bobtherm_analog ties them; benches/loop.sp instantiates bobtherm_open and breaks the ties with its probes | done |
 | F5 the blocks' own benches were stale | ts_bias's start-up is the configuration's bench bias_start (rows at every corner and both temperature ends); ts_bias_tb, ts_amp_tb, ts_vmid_tb run by `make blocks` on a clean clone; ts_lshift_tb deleted (ring_tap replaces it); benches/blocks/README.md | done |
 | F6 RO1 and RO2 pull each other | `make pulling` (recorded, docs/pulling_ss.png); on the drawn, resized core a second ts_lshift on f1 pulled RO2 by 0.25 % at ss, -20 C and was replaced by a kit capacitor (docs/design-notes.md) | unmet: signoff/pending (pulling) |
-| G1 CI budget with every run | as F2; own start-up rows (brown-out, 1 us ramp) at ss only, mismatch wake at tt only, each with its reason; the pulling check and the 100 us ramp are make targets | CI wall time and core-hours in the README |
-| G2 model agreement with a cell that leaves the list | ring5 left the cell list; ts_core is a cell with its layout, and its LVS schematic holds ring5's netlist; the model itself is the next step | model: signoff/pending |
-| G3 the model fault | the next step (RO2 with seven rings, script and netlist patched together) | fault_model: signoff/pending |
+| G1 CI budget with every run | as F2; own start-up rows (brown-out, 1 us ramp) at ss only, mismatch wake at tt only, each with its reason; the pulling check and the 100 us ramp are make targets; the model skips its reference in mismatch samples | CI of 82c10c4: 2312 s wall, 4.38 core-hours from the run logs, over 3.5 (signoff/pending, ci_budget) |
+| G2 model agreement with a cell that leaves the list | the model's block runs use the extracted ts_core through its ports (RO1, the pair, R1) and ts_amp; RO2 is eight rings of RO1's extracted devices with the extraction's loads; the reference is accepted only when its two read windows agree within 0.02 % | CI: agree_c 0.49 / 0.63 / 0.38 C, unmet at -20 C after three recorded attempts (signoff/pending, docs/design-notes.md model 3 to 5) |
+| G3 the model fault | tests/faults/ro2_seven_rings.patch (layout script and netlist together, DRC and LVS clean on a copy), failing the short row model_agree27 at tt | CI: caught (0.736 C against 0.3; 0.248 C on the design) |
 | G4 the pulling checks | `make pulling` finds its own point at each corner and checks modulation and straightness there and 1 C either side | as F6 |
 | G5 the core's analog row | signoff/core.toml (kind analog) lists ts_core alone; its bench benches/core.sp includes the other blocks' netlists as its own subcircuits; the corners are copied from the locked file with a comment | `signoff run signoff/core.toml` |

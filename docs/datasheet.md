@@ -1,0 +1,161 @@
+# bobtherm: datasheet
+
+A ring-oscillator temperature sensor hard macro in IHP SG13G2 for an always-on domain: one
+conversion per enable, a trimmed die-temperature code within 26 us of enable, accurate after a
+two-point production trim from -20 to 85 C on one 1.08 to 1.32 V supply. Thin-oxide devices only;
+the sensing core (both ring oscillators, R1, decoupling) is drawn, LVS-clean and extracted; the
+other analog blocks are schematics; the controller is synthesisable SystemVerilog mapped to
+sg13g2_stdcell.
+
+Every figure below names its run. "CI" is the CI run of commit 82c10c4 (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-23, 8 cores, 2312 s wall; `signoff run`, ngspice 45, step
+0.1 ns, gear, reltol 1e-3), with ts_core extracted (capacitance) and the other blocks schematic.
+"Schematic" is `signoff sim signoff/bobtherm.toml BENCH --corner tt,ss,ff --schematic` on the same
+commit (ts_core from design/ts_core.spice with its estimated wire loads), 2026-12-23. Model
+figures are from the Python model of errors and noise (bench model, same CI run).
+
+## How it works
+
+A bandgap-like loop in which two ring oscillators stand in for the BJTs (Vinshtok-Melnik and Shor,
+"Ultra Miniature 1850 um^2 Ring Oscillator Based Temperature Sensor", IEEE Access 2020, Sec. II).
+A matched PMOS pair on PG feeds equal currents to RO1 (one five-stage ring on vfast) and RO2 (eight
+rings with their nodes tied, on vslow, through R1 of rppd from vres). A two-stage Miller amplifier
+holds vres = vfast, so I = (vfast - vslow)/R1: RO2, eight times RO1's capacitance at the same
+current, runs at a lower supply, and the difference is PTAT. f_slow, RO2's frequency, rises by
+about 0.3 %/C (0.137 MHz/C at tt). A start-up circuit (stacked-diode PTAT branch, bounded kick,
+timed runaway escape) brings the loop from any power-up into its one correct state; isolation
+inverters on a replica-biased Vmid keep the level shifter's load off RO2; a constant-gm reference
+biases the amplifier and Vmid. The controller counts level-shifted f_slow over NREF cycles of the
+50 MHz reference and applies the trim.
+
+![the drawn core](ts_core_layout.png)
+
+The drawn core (layout/ts_core.tcl, `make docs/ts_core_layout.png`): a 3 x 3 array of one ring
+cell with RO1 at the centre and RO2's eight copies around it, node ties on Metal4/Metal5
+symmetric about the centre; MA/MB interdigitated with dummies; R1 as five rppd segments; C_fast,
+C_slow, C_pg on cap_cmim. 4168.6 um^2.
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| VDD, VSS | supply | | 1.08 to 1.32 V, one domain for analog and logic |
+| en | in | 1 | asynchronous; high: convert once; low: power-down, every output low |
+| clk_ref | in | 1 | 50 MHz reference |
+| trim_n25 | in | 16 | static: the 25 C trim count with 3 fractional bits (from trim/trim.py) |
+| trim_gain | in | 16 | static: round(2^9 x 16 x 60 x 8 / (n8_85 - n8_25)) (from trim/trim.py) |
+| trim_win | in | 1 | static while en is high: 1 counts over one window of 8 x NREF cycles (production trim), 0 over NREF |
+| count | out | 13 | f_slow edges per NREF reference cycles; saturates at all ones |
+| count_frac | out | 3 | with trim_win: the eighths of the count; 0 otherwise |
+| code | out | 12 | 16 T, two's complement, 1/16 C, -2047 to 2047 (saturates); -2048 only when f_slow is dead; valid while done is high |
+| done | out | 1 | high from the end of the conversion until en falls |
+
+## Operation
+
+1. Hold en low while VDD comes up, and for at least one clk_ref edge after it is valid. With en low
+   the analog is powered down (PG at VDD, ring supplies at VSS, bias off) and the controller, en_a
+   and done are cleared, with or without clk_ref.
+2. Raise en. After a two-flop synchroniser the controller raises en_a and waits NSETTLE = 250
+   reference cycles (5 us): the loop settles within 1.73 us at the worst corner and start (CI,
+   settle, ss, -20 C, half-charged start).
+3. COUNT: f_slow's edges over NREF = 1000 reference cycles (20 us), counted in f_slow's own domain
+   behind a synchronised window gate; STOP waits for the counter's synchronised "stopped" flag
+   (timeout 64 cycles: count 0, code -2048).
+4. MATH (31 cycles): code = 16 T from count and the trim words, with the fixed second-order
+   correction K2 = -9.0e-4 /C: T_lin = 25 + (N - N25) 60 / (N85 - N25),
+   T = T_lin + K2 (T_lin - 25)(T_lin - 85), in fixed point, saturating (trim/transfer.py, code_int).
+5. done rises 25.8 us after en (the bench ctrl, done_us) and stays high, with count and code held,
+   until en falls. Drop en to power down; raise it again for the next conversion.
+
+## Production trim
+
+At 25 C and at 85 C, 1.2 V: one conversion each with trim_win high (165.8 us), reading
+n8 = 8 x count + count_frac. Then `python3 trim/trim.py --point 25=N8 --point 85=N8` (or a file of
+"TEMP N8" lines, in either order) prints trim_n25 and trim_gain, bit for bit as the controller
+uses them, and the codes they give at the two points (400 and 1360). Garbled input stops it with
+exit status 2 and writes nothing. The code has no supply term: supply rejection is in the circuit.
+
+## Electrical characteristics
+
+Corners: tt 1.2 V, 27 C; ss 1.08 V, -20 C, R and C high; ff 1.32 V, 85 C, R and C low.
+"Extracted": CI run; "schematic": the schematic runs named above (blank: not run there).
+
+| figure | tt extr. | ss extr. | ff extr. | tt schem. | ss schem. | ff schem. | limit |
+|---|---|---|---|---|---|---|---|
+| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 0 (110 / 110) | 0 (80 / 80) | 0 (154 / 154) | <= 1 |
+| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 54.85 | 39.86 | 77.22 | |
+| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.621 | 0.480 | 0.759 | |
+| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 61.0 | 45.2 | 87.4 | <= 120 at tt |
+| power-down current, analog (transient) | | | 102.5 nA | | | 102.6 | <= 200 at ff |
+| phase margin (Middlebrook injection), crossover | 66.8 deg | 75.9 deg | 60.1 deg | 66.5 deg, 3.69 MHz | 72.9, 3.06 | 60.1, 4.26 | >= 50 |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | | | | <= 5 |
+| startup_state (start set at the edge, correct end) | 1 | 1 | 1 | | | | >= 1 |
+| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | | | | <= 5 |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.159 | 0.137 | 0.186 | >= 0.1 |
+| error after two-point trim and K2 (fixed at tt, extracted) | 0.21 C | 0.59 C | 0.83 C | 1.03 | 0.59 | 1.99 | <= 2 |
+| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 1.57 | 1.84 | 1.34 | <= 6 |
+| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.169 | 0.136 | 0.198 | >= 0.1 |
+| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 |
+| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 |
+| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | | | | <= 1 us |
+| wake under mismatch, 3 samples at tt | 0.67..0.70 us, correct state | | | | | | <= 5 us |
+| amplifier offset under mismatch, 30 samples (printed) | -9.7 / +8.8 mV (mean -+ 3 sigma) | | | | | | |
+| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | |
+| model against transistors, worst of -20 / 27 / 85 C | 0.49 C | 0.63 C | 0.38 C | | | | <= 0.3 (unmet) |
+| model at 27 C alone (model27) | 0.248 C | | | | | | <= 0.3 |
+| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.12..0.17 C | | | | | | <= 1 (stretch) |
+| model: rms resolution, NREF = 1000 (.noise estimate) | 0.171 C | | | | | | <= 0.3 (stretch) |
+| model: one 1000-cycle conversion at 27 C | 0.19 C | 0.19 C | 0.06 C | | | | printed |
+| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | | | | 0, 0, <= 30 us |
+| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | | | | >= 0, 0 |
+| flow: standard-cell leakage, slow library, 125 C | 1392.9 nW | | | | | | printed |
+
+Model (bench model, CI run; the model's f_slow against the transistors' as temperature, the
+difference over the slope):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| model against transistors at -20 / 27 / 85 C | +0.49 / +0.24 / +0.01 C | +0.63 / +0.29 / +0.01 C | +0.38 / +0.17 / +0.06 C | <= 0.3 (unmet at -20 C) |
+| trimmed error 30..45 C across mismatch, 3 sigma (8 samples) | 0.12 .. 0.17 C (mean -+ 3 sigma) | | | <= 1 (stretch) |
+| single-conversion rms resolution, NREF = 1000 (.noise estimate + quantization) | 0.171 C | | | <= 0.3 (stretch) |
+| one 1000-cycle conversion at 27 C, through the controller's arithmetic | 0.19 C | 0.19 C | 0.06 C | printed |
+| quantized product error, -20..85 C, every count +-1 | 0.63 C | 1.13 C | 1.06 C | printed |
+
+The resolution is an estimate from .noise (ngspice has no periodic noise analysis): model/noise.py
+runs .noise on the core's noise sources (MA/MB, the amplifier, R1, with the rings replaced by
+linearised loads) at the converting transient's voltages, checked within 2 % of them, integrated
+through the counting window; the rings' own jitter is a stated hand estimate beside it.
+
+## Curves
+
+![f_slow against temperature](fslow_temp.png)
+
+f_slow at 1.2 V against temperature at the three corners: the transistors (tcurve) and the model.
+
+![trimmed error](trim_error.png)
+
+Error after the two-point trim at 25 and 85 C and the fixed K2, at 1.2 V (continuous: no
+quantization).
+
+![supply sensitivity](supply.png)
+
+Temperature error against the supply, at each corner's process and temperature.
+
+![start-up](startup.png)
+
+Start-up from enable at tt, -20 C from the three initial states (every inner node at VSS; PG at
+VSS with the ring supplies at VDD; every node at VDD/2): PG, vfast, vres and vslow.
+
+Plots: `python3 docs/plots.py --spec build/signoff/bobtherm/spec --run "..."` on the CI run's own
+outputs (printed figures and settle waveforms); the layout picture from layout/plot.py.
+
+## Known limits
+
+- The model's agreement with the transistors misses its 0.3 C at -20 C (0.38 to 0.63 C; met at 27 and
+  85 C at every corner, at most 0.29 C): signoff/pending and docs/design-notes.md (model 3 to 5).
+- The sensing core draws about 36 uA (its budget was 30 uA); the macro's converting current, 60.4
+  uA at tt, is within its 120 uA.
+- RO1 and RO2 pull each other near whole and half frequency ratios (0.051 % of 8-period modulation
+  at ss, -20 C on the drawn core, against 0.02 %): recorded, outside CI.
+- The CI run's simulation time is 4.4 core-hours summed from its run logs, over the 3.5 aimed at
+  (its wall time, 2312 s, is within 40 minutes).
