@@ -21,8 +21,9 @@
 # router's own count.
 #
 # Exits non-zero, printing no figure, when a step fails or a report is missing or not understood.
-# Run time on this machine (NUM_CORES = 2): about 1.5 minutes wall for the controller without
-# MATH (synthesis to GDS 76 s, the two STA runs 2 s; `signoff sim` of the bench 78 s).
+# Run time on this machine (NUM_CORES = 2): 270 s wall for the controller with its trim arithmetic
+# (1854 cells; `signoff sim` of the bench, 2026-12-23; 349 s in the CI run of 82c10c4, the machine
+# shared); about 1.5 minutes before MATH (231 cells).
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

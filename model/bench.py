@@ -14,12 +14,15 @@ Figures (each printed as "name = value"):
   agree_c          worst |f_model - f_transistors| / slope at -20, 27 and 85 C (model_agreement)
   agree27_c        the same at 27 C alone (the --at27 form)
   err_30_45_c      trimmed error from 30 to 45 C, the signed value of largest size (mismatch_error)
-  res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000
-RUNS = [0]                         # ring runs so far: each run's files get their own number: quantization over a
-                   random phase and the count noise of model/noise.py's .noise estimate
+  res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000 (tt only): quantization
+                   over a random phase and the count noise of model/noise.py's .noise estimate
   conv1000_err_c   one 1000-cycle conversion at 27 C through the controller's integer transfer
   prod_err_max_c   the quantized product error over -20..85 C at 1.2 V: trim counts and reading
                    each +-1 count, worst case (design review R5)
+
+Run time, one thread (CI run of commit 82c10c4, 8 runs sharing 8 cores): about 510 s a corner
+(block runs 220 to 330 s, transistor reference 270 to 320 s), 217 to 279 s a mismatch sample,
+210 s for --at27.
 """
 import argparse
 import math
@@ -53,7 +56,8 @@ VMID_FAST = 0.004                  # RO2's run holds ts_vmid's inputs at the cen
                                    # of the solution (vmid follows vfast; 4 mV is 0.016 % of f_slow)
 CURRENT_STEP = 0.04                # ring runs at three currents: the centre's x (1 - 4 %, 1, 1 + 4 %)
 RING_SKIP = 6                      # a ring run's first periods, left unread: from the .ic start the
-                                   # period settles by -7e-4 .. -1e-5 over about eight periods
+                                   # period settles from -7e-4 to about -1e-4 in six periods and
+                                   # -1e-5 in eight
                                    # (RO2 at -20 C, tt), as f2's tap and the waveform settle
 RING_PERIODS = {"ro1": 16, "ro2": 8}   # periods read after them, in two equal windows
 RING_AGREE = 5e-4                  # ... whose frequencies agree within 0.05 %: at the 0.1 ns step a
