@@ -227,4 +227,6 @@ model_agreement, is on the pending list; faults 4 of 4 caught: kick_disconnected
 vmid_bias_removed on quick_state, ro2_seven_rings on model_agree27, math_sign_unsigned on
 ctrl_bench), exit 0. Simulation summed from the run logs (each run from its .cmd file to its log's
 last write): 15777 s, 4.4 core-hours, over the 3.5 aimed at (signoff/pending, ci_budget);
-docs/design-notes.md has each bench's share.
+docs/design-notes.md has each bench's share. Again on commit 992d5d2 (the datasheet and its
+plots added, no circuit, bench or logic changed): every printed row value the same, exit 0, but
+2516 s wall, over the 40 minutes, and 17018 s (4.7 core-hours) summed from the run logs.

@@ -158,4 +158,5 @@ outputs (printed figures and settle waveforms); the layout picture from layout/p
 - RO1 and RO2 pull each other near whole and half frequency ratios (0.051 % of 8-period modulation
   at ss, -20 C on the drawn core, against 0.02 %): recorded, outside CI.
 - The CI run's simulation time is 4.4 core-hours summed from its run logs, over the 3.5 aimed at
-  (its wall time, 2312 s, is within 40 minutes).
+  (its wall time, 2312 s, is within 40 minutes; a second run of the same benches on commit
+  992d5d2 took 2516 s and 4.7 core-hours).

@@ -123,6 +123,11 @@ write): 15777 s, 4.38 core-hours, over the 3.5 aimed at; the flow's 349 s ran on
 | model27 | 1 | 210 |
 | bias_start, brownout, ramp, quick, amp_offset, pair_ratio, pd, ctrl, posts | | 733 |
 
+The same CI again on commit 992d5d2 (the datasheet, its plots and their script added; no circuit,
+bench or logic changed): every row's printed value the same, exit 0, 2516 s wall (over the 40
+minutes) and 17018 s summed from the run logs (4.73 core-hours): the run times of one CI vary by
+about 8 %.
+
 Of the model's 3540 s the eight mismatch samples took about 2000 s (block runs only, four
 temperatures, 217 to 279 s each) and the three nominal runs about 510 s each (block runs 220 to
 330 s, reference 270 to 320 s). Not cut: the step, the tolerance, the locked rows' corners and
