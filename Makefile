@@ -22,7 +22,7 @@
 #   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
 #                   outside CI; prints a table (build/crossings/table.md)
 #   make flow       the controller alone through the kit's stock OpenROAD flow (flow/run.sh, about
-#                   1.5 minutes): prints slack_slow_ns, slack_fast_ns, drc_count, leakage_nw
+#                   4.5 minutes on two cores): prints slack_slow_ns, slack_fast_ns, drc_count, leakage_nw
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ring5 ts_amp ts_bias ts_start ts_vmid ts_lshift

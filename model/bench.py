@@ -41,6 +41,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import blocks  # noqa: E402
 import bobtherm_model as bm  # noqa: E402
 import noise  # noqa: E402
+import points  # noqa: E402
 import transfer  # noqa: E402
 import waves  # noqa: E402
 
@@ -362,25 +363,14 @@ def reference_deck(header, netlist, temps):
 
 def reference_f(path, vdd):
     """f_slow of one reference point over its last REF_READ_S, in the correct state, its two
-    halves within REF_AGREE (fails otherwise: the reference is not accepted)."""
+    halves within REF_AGREE (fails otherwise: the reference is not accepted), and the means of
+    the saved nodes over the same window (benches/post/points.py, tcurve's own reader)."""
     names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
-    wave = waves.read_wrdata(path, names)
-    t = wave["time"]
-    stop = t[-1]
-    start = stop - REF_READ_S
-    mid = (start + stop) / 2
-    f2 = wave["v(xana.xo.f2)"]
-    level = waves.midlevel(t, f2, start, stop)
-    f = waves.frequency(t, f2, level, start, stop)
-    fa, fb = waves.frequency(t, f2, level, start, mid), waves.frequency(t, f2, level, mid, stop)
-    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], start, stop)
-    pg = waves.mean(t, wave["v(xana.pg)"], start, stop)
-    if not waves.loop_right(f, dv, pg, vdd):
-        raise waves.MeasureError(f"{path}: the reference is not in the correct state")
-    if abs(fb / fa - 1) > REF_AGREE:
-        raise waves.MeasureError(f"{path}: the reference's read windows differ by {abs(fb / fa - 1) * 100:.4f} % "
-                                 f"({fa/1e6:.5f}, {fb/1e6:.5f} MHz), over 0.02 %: not accepted")
-    means = {n: waves.mean(t, wave[n], start, stop) for n in names[1:]}
+    try:
+        f, means = points.settled(waves.read_wrdata(path, names), vdd, REF_READ_S, REF_AGREE)
+    except waves.MeasureError as error:
+        raise waves.MeasureError(f"{path}: the reference is not accepted: {error}") from error
+    means.pop("v(xana.xo.f2)")
     return f, means
 
 

@@ -104,3 +104,15 @@ def test_point_still_moving_or_wrong_state_fails():
         points.fslow(point_wave(drift=0.01), 1.2)
     with pytest.raises(waves.MeasureError):
         points.fslow(point_wave(dv=0.02), 1.2)
+
+
+def test_settled_reads_means_and_a_tighter_bound_rejects_a_slow_drift():
+    f, means = points.settled(point_wave(), 1.2, 0.8e-6, 2e-4)
+    assert f == pytest.approx(56e6, rel=1e-4)
+    assert means["v(xana.pg)"] == pytest.approx(0.62) and means["v(xana.xo.vres)"] == pytest.approx(0.68)
+    # a drift of 0.2 % over the run (instantaneous frequency 0.4 %) moves the halves of a 0.6 us
+    # window apart by 0.043 % and of a 0.8 us window by 0.057 %:
+    # within tcurve's 0.05 %, outside the model reference's 0.02 %
+    points.settled(point_wave(drift=0.002), 1.2)
+    with pytest.raises(waves.MeasureError):
+        points.settled(point_wave(drift=0.002), 1.2, 0.8e-6, 2e-4)
