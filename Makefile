@@ -4,8 +4,8 @@
 #   make layout     the drawn core alone: Magic from layout/ts_core.tcl, then EXTBlock on rppd
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
-#   make escape-check  settle from the overdriven start at tt, 85 C on a copy with the runaway
-#                   escape disabled (tests/faults/escape_disabled.patch): must end in runaway
+#   make loop-crossings  the whole analog closed loop at the crossings of transistors and passives,
+#                   from power-down and from the overdriven start (recorded, not in CI)
 #   make pulling    the pulling of RO1 and RO2 near a whole or half f1/f_slow ratio at tt, ss, ff
 #                   (recorded, not in CI): build/pulling/table.md and a PNG a corner
 #   make ctrl-bench the controller's Icarus bench (tests/ctrl/tb_ctrl.sv through tests/ctrl/run.py,
@@ -70,9 +70,11 @@ docs/ts_core_layout.png: build/layout/ts_core.gds layout/plot.py
 # within 1.9 us at every corner, so the window opens on a settled loop 2.5 us sooner.
 # The port list (d_cosim vectors of benches/conv.sp) has trim_win and count_frac since the trim
 # arithmetic: a .vvp of an older RTL would not match the deck, so it is rebuilt from the RTL.
-build/ctrl.vvp: rtl/bobtherm_ctrl.sv Makefile
+# benches/conv_ctrl.sv is the controller with its counting window's gate brought out for the
+# bench's post (benches/post/conv.py), which counts RO2's edges over that window.
+build/ctrl.vvp: rtl/bobtherm_ctrl.sv benches/conv_ctrl.sv Makefile
 	@mkdir -p build
-	iverilog -g2012 -o $@ -Pbobtherm_ctrl.NREF=100 -Pbobtherm_ctrl.NSETTLE=125 $<
+	iverilog -g2012 -o $@ -s conv_ctrl -Pconv_ctrl.NREF=100 -Pconv_ctrl.NSETTLE=125 rtl/bobtherm_ctrl.sv benches/conv_ctrl.sv
 
 # The controller's bench: exits non-zero when a check fails or an output was unknown.
 ctrl-bench:
@@ -144,28 +146,23 @@ ramp100: all
 	set -o pipefail; signoff sim benches/long.toml ramp --corner ss --at tramp=100u --out build/ramp100 \
 	  2>&1 | tee build/ramp100.log
 
-# The escape-disabled record (design review R1): a copy of the project (less build/ and .git) in
-# build/escape-check/project, patched and rebuilt there, runs settle from start 1 (overdriven) at
-# tt, 85 C (ESCAPE_CORNER, ESCAPE_TEMP for another). It must show the start really set
-# (start_kept 1) and the loop left in runaway: the correct state missed (right_state 0,
-# loop_right 0) with PG near VSS (pg_v below 0.2 V). The design itself is never patched.
-ESCAPE := build/escape-check
-ESCAPE_CORNER ?= tt
-ESCAPE_TEMP ?= 85
-escape-check:
-	rm -rf $(ESCAPE) && mkdir -p $(ESCAPE)/project
-	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(ESCAPE)/project
-	cd $(ESCAPE)/project && patch -p1 --no-backup-if-mismatch < tests/faults/escape_disabled.patch
-	$(MAKE) --no-print-directory -C $(ESCAPE)/project netlists
-	grep -q '^XMPC2 off vdd vdd vdd ' $(ESCAPE)/project/build/xschem/ts_start.spice
-	grep -q '^XMNC2 x4 vdd vss vss ' $(ESCAPE)/project/build/xschem/ts_start.spice
-	cd $(ESCAPE)/project && signoff sim signoff/bobtherm.toml settle --corner $(ESCAPE_CORNER) --at temp=$(ESCAPE_TEMP) --at start=1 \
-	  --out ../signoff > ../settle.log 2>&1 || true
-	cat $(ESCAPE)/settle.log
-	$(PY) -c 'import re, sys; f = dict(re.findall(r"(\w+)=([-\d.e+]+)", open(sys.argv[1]).read())); \
-	  ok = f["start_kept"] == "1" and f["right_state"] == "0" and f["loop_right"] == "0" and float(f["pg_v"]) < 0.2; \
-	  print("escape-check:", "runaway held without the escape" if ok else "FAILED: the copy did not stay in runaway"); \
-	  sys.exit(0 if ok else 1)' $(ESCAPE)/settle.log
+# The closed-loop crossings (outside CI; the record is in docs/design-notes.md): the whole analog
+# at the crossings of transistors and passives (benches/crossings.toml: ss and ff transistors, each
+# with bcs and wcs passives) at 1.08 and 1.32 V and -20 and 85 C, from power-down (wake) and from
+# the overdriven start (settle, start 1), and ss with bcs passives at 1.10 V, 85 C. Every case must
+# end in the correct state within 5 us (benches/post/loop_crossings.py prints the table and exits
+# non-zero otherwise). 34 runs of about 4 us: about 20 minutes with LOOPX_J = 6.
+LOOPX := build/loop-crossings
+LOOPX_J ?= 6
+LOOPX_AT := --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --at vdd=1.08,1.32 --at temp=-20,85 --samples 0 -j $(LOOPX_J)
+loop-crossings: all
+	@mkdir -p $(LOOPX)
+	signoff sim benches/crossings.toml wake $(LOOPX_AT) --out $(LOOPX)/wake > $(LOOPX)/wake.log 2>&1 || true
+	signoff sim benches/crossings.toml settle $(LOOPX_AT) --at start=1 --out $(LOOPX)/settle > $(LOOPX)/settle.log 2>&1 || true
+	signoff sim benches/crossings.toml wake --corner ss_bcs --at vdd=1.1 --at temp=85 --samples 0 --out $(LOOPX)/wake110 > $(LOOPX)/wake110.log 2>&1 || true
+	signoff sim benches/crossings.toml settle --corner ss_bcs --at vdd=1.1 --at temp=85 --at start=1 --samples 0 --out $(LOOPX)/settle110 > $(LOOPX)/settle110.log 2>&1 || true
+	set -o pipefail; $(PY) benches/post/loop_crossings.py $(LOOPX)/wake.log $(LOOPX)/settle.log $(LOOPX)/wake110.log \
+	  $(LOOPX)/settle110.log --extra ss_bcs,1.1,85 | tee $(LOOPX)/table.md
 
 # The pulling check (benches/pulling.py with benches/pulling.sp): one corner at a time (-j 1), each
 # running its points one after another; PULLING_CORNERS=tt for one corner.
@@ -186,4 +183,4 @@ test: all pytest ctrl-bench signoff
 clean:
 	rm -rf build
 
-.PHONY: all deps plots flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings ramp100 escape-check pulling
+.PHONY: all deps plots flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings loop-crossings ramp100 pulling

@@ -1,12 +1,13 @@
 * conv: one whole-circuit conversion with NREF = 100 reference cycles after NSETTLE = 125.
 * The analog blocks are transistors (design/bobtherm_analog.spice and its leaf cells); the
-* controller is rtl/bobtherm_ctrl.sv itself, compiled by Icarus (build/ctrl.vvp) and run in
+* controller is rtl/bobtherm_ctrl.sv itself, compiled by Icarus (build/ctrl.vvp, with
+* benches/conv_ctrl.sv bringing out its counting window's gate for the post) and run in
 * ngspice's d_cosim. Kit cells stand at the logic/analog boundary: sg13g2_buf_1 drives en_a into
 * the analog and takes fslow out of it, and buffers clk_ref and en into the logic.
 * clk_ref: 50 MHz from 50 ohm with 200 ps edges; en: through 1 kohm with a 200 ps edge at 100 ns
 * (low over the first clock edges, which clear the controller's flops).
-* Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the same
-* reference window|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
+* Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the
+* controller's own window (its gate)|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
 * supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
 * The run ends at 5.8 us: done rose at 5.365 us at tt (0.1 us, 3 + 1 + 125 + 100 cycles, the
 * handshake, then MATH's 31 cycles); a run to 5.2 us ended before done once MATH was built.
@@ -37,7 +38,8 @@ XANA vdda 0 en_a fslow bobtherm_analog
 aadc [clk_b en_b fslow_b] [dclk den dfs] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 * d_cosim vectors, most significant bit first: inputs clk_ref, en, trim_n25[15:0],
-* trim_gain[15:0], trim_win, fslow; outputs en_a, count[12:0], count_frac[2:0], code[11:0], done.
+* trim_gain[15:0], trim_win, fslow; outputs en_a, count[12:0], count_frac[2:0], code[11:0], done,
+* and the bench's gate (the controller's counting window, benches/conv_ctrl.sv).
 * Trim words and trim_win are 0: the window is NREF cycles, count_frac stays 0, and the code reads
 * 400 (25 C) whatever the count; the trim arithmetic is checked by the logic's bench (ctrl).
 Vz z 0 0
@@ -45,19 +47,20 @@ aadz [z] [dz] adc
 actl [dclk den dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz
 +     dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dz dfs]
 +    [dena c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 q2 q1 q0
-+     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone] ctl
++     k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0 ddone dgate] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=10p
-adac [dena ddone] [ena_d done] dac
+adac [dena ddone dgate] [ena_d done gate] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
-* done is loaded by a probe's 2 fF; the count stays digital and is read with eprint
+* done and gate are loaded by a probe's 2 fF each; the count stays digital and is read with eprint
 Cdone done 0 2f
+Cgate gate 0 2f
 
 .control
 set wr_singlescale
 set wr_vecnames
-save clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
+save clk_b en_a done gate v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 tran 0.1n 5.8u
-wrdata conv_wave.txt clk_b en_a done v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
+wrdata conv_wave.txt clk_b en_a done gate v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc
 .end

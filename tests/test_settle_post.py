@@ -107,3 +107,29 @@ def test_dead_ring_is_not_settled_and_wrong():
     wave["v(xana.xo.f2)"] = wave["v(xana.xo.f2)"] * 0
     out = settle.figures(wave, 1, 1.2)
     assert out["settle_us"] == pytest.approx(settle.NOT_SETTLED) and out["right_state"] == 0 and out["loop_right"] == 0
+
+
+def test_end_means_are_read_over_whole_periods():
+    # vres ripples at f2's rate, a sawtooth 0..100 mV (mean 50 mV over whole periods). The last
+    # 0.5 us holds 28.5 periods of 57 MHz: the plain window reads 0.4 mV off, whole periods do not.
+    t = np.linspace(0, 7e-6, 1400001)
+    phase = (t * 57e6) % 1
+    f2 = np.where(phase < 0.5, 0.45, 0.0)
+    vf = np.full_like(t, 0.68)
+    wave = {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.full_like(t, 0.62), "v(xana.xo.vfast)": vf,
+            "v(xana.xo.vres)": vf + 0.1 * phase, "v(xana.xo.vslow)": np.full_like(t, 0.45)}
+    plain = waves.mean(t, 0.1 * phase, 7e-6 - settle.FINAL_S, 7e-6)
+    assert abs(plain - 50e-3) > 0.2e-3
+    _, _, dv, _, _ = settle.end_state(wave, 1.2)
+    assert dv == pytest.approx(50e-3, abs=0.05e-3)
+    levels = settle.end_levels(wave, 1.2)
+    assert levels["vres_pp_mv"] == pytest.approx(100, abs=0.2) and levels["vfast_pp_mv"] == pytest.approx(0, abs=1e-9)
+    assert levels["ma_vsd_v"] == pytest.approx(1.2 - 0.68) and levels["vfast_v"] == pytest.approx(0.68)
+
+
+def test_final_window_is_whole_periods_and_falls_back_when_dead():
+    edges = np.arange(0, 7e-6, 1 / 56e6)
+    a, b = settle.final_window(None, edges, 7e-6)
+    n = round((b - a) * 56e6)
+    assert abs((b - a) * 56e6 - n) < 1e-6 and a >= 7e-6 - settle.FINAL_S
+    assert settle.final_window(None, np.array([1e-6]), 7e-6) == (7e-6 - settle.FINAL_S, 7e-6)

@@ -1,6 +1,11 @@
 """conv's figures from the run's waveforms (conv_wave.txt, and conv_count.txt, the eprint of
 the controller's count bits, in $SIGNOFF_DIR).
 
+The window is the controller's own: its gate (the clk_ref-domain flop that opens and closes the
+count, brought out by benches/conv_ctrl.sv), read as its last complete high pulse before done
+rises, so a window misplaced after en toggled is measured where the controller put it, not where
+en_a's first rise says it should be. window_cycles is its length in reference periods (NREF).
+
 count_err is |count - edges of RO2's node f2 in the controller's reference window|, and 999 unless
 the loop is in its one correct state over that window: f2 in its band, |vres - vfast| within a few
 mV, PG in its band, done raised, and every measure made (a dead RO2 or a missing done edge is a
@@ -10,22 +15,20 @@ current over the window.
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
-NSETTLE, NREF, T_REF = 125, 100, 20e-9   # as build/ctrl.vvp is compiled (Makefile)
+NREF, T_REF = 100, 20e-9   # as build/ctrl.vvp is compiled (Makefile)
 
 
 def figures(wave, count, vdd):
     """The figures of one conversion, as a dict. wave: columns of conv_wave.txt."""
     t = wave["time"]
-    # en_a rises on a clk_ref edge; the window opens NSETTLE reference edges after it.
-    t_ena = waves.first_crossing(t, wave["en_a"], vdd / 2)
+    t_open, t_close = gate_window(t, wave["gate"], wave["done"], vdd)
     clk = waves.crossings(t, wave["clk_b"], vdd / 2)
-    after = clk[clk > t_ena - T_REF / 2]
-    if after.size < NSETTLE + NREF + 1:
-        raise waves.MeasureError("the run ends before the reference window closes")
-    t_open, t_close = after[NSETTLE], after[NSETTLE + NREF]
+    window_cycles = int(np.count_nonzero((clk > t_open) & (clk <= t_close + T_REF / 2)))
     f2 = wave["v(xana.xo.f2)"]
     level = waves.midlevel(t, f2, t_open, t_close)
     edges = waves.edges_between(t, f2, level, t_open, t_close)
@@ -50,7 +53,25 @@ def figures(wave, count, vdd):
         "pg_v": pg,
         "i_conv_ua": i_conv * 1e6,
         "done_us": t_done * 1e6 if done.size else -1,
+        "window_cycles": window_cycles,
     }
+
+
+def gate_window(t, gate, done, vdd):
+    """The controller's counting window: the last complete high pulse of its gate that closes
+    before done's first rise after it (the conversion whose count done reports). Fails when the
+    gate never opens and closes, or done never rises after a closed window."""
+    rises = waves.crossings(t, gate, vdd / 2)
+    falls = waves.crossings(t, gate, vdd / 2, rising=False)
+    pulses = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
+    if not pulses:
+        raise waves.MeasureError("the controller's gate never opened and closed")
+    done_rises = waves.crossings(t, done, vdd / 2)
+    if done_rises.size:
+        before = [p for p in pulses if p[1] < done_rises[-1]]
+        if before:
+            return before[-1]
+    return pulses[-1]
 
 
 def read_count(path, bits=13):
@@ -80,7 +101,7 @@ def read_count(path, bits=13):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["clk_b", "en_a", "done", "v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "i(vdda)"]
+    names = ["clk_b", "en_a", "done", "gate", "v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "i(vdda)"]
     wave = waves.read_wrdata(os.path.join(folder, "conv_wave.txt"), names)
     count = read_count(os.path.join(folder, "conv_count.txt"))
     for name, value in figures(wave, count, vdd).items():

@@ -55,9 +55,21 @@ def settle_time(edges, final_start):
     return (float(ends[off[-1]]) if off.size else float(edges[AVG_PERIODS])), final
 
 
+def final_window(t, edges, t_end):
+    """The window that the run's end values are read over: whole periods of f2 (from its first
+    rising edge in the last FINAL_S to its last one), so that a mean of a node that ripples at
+    RO2's edges takes no part of a period twice. With fewer than two edges there (RO2 dead) it is
+    the last FINAL_S itself, which the state check then reports."""
+    tail = edges[edges >= t_end - FINAL_S]
+    if tail.size < 2:
+        return t_end - FINAL_S, t_end
+    return float(tail[0]), float(tail[-1])
+
+
 def end_state(wave, vdd):
-    """The run's end, over its last FINAL_S: (settle time, or None when f_slow never settles or RO2
-    is dead; the final f_slow, 0 then; mean vres - vfast; mean PG; whether the loop is right)."""
+    """The run's end, over whole periods of f2 in its last FINAL_S: (settle time, or None when
+    f_slow never settles or RO2 is dead; the final f_slow, 0 then; mean vres - vfast; mean PG;
+    whether the loop is right)."""
     t = wave["time"]
     t_end = t[-1]
     f2 = wave["v(xana.xo.f2)"]
@@ -66,9 +78,28 @@ def end_state(wave, vdd):
         t_settle, final = settle_time(edges, t_end - FINAL_S)
     except waves.MeasureError:
         t_settle, final = None, 0.0
-    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], t_end - FINAL_S, t_end)
-    pg = waves.mean(t, wave["v(xana.pg)"], t_end - FINAL_S, t_end)
+    a, b = final_window(t, edges, t_end)
+    dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], a, b)
+    pg = waves.mean(t, wave["v(xana.pg)"], a, b)
     return t_settle, final, dv, pg, waves.loop_right(final, dv, pg, vdd)
+
+
+def end_levels(wave, vdd):
+    """Mean vfast, the voltage across MA (the bench's supply less vfast: MA's headroom), and the
+    peak-to-peak ripple of vslow, vres, vfast and PG, over the same whole periods as end_state."""
+    t = wave["time"]
+    t_end = t[-1]
+    f2 = wave["v(xana.xo.f2)"]
+    edges = waves.crossings(t, f2, waves.midlevel(t, f2, t_end - FINAL_S, t_end))
+    a, b = final_window(t, edges, t_end)
+    inside = (t >= a) & (t <= b)
+    vfast = waves.mean(t, wave["v(xana.xo.vfast)"], a, b)
+    out = {"vfast_v": vfast, "ma_vsd_v": vdd - vfast}
+    for key, name in (("vslow_pp_mv", "v(xana.xo.vslow)"), ("vres_pp_mv", "v(xana.xo.vres)"),
+                      ("vfast_pp_mv", "v(xana.xo.vfast)"), ("pg_pp_mv", "v(xana.pg)")):
+        v = wave[name][inside]
+        out[key] = float(v.max() - v.min()) * 1e3
+    return out
 
 
 def figures(wave, start, vdd):
@@ -94,6 +125,7 @@ def figures(wave, start, vdd):
         "fslow_mhz": final / 1e6,
         "vres_vfast_mv": dv * 1e3,
         "pg_v": pg,
+        **end_levels(wave, vdd),
     }
 
 

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ts_start: power-down switches, bounded pre-bias kick of PG, turn-off once current flows,} -200 -300 0 0 0.3 0.3 {}
-T {runaway escape as a timed restart (latch = hysteresis). Logic is static CMOS on VDD, L = 0.3u} -200 -275 0 0 0.3 0.3 {}
-T {for low leakage in power-down.} -200 -250 0 0 0.3 0.3 {}
+T {ts_start: power-down switches, bounded pre-bias kick of PG, turn-off once current flows, hold.} -200 -300 0 0 0.3 0.3 {}
+T {No runaway escape: R1 keeps vres above vfast with PG at VSS, so the amplifier lifts PG out of runaway (decision 2;} -200 -275 0 0 0.3 0.3 {}
+T {settle from the overdriven start at every corner, crossing and mismatch sample). Logic: static CMOS on VDD, L 0.3u, low leakage.} -200 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=en}
@@ -88,624 +88,351 @@ C {lab_pin.sym} 580 400 0 1 {name=l31 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 430 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l33 sig_type=std_logic lab=vss}
 T {holds ks low in power-down, where ks would float} 660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MR1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=6u}
-C {lab_pin.sym} 1020 430 0 0 {name=l34 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 980 400 0 1 {name=l35 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1020 370 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 400 0 0 {name=l37 sig_type=std_logic lab=vdd}
-T {runaway sense: ~1/100 of MA, beats MN3 only with PG near VSS} 1060 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MN3
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=1u
-l=2u}
-C {lab_pin.sym} 1420 370 0 0 {name=l38 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1380 400 0 1 {name=l39 sig_type=std_logic lab=ibs}
-C {lab_pin.sym} 1420 430 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 400 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {sinks 1 x ibs against MR1} 1460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MRD
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 220 570 0 0 {name=l42 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 180 600 0 1 {name=l43 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 220 630 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 600 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {holds rd low in power-down} 260 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MP4
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=1u
-l=2u}
-C {lab_pin.sym} 620 630 0 0 {name=l46 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 580 600 0 1 {name=l47 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 620 570 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 600 0 0 {name=l49 sig_type=std_logic lab=vdd}
-T {timer current 1 x ibs} 660 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MP4S
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.13u}
-C {lab_pin.sym} 1020 630 0 0 {name=l50 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 980 600 0 1 {name=l51 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 1020 570 0 0 {name=l52 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 1020 600 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {timer runs while esc is high} 1060 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MN4R
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.13u}
-C {lab_pin.sym} 1420 570 0 0 {name=l54 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1380 600 0 1 {name=l55 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 1420 630 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 600 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {timer cleared while esc is low} 1460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CT
-model=cap_cmim
-spiceprefix=X
-m=1
-w=8u
-l=8u}
-C {lab_pin.sym} 200 770 0 0 {name=l58 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 200 830 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {96 fF: ~115 ns escape at 0.5 uA to the inverter threshold} 260 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MN5
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MN5
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=2.4u
 l=2u}
-C {lab_pin.sym} 620 770 0 0 {name=l60 sig_type=std_logic lab=nk}
-C {lab_pin.sym} 580 800 0 1 {name=l61 sig_type=std_logic lab=ibs}
-C {lab_pin.sym} 620 830 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 800 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {pre-bias sink 2.4 x ibs (~1.2 uA) during the kick} 660 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MN5S
+C {lab_pin.sym} 1020 370 0 0 {name=l60 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 980 400 0 1 {name=l61 sig_type=std_logic lab=ibs}
+C {lab_pin.sym} 1020 430 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 400 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {pre-bias sink 2.4 x ibs (~1.2 uA) during the kick} 1060 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MN5S
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=0.13u}
-C {lab_pin.sym} 1020 770 0 0 {name=l64 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 980 800 0 1 {name=l65 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 830 0 0 {name=l66 sig_type=std_logic lab=nk}
-C {lab_pin.sym} 1020 800 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {pre-bias branch only during the kick} 1060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPB
+C {lab_pin.sym} 1420 370 0 0 {name=l64 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1380 400 0 1 {name=l65 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1420 430 0 0 {name=l66 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 1420 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {pre-bias branch only during the kick} 1460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPB
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=2u}
-C {lab_pin.sym} 1420 830 0 0 {name=l68 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1380 800 0 1 {name=l69 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 1420 770 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 800 0 0 {name=l71 sig_type=std_logic lab=vdd}
-T {1/4 of MA: PG pre-biased to MA ~ 4 x 1.2 uA, near the working current} 1460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTN
+C {lab_pin.sym} 220 630 0 0 {name=l68 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 180 600 0 1 {name=l69 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 220 570 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 600 0 0 {name=l71 sig_type=std_logic lab=vdd}
+T {PMOS diode, 1/16 of MA (1u against MA's 16u, both L 2u): with 2.4 x ibs in it, PG puts about 16 x 1.2 uA ~ 19 uA in MA, near the loop's 17.9 uA at tt} 260 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MTN
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=0.13u}
-C {lab_pin.sym} 220 970 0 0 {name=l72 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 180 1000 0 1 {name=l73 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 220 1030 0 0 {name=l74 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 220 1000 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {kick transmission gate, NMOS side} 260 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MTP
+C {lab_pin.sym} 620 570 0 0 {name=l72 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 580 600 0 1 {name=l73 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 620 630 0 0 {name=l74 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 620 600 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {kick transmission gate, NMOS side} 660 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MTP
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=0.13u}
-C {lab_pin.sym} 620 1030 0 0 {name=l76 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 580 1000 0 1 {name=l77 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 620 970 0 0 {name=l78 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 620 1000 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {kick transmission gate, PMOS side} 660 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MPU
+C {lab_pin.sym} 1020 630 0 0 {name=l76 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 980 600 0 1 {name=l77 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 1020 570 0 0 {name=l78 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1020 600 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {kick transmission gate, PMOS side} 1060 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MPU
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=1u
 l=0.13u}
-C {lab_pin.sym} 1020 1030 0 0 {name=l80 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 980 1000 0 1 {name=l81 sig_type=std_logic lab=offb}
-C {lab_pin.sym} 1020 970 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1000 0 0 {name=l83 sig_type=std_logic lab=vdd}
-T {power-down and escape: PG to VDD in ~1 ns against 300 fF} 1060 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MDF
+C {lab_pin.sym} 1420 630 0 0 {name=l80 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1380 600 0 1 {name=l81 sig_type=std_logic lab=offb}
+C {lab_pin.sym} 1420 570 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 600 0 0 {name=l83 sig_type=std_logic lab=vdd}
+T {power-down: PG to VDD in ~1 ns against C_pg and MA/MB's gates (~300 fF)} 1460 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MDF
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 1420 970 0 0 {name=l84 sig_type=std_logic lab=vfast}
-C {lab_pin.sym} 1380 1000 0 1 {name=l85 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1420 1030 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1000 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {power-down and escape: RO1 supply to VSS} 1460 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MDR
+C {lab_pin.sym} 220 770 0 0 {name=l84 sig_type=std_logic lab=vfast}
+C {lab_pin.sym} 180 800 0 1 {name=l85 sig_type=std_logic lab=off}
+C {lab_pin.sym} 220 830 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 800 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {power-down: RO1 supply to VSS} 260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MDR
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 220 1170 0 0 {name=l88 sig_type=std_logic lab=vres}
-C {lab_pin.sym} 180 1200 0 1 {name=l89 sig_type=std_logic lab=off}
-C {lab_pin.sym} 220 1230 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1200 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {power-down and escape: RO2 top of R1 to VSS} 260 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MDS
+C {lab_pin.sym} 620 770 0 0 {name=l88 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 580 800 0 1 {name=l89 sig_type=std_logic lab=off}
+C {lab_pin.sym} 620 830 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {power-down: RO2 top of R1 to VSS} 660 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MDS
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 620 1170 0 0 {name=l92 sig_type=std_logic lab=vslow}
-C {lab_pin.sym} 580 1200 0 1 {name=l93 sig_type=std_logic lab=off}
-C {lab_pin.sym} 620 1230 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1200 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {power-down and escape: RO2 supply to VSS} 660 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MPI1
+C {lab_pin.sym} 1020 770 0 0 {name=l92 sig_type=std_logic lab=vslow}
+C {lab_pin.sym} 980 800 0 1 {name=l93 sig_type=std_logic lab=off}
+C {lab_pin.sym} 1020 830 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {power-down: RO2 supply to VSS} 1060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPI1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 1020 1230 0 0 {name=l96 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 980 1200 0 1 {name=l97 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1020 1170 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {enb = not en} 1060 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MNI1
+C {lab_pin.sym} 1420 830 0 0 {name=l96 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1380 800 0 1 {name=l97 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 770 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 800 0 0 {name=l99 sig_type=std_logic lab=vdd}
+T {enb = not en} 1460 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MNI1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 1420 1170 0 0 {name=l100 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1380 1200 0 1 {name=l101 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1420 1230 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1200 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {enb = not en} 1460 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPA1
+C {lab_pin.sym} 220 970 0 0 {name=l100 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 180 1000 0 1 {name=l101 sig_type=std_logic lab=en}
+C {lab_pin.sym} 220 1030 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1000 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {enb = not en} 260 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPC1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 220 1430 0 0 {name=l104 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 180 1400 0 1 {name=l105 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 220 1370 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1400 0 0 {name=l107 sig_type=std_logic lab=vdd}
-T {escb = nor rd esc} 260 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MPA2
+C {lab_pin.sym} 620 1030 0 0 {name=l144 sig_type=std_logic lab=off}
+C {lab_pin.sym} 580 1000 0 1 {name=l145 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 970 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1000 0 0 {name=l147 sig_type=std_logic lab=vdd}
+T {off = not en: gate of the power-down switches} 660 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MNC1
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=0.6u
+l=0.3u}
+C {lab_pin.sym} 1020 970 0 0 {name=l152 sig_type=std_logic lab=off}
+C {lab_pin.sym} 980 1000 0 1 {name=l153 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 1030 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1000 0 0 {name=l155 sig_type=std_logic lab=vss}
+T {off = not en} 1060 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1000 0 0 {name=MPD1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 620 1430 0 0 {name=l108 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 580 1400 0 1 {name=l109 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 620 1370 0 0 {name=l110 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 620 1400 0 0 {name=l111 sig_type=std_logic lab=vdd}
-T {escb = nor rd esc} 660 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MNA1
+C {lab_pin.sym} 1420 1030 0 0 {name=l160 sig_type=std_logic lab=offb}
+C {lab_pin.sym} 1380 1000 0 1 {name=l161 sig_type=std_logic lab=off}
+C {lab_pin.sym} 1420 970 0 0 {name=l162 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1000 0 0 {name=l163 sig_type=std_logic lab=vdd}
+T {offb = not off} 1460 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MND1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 1020 1370 0 0 {name=l112 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 980 1400 0 1 {name=l113 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1020 1430 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1400 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {escb = nor rd esc} 1060 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MNA2
+C {lab_pin.sym} 220 1170 0 0 {name=l164 sig_type=std_logic lab=offb}
+C {lab_pin.sym} 180 1200 0 1 {name=l165 sig_type=std_logic lab=off}
+C {lab_pin.sym} 220 1230 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1200 0 0 {name=l167 sig_type=std_logic lab=vss}
+T {offb = not off} 260 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPE1
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=0.6u
+l=0.3u}
+C {lab_pin.sym} 620 1230 0 0 {name=l168 sig_type=std_logic lab=ksb}
+C {lab_pin.sym} 580 1200 0 1 {name=l169 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 620 1170 0 0 {name=l170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1200 0 0 {name=l171 sig_type=std_logic lab=vdd}
+T {ksb = not ks} 660 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MNE1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 1420 1370 0 0 {name=l116 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 1380 1400 0 1 {name=l117 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 1420 1430 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1400 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {escb = nor rd esc} 1460 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=MPB1
+C {lab_pin.sym} 1020 1170 0 0 {name=l172 sig_type=std_logic lab=ksb}
+C {lab_pin.sym} 980 1200 0 1 {name=l173 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1020 1230 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1200 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {ksb = not ks} 1060 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPF1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 220 1630 0 0 {name=l120 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 180 1600 0 1 {name=l121 sig_type=std_logic lab=tdone}
-C {lab_pin.sym} 220 1570 0 0 {name=l122 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1600 0 0 {name=l123 sig_type=std_logic lab=vdd}
-T {esc = nor tdone enb escb: latch, reset by the timer or en low} 260 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPB2
+C {lab_pin.sym} 1420 1230 0 0 {name=l176 sig_type=std_logic lab=x5}
+C {lab_pin.sym} 1380 1200 0 1 {name=l177 sig_type=std_logic lab=ksb}
+C {lab_pin.sym} 1420 1170 0 0 {name=l178 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1200 0 0 {name=l179 sig_type=std_logic lab=vdd}
+T {kick = nor ksb off} 1460 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPF2
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 620 1630 0 0 {name=l124 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 580 1600 0 1 {name=l125 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 1570 0 0 {name=l126 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 620 1600 0 0 {name=l127 sig_type=std_logic lab=vdd}
-T {esc latch} 660 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1600 0 0 {name=MPB3
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1020 1630 0 0 {name=l128 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 980 1600 0 1 {name=l129 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 1020 1570 0 0 {name=l130 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1020 1600 0 0 {name=l131 sig_type=std_logic lab=vdd}
-T {esc latch} 1060 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MNB1
+C {lab_pin.sym} 220 1430 0 0 {name=l180 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 180 1400 0 1 {name=l181 sig_type=std_logic lab=off}
+C {lab_pin.sym} 220 1370 0 0 {name=l182 sig_type=std_logic lab=x5}
+C {lab_pin.sym} 220 1400 0 0 {name=l183 sig_type=std_logic lab=vdd}
+T {kick = nor ksb off} 260 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MNF1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 1420 1570 0 0 {name=l132 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 1380 1600 0 1 {name=l133 sig_type=std_logic lab=tdone}
-C {lab_pin.sym} 1420 1630 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 1600 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {esc latch} 1460 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNB2
+C {lab_pin.sym} 620 1370 0 0 {name=l184 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 580 1400 0 1 {name=l185 sig_type=std_logic lab=ksb}
+C {lab_pin.sym} 620 1430 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1400 0 0 {name=l187 sig_type=std_logic lab=vss}
+T {kick = nor ksb off} 660 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MNF2
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 220 1770 0 0 {name=l136 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 180 1800 0 1 {name=l137 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 220 1830 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1800 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {esc latch} 260 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MNB3
+C {lab_pin.sym} 1020 1370 0 0 {name=l188 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 980 1400 0 1 {name=l189 sig_type=std_logic lab=off}
+C {lab_pin.sym} 1020 1430 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1400 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {kick = nor ksb off} 1060 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=MPG1
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=0.6u
+l=0.3u}
+C {lab_pin.sym} 1420 1430 0 0 {name=l192 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 1380 1400 0 1 {name=l193 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1420 1370 0 0 {name=l194 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1400 0 0 {name=l195 sig_type=std_logic lab=vdd}
+T {kickb = not kick} 1460 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MNG1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 620 1770 0 0 {name=l140 sig_type=std_logic lab=esc}
-C {lab_pin.sym} 580 1800 0 1 {name=l141 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 620 1830 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1800 0 0 {name=l143 sig_type=std_logic lab=vss}
-T {esc latch} 660 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=MPC1
+C {lab_pin.sym} 220 1570 0 0 {name=l196 sig_type=std_logic lab=kickb}
+C {lab_pin.sym} 180 1600 0 1 {name=l197 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 220 1630 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1600 0 0 {name=l199 sig_type=std_logic lab=vss}
+T {kickb = not kick} 260 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPH1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 1020 1830 0 0 {name=l144 sig_type=std_logic lab=off}
-C {lab_pin.sym} 980 1800 0 1 {name=l145 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1020 1770 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1800 0 0 {name=l147 sig_type=std_logic lab=vdd}
-T {off = nand en escb} 1060 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPC2
+C {lab_pin.sym} 620 1630 0 0 {name=l200 sig_type=std_logic lab=x6}
+C {lab_pin.sym} 580 1600 0 1 {name=l201 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 620 1570 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1600 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {holdb = nor kick off} 660 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1600 0 0 {name=MPH2
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 1420 1830 0 0 {name=l148 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1380 1800 0 1 {name=l149 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 1420 1770 0 0 {name=l150 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 1800 0 0 {name=l151 sig_type=std_logic lab=vdd}
-T {off = nand en escb} 1460 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MNC1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 220 1970 0 0 {name=l152 sig_type=std_logic lab=off}
-C {lab_pin.sym} 180 2000 0 1 {name=l153 sig_type=std_logic lab=en}
-C {lab_pin.sym} 220 2030 0 0 {name=l154 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 220 2000 0 0 {name=l155 sig_type=std_logic lab=vss}
-T {off = nand en escb} 260 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MNC2
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 620 1970 0 0 {name=l156 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 580 2000 0 1 {name=l157 sig_type=std_logic lab=escb}
-C {lab_pin.sym} 620 2030 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2000 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {off = nand en escb} 660 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=MPD1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1020 2030 0 0 {name=l160 sig_type=std_logic lab=offb}
-C {lab_pin.sym} 980 2000 0 1 {name=l161 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1020 1970 0 0 {name=l162 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 2000 0 0 {name=l163 sig_type=std_logic lab=vdd}
-T {offb = not off} 1060 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MND1
+C {lab_pin.sym} 1020 1630 0 0 {name=l204 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 980 1600 0 1 {name=l205 sig_type=std_logic lab=off}
+C {lab_pin.sym} 1020 1570 0 0 {name=l206 sig_type=std_logic lab=x6}
+C {lab_pin.sym} 1020 1600 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {holdb = nor kick off} 1060 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MNH1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 1420 1970 0 0 {name=l164 sig_type=std_logic lab=offb}
-C {lab_pin.sym} 1380 2000 0 1 {name=l165 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1420 2030 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2000 0 0 {name=l167 sig_type=std_logic lab=vss}
-T {offb = not off} 1460 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MPE1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 220 2230 0 0 {name=l168 sig_type=std_logic lab=ksb}
-C {lab_pin.sym} 180 2200 0 1 {name=l169 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 220 2170 0 0 {name=l170 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 2200 0 0 {name=l171 sig_type=std_logic lab=vdd}
-T {ksb = not ks} 260 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNE1
+C {lab_pin.sym} 1420 1570 0 0 {name=l208 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1380 1600 0 1 {name=l209 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1420 1630 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1600 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {holdb = nor kick off} 1460 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNH2
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 620 2170 0 0 {name=l172 sig_type=std_logic lab=ksb}
-C {lab_pin.sym} 580 2200 0 1 {name=l173 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 620 2230 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2200 0 0 {name=l175 sig_type=std_logic lab=vss}
-T {ksb = not ks} 660 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2200 0 0 {name=MPF1
+C {lab_pin.sym} 220 1770 0 0 {name=l212 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 180 1800 0 1 {name=l213 sig_type=std_logic lab=off}
+C {lab_pin.sym} 220 1830 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1800 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {holdb = nor kick off} 260 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MPJ1
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.6u
 l=0.3u}
-C {lab_pin.sym} 1020 2230 0 0 {name=l176 sig_type=std_logic lab=x5}
-C {lab_pin.sym} 980 2200 0 1 {name=l177 sig_type=std_logic lab=ksb}
-C {lab_pin.sym} 1020 2170 0 0 {name=l178 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 2200 0 0 {name=l179 sig_type=std_logic lab=vdd}
-T {kick = nor ksb off} 1060 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=MPF2
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1420 2230 0 0 {name=l180 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1380 2200 0 1 {name=l181 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1420 2170 0 0 {name=l182 sig_type=std_logic lab=x5}
-C {lab_pin.sym} 1420 2200 0 0 {name=l183 sig_type=std_logic lab=vdd}
-T {kick = nor ksb off} 1460 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MNF1
+C {lab_pin.sym} 620 1830 0 0 {name=l216 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 580 1800 0 1 {name=l217 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 620 1770 0 0 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1800 0 0 {name=l219 sig_type=std_logic lab=vdd}
+T {hold = kick or off, to ts_amp} 660 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=MNJ1
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 220 2370 0 0 {name=l184 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 180 2400 0 1 {name=l185 sig_type=std_logic lab=ksb}
-C {lab_pin.sym} 220 2430 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 2400 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {kick = nor ksb off} 260 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MNF2
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 620 2370 0 0 {name=l188 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 580 2400 0 1 {name=l189 sig_type=std_logic lab=off}
-C {lab_pin.sym} 620 2430 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2400 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {kick = nor ksb off} 660 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2400 0 0 {name=MPG1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1020 2430 0 0 {name=l192 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 980 2400 0 1 {name=l193 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 2370 0 0 {name=l194 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 2400 0 0 {name=l195 sig_type=std_logic lab=vdd}
-T {kickb = not kick} 1060 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MNG1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 1420 2370 0 0 {name=l196 sig_type=std_logic lab=kickb}
-C {lab_pin.sym} 1380 2400 0 1 {name=l197 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1420 2430 0 0 {name=l198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2400 0 0 {name=l199 sig_type=std_logic lab=vss}
-T {kickb = not kick} 1460 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPH1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 220 2630 0 0 {name=l200 sig_type=std_logic lab=x6}
-C {lab_pin.sym} 180 2600 0 1 {name=l201 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 220 2570 0 0 {name=l202 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 2600 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {holdb = nor kick off} 260 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2600 0 0 {name=MPH2
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 620 2630 0 0 {name=l204 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 580 2600 0 1 {name=l205 sig_type=std_logic lab=off}
-C {lab_pin.sym} 620 2570 0 0 {name=l206 sig_type=std_logic lab=x6}
-C {lab_pin.sym} 620 2600 0 0 {name=l207 sig_type=std_logic lab=vdd}
-T {holdb = nor kick off} 660 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2600 0 0 {name=MNH1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 1020 2570 0 0 {name=l208 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 980 2600 0 1 {name=l209 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1020 2630 0 0 {name=l210 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 2600 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {holdb = nor kick off} 1060 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2600 0 0 {name=MNH2
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 1420 2570 0 0 {name=l212 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1380 2600 0 1 {name=l213 sig_type=std_logic lab=off}
-C {lab_pin.sym} 1420 2630 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2600 0 0 {name=l215 sig_type=std_logic lab=vss}
-T {holdb = nor kick off} 1460 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MPJ1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 220 2830 0 0 {name=l216 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 180 2800 0 1 {name=l217 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 220 2770 0 0 {name=l218 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 2800 0 0 {name=l219 sig_type=std_logic lab=vdd}
-T {hold = kick or off, to ts_amp} 260 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MNJ1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 620 2770 0 0 {name=l220 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 580 2800 0 1 {name=l221 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 620 2830 0 0 {name=l222 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 2800 0 0 {name=l223 sig_type=std_logic lab=vss}
-T {hold = kick or off} 660 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2800 0 0 {name=MPK1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1020 2830 0 0 {name=l224 sig_type=std_logic lab=tdn}
-C {lab_pin.sym} 980 2800 0 1 {name=l225 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1020 2770 0 0 {name=l226 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 2800 0 0 {name=l227 sig_type=std_logic lab=vdd}
-T {timer threshold} 1060 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2800 0 0 {name=MNK1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 1420 2770 0 0 {name=l228 sig_type=std_logic lab=tdn}
-C {lab_pin.sym} 1380 2800 0 1 {name=l229 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 1420 2830 0 0 {name=l230 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1420 2800 0 0 {name=l231 sig_type=std_logic lab=vss}
-T {timer threshold} 1460 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=MPK2
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 220 3030 0 0 {name=l232 sig_type=std_logic lab=tdone}
-C {lab_pin.sym} 180 3000 0 1 {name=l233 sig_type=std_logic lab=tdn}
-C {lab_pin.sym} 220 2970 0 0 {name=l234 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 3000 0 0 {name=l235 sig_type=std_logic lab=vdd}
-T {tdone = timer expired} 260 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MNK2
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 620 2970 0 0 {name=l236 sig_type=std_logic lab=tdone}
-C {lab_pin.sym} 580 3000 0 1 {name=l237 sig_type=std_logic lab=tdn}
-C {lab_pin.sym} 620 3030 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 3000 0 0 {name=l239 sig_type=std_logic lab=vss}
-T {tdone = timer expired} 660 2980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1770 0 0 {name=l220 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 980 1800 0 1 {name=l221 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1020 1830 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1800 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {hold = kick or off} 1060 1780 0 0 0.2 0.2 {}
