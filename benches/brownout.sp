@@ -3,7 +3,8 @@
 * VDD for tpre; then both supplies (the analog's and the logic's: one domain) fall to vlow = 0.5 V
 * in tedge (1 us), stay there for tlow (1 us) and return to VDD in tedge. en is the logic supply
 * itself, through 1 kohm and the kit buffer as in harness.spice: it follows the dip and stays high,
-* so no power-down resets the loop, and only the kick and the escape can bring it back.
+* so no power-down resets the loop, and only the kick and the loop itself (R1 keeps runaway
+* unstable: architecture, decision 2) can bring it back.
 * Figures (benches/post/startup.py --brownout): settle_us from the supply's return, right_state
 * (the correct state before the dip, the supply down to vlow, and the one correct state at the
 * end), as settle's right_state. The final value is the mean of the last 0.5 us, so settling up

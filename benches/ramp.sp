@@ -2,7 +2,7 @@
 * domain) rise from 0 to VDD in tramp (1 us here; `make ramp100`: 100 us) and then stay at VDD for
 * tafter. en is the logic supply itself, through 1 kohm and the kit buffer as in harness.spice, so
 * the macro is enabled all the way up and never passes through its power-down state: start-up
-* rests on ts_bias's start-up branch, the kick and the escape alone. Every node starts at 0 V (the
+* rests on ts_bias's start-up branch, the kick and the loop itself alone. Every node starts at 0 V (the
 * operating point at t = 0 has every source at 0).
 * Figures (benches/post/startup.py --ramp): settle_us from the supply's return (the end of the
 * ramp) as settle measures it, right_state (every node at 0 V at t = 0, and the one correct state

@@ -11,22 +11,21 @@
 .param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0 o10={vdd}
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
-* The .ic also clears the start-up circuit's escape latch and empties its timer (their state in a
-* running loop and in power-down alike: en low clears the latch), and sets four nodes of each ring
+* The .ic also sets four nodes of each ring
 * alternately to its rails, as a running ring has them (all at 0 V on the first point), and the
 * amplifier's first-stage output o1 and its Miller node z to o1's mean of the point before (VDD
 * on the first point, where hold ties o1 to an unbiased PMOS diode); with o1 left free the
 * amplifier left the operating point far from its balance and PG fell 90 mV in 30 ns. Left free,
 * the operating point put RO2's nodes at about -0.3 V at ss, -10 C; at release vslow and vres
-* jumped 0.2 V, the escape fired and the point ended out of its correct state.
+* jumped 0.2 V and (while ts_start had a runaway escape) the point ended out of its correct state.
 .ic v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
-+ v(xana.xo.xstart.esc)=0 v(xana.xo.xstart.escb)={vdd} v(xana.xo.xstart.ct)=0 v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
++ v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
 + v(xana.xo.f1)=0 v(xana.xo.xcore.a2)={vf0} v(xana.xo.xcore.a3)=0 v(xana.xo.xcore.a4)={vf0}
 + v(xana.xo.f2)=0 v(xana.xo.xcore.b2)={vs0} v(xana.xo.xcore.b3)=0 v(xana.xo.xcore.b4)={vs0}
 * the same values as the op's first guess, and 10 Gohm from every node to ground (at most 0.13 nA
 * a node), as in supply, where one chained op did not converge from .ic alone
 .nodeset v(xana.pg)={pg0} v(xana.xo.vfast)={vf0} v(xana.xo.vres)={vr0} v(xana.xo.vslow)={vs0}
-+ v(xana.xo.xstart.esc)=0 v(xana.xo.xstart.escb)={vdd} v(xana.xo.xstart.ct)=0 v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
++ v(xana.xo.xamp.o1)={o10} v(xana.xo.xamp.z)={o10}
 + v(xana.xo.f1)=0 v(xana.xo.xcore.a2)={vf0} v(xana.xo.xcore.a3)=0 v(xana.xo.xcore.a4)={vf0}
 + v(xana.xo.f2)=0 v(xana.xo.xcore.b2)={vs0} v(xana.xo.xcore.b3)=0 v(xana.xo.xcore.b4)={vs0}
 .option rshunt=1e10

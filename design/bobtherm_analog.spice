@@ -11,7 +11,7 @@ XO vdd vss en_a fslow pg pg ib ib bobtherm_open
 
 * bobtherm_open: the wiring of the blocks, with the loop's two ties left to the level above.
 * Blocks: ts_bias (start-up current ibs, constant-gm currents ibo, ibv), ts_start (power-down,
-* kick, escape, hold), ts_amp (holds vres = vfast through its output pgo), ts_core (MA/MB on PG,
+* kick, hold), ts_amp (holds vres = vfast through its output pgo), ts_core (MA/MB on PG,
 * RO1, RO2, R1, decoupling), ts_vmid (supply of the isolation inverters), ts_lshift on f2 (fslow),
 * and on f1 a kit capacitor for RO1's share of the tap's load.
 .subckt bobtherm_open vdd vss en_a fslow pgo pg ibo iba
