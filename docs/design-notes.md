@@ -164,6 +164,35 @@ for the three ring currents in place of three starts, and the RO2 runs' six unre
 7. ngspice's control language reads `>` as an output redirect, so `let n = a + (b > 0.5)` failed
    with "ambiguous output redirect". Fix: the count is read digitally with eprint.
 
+54. The runaway escape held the loop out of its correct state inside the specified ranges (design
+    review K1, K2). Failing case, reproduced: wake at ss transistors with bcs passives, 85 C, 1.08
+    and 1.10 V (`signoff sim benches/crossings.toml wake --corner ss_bcs --at temp=85 --at vdd=1.08`,
+    likewise 1.10, on commit 9afd837, 2026-12-24): settle_us 999, right_state 0, vres - vfast -54.1
+    and -42.6 mV at the end, PG 0.681 and 0.761 V (mid-cycle of the escape's restarts), f_slow not
+    settled. Cause: the escape's sense compared MR1, a 1/160 copy of MA on PG, with one copy of ibs,
+    the stacked-diode start-up current; in the correct state MR1's current rises with temperature and
+    with low R1 while ibs falls with the supply, so at slow, hot, low-R1, low-supply the sense fired
+    with PG near its regulated 0.39 V, pulled PG to VDD and the rings to VSS, the kick restarted the
+    loop, and so on every 1.1 us. The same case on a copy with the escape disabled
+    (the former tests/faults/escape_disabled.patch), started overdriven (settle, start 1): settle
+    0.486 us, right_state 1, f_slow 58.637 MHz, PG 0.387 V: the runaway state is not stable in this
+    design, since R1 limits RO2's current so vres stays above vfast and the amplifier lifts PG.
+    Fix (architecture decision 2, the first way): the escape goes. ts_start keeps its power-down
+    switches, the kick and hold; its runaway sense (MR1, MN3, MRD), the latch, the timer (MP4, MP4S,
+    MN4R, CT and its inverters) and the NAND into off are removed (off = not en). Chosen over a
+    sense that tracks the loop's current because the record shows the loop leaving runaway by
+    itself at every corner tried, and a sense is one more thing that can fire in the correct state;
+    the overdriven start is now what is shown everywhere instead: settle's start 1 at every corner
+    and both temperature ends (rows settle_time and startup_state), three mismatch samples at ss,
+    -20 C, 1.08 V (rows settle_mismatch_state and settle_mismatch_time), and the closed-loop
+    crossings (`make loop-crossings`, below). After the fix, the same case: wake 0.931 us, right
+    state, f_slow 58.647 MHz, PG 0.387 V; settle from start 1 0.486 us, right state (runs on commit
+    926fd2a's tree, 2026-12-24). The voltage across MA there is 0.232 V (ma_vsd_v, with vfast
+    0.848 V): MA and MB run near the edge of saturation, but at equal drain voltages (vres = vfast),
+    so their currents stay matched, and the loop regulates. quick at tt on the new ts_start: ok 1
+    (f_slow 45.447 MHz); the planted fault kick_disconnected, refreshed to the new schematic, on a
+    copy: quick ok 0 (f2 dead, PG 1.02 V), still caught.
+
 ### Benches
 20. tcurve and supply wrote no point files in the first whole run: ngspice read `point_t$tc.txt`
     as the variable `tc.txt`, and `alter vdda_s` named a node, not the source. Fix:
@@ -470,14 +499,12 @@ settle_us 0, right_state 1, f_slow 35.809 MHz; 2547 s on one thread. Along the r
 at VDD about 0.76 V (70 us), shuts down by about 0.8 V (75 us), restarts near 0.98 V (90 us) and
 regulates by 1.03 V (95 us).
 
-### The escape-disabled copy (make escape-check, R1): run, unmet
-tests/faults/escape_disabled.patch takes the escape latch's output off the gate that makes `off`
-(a first patch that disabled only the runaway sense still let the escape fire once, because the
-operating point left the latch half-set). On the copy, settle from start 1 at tt, 85 C: settle_us
-0.344, right_state 1, loop_right 1, PG 0.622 V (272 s); 1 us exploration runs at ss -20 and 85 C,
-tt -20 C, ff -20 and 85 C also leave the overdriven state. R1 limits RO2's current, so vres stays
-above vfast and the amplifier lifts PG within a few ns: from this start, runaway is not a stable
-state of this circuit, and the record cannot show startup_state 0 (signoff/pending: escape_check).
+### The escape-disabled copy (make escape-check, R1): replaced
+The record that stood here (the escape disabled on a copy did not leave the loop in runaway from
+the overdriven start, at tt, 85 C and in 1 us exploration runs at ss and ff) is what led to the
+escape's removal (failure 54): with no escape, the overdriven start is shown by settle's start 1 at
+every corner, the mismatch rows at ss and `make loop-crossings`; make escape-check and its patch are
+gone.
 
 ### The pulling of RO1 and RO2 (make pulling, F6, G4)
 Schematic first cut, substrate not modelled, each point from near the correct state:
