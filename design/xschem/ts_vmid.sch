@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {ts_vmid: replica-amplifier bias for the isolation inverters (paper eq. 8)} -200 -300 0 0 0.3 0.3 {}
-T {vmid = avg(vres, vfast) - Vgsn + Vgsp; NMOS pair replica, joined tails, PMOS source follower level shift} -200 -275 0 0 0.3 0.3 {}
+T {vmid = vfast - Vgsn + Vgsp (vres = vfast at DC, held by the loop); NMOS pair replica on vfast, joined tails, PMOS source follower level shift} -200 -275 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=en}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=vfast}
 C {iopin.sym} -200 80 0 0 {name=p4 lab=vres}
+T {vres: kept in the port list so that the level above is unchanged; no device on it here (both replica gates on vfast, K3)} -200 -250 0 0 0.3 0.3 {}
 C {iopin.sym} -200 100 0 0 {name=p5 lab=ibv}
 C {iopin.sym} -200 120 0 0 {name=p6 lab=vmid}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNB
@@ -45,10 +46,10 @@ m=1
 w=0.3u
 l=4u}
 C {lab_pin.sym} 1020 170 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 200 0 1 {name=l17 sig_type=std_logic lab=vres}
+C {lab_pin.sym} 980 200 0 1 {name=l17 sig_type=std_logic lab=vfast}
 C {lab_pin.sym} 1020 230 0 0 {name=l18 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1020 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {replica on vres: narrow long device puts Vgsn in moderate inversion like MPF, so their tempcos cancel; long L against DIBL (drain at vdd)} 1060 180 0 0 0.2 0.2 {}
+T {replica of the amp's (+) half, gate on vfast not vres: vres carries RO2's ripple through R1 (45 mV pp at ss, -20 C) and equals vfast at DC; 0.3/4 puts Vgsn in moderate inversion like MPF, so their tempcos cancel; long L against DIBL (drain at vdd)} 1060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MN2
 model=sg13_lv_nmos
 spiceprefix=X
@@ -60,7 +61,7 @@ C {lab_pin.sym} 1420 170 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 200 0 1 {name=l21 sig_type=std_logic lab=vfast}
 C {lab_pin.sym} 1420 230 0 0 {name=l22 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1420 200 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {replica on vfast, matched to MN1; joined sources average the two inputs} 1460 180 0 0 0.2 0.2 {}
+T {replica of the amp's (-) half, matched to MN1: the pair at 0.5 uA a device as in the amp} 1460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNP
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,26 +90,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MPB
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
-m=12
+m=6
 w=1u
 l=2u}
 C {lab_pin.sym} 1020 430 0 0 {name=l32 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 980 400 0 1 {name=l33 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 370 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {follower bias 6 uA: above the average load of both ts_lshift, about 2 uA} 1060 380 0 0 0.2 0.2 {}
+T {follower bias m=6, 3 uA at ibv 1 uA (two taps had m=12, 6 uA): one tap draws 0.5 uA from vmid at tt, 1.2 uA at ff hot; MPF keeps 2.5x that or more; ts_vmid 5.0 uA at tt, 6.2 at ff 1.08 V 85 C, 7.4 at ff 1.32 V (budget 10)} 1060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MPF
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=10u
+w=4u
 l=0.5u}
 C {lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 400 0 1 {name=l37 sig_type=std_logic lab=vs}
 C {lab_pin.sym} 1420 370 0 0 {name=l38 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1420 400 0 0 {name=l39 sig_type=std_logic lab=vmid}
-T {source follower vmid = vs + Vsg, own well (no body effect), W sets Vsg = Vgsn at tt, low output resistance} 1460 380 0 0 0.2 0.2 {}
+T {source follower vmid = vs + Vsg, own well (no body effect); W 10u -> 4u as its current 5 -> 2.5 uA at tt (3 uA less the tap's 0.5): same current density, so Vsg = Vgsn at tt still (vmid - vfast +3 mV in ring_tap at tt)} 1460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPI
 model=sg13_lv_pmos
 spiceprefix=X
@@ -177,4 +178,4 @@ w=10u
 l=10u}
 C {lab_pin.sym} 600 770 0 0 {name=l60 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 600 830 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {about 150 fF: holds vmid ripple to a few mV against the inverters charge} 660 780 0 0 0.2 0.2 {}
+T {about 150 fF against the tap's supply charge: vmid ripple about 28 mV pp with the tap switching (vfast itself 16 mV), small against the tap's swing} 660 780 0 0 0.2 0.2 {}
