@@ -6,7 +6,7 @@
 * The supplies are the converting state's at tt (vfast ~ 0.68 V, vslow ~ 0.45 V:
 * design/ts_core.spice). RO1 runs on vfast (node f1), RO2's eight rings on vslow (node f2).
 * As in the macro (design/bobtherm_analog.spice), f2 drives a ts_lshift on the Vmid that ts_vmid
-* makes from vfast and vres, and f1 its 2 x 2 um cap_cmim load; fslow loads one kit buffer input
+* makes from vfast (both replica gates; vres is a port with no device on it), and f1 its 2 x 2 um cap_cmim load; fslow loads one kit buffer input
 * (sg13g2_buf_1). ibv is a bench current (ibv0: 1 uA, the ibv that ts_bias gives at tt, 27 C,
 * bias_start). en is high. ts_vmid, the tap and the buffer each have their own bench supply.
 * With rfeed = 1 Gohm and ifeed > 0 (the crossings), the rings are fed currents instead, as MA and

@@ -8,7 +8,7 @@ Cases (supply, temperature, MOS corner, passives), after tt_reference (tt, 1.2 V
   ff_bcs         ff MOS with res and cap bcs, 1.2 V, 27 C
   ss_bcs, ff_wcs the same, passives the other way round
 Benches, in order (each run of a case feeds the next): bias_start (ts_bias); ring_tap (ts_core's
-rings with ts_vmid and both ts_lshift taps, with the ibv that bias_start gave; the rings are fed
+rings with ts_vmid and the ts_lshift tap on f2 (f1 carries its capacitor load), with the ibv that bias_start gave; the rings are fed
 currents as MA and MB feed them, see ring_current, and find their own supplies); amp_offset
 (ts_amp, with the ib that bias_start gave, its ring supplies held at the vfast and vslow that the
 rings found); pair_ratio (ts_core's pair at that vfast, PG at the value that ts_amp held). The
