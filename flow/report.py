@@ -1,14 +1,15 @@
 """Figures of the controller's flow (flow/run.sh) from its reports.
 
-    python3 flow/report.py --slow STA_SLOW --fast STA_FAST --route-log 5_2_ROUTE_LOG
+    python3 flow/report.py --slow STA_SLOW --fast STA_FAST --typ STA_TYP --route-log 5_2_ROUTE_LOG
 
-STA_SLOW and STA_FAST are flow/sta.tcl's reports, one library corner each; the route log is the
+STA_SLOW, STA_FAST and STA_TYP are flow/sta.tcl's reports, one library corner each; the route log is the
 stock flow's detailed-routing log. Prints, and nothing else:
 
     slack_slow_ns = X    worst of setup and hold slack (recovery and removal too), slow library
     slack_fast_ns = X    the same, fast library
     drc_count = N        routing violations after the last detailed-routing pass
     leakage_nw = X       the standard cells' leakage, slow library (125 C)
+    leakage_typ_nw = X   the same, typical library (1.2 V, 25 C)
 
 A report that is missing, cut short or not understood prints no figure and exits 1.
 """
@@ -109,13 +110,14 @@ def drc_count(text):
     return int(counts[-1])
 
 
-def figures(slow_text, fast_text, route_text):
-    """The four figures, in print order."""
+def figures(slow_text, fast_text, route_text, typ_text):
+    """The five figures, in print order."""
     return {
         "slack_slow_ns": worst_slack(slow_text),
         "slack_fast_ns": worst_slack(fast_text),
         "drc_count": drc_count(route_text),
         "leakage_nw": leakage_nw(slow_text),
+        "leakage_typ_nw": leakage_nw(typ_text),
     }
 
 
@@ -131,10 +133,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--slow", required=True, help="flow/sta.tcl's report, slow library")
     ap.add_argument("--fast", required=True, help="flow/sta.tcl's report, fast library")
+    ap.add_argument("--typ", required=True, help="flow/sta.tcl's report, typical library (its leakage)")
     ap.add_argument("--route-log", required=True, help="the flow's detailed-routing log")
     args = ap.parse_args(argv)
     try:
-        out = figures(_read(args.slow), _read(args.fast), _read(args.route_log))
+        out = figures(_read(args.slow), _read(args.fast), _read(args.route_log), _read(args.typ))
     except ReportError as e:
         print(f"flow report: {e}", file=sys.stderr)
         return 1
@@ -142,6 +145,7 @@ def main(argv=None):
     print(f"slack_fast_ns = {out['slack_fast_ns']:.4f}")
     print(f"drc_count = {out['drc_count']:d}")
     print(f"leakage_nw = {out['leakage_nw']:.2f}")
+    print(f"leakage_typ_nw = {out['leakage_typ_nw']:.2f}")
     return 0
 
 

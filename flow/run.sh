@@ -2,7 +2,8 @@
 # bobtherm_ctrl through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2,
 # sg13g2_stdcell), then each library corner timed alone. The bench `flow` (signoff/bobtherm.toml).
 #
-#   flow/run.sh        prints exactly: slack_slow_ns, slack_fast_ns, drc_count, leakage_nw
+#   flow/run.sh        prints exactly: slack_slow_ns, slack_fast_ns, drc_count, leakage_nw,
+#                      leakage_typ_nw
 #
 # Steps: `make finish` of $FLOW_HOME/Makefile with flow/config.mk (rtl/bobtherm_ctrl.sv as it
 # stands, NREF = 1000, NSETTLE = 250; CORNERS = slow fast; flow/constraint.sdc), every output
@@ -12,9 +13,11 @@
 # both libraries; no max-RC or min-RC extraction), the committed SDC with its 5 % derate early and
 # late; worst setup and hold slack (recovery and removal included), the constraint check,
 # Liberty's slew, capacitance and fanout violators, and the power, whose leakage the slow library
-# (1.08 V, 125 C) gives. Then flow/report.py reads the two reports and the detailed router's log;
+# (1.08 V, 125 C) gives; then the typical library alone for its leakage (1.2 V, 25 C: the macro's
+# standby current at the typical corner is the analog's power-down current plus this). Then flow/report.py reads the two reports and the detailed router's log;
 # a warning, a constraint complaint or an electrical violator in a report refuses the figures.
 #   slow: sg13g2_stdcell_slow_1p08V_125C    fast: sg13g2_stdcell_fast_1p32V_m40C
+#   typ:  sg13g2_stdcell_typ_1p20V_25C (leakage only; its slack is not a figure)
 #
 # Not run: the flow's `make lvs` fails as installed, so this script never calls it (signoff judges
 # what it judges); nor the flow's KLayout DRC (`make drc`). The figure drc_count is the detailed
@@ -52,10 +55,11 @@ for f in 6_final.odb 6_final.spef 6_final.gds; do
   [ -s "$RESULTS/$f" ] || fail "the flow left no $f"
 done
 
-for corner in slow fast; do
+for corner in slow fast typ; do
   case $corner in
     slow) lib=$LIB/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) lib=$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    typ) lib=$LIB/sg13g2_stdcell_typ_1p20V_25C.lib ;;
   esac
   echo "flow: timing at the $corner library alone" >&2
   STA_LIB=$lib STA_ODB=$RESULTS/6_final.odb STA_SPEF=$RESULTS/6_final.spef \
@@ -65,5 +69,5 @@ for corner in slow fast; do
 done
 
 echo "flow: done in $(( $(date +%s) - start )) s" >&2
-python3 "$ROOT/flow/report.py" --slow "$WORK/sta_slow.rpt" --fast "$WORK/sta_fast.rpt" \
+python3 "$ROOT/flow/report.py" --slow "$WORK/sta_slow.rpt" --fast "$WORK/sta_fast.rpt" --typ "$WORK/sta_typ.rpt" \
   --route-log "$WORK/logs/$DESIGN/5_2_route.log" || fail "reports not understood"

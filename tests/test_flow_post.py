@@ -51,11 +51,14 @@ Total wire length = 5366 um.
 
 
 def test_known_reports_give_known_figures():
-    out = report.figures(sta_report(), sta_report(setup="0.6548", hold="0.1083"), ROUTE_LOG)
+    out = report.figures(sta_report(), sta_report(setup="0.6548", hold="0.1083"), ROUTE_LOG,
+                         sta_report(leak="1.5e-08"))
     assert out["slack_slow_ns"] == pytest.approx(0.1083)
     assert out["slack_fast_ns"] == pytest.approx(0.1083)
     assert out["drc_count"] == 0
     assert out["leakage_nw"] == pytest.approx(236.87)
+    # the typical library's leakage from its own report, not the slow one's
+    assert out["leakage_typ_nw"] == pytest.approx(15.0)
 
 
 @pytest.mark.parametrize("setup,hold,worst", [
@@ -138,19 +141,26 @@ def test_missing_report_file_prints_nothing_and_fails(tmp_path, capsys):
     slow.write_text(sta_report())
     route = tmp_path / "route.log"
     route.write_text(ROUTE_LOG)
-    rc = report.main(["--slow", str(slow), "--fast", str(tmp_path / "none.rpt"),
+    rc = report.main(["--slow", str(slow), "--fast", str(tmp_path / "none.rpt"), "--typ", str(slow),
+                      "--route-log", str(route)])
+    assert rc == 1
+    assert capsys.readouterr().out == ""
+    rc = report.main(["--slow", str(slow), "--fast", str(slow), "--typ", str(tmp_path / "none.rpt"),
                       "--route-log", str(route)])
     assert rc == 1
     assert capsys.readouterr().out == ""
 
 
-def test_main_prints_exactly_the_four_figures(tmp_path, capsys):
+def test_main_prints_exactly_the_five_figures(tmp_path, capsys):
     slow = tmp_path / "slow.rpt"
     slow.write_text(sta_report())
     fast = tmp_path / "fast.rpt"
     fast.write_text(sta_report(setup="0.6548", hold="0.1083"))
     route = tmp_path / "route.log"
     route.write_text(ROUTE_LOG)
-    assert report.main(["--slow", str(slow), "--fast", str(fast), "--route-log", str(route)]) == 0
+    typ = tmp_path / "typ.rpt"
+    typ.write_text(sta_report(leak="1.5e-08"))
+    assert report.main(["--slow", str(slow), "--fast", str(fast), "--typ", str(typ), "--route-log", str(route)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "slack_slow_ns = 0.1083", "slack_fast_ns = 0.1083", "drc_count = 0", "leakage_nw = 236.87"]
+        "slack_slow_ns = 0.1083", "slack_fast_ns = 0.1083", "drc_count = 0", "leakage_nw = 236.87",
+        "leakage_typ_nw = 15.00"]
