@@ -4,9 +4,14 @@
 *   0 zero        PG, vfast, vres, vslow at VSS
 *   1 overdriven  PG at VSS, vfast, vres, vslow at VDD (the runaway side)
 *   2 half        PG, vfast, vres, vslow at VDD/2
-* The run is 5.5 us: the final value is the mean of the last 0.5 us, so settling up to 5 us shows.
+* The run is 3 us: the final value is the mean of the last 0.5 us, so settling up to 2.5 us shows
+* (a later one prints 999, a failure, never a pass). The longest settle seen is 1.73 us (ss, -20 C,
+* half-charged start). At ss, -20 C, runs to 10 us gave the same settle_us within 0.03 us at 3 us
+* as at 10 us, against up to 0.19 us at the former 4 us: f_slow's 0.5 us mean wanders by about
+* +-0.02 % over microseconds there (RO1 beating RO2), whatever the length (docs/design-notes.md,
+* CI cost).
 * Figures (benches/post/settle.py): settle_us, right_state, and PG, vfast, vres, vslow at t = 0 (the start).
-* Run time at tt: about 7 min a run (412 to 462 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* Run time: see docs/design-notes.md (CI cost); about 150 s a run at 3 us, one thread (signoff sim, 2026-12-24).
 .include harness.spice
 .param start=0
 Ven en_s 0 {vdd}
@@ -21,7 +26,7 @@ Ven en_s 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
-tran 0.1n 4u
+tran 0.1n 3u
 wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 .endc
 .end
