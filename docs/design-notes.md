@@ -331,12 +331,33 @@ for the three ring currents in place of three starts, and the RO2 runs' six unre
     eighth; RO1 carries an equal tap by design, so the load is part of the core's ratio. Open:
     a bias device with less gate area on the coupled node.
 
+Resized for one tap (design review K3, K7; commit 0d50b97): both replica gates on vfast (vres,
+equal at DC, carries RO2's ripple through R1; 45 mV of ripple on vres alone reached Vmid as 17 to
+18 mV at tt/ss/ff in ts_vmid_tb, now 0); the follower's bias 6 -> 3 uA and its PMOS 10u -> 4u
+(the same current density, so Vsg is unchanged). `make crossings`: ts_vmid 10.51 -> 6.23 uA at
+fast_hot_low and 10.33 -> 6.09 uA at ff_bcs (budget 10), every tap figure still passing (duty 51.1
+to 53.7 %, at most 0.052 % of f2's edges lost). vres stays a port with no device on it; netgen
+matched such a netlist against a layout that carries a vres pin, and refuses one without it.
+55. ts_vmid_tb at ff made the new sizes look 13 mV worse than ring_tap showed. Cause: the bench
+    fed ibv = 1 uA at every corner, not the 1.35 uA that ts_bias gives at ff. Fix: the bench feeds
+    each corner's ibias (1, 0.75, 1.35 uA).
+56. CM's comment said it held Vmid's ripple to a few mV; the runs show about 28 mV peak to peak
+    (vfast's own 16 mV and the tap's switching). Fix: the comment; CM not resized.
+
 ### Controller (first cut, tests/ctrl/tb_ctrl_count.sv, now tests/ctrl/tb_ctrl.sv)
 18. Power-up with en low and no clock left every flop unknown in simulation (an asynchronous
     clear fires on an edge). Fix: en_a and done are also gated by en itself; the first clock edge
     with en low clears every flop. en must be low for one clk_ref edge after power-up.
 19. adc_bridge with two thresholds made Icarus see 0 -> x -> 1 as two edges (the conversion ran
     at twice the rate). Fix: one threshold at VDD/2 in every bridge.
+
+57. The conversion's post took its counting window from the first rise of en_a plus NSETTLE
+    reference edges, so after en toggled a window misplaced by the controller would have gone
+    unseen (design review K7). Fix: benches/conv_ctrl.sv brings the controller's own gate out as a
+    bench output of the d_cosim model; benches/post/conv.py counts f2's edges over its last complete
+    pulse before done and prints window_cycles; tests/test_conv_post.py has a case with en toggled
+    whose two windows hold different counts. conv at tt on the new bench: count 91 = edges 91,
+    window_cycles 100, count_err 0 (`signoff sim`, 2026-12-24).
 
 ### The controller's flow (flow/run.sh, bench flow)
 - flow 1. The first bound on en (set_max_delay 5 ns from the port) also covered en -> en_a and
