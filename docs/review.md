@@ -36,3 +36,18 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | G3 the model fault | tests/faults/ro2_seven_rings.patch (layout script and netlist together, DRC and LVS clean on a copy), failing the short row model_agree27 at tt | CI: caught (0.736 C against 0.3; 0.248 C on the design) |
 | G4 the pulling checks | `make pulling` finds its own point at each corner and checks modulation and straightness there and 1 C either side | as F6 |
 | G5 the core's analog row | signoff/core.toml (kind analog) lists ts_core alone; its bench benches/core.sp includes the other blocks' netlists as its own subcircuits; the corners are copied from the locked file with a comment | `signoff run signoff/core.toml` |
+
+## Review of the drawn core, the model and the logic (K1 to K8) and of the plan's steps 4 and 5 (L1, L2)
+
+| finding | what answers it | state |
+|---|---|---|
+| K1 the runaway sense fires in the correct state at ss, bcs, 85 C, 1.08 V | reproduced (wake 999 at 1.08 and 1.10 V; the escape-disabled copy settled from start 1 in 0.486 us); the escape removed from ts_start (architecture decision 2, the first way): power-down switches, kick and hold kept; docs/design-notes.md failure 54 | the same case after the fix: wake 0.931 us and settle from start 1 0.486 us, correct state; `make loop-crossings` (docs/design-notes.md, closed-loop crossings) |
+| K2 the same sense had little margin at ss, -20 C | no sense left to fire; the overdriven start at every corner and both temperature ends (settle start 1, rows settle_time and startup_state) and under mismatch at ss, -20 C, 1.08 V (rows settle_mismatch_state, settle_mismatch_time, 3 samples) | see the CI run in the README |
+| K3 ripple on the ring supplies and vres | vres decoupled and C_slow sized against RO2's edge charge (design/ts_core.spice and layout/ts_core.tcl together); ts_vmid's replica gates both on vfast; settle prints the ripple (vslow_pp_mv, vres_pp_mv, vfast_pp_mv, pg_pp_mv) over whole periods | before/after in docs/design-notes.md |
+| K4 RO1 not kept apart from RO2 in the drawn core | the core's redraw (plan step 5) | open: signoff/pending (pulling) |
+| K5 f_slow crosses the 50 MHz reference | the shared-supply bench of the assembled macro (plan step 6) | open: not built yet |
+| K6 the model's residual read over a window that is not whole periods | model/periods.py: every mean over whole periods; the rectification of unequal input ripple tested first; the model's fourth attempt | docs/design-notes.md (the model) |
+| K7 smaller findings | conv's window from the controller's own gate (benches/conv_ctrl.sv, a test with en toggled); ts_vmid's follower sized for one tap (6.23 uA at fast, hot, low supply); the standby at the typical corner as the analog's power-down current plus the logic's leakage (rows powerdown_current_typ, logic_leakage_typ); the datasheet's claims stated with their runs | the kick current still follows ibs over its spread (not bounded); the extraction stays at nominal metal capacitance: both open, named in the closing note |
+| K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | the README's CI figures |
+| L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows | the README's CI figures; signoff/pending ci_budget if over |
+| L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | docs/design-notes.md (closed-loop crossings) |
