@@ -38,11 +38,29 @@ XR1b r1a r1b vss rppd w=0.5u l=5u m=1 b=0
 XR1c r1b r1c vss rppd w=0.5u l=5u m=1 b=0
 XR1d r1c r1d vss rppd w=0.5u l=5u m=1 b=0
 XR1e r1d vslow vss rppd w=0.5u l=5u m=1 b=0
-* Decoupling on cap_cmim (about 1.5 fF/um^2): C_fast ~200 fF, C_slow ~100 fF to VSS, C_pg ~200 fF
-* to VDD; they hold the ring supplies against each ring edge's charge and set PG's pole. C_fast and
-* C_slow have twice the first cut's area: the 4x wider rings draw 4x the supply current.
+* Decoupling on cap_cmim (about 1.5 fF/um^2), top plate first; layout/ts_core.tcl draws the same
+* plates inside the first cut's outline (design review K3).
+* C_fast ~200 fF: holds vfast against RO1's edges (one ring, about 10 fC an edge); vfast ripple
+* 14 mV p-p at ss, -20 C, the reference that vres is held to.
 XCF vfast vss cap_cmim w=11.6u l=11.6u m=1
-XCS vslow vss cap_cmim w=8.2u l=8.2u m=1
+* C_slow ~0.4 pF (four times the first cut's 0.1 pF), sized against RO2's edge charge (about 80 fC
+* an edge, eight rings): vslow also has about 0.4 pF of its own (n-wells, the high nodes through
+* their on PMOS), read from settle at ss, -20 C: 54 mV p-p with 0.1 pF, 27 mV with 0.6 pF, 19 mV
+* with 1.0 pF. Target: one edge moves vslow by no more than ~33 mV p-p (0.6 of the first cut's).
+* Not larger: the loop's start slows with it. At ss, -20 C the core bench (whose .ic leaves RO2 at
+* its metastable point) settled at 1.2 us with 0.1 pF, 1.35 with 0.4, 1.7 with 0.62 and 1.8 with
+* 1.16 pF, and it reads f_slow from 1.5 us; with 1.16 pF settle from the overdriven start went
+* through the escape (2.2 us against 0.6).
+XCS vslow vss cap_cmim w=12.4u l=21.5u m=1
+* C_vres ~130 fF: with R1 (13.4 kohm) and vres's own ~45 fF a pole near 65 MHz against RO2's
+* supply ripple at 5 f_slow (160 MHz at ss, -20 C), so that vres's ripple comes down to vfast's
+* (about 14 mV p-p) and the amplifier's weak-inversion pair sees equal ripple to rectify (K3).
+* Not larger: the loop takes vres - vfast, a small difference of two large impedances, so a lag
+* on vres alone comes out about three times larger in the loop's phase: at ff 0.2 pF cost 10 deg
+* of phase margin (47 deg), 0.1 pF about 5 (53 deg). The first cut had none: vres 45 mV p-p.
+XCV vres vss cap_cmim w=9.2u l=9.2u m=1
+* C_pg ~200 fF to VDD, as before: with the amplifier's output it sets PG's pole, and it holds PG
+* against VDD's steps.
 XCPG vdd pg cap_cmim w=11.5u l=11.5u m=1
 * Estimated wire loads for the schematic-level benches (the drawn core's extraction replaces them;
 * the LVS schematic build/core/ts_core.spice is this file without them, see the Makefile): the

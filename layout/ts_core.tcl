@@ -11,9 +11,9 @@
 #     for its supply. RO2's segments join across the gaps and, at both sides of the array, onto
 #     Metal5 verticals (n1..n5, vslow), so the ties are symmetric about the centre. RO1's
 #     segments end short of its neighbours; its supply (vfast) and n1 (f1) leave on Metal5.
-#   - above the array: C_slow (left), C_fast (centre, over RO1's exit), MA/MB (16/2 each, two
-#     8 um fingers, A B B A with dummies; right) with C_pg over them; R1 (five 0.5 x 5 um rppd)
-#     to the right of the array.
+#   - above the array: C_slow (left), C_fast (centre, over RO1's exit),
+#     MA/MB (16/2 each, two 8 um fingers, A B B A with dummies; right) with C_pg over them;
+#     R1 (five 0.5 x 5 um rppd) to the right of the array, C_vres above it (design review K3).
 # Sizes: the rings, MA/MB and 1/R1 are 4x the schematic design's, so that the rings' drive, and
 # not the ties' wiring (about 45 fF on each of RO2's nodes), sets f_slow: with 0.3/0.6 um rings
 # the drawn core ran at 25.5 MHz at tt against 50 MHz in the schematic.
@@ -307,11 +307,19 @@ rect metal4 [expr {$xr(6) - 0.2}] [expr {$yr - $h - 0.44}] [expr {$xseg(4) + 0.2
 vias $xr(6) [expr {$yr - $h - 0.24}] 4 5
 
 # ==== decoupling: cap_cmim (top plate first in design/ts_core.spice) =======================
-# C_fast 11.6 x 11.6 um (vfast over vss) centred over RO1's exit; C_slow 8.2 x 8.2 um (vslow
-# over vss) at the left; both twice the first cut's area for the rings' 4x supply current, their
-# lower edges where they were (y U + 28.1). C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB.
+# Sizes and their reasons are in design/ts_core.spice (design review K3). All of it sits inside
+# the outline that the first cut already had (-5.9 .. 55.0 x 0 .. 68.45 um): the area does not grow.
+#   C_fast 11.6 x 11.6 um (vfast over vss), centred over RO1's exit, as before.
+#   C_slow 12.4 x 21.5 um (vslow over vss) at the left, the first cut's 8.2 x 8.2 um plate grown
+#     upwards, fed as before from the left vslow vertical.
+#   C_vres 9.2 x 9.2 um (vres over vss) right of the array above R1: fed from the vres strap,
+#     its bottom plate to the row-2 vss rail (extended to it).
+#   C_pg 11.5 x 11.5 um (vdd over pg) over MA/MB, as before.
+# Metal5 plates stand at least 0.6 um from other Metal5 (M5.f: a line wider than 5 um along more
+# than 10 um keeps 0.6 um).
 device cap_cmim xcf 18.3 [expr {$U + 33.9}] w 11.6 l 11.6
-device cap_cmim xcs 4.0 [expr {$U + 32.2}] w 8.2 l 8.2
+device cap_cmim xcs 0.9 52.95 w 12.4 l 21.5
+device cap_cmim xcv 48.0 30.5 w 9.2 l 9.2
 device cap_cmim xcpg 37.0 [expr {$U + 48.0}] w 11.5 l 11.5
 load ts_core
 # C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
@@ -319,12 +327,20 @@ topvia 18.3 [expr {$U + 26.0}]
 rect metal6 17.4 [expr {$U + 25.1}] 19.2 [expr {$U + 30.0}]
 rect metal5 13.6 [expr {$U + 24.45}] 14.8 [expr {$U + 27.6}]
 vias 14.2 [expr {$U + 24.85}] 1 5
-# C_slow: top plate from the left vslow vertical (one TopMetal1 block up into the plate: no
+# C_slow (xcs): top plate from the left vslow vertical (one TopMetal1 block up into the plate: no
 # notch under TM1.b's 1.64 um), bottom plate down to the vss rail
 topvia $xl(6) [expr {$U + 26.0}]
 rect metal6 [expr {$xl(6) - 0.9}] [expr {$U + 25.1}] 4.0 [expr {$U + 30.0}]
 rect metal5 6.3 [expr {$U + 24.45}] 7.5 [expr {$U + 27.6}]
 vias 6.9 [expr {$U + 24.85}] 1 5
+# C_vres (xcv): top plate from the vres strap (Metal2, x 53) through TopVia1 above the plate and
+# one TopMetal1 block into the plate's corner; bottom plate to the row-2 vss rail, extended past
+# the right Metal5 verticals
+vias 53.0 37.6 2 5
+topvia 53.0 37.6
+rect metal6 50.5 33.0 53.9 38.5
+rect metal1 [expr {$xmax + 0.8}] [expr {2 * $py}] 44.0 [expr {2 * $py + 0.5}]
+vias 43.6 [expr {2 * $py + 0.25}] 1 5
 # C_pg: bottom plate (pg) down to the gate strap; top plate (vdd) to the vdd strap
 set ypg [expr {$ym + $hf + 0.37}]
 rect metal5 36.0 [expr {$ypg - 0.4}] 38.0 [expr {$U + 41.8}]
