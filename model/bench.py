@@ -8,7 +8,23 @@ them, the transistor reference, and the model's figures.
 
 Environment (from signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_CORNER. A mismatch sample (the header loads the kit's *_mismatch libraries) runs the block
-runs only, from 25 to 85 C, and says that it skipped the transistor reference.
+runs only, at 25, 45 and 85 C, and says that it skipped the transistor reference.
+
+What is run (one ngspice run at a time, one thread; the benches' step 0.1 ns, gear, reltol 1e-3):
+  at each temperature (27, 25, 45, 85, 0, -20 C; a sample 25, 45, 85)
+    ro1    one transient: RO1 of the extracted ts_core less RO2's (idle) devices, its feed
+           stepped through three currents 4 % apart; 4 periods unread after the start, 3
+           after each step, 16 read at each level
+    ro2    one transient: the model's RO2 (eight rings of RO1's devices, the extraction's loads
+           and couplings, C_slow, f2's tap), its feed stepped likewise; 4 periods unread after
+           the start, 1 after each step, 8 read at each level; the eight identical rings as one
+           ring of m=8 devices where there is no mismatch, eight instances in a sample
+    pair, r1, amp   DC runs of the extracted core and ts_amp about the centre's voltages
+  run again about the solution when it lies off the centre
+  the transistor reference (not in a sample): tcurve's deck at -20 C (woken, 2.8 us), 27 and
+    85 C (chained, 1.4 us each), read over each point's last 0.8 us
+Every mean (a ring supply, vres, vslow, vfast, PG) is read over whole periods of the ring whose
+ripple it carries, its ends interpolated (model/periods.py).
 
 Figures (each printed as "name = value"):
   agree_c          worst |f_model - f_transistors| / slope at -20, 27 and 85 C (model_agreement)
@@ -41,13 +57,19 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 import blocks  # noqa: E402
 import bobtherm_model as bm  # noqa: E402
 import noise  # noqa: E402
+import periods  # noqa: E402
 import points  # noqa: E402
 import transfer  # noqa: E402
 import waves  # noqa: E402
 
 REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
 NOMINAL_TEMPS = [27, 25, 45, 85, 0, -20]   # run order: each centred on the ones before
-SAMPLE_TEMPS = [25, 45, 35, 85]    # mismatch samples: the trim points and 30..45 C
+SAMPLE_TEMPS = [25, 45, 85]        # mismatch samples: the trim points and 45 C. err_30_45_c is the
+                                   # trimmed error of largest size over 30..45 C; trimmed at 25 and
+                                   # 85 C the error is a bow, largest near 55 C (K2's parabola's
+                                   # residue), so over 30..45 C it is largest at 45 C, where a run
+                                   # gives it exactly; a fourth run at 35 C moved it by 0.00000 C
+                                   # (tt, the nominal curve, design notes)
 # The loop at 27 C at each corner (I, vfast, vslow), as this bench printed it (tt: model 27 C on
 # the drawn core): only the first centre of the ring runs, which are run again about the
 # solution when it lies off; a corner not listed starts with a coarse pilot solve.
@@ -56,22 +78,44 @@ FIRST_CENTRE = {"tt": (18.33e-6, 0.702, 0.456), "ss": (16.04e-6, 0.7315, 0.496),
 VMID_FAST = 0.004                  # RO2's run holds ts_vmid's inputs at the centre's vfast: within 4 mV
                                    # of the solution (vmid follows vfast; 4 mV is 0.016 % of f_slow)
 CURRENT_STEP = 0.04                # ring runs at three currents: the centre's x (1 - 4 %, 1, 1 + 4 %)
-RING_SKIP = 6                      # a ring run's first periods, left unread: from the .ic start the
-                                   # period settles from -7e-4 to about -1e-4 in six periods and
-                                   # -1e-5 in eight
-                                   # (RO2 at -20 C, tt), as f2's tap and the waveform settle
+RING_SKIP = {"ro1": 4, "ro2": 6}   # a ring run's first periods, left unread: from the .ic start RO2's
+                                   # 8-period mean reads -9 ppm after 4 (tt, -20 C); at ss, -20 C,
+                                   # its tap started as the run before ended, -39 ppm after 4, -18
+                                   # after 8; RO1's 16-period mean +1 ppm after 4 (against the last
+                                   # 16 periods of a long run: model/ring_settle.py)
+COLD_SKIP = 24                     # RO2's first run of a bench, whose tap starts at its operating point:
+                                   # at ss, -20 C its 8-period mean read +162 ppm after 4 periods, +15
+                                   # after 24 (model/ring_settle.py); every later run starts the tap's
+                                   # slow nodes as the run before ended (Corner.tap_start)
+STEP_SKIP = {"ro1": 3, "ro2": 1}   # periods left unread after each 4 % step of the feed: RO2 -0.4 and
+                                   # +9 ppm after 1; RO1, whose C_fast settles over a few of its short
+                                   # periods, -455 ppm after 0, -7 after 2, +17 and +1 after 3, where
+                                   # its read carries +-20 ppm of step jitter anyway
 RING_PERIODS = {"ro1": 16, "ro2": 8}   # periods read after them, in two equal windows
 RING_AGREE = 5e-4                  # ... whose frequencies agree within 0.05 %: at the 0.1 ns step a
                                    # single period carries up to +-8e-4 of numerical jitter that
                                    # repeats every few periods (RO1 at -20 C, tt), so a window of a
                                    # few periods reads a few 1e-4 either way; RO1's runs are short
                                    # and read 16 periods, RO2's 8
+RIPPLE_OFFSET = True               # the amplifier's offset taken with the rings' ripple (ripple_shift)
+RIPPLE_IN_SAMPLES = True
+AMP_SETTLE_S = 0.45e-6             # the ripple run's start, left unread (rounded up to whole records
+                                   # of RO2's ripple) while the amplifier's loop takes up the ripple,
+                                   # about 55 ns a tenth: reads of whole records at ff, 85 C -2.141,
+                                   # -1.007, -0.887, -0.875 mV (0.12 us each), at ss, -20 C -1.46,
+                                   # then -0.3254 to -0.3266 mV (0.25 us each)
+AMP_AGREE = 5e-6                   # its reads agree within 5 uV (0.003 % of current)
+AMP_READS = 2
+RIPPLE_HARMONICS = 10
 PILOT_PERIODS = 4                  # the pilot's coarse runs (after two periods)
 PILOT_SKIP = 2
 PILOT_AGREE = 2e-3
 REF_AGREE = 2e-4                   # the reference's two read windows agree within 0.02 % (G2)
 REF_READ_S = 0.8e-6                # the reference's read window (two halves of 0.4 us)
-REF_CHAIN_S = "2.0u"               # each chained reference point's length
+REF_CHAIN_S = "1.4u"               # each chained reference point's length (tcurve's): the 0.8 us read
+                                   # from 0.6 us on gave f_slow within 36 ppm of the read from 1.2 us
+                                   # on in 2.0 us points (tt and ss, 27 and 85 C), the read's own
+                                   # window-to-window scatter (+-35 ppm) (design notes, CI cost)
 NREF = 1000
 RUNS = [0]                         # ring runs so far: each run's files get their own number
 PHASE_SEED = 20261223
@@ -79,10 +123,10 @@ PHASE_SEED = 20261223
 
 # ---- ring block runs ----------------------------------------------------------------------------
 
-# First guesses for a ring fed a current, before any run at that temperature (tt, 27 C: RO1
-# 198 MHz at 0.70 V on 18 uA; RO2, eight rings, 45 MHz at 0.46 V on 18 uA): frequency per ampere
-# taken low by 0.6 (the run is then long enough), supply for the .ic.
-FIRST_GUESS = {"ro1": (0.6 * 198e6 / 18e-6, 0.45, 0.25), "ro2": (0.6 * 45e6 / 18e-6, 0.33, 0.125)}
+# First guesses for a ring fed a current, before any run (tt, 27 C: RO1 198 MHz at 0.70 V on
+# 18 uA; RO2, eight rings, 45 MHz at 0.46 V on 18 uA; at ss both about 5 % lower a uA): frequency
+# per ampere taken low by 0.85 (the run is then long enough), supply for the .ic.
+FIRST_GUESS = {"ro1": (0.85 * 198e6 / 18e-6, 0.45, 0.25), "ro2": (0.85 * 45e6 / 18e-6, 0.33, 0.125)}
 
 
 def first_guess(kind, amps):
@@ -90,58 +134,71 @@ def first_guess(kind, amps):
     return hz_per_a * amps, v_base + v_span * math.sqrt(amps / 18e-6)
 
 
-def ring_runs(folder, kind, deck_of, temp, currents, estimate, pilot=False):
-    """Run the ring block `kind` ('ro1' or 'ro2') at temp for each feed current. Each point runs
-    long enough for RING_SKIP + RING_PERIODS periods at the estimated frequency (the pilot's
-    fewer), and is run again, longer, if it has fewer; the pilot leaves out a current too low to
-    run. estimate(amps) gives (low Hz, volts). Returns (amps, hz, volts) of the points that ran."""
-    periods = PILOT_PERIODS if pilot else RING_PERIODS[kind]
-    skip = PILOT_SKIP if pilot else RING_SKIP
-    todo = list(currents)
+def ring_runs(folder, kind, deck_of, temp, currents, estimate, pilot=False, start_skip=None):
+    """Run the ring block `kind` ('ro1' or 'ro2') at temp, fed each of currents in turn by one
+    transient whose feed steps from one current to the next (design notes, CI cost): the first
+    level runs RING_SKIP + RING_PERIODS periods at the estimated frequency, each later one
+    STEP_SKIP + RING_PERIODS (the pilot's fewer); the run is made again, longer, if a level has
+    fewer. The pilot runs its wide grid from the highest current down and leaves out a current
+    too low to run. estimate(amps) gives (low Hz, volts). Returns (amps, hz, volts) of the
+    levels that ran."""
+    periods_n = PILOT_PERIODS if pilot else RING_PERIODS[kind]
+    skips = (PILOT_SKIP, PILOT_SKIP) if pilot else (RING_SKIP[kind] if start_skip is None else start_skip, STEP_SKIP[kind])
+    todo = sorted(currents, reverse=pilot)
     results = {}
     RUNS[0] += 1
     stretch = 1.0
     for attempt in range(1 if pilot else 3):
         if not todo:
             break
-        points = [(temp, a, stretch * (skip + periods + 1.5) / estimate(a)[0] + 5e-9, estimate(a)[1]) for a in todo]
+        levels, t = [], 0.0
+        for k, a in enumerate(todo):
+            levels.append((t, a))
+            t += stretch * (skips[k > 0] + periods_n + 1.5) / estimate(a)[0] + (5e-9 if k == 0 else blocks.RAMP)
         tag = f"{kind}_r{RUNS[0]}_t{temp:g}_a{attempt}".replace("-", "m").replace(".", "p")
-        blocks.run_deck(folder, tag, deck_of(points).replace(f"wrdata {kind}_", f"wrdata {tag}_"))
+        blocks.run_deck(folder, tag, deck_of((temp, levels, t, estimate(todo[0])[1]), tag))
+        bounds = [lv[0] for lv in levels] + [t]
         again = []
-        for i, v in enumerate(todo):
+        for k, a in enumerate(todo):
             try:
-                results[v] = ring_figures(os.path.join(folder, f"{tag}_{i}.txt"), periods,
-                                          PILOT_AGREE if pilot else RING_AGREE, skip)
+                path = os.path.join(folder, f"{tag}.txt")
+                f, v, t0, t1 = ring_figures(path, periods_n, PILOT_AGREE if pilot else RING_AGREE, skips[k > 0],
+                                            bounds[k] + (blocks.RAMP if k else 0.0), bounds[k + 1], window=True)
+                results[a] = (f, v, (path, t0, t1))
             except waves.MeasureError as error:
                 if "rising edges" not in str(error):
                     raise
-                again.append(v)
-        todo, stretch = again, stretch * 3
+                again.append(a)
+        todo, stretch = again, stretch * 1.5
     if todo and pilot and len(results) >= 4:
         todo = []           # the pilot's wide grid: supplies too low to run are left out
     if todo:
         raise blocks.BlockError(f"{kind} at {temp} C: no steady oscillation at {todo} A")
     amps = sorted(results)
-    return amps, [results[a][0] for a in amps], [results[a][1] for a in amps]
+    return amps, [results[a][0] for a in amps], [results[a][1] for a in amps], [results[a][2] for a in amps]
 
 
-def ring_figures(path, n=None, agree=None, skip=None):
-    """Frequency and mean supply voltage of one ring run (columns: a ring node, the supply): n
-    periods after the first `skip`, read in two windows that must agree within `agree`, the
-    edges at the node's mid-level over the run's second half; the supply's mean over the same
-    whole periods."""
+def ring_figures(path, n=None, agree=None, skip=None, start=None, stop=None, window=False):
+    """Frequency and mean supply voltage of one level of a ring run (columns: a ring node, the
+    supply) held from start to stop (by default the whole run): n periods after the first
+    `skip`, read in two windows that must agree within `agree`, the edges at the node's
+    mid-level over the level's second half; the supply's mean over the same whole periods, its
+    ends interpolated (model/periods.py). window: also the read's first and last edge."""
     n = RING_PERIODS["ro2"] if n is None else n
-    skip = RING_SKIP if skip is None else skip
+    skip = RING_SKIP["ro2"] if skip is None else skip
     agree = RING_AGREE if agree is None else agree
     with open(path) as handle:
         names = handle.readline().split()[1:]
     wave = waves.read_wrdata(path, names)
-    if len(names) not in (2, 3):
-        raise waves.MeasureError(f"{path}: a ring run writes a node and its supply (and vmid), not {names}")
-    if len(names) == 3 and not 0.3 < float(np.mean(wave[names[2]])) < 1.1:
+    if len(names) < 2:
+        raise waves.MeasureError(f"{path}: a ring run writes a node and its supply (and vmid, the tap), not {names}")
+    if len(names) >= 3 and not 0.3 < float(np.mean(wave[names[2]])) < 1.1:
         raise waves.MeasureError(f"{path}: vmid at {float(np.mean(wave[names[2]])):.3f} V: ts_bias or ts_vmid is not on")
     t, v, sup = wave["time"], wave[names[0]], wave[names[1]]
-    edges = waves.crossings(t, v, waves.midlevel(t, v, t[-1] / 2, t[-1]))
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else min(stop, t[-1])
+    edges = periods.edges(t, v, (start + stop) / 2, stop)
+    edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < skip + n + 1:
         raise waves.MeasureError(f"{edges.size} rising edges: too few for a frequency")
     e = edges[skip:skip + n + 1]
@@ -150,10 +207,68 @@ def ring_figures(path, n=None, agree=None, skip=None):
     if abs(fb / fa - 1) > agree:
         raise waves.MeasureError(f"{path}: the ring's two windows differ: {fa:.6g} and {fb:.6g} Hz")
     f = n / (e[n] - e[0])
-    volts = waves.mean(t, sup, e[0], e[n])
+    volts = periods.exact_mean(t, sup, e[0], e[n])
     if not (volts > 0 and f > 0):
         raise waves.MeasureError(f"{path}: no supply voltage or frequency")
-    return f, volts
+    return (f, volts, float(e[0]), float(e[n])) if window else (f, volts)
+
+
+def tap_state(record, count):
+    """Where RO2's next run starts the tap's slow nodes (blocks.tap_nodes, the run's last `count`
+    columns): the first (AC-coupled to f2, which starts at 0 V) at its mean less f2's, the others
+    at their means, over the whole periods (path, t0, t1) of this run's last level."""
+    path, t0, t1 = record
+    with open(path) as handle:
+        names = handle.readline().split()[1:]
+    if len(names) < 3 + count:
+        raise waves.MeasureError(f"{path}: RO2's run did not write the tap's nodes")
+    wave = waves.read_wrdata(path, names)
+    t = wave["time"]
+    means = [periods.exact_mean(t, wave[n], t0, t1) for n in names[-count:]]
+    return [means[0] - periods.exact_mean(t, wave[names[0]], t0, t1)] + means[1:]
+
+
+def ripple_record(path, t0, t1, grid=0.1e-9):
+    """One record of a ring supply's ripple from a ring run: the supply (the file's second column)
+    over the whole periods [t0, t1], less its mean there, on a grid of the benches' step.
+    Returns (times from 0, values)."""
+    with open(path) as handle:
+        names = handle.readline().split()[1:]
+    wave = waves.read_wrdata(path, names)
+    t, sup = wave["time"], wave[names[1]]
+    mean = periods.exact_mean(t, sup, t0, t1)
+    times = np.linspace(0.0, t1 - t0, max(2, int(round((t1 - t0) / grid)) + 1))
+    return times, np.interp(times + t0, t, sup) - mean
+
+
+def amp_ripple_run(folder, header, netlist, core_text, temp, vf0, vs0, fast_rec, slow_rec):
+    """vres - vfast of ts_amp's loop with the rings' ripple on its inputs (blocks.amp_ripple_deck).
+    fast_rec, slow_rec: (times, values, whole periods) of RO1's and RO2's supply ripple. Each is
+    carried by its first RIPPLE_HARMONICS harmonics (99.6 % of its power: RO1 and RO2 at ss,
+    -20 C); RO1's frequency is moved by less than half a period in the record (under 1 %) so
+    that both ripples repeat over RO2's record W, and vres and vfast are read over whole W:
+    AMP_SETTLE_S left unread, then AMP_READS reads of W that must agree within AMP_AGREE.
+    Returns (mean of the reads, reads)."""
+    w = slow_rec[0][-1]
+    f_slow = slow_rec[2] / w
+    n_fast = max(1, int(round(w * fast_rec[2] / fast_rec[0][-1])))
+    fast = (n_fast / w, blocks.harmonics(fast_rec[0], fast_rec[1], fast_rec[2], RIPPLE_HARMONICS))
+    slow = (f_slow, blocks.harmonics(slow_rec[0], slow_rec[1], slow_rec[2], RIPPLE_HARMONICS))
+    settle = math.ceil(AMP_SETTLE_S / w) * w
+    tstop = settle + AMP_READS * w
+    tag = f"ampr_t{temp:g}".replace("-", "m").replace(".", "p")
+    blocks.run_deck(folder, tag, blocks.amp_ripple_deck(header, netlist, core_text, temp, vf0, vs0,
+                                                        fast, slow, tstop * 1.0001, tag))
+    wave = waves.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["v(vres)", "v(vfast)"])
+    t = wave["time"]
+    reads = []
+    for k in range(AMP_READS):
+        a, b = settle + k * w, min(settle + (k + 1) * w, t[-1])
+        reads.append(periods.exact_mean(t, wave["v(vres)"], a, b) - periods.exact_mean(t, wave["v(vfast)"], a, b))
+    if max(reads) - min(reads) > AMP_AGREE:
+        raise blocks.BlockError(f"{tag}: the amplifier's reads with ripple differ: "
+                                + ", ".join(f"{r*1e3:+.4f}" for r in reads) + " mV")
+    return float(np.mean(reads)), tuple(reads)
 
 
 # ---- DC block runs -----------------------------------------------------------------------------
@@ -234,10 +349,17 @@ def amp_run(folder, header, netlist, temp, commons, dv):
 # ---- one temperature: block runs and the loop ----------------------------------------------------
 
 class Corner:
-    def __init__(self, folder, header, netlist, vdd, log):
+    def __init__(self, folder, header, netlist, vdd, log, sample=False):
         self.folder, self.header, self.netlist, self.vdd, self.log = folder, header, netlist, vdd, log
+        self.merged = not sample            # RO2's eight identical rings as one of m=8 devices
         with open(netlist) as handle:
             core = blocks.subckt_lines(handle.read(), "ts_core")
+        self.ro1_core = blocks.core_without_ro2(core)
+        self.norings = blocks.core_without_rings(core)
+        with open(netlist) as handle:
+            self.tap = blocks.tap_nodes(handle.read())   # f2's tap's slow nodes, or []
+        self.tap_start = None               # where RO2's next run starts them (tap_state)
+        self.ripple = RIPPLE_OFFSET if not sample else RIPPLE_IN_SAMPLES
         self.ring = blocks.ring_from_ro1(core)
         self.loads, self.ro2_total, self.grounded = blocks.ro2_loads(core)
         self.ro1_seen, self.ro2_seen = {}, {}   # temp -> {amps: (Hz, volts)} so far, for run lengths
@@ -246,31 +368,59 @@ class Corner:
 
     def estimate(self, kind, seen_by_temp, temp):
         """(low frequency, supply) of a ring fed a current at temp: from the nearest temperature's
-        runs so far, the frequency taken at 0.75 (a ring fed a fixed current moves a few % in
-        20 C), or the first guess."""
-        seen = {}
+        runs so far, the frequency taken at 0.95 at the same temperature and 0.9 at another (a
+        ring fed a fixed current moves little with temperature: RO2 at tt 2.481 MHz/uA at 27 C,
+        2.478 at 45 C), or the first guess."""
+        seen, near = {}, None
         if seen_by_temp:
-            seen = seen_by_temp[min(seen_by_temp, key=lambda t: abs(t - temp))]
+            near = min(seen_by_temp, key=lambda t: abs(t - temp))
+            seen = seen_by_temp[near]
+        margin = 0.95 if near == temp else 0.9
 
         def est(a):
             if len(seen) >= 2:
                 amps = sorted(seen)
-                f = np.interp(a, amps, [seen[x][0] for x in amps]) * (a / amps[-1] if a > amps[-1] else 1)
+                f = np.interp(a, amps, [seen[x][0] for x in amps])
+                f *= a / amps[-1] if a > amps[-1] else (a / amps[0] if a < amps[0] else 1)
                 v = np.interp(a, amps, [seen[x][1] for x in amps])
-                return max(3e6, 0.75 * f), float(v)
+                return max(3e6, margin * f), float(v)
             f, v = first_guess(kind, a)
             return max(3e6, f), v
         return est
 
     def rings(self, temp, currents, vfast, pilot=False):
         h, n = self.header, self.netlist
-        ro1 = ring_runs(self.folder, "ro1", lambda p: blocks.ro1_deck(h, n, p), temp, currents,
+        ro1 = ring_runs(self.folder, "ro1", lambda run, tag: blocks.ro1_deck(h, n, run, tag, self.ro1_core), temp, currents,
                         self.estimate("ro1", self.ro1_seen, temp), pilot)
-        ro2 = ring_runs(self.folder, "ro2", lambda p: blocks.ro2_deck(h, n, self.ring, self.loads, p, vfast),
-                        temp, currents, self.estimate("ro2", self.ro2_seen, temp), pilot)
-        self.ro1_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro1)})
-        self.ro2_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro2)})
-        return ro1, ro2
+        tap = (self.tap, self.tap_start)
+        cold = bool(self.tap) and self.tap_start is None and not pilot
+        ro2 = ring_runs(self.folder, "ro2", lambda run, tag: blocks.ro2_deck(h, n, self.ring, self.loads, run, vfast, tag,
+                                                                              self.merged, tap),
+                        temp, currents, self.estimate("ro2", self.ro2_seen, temp), pilot, COLD_SKIP if cold else None)
+        if self.tap and not pilot:
+            self.tap_start = tap_state(max(ro2[3], key=lambda r: r[1]), len(self.tap))
+        self.ro1_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro1[:3])})
+        self.ro2_seen.setdefault(temp, {}).update({a: (f, v) for a, f, v in zip(*ro2[:3])})
+        self.records = (ro1[0], ro1[3], ro2[3])
+        return ro1[:3], ro2[:3]
+
+    def ripple_shift(self, temp, vf_c, vs_c, amp):
+        """The amplifier's offset with the rings' ripple on its inputs less its DC offset, at the
+        centre: the ripple records of the ring runs' middle level (RO1's whole read periods on
+        vfast, RO2's on vslow) in amp_ripple_run. In the loop at ss, -20 C the amplifier's
+        vres - vfast sat 0.124 mV below its DC point, and 0.117 mV of it came back with the loop's
+        own ripple on its inputs (model/rectify.py): a DC point cannot see it."""
+        amps, rec1, rec2 = self.records
+        mid = len(amps) // 2
+        fast = ripple_record(*rec1[mid]) + (RING_PERIODS["ro1"],)
+        slow = ripple_record(*rec2[mid]) + (RING_PERIODS["ro2"],)
+        dv, reads = amp_ripple_run(self.folder, self.header, self.netlist, self.norings, temp, vf_c, vs_c, fast, slow)
+        commons, offsets = np.asarray(amp[0], float), np.asarray(amp[1], float)
+        dc = float(np.polyval(np.polyfit(commons, offsets, min(len(commons) - 1, 2)), vf_c))
+        self.log(f"{temp:g} C: amplifier with the rings' ripple: vres - vfast {dv*1e3:+.4f} mV (reads "
+                 f"{reads[0]*1e3:+.4f}, {reads[1]*1e3:+.4f}), DC {dc*1e3:+.4f} mV: rectified {(dv - dc)*1e3:+.4f} mV "
+                 f"(ripple rms vfast {np.std(fast[1])*1e3:.3f}, vslow {np.std(slow[1])*1e3:.3f} mV)")
+        return dv - dc
 
     def dc(self, temp, vf_c, vs_c, step):
         h, n = self.header, self.netlist
@@ -288,7 +438,11 @@ class Corner:
         for _ in range(4):
             currents = [i_c * (1 + CURRENT_STEP * k) for k in (-1, 0, 1)]
             ro1, ro2 = self.rings(temp, currents, vf_c)
-            loop = bm.Loop(ro1, ro2, *self.dc(temp, vf_c, vs_c, 0.03))
+            pair, r1, amp = self.dc(temp, vf_c, vs_c, 0.03)
+            if self.ripple:
+                shift = self.ripple_shift(temp, vf_c, vs_c, amp)
+                amp = (amp[0], [o + shift for o in amp[1]])
+            loop = bm.Loop(ro1, ro2, pair, r1, amp)
             try:
                 state = loop.solve()
             except bm.ModelError as error:
@@ -301,8 +455,9 @@ class Corner:
             if near:
                 self.solved[temp] = state
                 self.loops[temp] = loop
-                self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.4f}, "
-                         f"vres {state['vres']:.4f}, vslow {state['vslow']:.4f}, PG {state['pg']:.4f}, "
+                self.log(f"model {temp:g} C: f_slow {state['f_slow']/1e6:.5f} MHz, vfast {state['vfast']:.6f}, "
+                         f"vres {state['vres']:.6f} (vres - vfast {(state['vres'] - state['vfast'])*1e3:+.4f} mV), "
+                         f"vslow {state['vslow']:.6f}, PG {state['pg']:.6f}, "
                          f"I {state['i_ma']*1e6:.4f} / {state['i_mb']*1e6:.4f} uA, f1 {state['f1']/1e6:.3f} MHz")
                 return state
             i_c, vf_c, vs_c = state["i_ma"], round(state["vfast"], 4), round(state["vslow"], 4)
@@ -363,14 +518,20 @@ def reference_deck(header, netlist, temps):
 
 def reference_f(path, vdd):
     """f_slow of one reference point over its last REF_READ_S, in the correct state, its two
-    halves within REF_AGREE (fails otherwise: the reference is not accepted), and the means of
-    the saved nodes over the same window (benches/post/points.py, tcurve's own reader)."""
+    halves within REF_AGREE (fails otherwise: the reference is not accepted; benches/post/points.py,
+    tcurve's own reader), and the means of the saved nodes over the whole periods of f2 inside
+    the same window (model/periods.py: vres and vslow carry RO2's ripple; vfast's, RO1's, is
+    left over by at most a part of one of RO1's periods in the window's 170 or more)."""
     names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
     try:
-        f, means = points.settled(waves.read_wrdata(path, names), vdd, REF_READ_S, REF_AGREE)
+        wave = waves.read_wrdata(path, names)
+        f, _ = points.settled(wave, vdd, REF_READ_S, REF_AGREE)
+        t = wave["time"]
+        edges = periods.edges(t, wave["v(xana.xo.f2)"], t[-1] - REF_READ_S, t[-1])
+        t0, t1, _n = periods.whole_window(edges, t[-1] - REF_READ_S, t[-1], 8)
+        means = {name: periods.exact_mean(t, wave[name], t0, t1) for name in names[1:]}
     except waves.MeasureError as error:
         raise waves.MeasureError(f"{path}: the reference is not accepted: {error}") from error
-    means.pop("v(xana.xo.f2)")
     return f, means
 
 
@@ -471,7 +632,7 @@ def main():
     def log(msg):
         print(msg, flush=True)      # signoff keeps it as command.log
 
-    corner = Corner(work, header, netlist, vdd, log)
+    corner = Corner(work, header, netlist, vdd, log, sample)
     log(f"RO2 as the model holds it: {bm.N_RO2} rings of RO1's extracted devices; the extraction's "
         f"capacitance on RO2's nodes: " + ", ".join(f"{k} {v*1e15:.1f} fF" for k, v in corner.ro2_total.items())
         + f"; of it {corner.grounded*1e15:.2f} fF to nets other than vss and vslow, taken to vss")
@@ -479,7 +640,7 @@ def main():
         temps, ref_temps = [27, 30], [27]
     elif sample:
         temps, ref_temps = SAMPLE_TEMPS, []
-        log("mismatch sample: the transistor reference is skipped (block runs only, 25 to 85 C)")
+        log("mismatch sample: the transistor reference is skipped (block runs only at 25, 45 and 85 C)")
     else:
         temps, ref_temps = NOMINAL_TEMPS, REF_TEMPS
     solved = corner.run(temps)
@@ -500,8 +661,13 @@ def main():
             dc = (f_mod - f_ref) / slope
             worst_c = max(worst_c, abs(dc))
             log(f"reference {t:g} C: f_slow {f_ref/1e6:.5f} MHz (model {f_mod/1e6:.5f}, {(f_mod/f_ref-1)*100:+.4f} %, "
-                f"{dc:+.4f} C at {slope/1e6:.4f} MHz/C); means vfast {means['v(xana.xo.vfast)']:.4f} "
-                f"vres {means['v(xana.xo.vres)']:.4f} vslow {means['v(xana.xo.vslow)']:.4f} PG {means['v(xana.pg)']:.4f}")
+                f"{dc:+.4f} C at {slope/1e6:.4f} MHz/C); means over whole periods of f2: vfast {means['v(xana.xo.vfast)']:.6f} "
+                f"vres {means['v(xana.xo.vres)']:.6f} (vres - vfast {(means['v(xana.xo.vres)'] - means['v(xana.xo.vfast)'])*1e3:+.4f} mV) "
+                f"vslow {means['v(xana.xo.vslow)']:.6f} PG {means['v(xana.pg)']:.6f}")
+            s_mod = solved[t]
+            log(f"model - reference {t:g} C: vfast {(s_mod['vfast'] - means['v(xana.xo.vfast)'])*1e3:+.4f} mV, "
+                f"vres - vfast {((s_mod['vres'] - s_mod['vfast']) - (means['v(xana.xo.vres)'] - means['v(xana.xo.vfast)']))*1e3:+.4f} mV, "
+                f"vslow {(s_mod['vslow'] - means['v(xana.xo.vslow)'])*1e3:+.4f} mV, PG {(s_mod['pg'] - means['v(xana.pg)'])*1e3:+.4f} mV")
             print(f"ref_fslow_mhz_t{t:g} = {f_ref/1e6:.6f}".replace("t-", "tm"))
         log(f"transistor reference: {time.time() - t_ref:.0f} s")
         if 27 in ref_temps and not args.at27 and os.environ.get("SIGNOFF_CORNER") == "tt":
@@ -511,7 +677,9 @@ def main():
     for t in ts:
         print(f"model_fslow_mhz_t{t:g} = {solved[t]['f_slow']/1e6:.6f}".replace("t-", "tm"))
     if not args.at27:
-        err = trimmed_error(ts, fs, np.arange(30.0, 45.01, 0.5))
+        grid = np.arange(30.0, 45.01, 0.5)
+        err = trimmed_error(ts, fs, grid)
+        log(f"trimmed error over 30..45 C: largest at {grid[err.index(worst(err))]:g} C")
         print(f"err_30_45_c = {worst(err):.5f}")
     if not args.at27 and not sample:
         full = trimmed_error(ts, fs, np.arange(-20.0, 85.01, 0.5))

@@ -192,41 +192,132 @@ def ring_ic(prefix, nodes, vname):
     return ".ic " + " ".join(parts) + "\n"
 
 
-def ring_control(points, probe, supply, tag):
-    """Control lines: for each (temp, amps, tstop, volts guess) a transient written to
-    {tag}_{i}.txt (the ring node, then the supply)."""
-    out = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for i, (temp, amps, tstop, volt) in enumerate(points):
-        out += [f"alterparam i0={amps:.6e}", f"alterparam v0={volt:.4f}", "reset", f"option temp={temp:g}",
-                f"save {probe} {supply}", f"tran {TSTEP} {tstop:.4g}",
-                f"wrdata {tag}_{i}.txt {probe} {supply}", "destroy all"]
-    out += [".endc", ".end", ""]
+RAMP = 1e-9            # a feed current's step between two levels of one ring run (a bench source)
+
+
+def feed_pwl(levels):
+    """The feed of one ring run: a PWL current holding each (t_start, amps) of levels from its
+    t_start to the next level's, stepping between them in RAMP."""
+    parts = [f"0 {levels[0][1]:.6e}"]
+    for (_, prev), (start, amps) in zip(levels[:-1], levels[1:]):
+        parts.append(f"{start:.6e} {prev:.6e} {start + RAMP:.6e} {amps:.6e}")
+    return "PWL(" + " ".join(parts) + ")"
+
+
+def ring_control(run, probe, supply, tag):
+    """Control lines of one ring run: run = (temp, levels, tstop, volts guess), one transient
+    whose feed steps through the levels, written to {tag}.txt (the ring node, then the supply)."""
+    temp, _levels, tstop, _volt = run
+    out = [".control", "set wr_singlescale", "set wr_vecnames", f"option temp={temp:g}",
+           f"save {probe} {supply}", f"tran {TSTEP} {tstop:.4g}", f"wrdata {tag}.txt {probe} {supply}",
+           ".endc", ".end", ""]
     return "\n".join(out)
 
 
-def ro1_deck(header, netlist, points):
+def core_without(core_lines, rings, name):
+    """The extracted ts_core less the transistors of the rings whose nodes are listed (each a
+    list of five nodes; a ring's devices have every terminal on its nodes, its supply and vss),
+    as subcircuit `name` (same ports). Every C line stays; the rings' nodes, left with
+    capacitance alone, are held at vss through 1 Gohm (0.5 pA at 0.5 mV), as the off devices
+    held them."""
+    out, dropped = [], 0
+    nodes = [n for ring in rings for n in ring]
+    allowed = set(nodes) | {"vslow", "vfast", "vss"}
+    for line in core_lines:
+        words = line.split()
+        if (words and words[0][0].upper() == "X" and len(words) >= 6
+                and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos") and all(n in allowed for n in words[1:5])
+                and any(n in nodes for n in words[1:5])):
+            dropped += 1
+            continue
+        if words and words[0].lower() == ".subckt":
+            line = f".subckt {name} " + " ".join(words[2:])
+        if words and words[0].lower() == ".ends":
+            out += [f"RHOLD{k} {n} vss 1e9" for k, n in enumerate(nodes)]
+            line = f".ends {name}"
+        out.append(line)
+    if dropped == 0 or dropped % 10:
+        raise BlockError(f"{dropped} ring transistors in the extracted netlist, not a multiple of ten")
+    return "\n".join(out) + "\n"
+
+
+def core_without_ro2(core_lines):
+    """ts_core less RO2's transistors, as ts_core_ro1: for RO1's run, where vslow is held at 0 V
+    and RO2's forty ring devices are off, yet cost as much as RO1's ten at every step."""
+    return core_without(core_lines, [RO2_NODES], "ts_core_ro1")
+
+
+def core_without_rings(core_lines):
+    """ts_core less both rings' transistors, as ts_core_norings: for the amplifier's ripple run,
+    whose ring supplies are driven by bench sources carrying the rings' own ripple."""
+    return core_without(core_lines, [RO1_NODES, RO2_NODES], "ts_core_norings")
+
+
+def ro1_deck(header, netlist, run, tag="ro1", core=None):
+    """RO1 of the extracted ts_core, PG at VDD, vfast fed the run's stepped current. core: the
+    text of a reduced core (core_without_ro2) used in place of ts_core."""
     text = preamble("model block run: RO1 of the extracted ts_core, PG at VDD, vfast fed a current", header, netlist)
-    text += """.param v0=0.7 i0=18u
-Vdd vdd 0 {vdd}
+    if core is not None:
+        text += core
+    text += f""".param v0={run[3]:.4f}
+Vdd vdd 0 {{vdd}}
 Rpg vdd pg 1k
-If 0 vfast {i0}
+If 0 vfast {feed_pwl(run[1])}
 Vs vslow 0 0
-XC vdd 0 pg vfast vres vslow f1 f2 ts_core
+XC vdd 0 pg vfast vres vslow f1 f2 {'ts_core' if core is None else 'ts_core_ro1'}
 * the analog top's load on f1
 XCF1 f1 0 cap_cmim w=2u l=2u m=1
 """
     text += ring_ic("xc.", RO1_NODES, "v0").replace("v(xc.f1)", "v(f1)").rstrip("\n") + " v(vfast)={v0}\n"
-    return text + ring_control(points, "v(f1)", "v(vfast)", "ro1")
+    return text + ring_control(run, "v(f1)", "v(vfast)", tag)
 
 
-def ro2_deck(header, netlist, ring_devices, load_lines, points, vfast):
+def tap_nodes(netlist_text):
+    """The slow nodes of f2's tap (ts_lshift): the node that a coupling capacitor (cap_cmim from
+    its input `in`) AC-couples to f2, then the nodes tied to it through a transistor's channel
+    (its pseudo-resistor's other end), none of them a port; [] if there is no such capacitor.
+    They settle over a microsecond at ss, -20 C: RO2's 8-period mean read +154 ppm after 4
+    periods from a start at their operating point, +11 after 24; -39 and -18 after 4 and 8 when
+    started as a run at the next current ended (model/ring_settle.py)."""
+    lines = subckt_lines(netlist_text, "ts_lshift")
+    ports = set(lines[0].split()[2:])
+    if "in" not in ports:
+        return []
+    x = None
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0].upper() == "X" and words[3] == "cap_cmim" and "in" in words[1:3]:
+            other = words[2] if words[1] == "in" else words[1]
+            x = None if other in ports else other
+    if x is None:
+        return []
+    out = [x]
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0].upper() == "X" and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            d, s_ = words[1], words[3]
+            for a, b in ((d, s_), (s_, d)):
+                if a == x and b not in ports and b not in out:
+                    out.append(b)
+    return out
+
+
+def ro2_deck(header, netlist, ring_devices, load_lines, run, vfast, tag="ro2", merged=False, tap=None):
+    """RO2 as eight rings of RO1's extracted devices, fed the run's stepped current. merged (a
+    run without mismatch): the eight identical rings as one whose devices are eight in parallel
+    (m=8), the same circuit in a matrix one eighth the size; a mismatch sample keeps eight
+    instances, each with its own draw (tools.md: copies made with m share one draw). tap:
+    (nodes, start volts or None for their operating point) of tap_nodes, written as further
+    columns."""
     text = preamble("model block run: RO2 as eight rings of RO1's extracted devices, with the extraction's RO2 loads", header, netlist)
+    if merged:
+        ring_devices = [re.sub(r"\s+m=\S+", "", d) + " m=8" for d in ring_devices]
     text += ".subckt model_ring vsup vss n1 n2 n3 n4 n5\n" + "\n".join(ring_devices) + "\n.ends model_ring\n"
-    text += """.param v0=0.45 i0=18u
-Vdd vdd 0 {vdd}
-Is 0 msup {i0}
+    text += f""".param v0={run[3]:.4f}
+Vdd vdd 0 {{vdd}}
+Is 0 msup {feed_pwl(run[1])}
 """
-    text += "".join(f"XR{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(8))
+    text += "".join(f"XR{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(1 if merged else 8))
     text += "\n".join(load_lines) + "\n"
     text += f"""* the analog top's tap on f2: ts_lshift on vmid from ts_vmid (biased by ts_bias, ib into a
 * bench diode level), whose inputs are held at the loop's vfast = vres; vmid moves f_slow by about
@@ -240,7 +331,11 @@ XV vdd 0 en vfx vrx ibv vmid ts_vmid
 XLS vdd 0 en vmid m1 fsl ts_lshift
 """
     text += ring_ic("", ["m1", "m2", "m3", "m4", "m5"], "v0").rstrip("\n") + " v(msup)={v0}\n"
-    return text + ring_control(points, "v(m1)", "v(msup) v(vmid)", "ro2")
+    if not tap or not tap[0]:
+        return text + ring_control(run, "v(m1)", "v(msup) v(vmid)", tag)
+    if tap[1] is not None:
+        text += ".ic " + " ".join(f"v(xls.{n})={v:.5f}" for n, v in zip(tap[0], tap[1])) + "\n"
+    return text + ring_control(run, "v(m1)", "v(msup) v(vmid) " + " ".join(f"v(xls.{n})" for n in tap[0]), tag)
 
 
 def pair_deck(header, netlist, temps, vdd, drains, pg_lo):
@@ -307,3 +402,61 @@ Rs vs_s vslow 10
             text += (f"alterparam vf0={vc:.6f}\nalterparam vs0={vc - dv:.6f}\nreset\noption temp={temp:g}\nop\n"
                      f"echo \"amp {i} {j} $&v(vres) $&v(vfast) $&v(pg)\"\ndestroy all\n")
     return text + ".endc\n.end\n"
+
+
+def harmonics(times, values, n_periods, count):
+    """The first `count` harmonics of a ring supply's ripple from one record of n_periods whole
+    periods on a uniform grid (values less their mean): [(k, amplitude V, phase deg)] of
+    sin(2 pi k f t + phase), f = n_periods / record length."""
+    values = np.asarray(values, float)[:-1]          # one end of the closed record
+    spectrum = np.fft.rfft(values) / values.size
+    out = []
+    for k in range(1, count + 1):
+        c = spectrum[k * n_periods] if k * n_periods < spectrum.size else 0.0
+        # x(t) = sum 2|c| cos(w t + arg c) = 2|c| sin(w t + arg c + 90 deg)
+        out.append((k, 2 * abs(c), float(np.degrees(np.angle(c))) + 90.0))
+    return out
+
+
+def sine_chain(name, top, bottom, freq, harmonics_list):
+    """Series SIN sources from top to bottom, one a harmonic: a periodic ripple with no
+    breakpoints (a PWL of the record put a breakpoint every 0.1 ns and took ten steps in each)."""
+    nodes = [top] + [f"{name}_{k}" for k in range(1, len(harmonics_list))] + [bottom]
+    return "".join(f"V{name}{k} {nodes[i]} {nodes[i + 1]} SIN(0 {a:.6e} {k * freq:.8e} 0 0 {ph:.4f})\n"
+                   for i, (k, a, ph) in enumerate(harmonics_list))
+
+
+def amp_ripple_deck(header, netlist, core_text, temp, vf0, vs0, fast, slow, tstop, tag="ampr"):
+    """ts_amp's offset with its inputs carrying the rings' ripple: the amp block's set-up (ts_amp
+    through the extracted core's PG, MB and R1, vfast and vslow held through 10 ohm, ts_bias),
+    the core without its rings (core_without_rings), and each hold carrying the harmonics of the
+    ripple of the ring block run that feeds it (fast, slow: (Hz, harmonics); RO1's on vfast,
+    RO2's on vslow): the amplifier sees vfast's ripple and, through R1, vres's, as in the loop,
+    where a DC point sees neither. A transient written to {tag}.txt (vres, vfast)."""
+    text = preamble("model block run: ts_amp's offset with the rings' ripple on its inputs", header, netlist)
+    text += core_text
+    text += f"""Vdd vdd 0 {{vdd}}
+Vda vda 0 {{vdd}}
+Ven en 0 {{vdd}}
+XB vdd 0 en ib ibs ibv ts_bias
+Vibv ibv 0 0.3
+Vhold hold 0 0
+XA vda 0 vres vfast pg ib hold ts_amp
+Xc vdd 0 pg vfast vres vslow f1 f2 ts_core_norings
+Vf vf_s vf_r {vf0:.6f}
+Rf vf_s vfast 10
+Vs vs_s vs_r {vs0:.6f}
+Rs vs_s vslow 10
+"""
+    text += sine_chain("fr", "vf_r", "0", *fast) + sine_chain("sr", "vs_r", "0", *slow)
+    text += f""".control
+set wr_singlescale
+set wr_vecnames
+option temp={temp:g}
+save v(vres) v(vfast)
+tran {TSTEP} {tstop:.5g}
+wrdata {tag}.txt v(vres) v(vfast)
+.endc
+.end
+"""
+    return text

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
 import blocks  # noqa: E402
 import bobtherm_model as bm  # noqa: E402
+import periods  # noqa: E402
 import waves  # noqa: E402  (benches/post, put on the path by bench)
 
 
@@ -242,3 +243,184 @@ def test_outside_guess_points_at_a_solution_beyond_the_runs():
     # I = 5 uA (the runs hold 10 to 30 uA)
     assert i == pytest.approx(5e-6, rel=0.02)
     assert vf == pytest.approx(0.55, abs=0.002)
+
+
+# ---- means over whole periods (model/periods.py) ---------------------------------------------
+
+def rippling(f=40e6, periods=12.5, step=1e-11):
+    """A ring node (a sine at f) and a supply of known mean 0.5 V whose ripple has a part at f
+    and one at 5 f, as a five-stage ring's supply has."""
+    t = np.arange(0, periods / f, step)
+    clock = np.sin(2 * math.pi * f * t)
+    v = 0.5 + 0.02 * np.sin(2 * math.pi * f * t + 0.4) + 0.01 * np.sin(2 * math.pi * 5 * f * t)
+    return t, clock, v
+
+
+def test_period_mean_reads_the_known_mean_over_whole_periods():
+    t, clock, v = rippling()
+    e = periods.edges(t, clock)
+    mean, t0, t1, n = periods.period_mean(t, v, e, 0.0, t[-1])
+    assert n == 12                               # 12.5 periods run: 12 whole ones read
+    assert (t1 - t0) * 40e6 == pytest.approx(12, rel=1e-6)
+    assert mean == pytest.approx(0.5, abs=2e-7)
+
+
+def test_a_half_period_window_is_caught():
+    # the same supply over 12.5 periods (the window a fixed span of time gives) reads off by
+    # about 0.02 x 2 / (pi x 12.5), 1 mV: more than the 0.3 C row's few 0.1 mV
+    t, clock, v = rippling()
+    naive = waves.mean(t, v, 0.0, t[-1])
+    assert abs(naive - 0.5) > 3e-4
+    e = periods.edges(t, clock)
+    assert abs(periods.period_mean(t, v, e, 0.0, t[-1])[0] - 0.5) < 1e-6
+    # whole_window never takes the half period at either end
+    t0, t1, n = periods.whole_window(e, 0.3 / 40e6, 12.4 / 40e6)
+    assert n == 11 and t0 >= 0.3 / 40e6 and t1 <= 12.4 / 40e6
+
+
+def test_exact_mean_interpolates_the_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    assert periods.exact_mean(t, v, 0.5, 1.5) == pytest.approx(0.75)
+    assert periods.exact_mean(t, v, 0.0, 2.0) == pytest.approx(0.5)
+
+
+def test_period_mean_garbled_inputs_fail():
+    t, clock, v = rippling(periods=4.5)
+    e = periods.edges(t, clock)
+    bad = v.copy()
+    bad[100] = float("nan")
+    with pytest.raises(waves.MeasureError):
+        periods.period_mean(t, bad, e, 0.0, t[-1])            # a value that is not finite
+    with pytest.raises(waves.MeasureError):
+        periods.period_mean(t[::-1], v, e, 0.0, t[-1])        # time running backwards
+    with pytest.raises(waves.MeasureError):
+        periods.period_mean(t, v[:-5], e, 0.0, t[-1])         # unequal lengths
+    with pytest.raises(waves.MeasureError):
+        periods.whole_window(e[::-1], 0.0, t[-1])             # edges not increasing
+    with pytest.raises(waves.MeasureError):
+        periods.period_mean(t, v, e, 0.0, 0.8 / 40e6)         # not one whole period inside
+    with pytest.raises(waves.MeasureError):
+        periods.period_mean(t, v, e, 0.0, t[-1], min_periods=5)
+    with pytest.raises(waves.MeasureError):
+        periods.exact_mean(t, v, -1e-9, t[-1])                # a window outside the run
+
+
+# ---- the ring runs' stepped feed and the cheaper forms of the ring blocks -------------------
+
+def test_feed_pwl_holds_each_level_and_steps_in_the_ramp():
+    text = blocks.feed_pwl([(0.0, 10e-6), (100e-9, 11e-6), (250e-9, 12e-6)])
+    assert text.startswith("PWL(0 1.000000e-05 ")
+    assert "1.000000e-07 1.000000e-05 1.010000e-07 1.100000e-05" in text
+    assert text.endswith("2.500000e-07 1.100000e-05 2.510000e-07 1.200000e-05)")
+
+
+def test_ring_figures_read_each_level_of_a_stepped_run(tmp_path):
+    # two levels, 200 MHz at 0.70 V then 210 MHz at 0.72 V, 20 periods each
+    t1 = 20 / 200e6
+    t = np.arange(0, t1 + 20 / 210e6, 1e-11)
+    phase = np.where(t < t1, 200e6 * t, 20 + 210e6 * (t - t1))
+    v = 0.35 + 0.35 * np.sin(2 * math.pi * phase)
+    sup = np.where(t < t1, 0.70, 0.72) + 0.01 * np.sin(2 * math.pi * 5 * phase)
+    with open(tmp_path / "s.txt", "w") as handle:
+        handle.write(" time v(f1) v(vfast)\n")
+        for row in zip(t, v, sup):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    f0, v0 = bench.ring_figures(tmp_path / "s.txt", 16, 2e-4, 2, 0.0, t1)
+    f1, v1 = bench.ring_figures(tmp_path / "s.txt", 16, 2e-4, 2, t1, t[-1])
+    assert f0 == pytest.approx(200e6, rel=1e-5) and v0 == pytest.approx(0.70, abs=1e-5)
+    assert f1 == pytest.approx(210e6, rel=1e-5) and v1 == pytest.approx(0.72, abs=1e-5)
+    with pytest.raises(waves.MeasureError):            # a level too short for skip + n periods
+        bench.ring_figures(tmp_path / "s.txt", 16, 2e-4, 6, t1, t[-1])
+
+
+RO2_RING = "".join(
+    f"X{20 + 2 * k} {o} {i} vslow vslow sg13_lv_pmos w=2.4u l=0.5u\nX{21 + 2 * k} {o} {i} vss vss sg13_lv_nmos w=1.2u l=0.5u\n"
+    for k, (o, i) in enumerate([("b2", "f2"), ("b3", "b2"), ("b4", "b3"), ("b5", "b4"), ("f2", "b5")]))
+
+
+def test_core_without_ro2_drops_ro2_devices_alone():
+    core = CORE.replace("X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u\n", RO2_RING)
+    text = blocks.core_without_ro2(blocks.subckt_lines(core, "ts_core"))
+    assert text.startswith(".subckt ts_core_ro1 vdd vss pg vfast vres vslow f1 f2")
+    assert text.rstrip().endswith(".ends ts_core_ro1")
+    assert "vslow vslow sg13_lv_pmos" not in text and " b5 vss vss " not in text
+    assert text.count("sg13_lv_") == 11                       # RO1's ten and MA
+    assert text.count("\nC") == 7 and "RHOLD4 b5 vss 1e9" in text
+    with pytest.raises(blocks.BlockError):                    # nine of RO2's ten: not a whole ring
+        blocks.core_without_ro2(blocks.subckt_lines(core.replace("X29 f2 b5 vss vss", "X29 f2 b5 vdd vss"), "ts_core"))
+
+
+def test_ro2_deck_merged_is_one_ring_of_m8_devices():
+    ring = blocks.ring_from_ro1(blocks.subckt_lines(CORE, "ts_core"))
+    run = (27, [(0.0, 18e-6), (1e-7, 18.7e-6)], 2e-7, 0.45)
+    eight = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7)
+    one = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7, merged=True)
+    assert eight.count(" m5 model_ring\n") == 8 and one.count(" m5 model_ring\n") == 1
+    assert one.count(" m=8") == 10 and " m=8" not in eight
+    assert "PWL(" in one and "tran 0.1n 2e-07" in one
+
+
+# ---- the amplifier's ripple run: harmonics of a ring's supply ripple ---------------------------
+
+def test_harmonics_of_a_known_ripple():
+    # three periods of 2 mV sin(w t + 30 deg) + 5 mV sin(5 w t - 60 deg) on a uniform grid
+    f, n = 40e6, 3
+    t = np.linspace(0.0, n / f, 3 * 400 + 1)
+    v = 2e-3 * np.sin(2 * math.pi * f * t + math.radians(30)) + 5e-3 * np.sin(2 * math.pi * 5 * f * t - math.radians(60))
+    h = blocks.harmonics(t, v, n, 6)
+    assert [k for k, _, _ in h] == [1, 2, 3, 4, 5, 6]
+    assert h[0][1] == pytest.approx(2e-3, rel=1e-6) and (h[0][2] - 30 + 180) % 360 - 180 == pytest.approx(0, abs=1e-4)
+    assert h[4][1] == pytest.approx(5e-3, rel=1e-6) and (h[4][2] + 60 + 180) % 360 - 180 == pytest.approx(0, abs=1e-4)
+    assert max(h[1][1], h[2][1], h[3][1], h[5][1]) < 1e-12
+
+
+def test_sine_chain_runs_from_top_to_bottom_in_series():
+    text = blocks.sine_chain("fr", "vf_r", "0", 1e8, [(1, 1e-3, 10.0), (2, 2e-3, 20.0), (3, 3e-3, 30.0)])
+    lines = text.splitlines()
+    assert lines[0].startswith("Vfr1 vf_r fr_1 SIN(0 1.000000e-03 1.00000000e+08 0 0 10.0000)")
+    assert lines[1].startswith("Vfr2 fr_1 fr_2 SIN(0 2.000000e-03 2.00000000e+08")
+    assert lines[2].startswith("Vfr3 fr_2 0 SIN(0 3.000000e-03 3.00000000e+08")
+
+
+def test_ripple_record_is_one_record_less_its_mean(tmp_path):
+    path = ring_file(tmp_path / "r.txt", 200e6, 0.7, periods=12)
+    t0, t1 = 1 / 200e6, 9 / 200e6
+    times, values = bench.ripple_record(path, t0, t1)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(t1 - t0)
+    assert np.mean(values[:-1]) == pytest.approx(0.0, abs=1e-4 * 0.7)
+    assert np.max(values) == pytest.approx(0.35, rel=1e-2)   # the supply's ripple: 0.7 x 0.5
+
+
+def test_core_without_rings_drops_both_rings():
+    core = CORE.replace("X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u\n", RO2_RING)
+    text = blocks.core_without_rings(blocks.subckt_lines(core, "ts_core"))
+    assert text.startswith(".subckt ts_core_norings ") and text.count("sg13_lv_") == 1     # MA alone
+    assert "RHOLD9 b5 vss 1e9" in text and "RHOLD0 f1 vss 1e9" in text
+
+
+LSHIFT = """.subckt ts_lshift vdd vss en vmid in out
+XCC in x cap_cmim w=6.3u l=6.3u m=1
+XMN1 a1 x vss vss sg13_lv_nmos w=0.15u l=0.25u
+XMTN x vmid vt vss sg13_lv_nmos w=0.15u l=2u
+XMTP x vss vt vmid sg13_lv_pmos w=0.3u l=2u
+XCVT vt vss cap_cmim w=7u l=7u m=1
+.ends
+"""
+
+
+def test_tap_nodes_find_the_coupled_node_and_its_pseudo_resistor():
+    assert blocks.tap_nodes(LSHIFT) == ["x", "vt"]
+    assert blocks.tap_nodes(LSHIFT.replace("XCC in x", "XCC vdd x")) == []      # no coupling from in
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_nodes(LSHIFT.replace("ts_lshift", "ts_other"))
+
+
+def test_ro2_deck_starts_and_writes_the_tap_nodes():
+    ring = blocks.ring_from_ro1(blocks.subckt_lines(CORE, "ts_core"))
+    run = (27, [(0.0, 18e-6)], 1e-7, 0.45)
+    text = blocks.ro2_deck("h", "n", ring, [], run, 0.7, merged=True, tap=(["x", "vt"], [0.17, 0.34]))
+    assert ".ic v(xls.x)=0.17000 v(xls.vt)=0.34000" in text
+    assert "wrdata ro2.txt v(m1) v(msup) v(vmid) v(xls.x) v(xls.vt)" in text
+    cold = blocks.ro2_deck("h", "n", ring, [], run, 0.7, merged=True, tap=(["x", "vt"], None))
+    assert ".ic v(xls" not in cold and "v(xls.vt)" in cold
