@@ -36,9 +36,10 @@ Figures (each printed as "name = value"):
   prod_err_max_c   the quantized product error over -20..85 C at 1.2 V: trim counts and reading
                    each +-1 count, worst case (design review R5)
 
-Run time, one thread (CI run of commit 82c10c4, 8 runs sharing 8 cores): about 510 s a corner
-(block runs 220 to 330 s, transistor reference 270 to 320 s), 217 to 279 s a mismatch sample,
-210 s for --at27.
+Run time, one thread, `signoff sim` on a shared 8-core machine (load 3 to 5), 2026-12-24:
+about 365 to 395 s a corner (block runs 138 to 159 s, of them the amplifier's ripple runs about
+40 s; transistor reference 206 to 258 s), 102 to 138 s a mismatch sample; the eleven runs of
+CI's model bench summed 2087 s (before: 3540 s in CI, 510 s a corner, 217 to 279 s a sample).
 """
 import argparse
 import math
