@@ -22,8 +22,13 @@ XBENA en_a en_p vddl 0 sg13g2_buf_1
 XANA vdda 0 en_a fslow bobtherm_analog
 XBFS fslow_b fslow vddl 0 sg13g2_buf_1
 Cfsb fslow_b 0 2f
-* near the correct state at tt: PG ~ 0.6 V, vfast = vres ~ 0.65 V, vslow ~ 0.42 V
+* near the correct state at tt: PG ~ 0.6 V, vfast = vres ~ 0.65 V, vslow ~ 0.42 V, and four nodes
+* of each ring alternately at its rails, as a running ring has them (as tcurve's chained points):
+* left at the operating point's trip points, RO2 with its 0.4 pF C_slow took 1.35 us to start at
+* ss and came within 0.15 us of the read window.
 .ic v(xana.pg)=0.6 v(xana.xo.vfast)=0.65 v(xana.xo.vres)=0.65 v(xana.xo.vslow)=0.42
++ v(xana.xo.f1)=0 v(xana.xo.xcore.a2)=0.65 v(xana.xo.xcore.a3)=0 v(xana.xo.xcore.a4)=0.65
++ v(xana.xo.f2)=0 v(xana.xo.xcore.b2)=0.42 v(xana.xo.xcore.b3)=0 v(xana.xo.xcore.b4)=0.42
 .control
 set num_threads=1
 save v(xana.xo.f2) v(xana.xo.vslow)

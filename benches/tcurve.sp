@@ -2,8 +2,9 @@
 * and 85 among them). The first point (-20 C) wakes the macro from power-down (en edge at 20 ns),
 * settles to 2.2 us and is read over 2.2 to 2.8 us. Each later point starts near the correct
 * state: en high from t = 0 and PG, vfast, vres, vslow set by .ic (without uic) to their means
-* over the last 0.2 us of the point before, 15 to 25 C away; it runs TCHAIN and is read over its
-* last 0.6 us. benches/post/tcurve.py checks each point's state and that f_slow no longer moves
+* over the last 0.2 us of the point before, 15 to 25 C away; it runs TCHAIN (1.0 us) and is read
+* over its last 0.6 us (at ss, 1.0 us against 1.4 us: every point within 0.006 %, err_max 0.612
+* against 0.591 C; docs/design-notes.md, CI cost). benches/post/tcurve.py checks each point's state and that f_slow no longer moves
 * (the two halves of the read window agree within 0.05 %). Figures: slope_min_mhz_per_c,
 * err_max_c (after the two-point trim and the fixed K2 of trim/transfer.py), k2_fit.
 * Run time at tt: see docs/design-notes.md (CI cost).
@@ -32,7 +33,7 @@ Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set tchain = 1.4u
+set tchain = 1.0u
 set first = 1
 foreach tc -20 0 25 40 55 70 85
   if $first = 0

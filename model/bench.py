@@ -510,7 +510,7 @@ def reference_deck(header, netlist, temps):
     head += f".include {stdcell}\n"
     for old, new in ((".include harness.spice\n", head + harness),
                      ("foreach tc -20 0 25 40 55 70 85", "foreach tc " + " ".join(f"{t:g}" for t in temps)),
-                     ("set tchain = 1.4u", f"set tchain = {REF_CHAIN_S}")):
+                     ("set tchain = 1.0u", f"set tchain = {REF_CHAIN_S}")):
         if old not in deck:
             raise blocks.BlockError(f"benches/tcurve.sp no longer holds '{old.strip()}'")
         deck = deck.replace(old, new, 1)
