@@ -133,3 +133,20 @@ def test_final_window_is_whole_periods_and_falls_back_when_dead():
     n = round((b - a) * 56e6)
     assert abs((b - a) * 56e6 - n) < 1e-6 and a >= 7e-6 - settle.FINAL_S
     assert settle.final_window(None, np.array([1e-6]), 7e-6) == (7e-6 - settle.FINAL_S, 7e-6)
+
+
+def test_modulated_but_right_is_not_settled_yet_in_the_right_state():
+    # f_slow modulated +-0.1 % at 2 MHz to the end (RO1 beating RO2): settle_us 999, but the loop
+    # is in its correct state, and the state is judged on the mean over the last 0.5 us.
+    t = np.linspace(0, 3e-6, 600001)
+    phase = 31.2e6 * t + 0.001 * 31.2e6 / (2 * np.pi * 2e6) * np.sin(2 * np.pi * 2e6 * t)
+    f2 = np.where(phase % 1 < 0.5, 0.45, 0.0)
+    wave = {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.full_like(t, 0.48),
+            "v(xana.xo.vfast)": np.full_like(t, 0.70), "v(xana.xo.vres)": np.full_like(t, 0.7002),
+            "v(xana.xo.vslow)": np.full_like(t, 0.50)}
+    out = settle.figures(wave, 1, 1.08)
+    assert out["settle_us"] == pytest.approx(settle.NOT_SETTLED) and out["loop_right"] == 1
+    assert out["fslow_mhz"] == pytest.approx(31.2, rel=2e-4)
+    # the same run in runaway (PG at VSS) is wrong as before
+    wave["v(xana.pg)"] = np.full_like(t, 0.01)
+    assert settle.figures(wave, 1, 1.08)["loop_right"] == 0

@@ -68,8 +68,8 @@ def final_window(t, edges, t_end):
 
 def end_state(wave, vdd):
     """The run's end, over whole periods of f2 in its last FINAL_S: (settle time, or None when
-    f_slow never settles or RO2 is dead; the final f_slow, 0 then; mean vres - vfast; mean PG;
-    whether the loop is right)."""
+    f_slow never settles or RO2 is dead; the final f_slow, 0 when RO2 is dead; mean vres - vfast;
+    mean PG; whether the loop is right)."""
     t = wave["time"]
     t_end = t[-1]
     f2 = wave["v(xana.xo.f2)"]
@@ -77,7 +77,20 @@ def end_state(wave, vdd):
     try:
         t_settle, final = settle_time(edges, t_end - FINAL_S)
     except waves.MeasureError:
-        t_settle, final = None, 0.0
+        t_settle = None
+        # The state is judged apart from the settling: f_slow over whole periods of the last
+        # FINAL_S, 0 when RO2 gives too few edges there (dead). A loop in its correct state whose
+        # 8-period f_slow still moves by more than TOL (RO1 beating RO2) is not settled, but
+        # still in its correct state.
+        # RO2 must run through the whole window (its first and last edges within two of its
+        # periods of the window's ends), or it counts as dead: a ring that starts inside the
+        # window has not shown its state.
+        tail = edges[edges >= t_end - FINAL_S]
+        final = 0.0
+        if tail.size >= 3:
+            period = (tail[-1] - tail[0]) / (tail.size - 1)
+            if tail[0] - (t_end - FINAL_S) <= 2 * period and t_end - tail[-1] <= 2 * period:
+                final = 1 / period
     a, b = final_window(t, edges, t_end)
     dv = waves.mean(t, wave["v(xana.xo.vres)"] - wave["v(xana.xo.vfast)"], a, b)
     pg = waves.mean(t, wave["v(xana.pg)"], a, b)

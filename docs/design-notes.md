@@ -273,6 +273,28 @@ for the three ring currents in place of three starts, and the RO2 runs' six unre
     ss and tt and of tcurve at ss in its correct state (psrr 2.02 C/V and slope 0.114 MHz/C at
     ss, 1.52 C/V and 0.148 at tt; tcurve at ss slope_min 0.1159, err_max 0.585 C).
 
+Decoupling against RO2's ripple (design review K3; commit 4d377e1): C_slow 8.2 x 8.2 um (0.1 pF)
+-> 12.4 x 21.5 um (about 0.4 pF), and a new 9.2 x 9.2 um cap_cmim (XCV, about 0.13 pF) from vres to
+VSS above R1, both inside the old outline (area 4168.6 um^2 unchanged; wiring 225.0 -> 229.8 fF).
+settle at ss, -20 C, start 0, over whole periods of f2 in the last microsecond (`signoff sim`,
+2026-12-24): vslow 53.98 -> 33.45 mV peak to peak, vres 45.08 -> 13.64 mV, vfast 14.57 -> 13.87 mV,
+PG 0.687 -> 0.353 mV, mean vres - vfast -0.322 -> -0.201 mV, f_slow 32.24 -> 32.02 MHz. vres now
+ripples no more than vfast, so the amplifier's inputs see about equal ripple. loop (pm_deg) at tt /
+ss / ff: 66.8 / 75.9 / 60.1 -> 58.8 / 59.0 / 52.7 deg. vslow's ripple stays above the 15 to 20 mV
+first aimed at: a larger C_slow broke the core bench's start (58, 60 below).
+58. DRC M5.f: the large Metal5 plates of the new capacitors stood 0.4 um from the Metal5
+    verticals (0.6 um needed). Fix: the plates moved.
+59. Phase margin 47.3 deg at ff with C_slow 1.16 pF and 0.2 pF on vres. Cause: the loop works on
+    vres - vfast, a small difference of two large impedances, so a lag on vres alone costs about
+    three times its phase (ff: 57.2 deg with no vres capacitor, 55.1 with 70 fF, 53.2 with 100 fF).
+    Fix: the vres capacitor 0.13 pF.
+60. core_fslow failed at ss (24.4 and 24.8 MHz against 25) with C_slow 1.16 and 0.62 pF. Cause: the
+    core bench started RO2 at its operating point's trip points, and a larger C_slow made it start
+    later (about 1.2 us at 0.1 pF, 1.35 at 0.4, 1.7 at 0.62, 1.8 at 1.16) against a read window from
+    1.5 us. Fix: C_slow 0.4 pF, and benches/core.sp now starts each ring with its nodes alternately at
+    the rails (as tcurve's chained points): core_fslow 45.253 / 32.025 / 65.584 MHz at tt / ss / ff
+    (`signoff sim signoff/core.toml core`, 2026-12-24).
+
 ### Block benches and mismatch rows (benches/*.sp of the blocks, make blocks, make crossings)
 40. pair_ratio: "RHS invalid" on the second operating point. Cause: a second `op` opens a new plot,
     so vectors taken from the first one are no longer in scope. Fix: read both through their plot
