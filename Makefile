@@ -65,16 +65,17 @@ docs/ts_core_layout.png: build/layout/ts_core.gds layout/plot.py
 	$(KLAYOUT_PY) layout/plot.py $< $@
 
 # The controller for the whole-circuit run: NREF = 100 reference cycles (the product has 1000)
-# after NSETTLE = 125 (2.5 us; the product has 250, the 5 us of settle_time): the run's count is
+# after NSETTLE = 100 (2.0 us; the product has 250, the 5 us of settle_time): the run's count is
 # judged against RO2's own edges in the same window, and the wake rows show the loop settled
-# within 1.9 us at every corner, so the window opens on a settled loop 2.5 us sooner.
+# within 1.5 us at every corner (1.41 us at ss, -20 C), so the window opens on a settled loop 3 us
+# sooner (125 cycles until the CI cost's levers of 2026-12-24).
 # The port list (d_cosim vectors of benches/conv.sp) has trim_win and count_frac since the trim
 # arithmetic: a .vvp of an older RTL would not match the deck, so it is rebuilt from the RTL.
 # benches/conv_ctrl.sv is the controller with its counting window's gate brought out for the
 # bench's post (benches/post/conv.py), which counts RO2's edges over that window.
 build/ctrl.vvp: rtl/bobtherm_ctrl.sv benches/conv_ctrl.sv Makefile
 	@mkdir -p build
-	iverilog -g2012 -o $@ -s conv_ctrl -Pconv_ctrl.NREF=100 -Pconv_ctrl.NSETTLE=125 rtl/bobtherm_ctrl.sv benches/conv_ctrl.sv
+	iverilog -g2012 -o $@ -s conv_ctrl -Pconv_ctrl.NREF=100 -Pconv_ctrl.NSETTLE=100 rtl/bobtherm_ctrl.sv benches/conv_ctrl.sv
 
 # The controller's bench: exits non-zero when a check fails or an output was unknown.
 ctrl-bench:

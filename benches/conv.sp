@@ -1,4 +1,4 @@
-* conv: one whole-circuit conversion with NREF = 100 reference cycles after NSETTLE = 125.
+* conv: one whole-circuit conversion with NREF = 100 reference cycles after NSETTLE = 100.
 * The analog blocks are transistors (design/bobtherm_analog.spice and its leaf cells); the
 * controller is rtl/bobtherm_ctrl.sv itself, compiled by Icarus (build/ctrl.vvp, with
 * benches/conv_ctrl.sv bringing out its counting window's gate for the post) and run in
@@ -9,8 +9,8 @@
 * Figures (benches/post/conv.py): count_err = |count - edges of RO2's node f2 over the
 * controller's own window (its gate)|, 999 unless the loop is in its one correct state; i_conv_ua, the analog
 * supply's mean current over the window; count, fslow_mhz, vres_vfast_mv, pg_v.
-* The run ends at 5.8 us: done rose at 5.365 us at tt (0.1 us, 3 + 1 + 125 + 100 cycles, the
-* handshake, then MATH's 31 cycles); a run to 5.2 us ended before done once MATH was built.
+* The run ends at 5.3 us: done rose at 5.365 us at tt with NSETTLE = 125 (0.1 us, 3 + 1 + 125 +
+* 100 cycles, the handshake, then MATH's 31 cycles), so at about 4.87 us with 100.
 * Run time at tt: about 25 min (1481 s) to 5.2 us, one thread, with 8 to 14 runs sharing 8 cores
 * (signoff run, 2026-12-23); 409 s to 5.8 us with two or three other runs on 8 cores (signoff sim).
 .include ../design/ts_core.spice
@@ -59,7 +59,7 @@ Cgate gate 0 2f
 set wr_singlescale
 set wr_vecnames
 save clk_b en_a done gate v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
-tran 0.1n 5.8u
+tran 0.1n 5.3u
 wrdata conv_wave.txt clk_b en_a done gate v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) i(vdda)
 eprint c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 > conv_count.txt
 .endc

@@ -7,7 +7,7 @@
 
 module conv_ctrl #(
     parameter int NREF    = 100,
-    parameter int NSETTLE = 125
+    parameter int NSETTLE = 100
 ) (
     input  logic        clk_ref,
     input  logic        en,
