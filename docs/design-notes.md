@@ -429,18 +429,18 @@ Left as it is: the rings stay on through MATH (31 cycles, 0.62 us, about 2.4 % o
 energy at NREF = 1000), because en_a falls with done, as the counting path's checks expect.
 
 ### The model (model/bench.py, bobtherm_model.py, blocks.py, noise.py; benches model, model27)
-How it stands: the loop's equations (model/bobtherm_model.py) solved on block runs that the bench
-makes at its corner (model/blocks.py): RO1 in the extracted core fed a current (its frequency and
-mean supply), RO2 as eight rings built from RO1's extracted devices with the extraction's
-capacitance on RO2's nodes, C_slow and f2's tap (ts_lshift on ts_vmid's vmid, ts_bias), fed a
-current; MA/MB with PG swept and the drains held; R1 with vres swept; ts_amp's offset in its own
-loop, biased by ts_bias. Ring runs: three currents 4 % apart about the solution, 6 periods left
-unread, 16 (RO1) or 8 (RO2) read; DC runs about the solution's voltages. Temperatures 27, 25, 45,
-85, 0 and -20 C (mismatch samples 25, 45, 35 and 85), each centred on the ones before, run again
-about the solution when it falls off. Transistor reference: tcurve's deck on the configured
-netlists at -20, 27 and 85 C (first point woken, the others chained, 2.0 us each, read over the
-last 0.8 us, halves within 0.02 %). Run time at tt: block runs and solves about 330 s, reference
-290 s (`signoff sim`, 2026-12-23).
+How it stands (since the fourth attempt, commit 50190ae): the loop's equations
+(model/bobtherm_model.py) solved on block runs that the bench makes at its corner (model/blocks.py):
+RO1 in the extracted core less RO2's idle devices, fed a current stepped through three levels 4 %
+apart in one transient; RO2 as eight rings built from RO1's extracted devices with the extraction's
+loads and its couplings between RO2's tied nodes, C_slow and f2's tap, likewise stepped (one ring of
+m = 8 devices where there is no mismatch, eight instances in a sample; the tap's two slow nodes
+carried from run to run); MA/MB with PG swept; R1 with vres swept; ts_amp's offset in its own loop,
+then with its rings' ripple on its inputs (ten harmonics of each ring block run's supply ripple).
+Every mean over whole periods of the ring whose ripple it carries (model/periods.py). Temperatures
+27, 25, 45, 85, 0 and -20 C (mismatch samples 25, 45 and 85). Transistor reference: tcurve's deck at
+-20 C (woken, 2.8 us), 27 and 85 C (chained, 1.4 us each), read over the last 0.8 us, halves within
+0.02 %. Run time: see model/bench.py's docstring.
 
 Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438 MHz):
 - model 1. The DC sweeps' wrdata scale is `v-sweep`, not time: the first run stopped reading them.
@@ -471,6 +471,29 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
   37.8437), not R1's feed (the extracted RO2 fed through R1: the same 0.50444 V). The whole
   analog's own numerical part is -0.32 to -0.37 % from 85 to -20 C (Numerics, below): the
   reference and the block runs differ in it by about what the row allows.
+
+- model 6 (attempt 4, row met). Three steps on the findings of design review K6. (1) Every mean
+  over whole periods (model/periods.py): the former mean dropped a sample at each end, biasing RO2's
+  supply by +10 to 13 uV; agree_c moved by 0.005 C at tt and 0.04 C at ss. (2) The rectification of
+  unequal ripple tested first (model/rectify.py, ss, -20 C): the amplifier's DC offset -0.189 mV,
+  in transient without ripple -0.191 mV, with the loop's own ripple on its inputs -0.308 mV: the
+  ripple moves vres - vfast by -0.117 mV, 94 % of the -0.124 mV between the loop and the DC point.
+  The model now takes the offset with the ripple: tt 0.489 -> 0.265 C, ss 0.587 -> 0.301 C. (3) The
+  extraction's couplings between RO2's tied nodes were already carried (ten pairs, 4 to 12.5 fF;
+  1.39 fF to other nets goes to VSS): nothing to change. Found on the way: f2's tap (its AC-coupled
+  node and the node behind its pseudo-resistor) settles over about a microsecond at ss, -20 C, and
+  RO2 read +154 ppm high after 4 periods; each RO2 run now starts them where the run before ended
+  (ss 0.301 -> 0.292 C). On the core before its decoupling (runs of 50190ae, 2026-12-24): agree_c
+  0.261 / 0.292 / 0.208 C at tt / ss / ff (-20 C +0.261 / +0.292 / +0.208, 27 C +0.085 / +0.114 /
+  +0.063, 85 C -0.028 / -0.064 / -0.009). On the decoupled core (vres equal in ripple to vfast;
+  `signoff sim signoff/bobtherm.toml model --corner tt,ss,ff` on commit 3247ed4, 2026-12-24):
+  0.212 / 0.225 / 0.202 C, met; the row left signoff/pending. Still off at -20 C: the model's vfast
+  about 0.38 mV high and vslow 0.08 to 0.12 mV low (ss, before the decoupling), read as the
+  amplifier's output ripple modulating the pair's current in step with the rings, which only a
+  closed-loop run shows. Cost levers of the same commit: CI cost, below.
+- model 7. The ripple run's PWL record put a breakpoint every 0.1 ns (61 s for 0.8 us). Fix: ten
+  harmonics as sine sources (8 s a microsecond). At ff, 85 C its two reads differed by 11.6 uV:
+  settle 0.2 -> 0.45 us.
 
 ## Attempts at rows still missed
 
