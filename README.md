@@ -31,7 +31,7 @@ en_a ─►│ ts_bias    │ ib  ┌──────┐ │ PG   ┌───
           │ ibs        ┌─────┴───┐ │             │ f2            │ f1             │
           └───────────►│ts_start │◄┴ PG, vfast, vres, vslow      │                │
                        │pd, kick,│   ┌───────┐ vmid ┌────────────▼─────────┐      │
-                       │escape   │   │ts_vmid├─────►│ ts_lshift on f2 (AC- │─ fslow
+                       │hold     │   │ts_vmid├─────►│ ts_lshift on f2 (AC- │─ fslow
                        └─────────┘   └───────┘      │ coupled slicer → VDD)│      │
  clk_ref (50 MHz) ─► bobtherm_ctrl (SystemVerilog) ◄─────────────────────┘
  en ─► sync ─► FSM: OFF → SETTLE → COUNT → STOP (handshake) → MATH → DONE ─► en_a, count, code, done
@@ -213,7 +213,8 @@ Icarus, Magic, netgen, KLayout and signoff, and the IHP kit under PDK_ROOT, come
 
 Outside CI, each with its result recorded in docs/design-notes.md: `make blocks` (the leaf
 blocks' own benches at tt, ss, ff), `make crossings`, `make ramp100` (the 100 us supply ramp at
-ss), `make escape-check`, `make pulling`.
+ss), `make loop-crossings` (the whole analog closed loop at the crossings of transistors and
+passives, from power-down and from the overdriven start), `make pulling`.
 
 `make test` first installs the Python test packages (requirements-test.txt, from PyPI); CI
 (`.ci/run`) checks the machine's tools, prints the pending list and calls `make test`.
