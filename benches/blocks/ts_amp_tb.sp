@@ -15,6 +15,25 @@
 *    hold its DC point only.)
 * 2. Idle: ib = 0, hold low and high, inputs at 0 V (ts_start grounds the ring supplies) and
 *    at vcm, out held at vdd (ts_start pulls PG up): supply current from a transient.
+*
+* Offset sizing (second cut): the whole analog at ss, -20 C under mismatch held vres - vfast at
+* -4.8 / +5.6 / -4.3 mV against the loop's 5 mV correct-state check; amp_offset at tt gave 3 sigma
+* -9.7 / +8.8 mV (sigma 3.08 mV). The kit's Pelgrom terms (sigma dVT = 3.9 mV um / sqrt(WL) NMOS,
+* 2.2 PMOS) with the nominal gm's gave sigma 2.8 mV: pair 1.95, fold sources 1.32, mirror bottom
+* 1.50 (gm3/gm1 0.84, gm9/gm1 0.54). Second cut: tail 2 uA (gm1 x2), pair 20/4, fold sources
+* 2/8 m=3 (1.5 uA), mirror bottom 0.5/8, Cc 28 x 28 um, output stage 4.5 uA with M6 3/1:
+* sigma 0.87 mV at tt (3 sigma -2.7 / +2.5 mV), 0.85 at ss. Failures on the way (this bench, AC):
+* a. Mirror bottom 1.5/20 (30 um2) for its VT: PM fell about 20 deg (44 at tt, 41 at ff). Cause: its
+*    gates are node a, the mirror's signal path; 0.45 pF there put the mirror doublet at 1.6 MHz,
+*    below the 3.5 MHz UGF. Fix: strong inversion on a small area (0.5/8, 4 um2, doublet ~9 MHz);
+*    its share is then cut by doubling gm1 (tail 2 uA), not by area.
+* b. Fold sources 2/8 in strong inversion: 75 dB at ff, M4C in triode (Vsd 0.06 V). Cause: M3's
+*    larger Vdsat raised the fold's drop, and o1 sits high at ff (Vsg6 0.35 V). Fix: M6 narrower
+*    (9/1 -> 3/1) at more current (3 -> 4.5 uA, gm6 kept near 50 uS): o1 0.83 V at ff, M4C Vsd 0.19 V.
+* c. With gm1 doubled and Cc only doubled, PM at ff 51 deg (UGF 4.2 MHz). Fix: Cc 28 x 28 um
+*    (2.4x the first cut): UGF 3.2 MHz tt, 3.6 ff; PM back to the first cut's.
+* d. Bias line MBN left at 1/2 while MBP went to 2/8: 2 uA instead of 0.5 uA in the vbnc branch.
+*    Fix: MBN, MBP, M3, M4 are m = 1, 2, 3, 3 of one 2/8 unit.
 .include corner.spice
 .option method=gear reltol=1e-4
 

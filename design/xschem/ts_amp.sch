@@ -8,7 +8,7 @@ T {ts_amp: folded-cascode first stage (NMOS input pair) + PMOS common-source sec
 T {While held, o1 is clamped to a replica of the balanced output stage, so the first stage does not wind up} -200 -275 0 0 0.3 0.3 {}
 T {and Cc does not carry the kick of PG into o1.} -200 -250 0 0 0.3 0.3 {}
 T {out = PG rises when inp - inn rises. hold high: output stage cut on both sides, out released.} -200 -225 0 0 0.3 0.3 {}
-T {ib: about 1 uA sourced into the port; the port node ib is the NMOS mirror gate line.} -200 -200 0 0 0.3 0.3 {}
+T {ib: about 1 uA sourced into the port; the port node ib is the NMOS mirror gate line. Offset: sigma = AVT sqrt(2/WL) x gm_i/gm1 (kit 3.9 / 2.2 mV um).} -200 -200 0 0 0.3 0.3 {}
 T {The kit's lv NMOS has gm/gds of only 25-40, so the first-stage gain comes from cascodes.} -200 -175 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
@@ -45,19 +45,19 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M5A
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
-m=1
+m=2
 w=0.3u
 l=2u}
 C {lab_pin.sym} 1020 170 0 0 {name=l16 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 980 200 0 1 {name=l17 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 230 0 0 {name=l18 sig_type=std_logic lab=m5m}
 C {lab_pin.sym} 1020 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {tail 1 uA = 1:1 copy of ib} 1060 180 0 0 0.2 0.2 {}
+T {tail 2 uA = 2x ib (m=2 of the ib unit): twice the first cut, so gm1 doubles and every load device refers to the input at half} 1060 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M5B
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
-m=1
+m=2
 w=0.3u
 l=2u}
 C {lab_pin.sym} 1420 170 0 0 {name=l20 sig_type=std_logic lab=m5m}
@@ -70,20 +70,20 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=4u
-l=2u}
+w=20u
+l=4u}
 C {lab_pin.sym} 220 370 0 0 {name=l24 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 180 400 0 1 {name=l25 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 430 0 0 {name=l26 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 400 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {input (-), 0.5 uA in weak inversion for gm/Id, 8 um2 for offset} 260 380 0 0 0.2 0.2 {}
+T {input (-), 1 uA in weak inversion (gm/Id about 27); 80 um2: sigma dVT 0.62 mV, the pair is the floor of the offset} 260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M2
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=4u
-l=2u}
+w=20u
+l=4u}
 C {lab_pin.sym} 620 370 0 0 {name=l28 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 580 400 0 1 {name=l29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 430 0 0 {name=l30 sig_type=std_logic lab=tail}
@@ -93,26 +93,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M3
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
-m=1
+m=3
 w=2u
-l=2u}
+l=8u}
 C {lab_pin.sym} 1020 430 0 0 {name=l32 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 980 400 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 370 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {fold source 1 uA = half tail + 0.5 uA cascode branch} 1060 380 0 0 0.2 0.2 {}
+T {fold source 1.5 uA = 1 uA pair + 0.5 uA cascode branch; 48 um2, W/L 1/4 (gm/Id about 8.5): refers 0.21 mV sigma} 1060 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=M4
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
-m=1
+m=3
 w=2u
-l=2u}
+l=8u}
 C {lab_pin.sym} 1420 430 0 0 {name=l36 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1380 400 0 1 {name=l37 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1420 370 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 400 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {fold source, matched to M3} 1460 380 0 0 0.2 0.2 {}
+T {fold source, matched to M3 (its gate on the bias line vbp, out of the signal path)} 1460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M3C
 model=sg13_lv_pmos
 spiceprefix=X
@@ -166,20 +166,20 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
-l=4u}
+w=0.5u
+l=8u}
 C {lab_pin.sym} 220 770 0 0 {name=l56 sig_type=std_logic lab=s9}
 C {lab_pin.sym} 180 800 0 1 {name=l57 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 830 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {mirror bottom, gate on its cascode drain (low-voltage cascode mirror); long for low noise} 260 780 0 0 0.2 0.2 {}
+T {mirror bottom, LV cascode mirror; W/L 1/16 in strong inversion (gm/Id 8.5, gm9/gm1 0.16): 0.44 mV sigma; its gate is the signal path, so small area: the mirror pole stays near 9 MHz} 260 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M10
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
-l=4u}
+w=0.5u
+l=8u}
 C {lab_pin.sym} 620 770 0 0 {name=l60 sig_type=std_logic lab=s10}
 C {lab_pin.sym} 580 800 0 1 {name=l61 sig_type=std_logic lab=a}
 C {lab_pin.sym} 620 830 0 0 {name=l62 sig_type=std_logic lab=vss}
@@ -213,14 +213,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MBP
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
-m=1
+m=2
 w=2u
-l=2u}
+l=8u}
 C {lab_pin.sym} 220 1030 0 0 {name=l72 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 1000 0 1 {name=l73 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 970 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1000 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {fold-source diode, same size as M3/M4} 260 980 0 0 0.2 0.2 {}
+T {fold-source diode, 1 uA: m=2 of the M3 unit, so M3/M4 (m=3) carry 1.5 uA} 260 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MB2A
 model=sg13_lv_nmos
 spiceprefix=X
@@ -251,48 +251,48 @@ spiceprefix=X
 ng=1
 m=1
 w=0.5u
-l=2u}
+l=4u}
 C {lab_pin.sym} 1420 1030 0 0 {name=l84 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1380 1000 0 1 {name=l85 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1420 970 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1000 0 0 {name=l87 sig_type=std_logic lab=vdd}
-T {W/L 1/4: about 0.15-0.2 V more Vsg than M3C, that is M3 Vsd; more would starve M4C at ff where o1 sits high} 1460 980 0 0 0.2 0.2 {}
+T {W/L 1/8: sets M3 Vsd about 0.23 V (tt) above its Vdsat 0.21 V; at ff 0.30 against 0.26, and M4C still saturated} 1460 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MBN
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
-l=2u}
+w=2u
+l=8u}
 C {lab_pin.sym} 220 1230 0 0 {name=l88 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 180 1200 0 1 {name=l89 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l91 sig_type=std_logic lab=vdd}
-T {bias branch 0.5 uA for the NMOS cascode gate} 260 1180 0 0 0.2 0.2 {}
+T {bias branch 0.5 uA for the NMOS cascode gate (m=1 of the M3 unit)} 260 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MBNC
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
-l=4u}
+l=12u}
 C {lab_pin.sym} 620 1170 0 0 {name=l92 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 580 1200 0 1 {name=l93 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 620 1230 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {W/L 1/13: about 0.2 V more Vgs than M9C, that is M9 Vds} 660 1180 0 0 0.2 0.2 {}
+T {W/L 1/40: vbnc sets M9 Vds about 0.29 V (tt) above its Vdsat 0.22 V} 660 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=M6
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=9u
+w=3u
 l=1u}
 C {lab_pin.sym} 1020 1230 0 0 {name=l96 sig_type=std_logic lab=out}
 C {lab_pin.sym} 980 1200 0 1 {name=l97 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1020 1170 0 0 {name=l98 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1020 1200 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {output stage 3 uA, gm about 50 uS: second pole above 3x UGF} 1060 1180 0 0 0.2 0.2 {}
+T {output stage 4.5 uA, W/L 3: gm about 50 uS, and its Vsg keeps o1 low enough at ff that M4C stays saturated} 1060 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MH1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -310,19 +310,19 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.9u
+w=1.35u
 l=2u}
 C {lab_pin.sym} 220 1370 0 0 {name=l104 sig_type=std_logic lab=out}
 C {lab_pin.sym} 180 1400 0 1 {name=l105 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 220 1430 0 0 {name=l106 sig_type=std_logic lab=m7m}
 C {lab_pin.sym} 220 1400 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {output sink 3 uA = 3x ib, two-stack: output resistance, low leakage} 260 1380 0 0 0.2 0.2 {}
+T {output sink 4.5 uA = 4.5x ib, two-stack: output resistance, low leakage} 260 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=M7B
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.9u
+w=1.35u
 l=2u}
 C {lab_pin.sym} 620 1370 0 0 {name=l108 sig_type=std_logic lab=m7m}
 C {lab_pin.sym} 580 1400 0 1 {name=l109 sig_type=std_logic lab=ib}
@@ -380,23 +380,23 @@ C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
 m=1
-w=18u
-l=18u}
+w=28u
+l=28u}
 C {lab_pin.sym} 1000 1570 0 0 {name=l126 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1000 1630 0 0 {name=l127 sig_type=std_logic lab=out}
-T {Miller cap about 0.5 pF: UGF = gm1 / 2 pi Cc about 4 MHz} 1060 1580 0 0 0.2 0.2 {}
+T {Miller cap about 1.2 pF (28 x 28 um): UGF = gm1 / 2 pi Cc about 3.2 MHz at tt, 3.6 at ff (gm1 doubled with the tail)} 1060 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1600 0 0 {name=MRP
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=3u
+w=0.66u
 l=1u}
 C {lab_pin.sym} 1420 1630 0 0 {name=l128 sig_type=std_logic lab=vbo}
 C {lab_pin.sym} 1380 1600 0 1 {name=l129 sig_type=std_logic lab=vbo}
 C {lab_pin.sym} 1420 1570 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1600 0 0 {name=l131 sig_type=std_logic lab=vdd}
-T {replica of M6 at 1/3: at 1 uA its gate is the o1 at which M6 matches the 3 uA sink} 1460 1580 0 0 0.2 0.2 {}
+T {replica of M6 at 1/4.5: at 1 uA its gate is the o1 at which M6 matches the 4.5 uA sink} 1460 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MRNA
 model=sg13_lv_nmos
 spiceprefix=X
