@@ -34,6 +34,12 @@
 *    (2.4x the first cut): UGF 3.2 MHz tt, 3.6 ff; PM back to the first cut's.
 * d. Bias line MBN left at 1/2 while MBP went to 2/8: 2 uA instead of 0.5 uA in the vbnc branch.
 *    Fix: MBN, MBP, M3, M4 are m = 1, 2, 3, 3 of one 2/8 unit.
+* e. OPEN: settle at ss, -20 C, start 1, mismatch sample 2: wrong state (f_slow not settled by the
+*    run's end, 3 us). Cause: the overdriven start leaves o1 high (0.91 V, M6 off) with the inputs at
+*    1.0 V; M2 takes the whole 2 uA tail, and o1 falls only on the mirror's 0.5 uA into Cc (1.2 pF):
+*    about 0.4 V/us, and M6 (3/1) needs o1 near 0.6 V before it lifts PG. PG left 0 V after ~1 us,
+*    the loop reached its correct state at ~2.4 us (vres - vfast +1.49 mV, within 5 mV). Not fixed
+*    in this cut; candidates: more mirror current (slew) or a smaller Cc at the same PM.
 .include corner.spice
 .option method=gear reltol=1e-4
 
