@@ -4,14 +4,14 @@
 *   0 zero        PG, vfast, vres, vslow at VSS
 *   1 overdriven  PG at VSS, vfast, vres, vslow at VDD (the runaway side)
 *   2 half        PG, vfast, vres, vslow at VDD/2
-* The run is 3 us: the final value is the mean of the last 0.5 us, so settling up to 2.5 us shows
-* (a later one prints 999, a failure, never a pass). The longest settle seen is 1.73 us (ss, -20 C,
-* half-charged start). At ss, -20 C, runs to 10 us gave the same settle_us within 0.03 us at 3 us
-* as at 10 us, against up to 0.19 us at the former 4 us: f_slow's 0.5 us mean wanders by about
-* +-0.02 % over microseconds there (RO1 beating RO2), whatever the length (docs/design-notes.md,
-* CI cost).
+* The run is 3.5 us: the final value is the mean of the last 0.5 us, so settling up to 3 us shows
+* (a later one prints 999, a failure, never a pass). The longest settle seen is 2.74 us (ss, -20 C,
+* overdriven start, mismatch sample 2: the amplifier's first stage slews o1 from the runaway
+* state). At ss, -20 C, runs to 10 us gave the same settle_us within 0.03 us when cut at 3 us as at
+* 10 us, against up to 0.19 us at the former 4 us: f_slow's 0.5 us mean wanders by about +-0.02 %
+* over microseconds there (RO1 beating RO2), whatever the length (docs/design-notes.md, CI cost).
 * Figures (benches/post/settle.py): settle_us, right_state, and PG, vfast, vres, vslow at t = 0 (the start).
-* Run time: see docs/design-notes.md (CI cost); about 150 s a run at 3 us, one thread (signoff sim, 2026-12-24).
+* Run time: see docs/design-notes.md (CI cost); about 110 to 125 s a run at 3 us, one thread (signoff sim, 2026-12-24).
 .include harness.spice
 .param start=0
 Ven en_s 0 {vdd}
@@ -26,7 +26,7 @@ Ven en_s 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
-tran 0.1n 3u
+tran 0.1n 3.5u
 wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
 .endc
 .end

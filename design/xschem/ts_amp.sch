@@ -372,10 +372,10 @@ body=vss
 b=0
 m=1
 w=0.5u
-l=70u}
+l=110u}
 C {lab_pin.sym} 600 1570 0 0 {name=l124 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 600 1630 0 0 {name=l125 sig_type=std_logic lab=z}
-T {nulling resistor about 36 kohm = 1.8/gm6: moves the Miller zero to the left half plane} 660 1580 0 0 0.2 0.2 {}
+T {nulling resistor about 57 kohm (0.5u x 110u): Miller zero in the left half plane near the output pole into PG; at 36 kohm ff had 47.5 deg, at 57 kohm 64.3 (loop)} 660 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CC
 model=cap_cmim
 spiceprefix=X
