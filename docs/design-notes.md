@@ -359,6 +359,40 @@ first aimed at: a larger C_slow broke the core bench's start (58, 60 below).
 10. 75 dB at ff: M4C in triode. Fix: MBPC W/L 1/4: 90 dB.
 11. Idle leakage 15.6 nA at ff (budget 20): two-stacks on every ib-gated NMOS: 13.5 nA.
 
+Sized for offset under mismatch (2026-12-24): with the escape gone, three whole-analog samples at
+ss, -20 C from the overdriven start held vres - vfast at -4.8, +5.6 and -4.3 mV (nominal -0.34 mV),
+and the second was judged out of the correct state (at most 5 mV). From the kit's mismatch figures
+(Vth spread 3.9 mV um NMOS, 2.2 PMOS) the offset's sigma of about 2.8 mV was the pair's 1.95, the
+fold sources' 1.32 and the mirror bottom's 1.50 mV. Now: tail 1 -> 2 uA (m = 2); pair 4/2 -> 20/4;
+fold sources 2/2 at 1 uA -> 2/8 m = 3 at 1.5 uA (gm against the pair's 0.84 -> 0.47); their bias
+devices built from the same unit; mirror bottom 1/4 -> 0.5/8 (strong inversion, small: its gates
+are in the signal path); cascode biases MBPC 0.5/4, MBNC 0.3/12; output M6 9/1 at 3 uA -> 3/1 at 4.5
+uA (M7A/B 1.35 wide, replica MRP 0.66/1); Cc 0.5 -> 1.2 pF; Rz 36 -> 57 kohm. amp_offset, 30
+samples: tt mean -0.47 -> -0.11 mV, 3 sigma -9.7..+8.8 -> -2.7..+2.5 mV; ss -9.2..+8.7 ->
+-2.6..+2.5 mV. ts_amp_tb: DC gain 101.5 / 102.1 / 95.7 dB at tt / ss / ff; current 10.2 uA worst
+sample at tt (budget 15); power-down 14.6 nA at ff (budget 20). loop on the decoupled core with Rz 57
+kohm: 72.5 / 78.4 / 64.3 deg at tt / ss / ff. The same three samples: vres - vfast -1.34, +1.50,
+-0.54 mV, all in the correct state; settle 999 (sample 1, below), 2.74 and 0.73 us.
+17. The mirror bottom at 1.5/20 cost about 20 deg of margin: its gate capacitance put a pole near
+    1.6 MHz. Fix: strong inversion on a small area, and the tail doubled instead.
+18. Fold sources in stronger inversion took M4C into triode at ff (gain 75 dB). Fix: M6 narrower
+    at 4.5 uA, which pulls o1 lower.
+19. Cc only doubled with the doubled gm: 51 deg at ff (first, on the core before its decoupling).
+    Fix: Cc 1.2 pF.
+20. One bias device (MBN) left at its old size carried 2 uA in place of 0.5 uA. Fix: M3, M4, MBP
+    and MBN from one unit.
+21. On the decoupled core the new amplifier had 47.5 deg at ff (56.7 tt, 62.7 ss) with Rz 36 kohm.
+    Fix, of four tried at ff (Cc 1.54 pF: 58.4 deg; Rz 57 kohm: 64.3; Rz 78 kohm: 61.4 with the
+    crossover at 6.5 MHz; both of the first: 76.2): Rz 57 kohm, which keeps Cc and so the slew.
+22. Mismatch sample 2 at ss, -20 C leaves the overdriven state slowly (settle 2.64 to 2.74 us):
+    the first stage's output o1 starts near 0.91 V with the output stage off, and R1's drop of
+    about 40 mV across the inputs steers only about 0.5 uA into Cc (1.2 pF), so PG stays near VSS
+    for about 1 us. Not mended (within 5 us); settle now runs 3.5 us so that it shows.
+23. Mismatch sample 1 at ss, -20 C never settles within 0.05 % although in its correct state: its
+    8-period f_slow is modulated by +-0.05 % at about 2.5 MHz to the end, RO1 beating RO2 (f1 near
+    5 f_slow; design review K4). The same sample did so with the former amplifier too (+-0.055 %
+    at 2 MHz). Not mended here: signoff/pending (settle_mismatch_time).
+
 ### ts_bias (first cut, benches/blocks/ts_bias_tb.sp)
 12. Power-down 25.8 nA at ff from the switch in MR2's drain. Fix: a separate L 0.13u switch: 4.1 nA.
 13. A second, low-current state at ff 85 C (40 nA): the cascode gate collapsed with the reference.
