@@ -373,22 +373,22 @@ samples: tt mean -0.47 -> -0.11 mV, 3 sigma -9.7..+8.8 -> -2.7..+2.5 mV; ss -9.2
 sample at tt (budget 15); power-down 14.6 nA at ff (budget 20). loop on the decoupled core with Rz 57
 kohm: 72.5 / 78.4 / 64.3 deg at tt / ss / ff. The same three samples: vres - vfast -1.34, +1.50,
 -0.54 mV, all in the correct state; settle 999 (sample 1, below), 2.74 and 0.73 us.
-17. The mirror bottom at 1.5/20 cost about 20 deg of margin: its gate capacitance put a pole near
+61. The mirror bottom at 1.5/20 cost about 20 deg of margin: its gate capacitance put a pole near
     1.6 MHz. Fix: strong inversion on a small area, and the tail doubled instead.
-18. Fold sources in stronger inversion took M4C into triode at ff (gain 75 dB). Fix: M6 narrower
+62. Fold sources in stronger inversion took M4C into triode at ff (gain 75 dB). Fix: M6 narrower
     at 4.5 uA, which pulls o1 lower.
-19. Cc only doubled with the doubled gm: 51 deg at ff (first, on the core before its decoupling).
+63. Cc only doubled with the doubled gm: 51 deg at ff (first, on the core before its decoupling).
     Fix: Cc 1.2 pF.
-20. One bias device (MBN) left at its old size carried 2 uA in place of 0.5 uA. Fix: M3, M4, MBP
+64. One bias device (MBN) left at its old size carried 2 uA in place of 0.5 uA. Fix: M3, M4, MBP
     and MBN from one unit.
-21. On the decoupled core the new amplifier had 47.5 deg at ff (56.7 tt, 62.7 ss) with Rz 36 kohm.
+65. On the decoupled core the new amplifier had 47.5 deg at ff (56.7 tt, 62.7 ss) with Rz 36 kohm.
     Fix, of four tried at ff (Cc 1.54 pF: 58.4 deg; Rz 57 kohm: 64.3; Rz 78 kohm: 61.4 with the
     crossover at 6.5 MHz; both of the first: 76.2): Rz 57 kohm, which keeps Cc and so the slew.
-22. Mismatch sample 2 at ss, -20 C leaves the overdriven state slowly (settle 2.64 to 2.74 us):
+66. Mismatch sample 2 at ss, -20 C leaves the overdriven state slowly (settle 2.64 to 2.74 us):
     the first stage's output o1 starts near 0.91 V with the output stage off, and R1's drop of
     about 40 mV across the inputs steers only about 0.5 uA into Cc (1.2 pF), so PG stays near VSS
     for about 1 us. Not mended (within 5 us); settle now runs 3.5 us so that it shows.
-23. Mismatch sample 1 at ss, -20 C never settles within 0.05 % although in its correct state: its
+67. Mismatch sample 1 at ss, -20 C never settles within 0.05 % although in its correct state: its
     8-period f_slow is modulated by +-0.05 % at about 2.5 MHz to the end, RO1 beating RO2 (f1 near
     5 f_slow; design review K4). The same sample did so with the former amplifier too (+-0.055 %
     at 2 MHz). Not mended here: signoff/pending (settle_mismatch_time).
