@@ -22,10 +22,17 @@ A matched PMOS pair on PG feeds equal currents to RO1 (one five-stage ring on vf
 rings with their nodes tied, on vslow, through R1 of rppd from vres). A two-stage Miller amplifier
 holds vres = vfast, so I = (vfast - vslow)/R1: RO2, eight times RO1's capacitance at the same
 current, runs at a lower supply, and the difference is PTAT. f_slow, RO2's frequency, rises by
-about 0.3 %/C (0.137 MHz/C at tt). A start-up circuit (stacked-diode PTAT branch, bounded kick,
-timed runaway escape) brings the loop from any power-up into its one correct state; isolation
-inverters on a replica-biased Vmid keep the level shifter's load off RO2; a constant-gm reference
-biases the amplifier and Vmid. The controller counts level-shifted f_slow over NREF cycles of the
+about 0.3 %/C. A start-up circuit (stacked-diode PTAT branch, a pre-bias kick of PG, hold of the
+amplifier) starts the loop from power-down; R1 keeps the runaway state (PG at VSS, ring supplies
+at VDD) unstable, so the loop leaves an overdriven start by itself, and there is no runaway escape.
+The runs that show start-up are these and no others: settle from zero, overdriven and half-charged
+starts at every corner and both temperature ends; wake from power-down likewise; a brown-out and a
+1 us supply ramp with en high at ss; a 100 us ramp at ss (on the schematic first cut); three
+mismatch samples at ss, -20 C, 1.08 V from the overdriven start; and 34 closed-loop runs at the
+crossings of transistors and passives, from power-down and overdriven (`make loop-crossings`,
+docs/design-notes.md). Isolation inverters on a replica-biased Vmid stand between RO2's node and
+the level shifter; what RO1 and the tap still do to RO2 is in the pulling record (`make pulling`,
+docs/design-notes.md), which is not met yet. A constant-gm reference biases the amplifier and Vmid. The controller counts level-shifted f_slow over NREF cycles of the
 50 MHz reference and applies the trim.
 
 ![the drawn core](ts_core_layout.png)
