@@ -379,24 +379,31 @@ set wr_vecnames
     return text + ".endc\n.end\n"
 
 
-def amp_deck(header, netlist, temps, commons, dv):
-    text = preamble("model block run: ts_amp's offset in its own loop through MB and R1 (amp_offset's set-up)", header, netlist)
-    text += """.param vf0=0.68 vs0=0.45
-Vdd vdd 0 {vdd}
-Vda vda 0 {vdd}
-* the amplifier's bias from ts_bias, as in the macro (its ibv into a bench diode level)
-Ven en 0 {vdd}
+def amp_loop(core, vf_ref, vf_val, vs_ref, vs_val):
+    """ts_amp in its own loop through the core's PG, MB and R1 (amp_offset's set-up), biased by
+    ts_bias as in the macro (its ibv into a bench diode level), hold low; vfast and vslow held
+    through 10 ohm by sources of value vf_val and vs_val on the nodes vf_ref and vs_ref. core: the
+    core's subcircuit (ts_core, or ts_core_norings)."""
+    return f"""Vdd vdd 0 {{vdd}}
+Vda vda 0 {{vdd}}
+Ven en 0 {{vdd}}
 XB vdd 0 en ib ibs ibv ts_bias
 Vibv ibv 0 0.3
 Vhold hold 0 0
 XA vda 0 vres vfast pg ib hold ts_amp
-Xc vdd 0 pg vfast vres vslow f1 f2 ts_core
-Vf vf_s 0 {vf0}
+Xc vdd 0 pg vfast vres vslow f1 f2 {core}
+Vf vf_s {vf_ref} {vf_val}
 Rf vf_s vfast 10
-Vs vs_s 0 {vs0}
+Vs vs_s {vs_ref} {vs_val}
 Rs vs_s vslow 10
-.control
 """
+
+
+def amp_deck(header, netlist, temps, commons, dv):
+    text = preamble("model block run: ts_amp's offset in its own loop through MB and R1 (amp_offset's set-up)", header, netlist)
+    text += ".param vf0=0.68 vs0=0.45\n"
+    text += amp_loop("ts_core", "0", "{vf0}", "0", "{vs0}")
+    text += ".control\n"
     for i, temp in enumerate(temps):
         for j, vc in enumerate(commons):
             text += (f"alterparam vf0={vc:.6f}\nalterparam vs0={vc - dv:.6f}\nreset\noption temp={temp:g}\nop\n"
@@ -435,19 +442,7 @@ def amp_ripple_deck(header, netlist, core_text, temp, vf0, vs0, fast, slow, tsto
     where a DC point sees neither. A transient written to {tag}.txt (vres, vfast)."""
     text = preamble("model block run: ts_amp's offset with the rings' ripple on its inputs", header, netlist)
     text += core_text
-    text += f"""Vdd vdd 0 {{vdd}}
-Vda vda 0 {{vdd}}
-Ven en 0 {{vdd}}
-XB vdd 0 en ib ibs ibv ts_bias
-Vibv ibv 0 0.3
-Vhold hold 0 0
-XA vda 0 vres vfast pg ib hold ts_amp
-Xc vdd 0 pg vfast vres vslow f1 f2 ts_core_norings
-Vf vf_s vf_r {vf0:.6f}
-Rf vf_s vfast 10
-Vs vs_s vs_r {vs0:.6f}
-Rs vs_s vslow 10
-"""
+    text += amp_loop("ts_core_norings", "vf_r", f"{vf0:.6f}", "vs_r", f"{vs0:.6f}")
     text += sine_chain("fr", "vf_r", "0", *fast) + sine_chain("sr", "vs_r", "0", *slow)
     text += f""".control
 set wr_singlescale

@@ -66,19 +66,7 @@ def pwl(t, v):
 def deck(header, netlist, temp, means, rec=None, tstop=None, tag="rect"):
     vf0, vs0 = means["v(xana.xo.vfast)"], means["v(xana.xo.vslow)"]
     text = blocks.preamble("rectification: ts_amp's loop (the model's amp block) with the loop's input ripple", header, netlist)
-    text += f"""Vdd vdd 0 {{vdd}}
-Vda vda 0 {{vdd}}
-Ven en 0 {{vdd}}
-XB vdd 0 en ib ibs ibv ts_bias
-Vibv ibv 0 0.3
-Vhold hold 0 0
-XA vda 0 vres vfast pg ib hold ts_amp
-Xc vdd 0 pg vfast vres vslow f1 f2 ts_core
-Vf vf_s vf_r {vf0:.6f}
-Rf vf_s vfast 10
-Vs vs_s vs_r {vs0:.6f}
-Rs vs_s vslow 10
-"""
+    text += blocks.amp_loop("ts_core", "vf_r", f"{vf0:.6f}", "vs_r", f"{vs0:.6f}")
     if rec is None:
         text += "Vfr vf_r 0 0\nVsr vs_r 0 0\n"
     else:
