@@ -678,18 +678,19 @@ removes: the trimmed error moves by 0.0004 C. The model's agreement row (0.3 C, 
 f_slow) must therefore compare runs at the same step, as F3 says.
 
 
-### The crossings (make crossings, once, outside CI)
+### The crossings (make crossings, outside CI)
 
-Written by `make crossings` (benches/post/crossings.py) on 2026-12-23, after the core was resized
-and the f1 tap replaced: plain ngspice, one thread, the schematic netlists (ts_core from
-design/ts_core.spice with its wire loads set to the extraction's values). Cases: slow_cold (ss MOS, 1.08 V,
--20 C), fast_hot_low (ff MOS, 1.08 V, 85 C), ss_wcs and ff_bcs (passives with transistors, 1.2 V,
-27 C), ss_bcs and ff_wcs (passives against transistors, 1.2 V, 27 C), and a tt reference. The rings
-are fed currents as MA and MB feed them (17.9 uA a branch at 27 C, proportional to absolute
-temperature); the loop is not closed. Nothing was mended at the crossings: ts_core's current is
-over its 30 uA budget at every case (signoff/pending: core_current), ts_vmid over its 10 uA at
-fast_hot_low (10.51 uA) and ff_bcs (10.33 uA) (signoff/pending: crossings). Every other figure
-passes. The first run (before the resize) also lost 86 % of f1's edges in the f1 tap at
+Written by `make crossings` (benches/post/crossings.py) on 2026-12-24, on commit 048994e (ts_vmid for
+one tap, the decoupled core, the amplifier sized for offset): plain ngspice, one thread, the
+schematic netlists (ts_core from design/ts_core.spice with its wire loads set to the extraction's
+values). Cases: slow_cold (ss MOS, 1.08 V, -20 C), fast_hot_low (ff MOS, 1.08 V, 85 C), ss_wcs and
+ff_bcs (passives with transistors, 1.2 V, 27 C), ss_bcs and ff_wcs (passives against transistors,
+1.2 V, 27 C), and a tt reference. The rings are fed currents as MA and MB feed them (17.9 uA a
+branch at 27 C, proportional to absolute temperature); the loop is not closed here (the closed loop
+is `make loop-crossings`, below). Every figure passes but ts_core's current, over its 30 uA budget
+at every case (signoff/pending: core_current). Before ts_vmid was sized for one tap (run of
+2026-12-23) it drew 10.51 uA at fast_hot_low and 10.33 uA at ff_bcs, over its 10 uA; now 6.23 and
+6.09 uA. The first run (before the core's resize) also lost 86 % of f1's edges in the f1 tap at
 slow_cold; that tap is gone (failure 36).
 
 | block | case | figure | value | budget | verdict |
@@ -698,104 +699,104 @@ slow_cold; that tap is gone (failure 36).
 | ts_bias | tt_reference | t_start_us | 0.09179 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | tt_reference | i_vdd_ua | 5.457 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | tt_reference | i_pd_na | 0.08911 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | tt_reference | i_amp_ua | 6.98 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | tt_reference | abs_offset_mv | 0.3819 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
-| ts_core pair | tt_reference | i_pair_ua | 36.04 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | tt_reference | abs_ratio_pct | 1.738e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_amp | tt_reference | i_amp_ua | 9.475 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | tt_reference | abs_offset_mv | 0.0647 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_core pair | tt_reference | i_pair_ua | 36.01 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
+| ts_core pair | tt_reference | abs_ratio_pct | 2.624e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | tt_reference | f1_mhz | 180.9 | RO1 oscillates (sec. 4: five-stage ring) | pass |
-| ts_core ring | tt_reference | f2_mhz | 41.06 | RO2 oscillates | pass |
+| ts_core ring | tt_reference | f2_mhz | 41.03 | RO2 oscillates | pass |
 | ts_core ring | tt_reference | i_rings_ua | 35.8 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | tt_reference | edge_loss_pct | 0.04013 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | tt_reference | duty_pct | 52.35 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | tt_reference | i_vmid_ua | 8.435 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
-| ts_vmid + ts_lshift | tt_reference | i_ls_ua | 2.13 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | tt_reference | edge_loss_pct | 0.0461 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | tt_reference | duty_pct | 51.98 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | tt_reference | i_vmid_ua | 5.001 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | tt_reference | i_ls_ua | 2.022 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | slow_cold | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | slow_cold | t_start_us | 0.2253 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | slow_cold | i_vdd_ua | 4.043 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | slow_cold | i_pd_na | 0.005407 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | slow_cold | i_amp_ua | 5.878 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | slow_cold | abs_offset_mv | 0.1829 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
-| ts_core pair | slow_cold | i_pair_ua | 30.94 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | slow_cold | abs_ratio_pct | 1.51e-08 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_amp | slow_cold | i_amp_ua | 8.202 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | slow_cold | abs_offset_mv | 0.01115 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_core pair | slow_cold | i_pair_ua | 30.88 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
+| ts_core pair | slow_cold | abs_ratio_pct | 1.391e-08 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | slow_cold | f1_mhz | 157.8 | RO1 oscillates (sec. 4: five-stage ring) | pass |
-| ts_core ring | slow_cold | f2_mhz | 32.45 | RO2 oscillates | pass |
+| ts_core ring | slow_cold | f2_mhz | 32.42 | RO2 oscillates | pass |
 | ts_core ring | slow_cold | i_rings_ua | 30.2 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | slow_cold | edge_loss_pct | 0.01072 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | slow_cold | duty_pct | 54.6 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | slow_cold | i_vmid_ua | 5.865 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
-| ts_vmid + ts_lshift | slow_cold | i_ls_ua | 2.359 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | slow_cold | edge_loss_pct | 0.01063 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | slow_cold | duty_pct | 53.53 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | slow_cold | i_vmid_ua | 3.52 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | slow_cold | i_ls_ua | 2.016 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | fast_hot_low | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | fast_hot_low | t_start_us | 0.09872 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | fast_hot_low | i_vdd_ua | 6.322 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | fast_hot_low | i_pd_na | 3.679 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | fast_hot_low | i_amp_ua | 7.998 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | fast_hot_low | abs_offset_mv | 0.7207 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
-| ts_core pair | fast_hot_low | i_pair_ua | 42.4 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | fast_hot_low | abs_ratio_pct | 1.367e-05 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_amp | fast_hot_low | i_amp_ua | 10.62 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | fast_hot_low | abs_offset_mv | 0.1293 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_core pair | fast_hot_low | i_pair_ua | 42.45 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
+| ts_core pair | fast_hot_low | abs_ratio_pct | 1.379e-05 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | fast_hot_low | f1_mhz | 205.9 | RO1 oscillates (sec. 4: five-stage ring) | pass |
 | ts_core ring | fast_hot_low | f2_mhz | 53.27 | RO2 oscillates | pass |
 | ts_core ring | fast_hot_low | i_rings_ua | 42.72 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | fast_hot_low | edge_loss_pct | 0.00321 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | fast_hot_low | duty_pct | 51.28 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | fast_hot_low | i_vmid_ua | 10.51 | ts_vmid I conv <= 10 uA (sec. 4) | FAIL |
-| ts_vmid + ts_lshift | fast_hot_low | i_ls_ua | 2.031 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | fast_hot_low | edge_loss_pct | 0.009852 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | fast_hot_low | duty_pct | 51.1 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | fast_hot_low | i_vmid_ua | 6.226 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | fast_hot_low | i_ls_ua | 2.026 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ss_wcs | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | ss_wcs | t_start_us | 0.1299 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | ss_wcs | i_vdd_ua | 4.593 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ss_wcs | i_pd_na | 0.01662 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | ss_wcs | i_amp_ua | 6.328 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | ss_wcs | abs_offset_mv | 0.3265 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
-| ts_core pair | ss_wcs | i_pair_ua | 33.42 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | ss_wcs | abs_ratio_pct | 1.266e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_amp | ss_wcs | i_amp_ua | 8.752 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | ss_wcs | abs_offset_mv | 0.0448 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_core pair | ss_wcs | i_pair_ua | 33.38 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
+| ts_core pair | ss_wcs | abs_ratio_pct | 9.814e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | ss_wcs | f1_mhz | 172.8 | RO1 oscillates (sec. 4: five-stage ring) | pass |
-| ts_core ring | ss_wcs | f2_mhz | 38.09 | RO2 oscillates | pass |
+| ts_core ring | ss_wcs | f2_mhz | 38.08 | RO2 oscillates | pass |
 | ts_core ring | ss_wcs | i_rings_ua | 35.8 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | ss_wcs | edge_loss_pct | 0.01568 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | ss_wcs | duty_pct | 52.59 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | ss_wcs | i_vmid_ua | 6.89 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
-| ts_vmid + ts_lshift | ss_wcs | i_ls_ua | 1.872 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ss_wcs | edge_loss_pct | 0.02027 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | ss_wcs | duty_pct | 52.31 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | ss_wcs | i_vmid_ua | 4.11 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ss_wcs | i_ls_ua | 1.874 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ff_bcs | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | ff_bcs | t_start_us | 0.07471 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | ff_bcs | i_vdd_ua | 6.545 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ff_bcs | i_pd_na | 0.4641 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | ff_bcs | i_amp_ua | 7.774 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | ff_bcs | abs_offset_mv | 0.4519 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_amp | ff_bcs | i_amp_ua | 10.36 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | ff_bcs | abs_offset_mv | 0.08725 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
 | ts_core pair | ff_bcs | i_pair_ua | 39.1 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | ff_bcs | abs_ratio_pct | 8.396e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_core pair | ff_bcs | abs_ratio_pct | 9.191e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | ff_bcs | f1_mhz | 190.2 | RO1 oscillates (sec. 4: five-stage ring) | pass |
-| ts_core ring | ff_bcs | f2_mhz | 44.75 | RO2 oscillates | pass |
+| ts_core ring | ff_bcs | f2_mhz | 44.72 | RO2 oscillates | pass |
 | ts_core ring | ff_bcs | i_rings_ua | 35.8 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | ff_bcs | edge_loss_pct | 0.04302 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | ff_bcs | duty_pct | 51.8 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | ff_bcs | i_vmid_ua | 10.33 | ts_vmid I conv <= 10 uA (sec. 4) | FAIL |
-| ts_vmid + ts_lshift | ff_bcs | i_ls_ua | 2.597 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ff_bcs | edge_loss_pct | 0.04652 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | ff_bcs | duty_pct | 51.37 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | ff_bcs | i_vmid_ua | 6.09 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ff_bcs | i_ls_ua | 2.381 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ss_bcs | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | ss_bcs | t_start_us | 0.1287 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | ss_bcs | i_vdd_ua | 5.583 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ss_bcs | i_pd_na | 0.01662 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | ss_bcs | i_amp_ua | 7.817 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | ss_bcs | abs_offset_mv | 0.3106 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
-| ts_core pair | ss_bcs | i_pair_ua | 40.42 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | ss_bcs | abs_ratio_pct | 8.35e-09 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_amp | ss_bcs | i_amp_ua | 10.79 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | ss_bcs | abs_offset_mv | 0.03351 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_core pair | ss_bcs | i_pair_ua | 40.38 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
+| ts_core pair | ss_bcs | abs_ratio_pct | 1.16e-08 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | ss_bcs | f1_mhz | 174.2 | RO1 oscillates (sec. 4: five-stage ring) | pass |
-| ts_core ring | ss_bcs | f2_mhz | 38.12 | RO2 oscillates | pass |
+| ts_core ring | ss_bcs | f2_mhz | 38.09 | RO2 oscillates | pass |
 | ts_core ring | ss_bcs | i_rings_ua | 35.8 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | ss_bcs | edge_loss_pct | 0.0137 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | ss_bcs | duty_pct | 53.73 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | ss_bcs | i_vmid_ua | 8.439 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
-| ts_vmid + ts_lshift | ss_bcs | i_ls_ua | 2.492 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ss_bcs | edge_loss_pct | 0.01801 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | ss_bcs | duty_pct | 52.58 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | ss_bcs | i_vmid_ua | 5.037 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ss_bcs | i_ls_ua | 2.026 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ff_wcs | started | 1 | started (sec. 4: the constant-gm reference started by the start-up branch) | pass |
 | ts_bias | ff_wcs | t_start_us | 0.07651 | start time within 1 us (row bias_start_time) | pass |
 | ts_bias | ff_wcs | i_vdd_ua | 5.542 | I conv <= 8 uA (sec. 4) | pass |
 | ts_bias | ff_wcs | i_pd_na | 0.4641 | I pd <= 20 nA (sec. 4) | pass |
-| ts_amp | ff_wcs | i_amp_ua | 6.284 | I conv <= 15 uA (sec. 4) | pass |
-| ts_amp | ff_wcs | abs_offset_mv | 0.467 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
+| ts_amp | ff_wcs | i_amp_ua | 8.363 | I conv <= 15 uA (sec. 4) | pass |
+| ts_amp | ff_wcs | abs_offset_mv | 0.0943 | holds vres = vfast within 5 mV (the loop's correct state, R3) | pass |
 | ts_core pair | ff_wcs | i_pair_ua | 32.33 | MA + MB <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_core pair | ff_wcs | abs_ratio_pct | 1.258e-08 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
+| ts_core pair | ff_wcs | abs_ratio_pct | 4.867e-10 | matched: abs(I_MB/I_MA - 1) <= 0.1 % without mismatch (project's reading) | pass |
 | ts_core ring | ff_wcs | f1_mhz | 188.8 | RO1 oscillates (sec. 4: five-stage ring) | pass |
 | ts_core ring | ff_wcs | f2_mhz | 44.69 | RO2 oscillates | pass |
 | ts_core ring | ff_wcs | i_rings_ua | 35.8 | RO1 + RO2 <= 30 uA (ts_core I conv, sec. 4) | FAIL |
-| ts_vmid + ts_lshift | ff_wcs | edge_loss_pct | 0.04364 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
-| ts_vmid + ts_lshift | ff_wcs | duty_pct | 51.36 | fslow's high time 30..70 % (project's reading) | pass |
-| ts_vmid + ts_lshift | ff_wcs | i_vmid_ua | 8.537 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
-| ts_vmid + ts_lshift | ff_wcs | i_ls_ua | 2.196 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ff_wcs | edge_loss_pct | 0.05389 | fslow carries every edge of f2 (sec. 4: level shifter to VDD) | pass |
+| ts_vmid + ts_lshift | ff_wcs | duty_pct | 51.29 | fslow's high time 30..70 % (project's reading) | pass |
+| ts_vmid + ts_lshift | ff_wcs | i_vmid_ua | 5.027 | ts_vmid I conv <= 10 uA (sec. 4) | pass |
+| ts_vmid + ts_lshift | ff_wcs | i_ls_ua | 2.277 | ts_lshift I conv <= 8 uA (sec. 4) | pass |
