@@ -144,15 +144,15 @@ settle 40.5, wake 46.6, tcurve 45.2, supply 43.9, loop 44.8, conv 78.8 (d_cosim)
 | bench | recorded (s) | lever | estimate after (s) | evidence |
 |---|---|---|---|---|
 | model (3 corners, 8 samples) | 3540 | one transient for the three ring currents, fewer unread periods, RO2 as one ring of m = 8 devices where there is no mismatch, RO1 without RO2's idle devices, samples at 3 temperatures, the reference's chained points 1.4 us (model/bench.py) | 2087 (its runs, load 3 to 5) | each lever with its no-move record in the commit message of 50190ae and model/bench.py's docstring: block reads within 20 ppm of 16-period long runs, RO2 as m = 8 identical to every printed digit, the reference +-36 ppm (<= 0.012 C), the nominal curve's 30..45 C error the same with 3 or 4 sample temperatures |
-| settle (18 runs) | 2918 (4 us) | 3 us | 2190 | ss, -20 C, starts 0, 1, 2 and wake, runs to 10 us cut at 3, 4 and 10 us: settle_us 0.874 / 0.507 / 1.531 / 1.380 us at 3 us, 0.905 / 0.507 / 1.531 / 1.380 at 10 us, 0.874 / 0.507 / 1.717 / 1.411 at 4 us; right_state 1 in all. The 0.01 % test on the last window is not met at either length: f_slow's 0.5 us mean wanders by about +-0.02 % over microseconds there (the last window at 3 us +0.023 / -0.002 / +0.001 / -0.008 % from the 10 us run's, at 4 us +0.003 / +0.018 / +0.019 / +0.007 %), RO1 beating RO2 (pulling) |
-| wake (6 corners, 3 mismatch samples at tt) | 1802 (4.3 us) | 3.3 us; the mismatch samples move to settle at ss (start 1, 3 us) | 804 + 366 | as settle |
+| settle (18 runs) | 2918 (4 us) | 3 us, then 3.5 us once the slowest start under mismatch took 2.74 us (ts_amp, failure 66) | 2550 | ss, -20 C, starts 0, 1, 2 and wake, runs to 10 us cut at 3, 4 and 10 us: settle_us 0.874 / 0.507 / 1.531 / 1.380 us at 3 us, 0.905 / 0.507 / 1.531 / 1.380 at 10 us, 0.874 / 0.507 / 1.717 / 1.411 at 4 us; right_state 1 in all. The 0.01 % test on the last window is not met at either length: f_slow's 0.5 us mean wanders by about +-0.02 % over microseconds there (the last window at 3 us +0.023 / -0.002 / +0.001 / -0.008 % from the 10 us run's, at 4 us +0.003 / +0.018 / +0.019 / +0.007 %), RO1 beating RO2 (pulling) |
+| wake (6 corners, 3 mismatch samples at tt) | 1802 (4.3 us) | 3.3 us; the mismatch samples move to settle at ss (start 1, 3.5 us) | 804 + 425 | as settle |
 | tcurve (3) | 1519 | chained points 1.4 -> 1.0 us | 1193 | ss, before the decoupling: each point within 0.006 % (f_slow 32.210 / 34.525 / 37.566 / 39.465 / 41.419 / 43.420 / 45.460 MHz against 32.210 / 34.527 / 37.566 / 39.465 / 41.420 / 43.420 / 45.458), slope_min 0.11573 against 0.11585 MHz/C, err_max 0.612 against 0.591 C |
 | supply (3) | 1106 | not cut | 1106 | the same 1.0 us test at ss moved psrr_c_per_v 2.06 -> 1.68 C/V (points 0.006 % apart, a difference of nearly equal frequencies): kept at 1.4 us |
 | conv (3) | 1371 (5.8 us) | NSETTLE 125 -> 100 in the whole-circuit run, 5.3 us | 1250 | count_err is judged against f2's own edges in the controller's window; the loop settles within 1.41 us from the edge at ss (wake) |
 | loop, faults, ring_tap, flow, core, model27, the rest | 3521 | none | about 3400 (model27 165 s) | |
-| sum | 15777 (4.38 h) | | about 12300 (3.4 h) | |
+| sum | 15777 (4.38 h) | | about 12700 (3.5 h) | |
 
-So the levers taken reach about 3.4 core-hours by the recorded rates, not 3.3; the CI run of the
+So the levers taken reach about 3.5 core-hours by the recorded rates, not 3.3; the CI run of the
 final commit (README) is the measured figure. Not taken: the step, the tolerance, the locked rows'
 corners, temperatures and samples; supply's chained points (above).
 
