@@ -143,16 +143,19 @@ fault math_sign_unsigned, applied to a copy, gives fail_count 1602.
 (model/bobtherm_model.py; Vinshtok-Melnik and Shor, "Ultra Miniature 1850 um^2 Ring Oscillator
 Based Temperature Sensor", IEEE Access 2020, Sec. II, eqs. 1 to 8) solved on block runs that the
 bench makes at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/blocks.py): RO1 of
-the extracted ts_core fed a current, RO2 as the design's eight rings (a constant of the model)
-built from RO1's extracted devices with the extraction's load on RO2's nodes and f2's tap, MA/MB
-with PG swept, R1 with vres swept, ts_amp's offset. Its transistor reference is tcurve's deck on
-the same netlists at -20, 27 and 85 C, accepted only when the two halves of its read window agree
-within 0.02 %. The block runs and the reference use the same step and tolerance: tran step 0.1 ns
-(the benches'), method gear, reltol 1e-3 ([spice] of signoff/bobtherm.toml). A mismatch sample
-runs the block runs only (25 to 85 C) and says so. model/noise.py is the .noise estimate of the
-count noise (an estimate: ngspice has no periodic noise analysis). The bench model27 is the same
-at 27 C alone, for the planted fault ro2_seven_rings (RO2 drawn and netlisted with seven rings):
-0.248 C at tt on the design, 0.736 C (caught) on the patched copy.
+the extracted ts_core fed a current stepped through three levels in one transient, RO2 as the
+design's eight rings (a constant of the model) built from RO1's extracted devices with the
+extraction's loads and couplings on RO2's nodes and f2's tap, MA/MB with PG swept, R1 with vres
+swept, ts_amp's offset at a DC point and then with its rings' ripple on its inputs (the amplifier
+rectifies unequal ripple: -0.117 mV of vres - vfast at ss, -20 C, before the core's decoupling).
+Every mean is read over whole periods of the ripple it carries (model/periods.py). Its transistor
+reference is tcurve's deck on the same netlists at -20, 27 and 85 C, accepted only when the two
+halves of its read window agree within 0.02 %. Block runs and reference use the benches' step
+(0.1 ns), gear and reltol 1e-3. A mismatch sample runs the block runs only (25, 45 and 85 C) and
+says so. model/noise.py is the .noise estimate of the count noise (an estimate: ngspice has no
+periodic noise analysis). The bench model27 is the same at 27 C alone, for the planted fault
+ro2_seven_rings (RO2 drawn and netlisted with seven rings). docs/design-notes.md (the model) has
+the four attempts at the agreement row; the fourth meets it.
 
 ## Use
 
