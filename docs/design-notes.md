@@ -658,6 +658,57 @@ nears 5 (about -25 C, outside the range, so the script's nearest whole or half r
 4.5), and 0.024 % at 85 C. tt and ff were not run on the drawn core. docs/pulling_ss.png is the
 plot that make pulling (benches/pulling.py) wrote for this run.
 
+### The closed-loop crossings (make loop-crossings, outside CI)
+
+The whole analog closed loop with ts_core extracted, at the crossings of transistors and passives
+(benches/crossings.toml: ss and ff transistors, each with bcs and wcs passives) at 1.08 and 1.32 V
+and -20 and 85 C, from power-down (wake) and from the overdriven start (settle, start 1, PG at VSS
+and the ring supplies at VDD), and ss with bcs passives at 1.10 V, 85 C: the cases of design review
+K1 among them. `make loop-crossings LOOPX_J=7` on commit 11bc261 (no escape, ts_vmid for one tap,
+the decoupled core, ts_amp sized for offset), 2026-12-24: 34 of 34 cases in the correct state
+within 5 us; the slowest wake 1.38 us, the slowest overdriven start 1.87 us (ss, bcs, 85 C,
+1.08 V). The voltage across MA is least at ss, bcs, 85 C, 1.08 V: 0.233 V (MA and MB near the edge
+of saturation at equal drain voltages, so their currents stay matched). The same 34 cases on commit
+4057490 (the former amplifier) also all passed, the slowest wake 1.51 us and overdriven start
+0.54 us: the new amplifier's larger Miller capacitor slows the way out of runaway (failure 66).
+
+| start | corner | VDD (V) | T (C) | settle (us) | state | f_slow (MHz) | PG (V) | across MA (V) | vres - vfast (mV) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| power-down (wake) | ss_bcs | 1.08 | -20 | 1.33 | 1 | 42.21 | 0.443 | 0.324 | -0.00718 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.08 | -20 | 0.838 | 1 | 42.2 | 0.443 | 0.324 | -0.00336 | pass |
+| power-down (wake) | ss_bcs | 1.08 | 85 | 1.38 | 1 | 58.53 | 0.388 | 0.232 | 0.00401 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.08 | 85 | 1.87 | 1 | 58.53 | 0.388 | 0.232 | -0.00384 | pass |
+| power-down (wake) | ss_bcs | 1.32 | -20 | 1.13 | 1 | 42.18 | 0.685 | 0.564 | -0.0451 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.32 | -20 | 0.791 | 1 | 42.18 | 0.685 | 0.564 | -0.0689 | pass |
+| power-down (wake) | ss_bcs | 1.32 | 85 | 1.12 | 1 | 58.51 | 0.642 | 0.473 | -0.0672 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.32 | 85 | 0.704 | 1 | 58.51 | 0.642 | 0.473 | -0.0827 | pass |
+| power-down (wake) | ss_wcs | 1.08 | -20 | 1.33 | 1 | 32.06 | 0.481 | 0.378 | -0.0127 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.08 | -20 | 1.22 | 1 | 32.06 | 0.481 | 0.378 | -0.0267 | pass |
+| power-down (wake) | ss_wcs | 1.08 | 85 | 1.27 | 1 | 45.42 | 0.455 | 0.313 | -0.0151 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.08 | 85 | 1.41 | 1 | 45.42 | 0.455 | 0.313 | -0.0231 | pass |
+| power-down (wake) | ss_wcs | 1.32 | -20 | 1.34 | 1 | 32.03 | 0.722 | 0.618 | -0.0481 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.32 | -20 | 1.22 | 1 | 32.03 | 0.722 | 0.618 | -0.0614 | pass |
+| power-down (wake) | ss_wcs | 1.32 | 85 | 1.19 | 1 | 45.4 | 0.698 | 0.553 | -0.0738 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.32 | 85 | 1.01 | 1 | 45.4 | 0.698 | 0.553 | -0.0955 | pass |
+| power-down (wake) | ff_bcs | 1.08 | -20 | 1.08 | 1 | 47.33 | 0.548 | 0.438 | -0.0545 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.08 | -20 | 0.618 | 1 | 47.32 | 0.548 | 0.438 | -0.0614 | pass |
+| power-down (wake) | ff_bcs | 1.08 | 85 | 1.05 | 1 | 65.77 | 0.516 | 0.366 | -0.124 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.08 | 85 | 0.913 | 1 | 65.76 | 0.516 | 0.366 | -0.138 | pass |
+| power-down (wake) | ff_bcs | 1.32 | -20 | 1.03 | 1 | 47.31 | 0.790 | 0.679 | -0.0896 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.32 | -20 | 0.59 | 1 | 47.3 | 0.790 | 0.679 | -0.0991 | pass |
+| power-down (wake) | ff_bcs | 1.32 | 85 | 1.03 | 1 | 65.75 | 0.759 | 0.606 | -0.171 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.32 | 85 | 0.586 | 1 | 65.75 | 0.759 | 0.606 | -0.188 | pass |
+| power-down (wake) | ff_wcs | 1.08 | -20 | 1.16 | 1 | 36.42 | 0.584 | 0.489 | -0.0669 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.08 | -20 | 0.963 | 1 | 36.42 | 0.584 | 0.489 | -0.0669 | pass |
+| power-down (wake) | ff_wcs | 1.08 | 85 | 1.22 | 1 | 52.09 | 0.568 | 0.440 | -0.133 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.08 | 85 | 1.04 | 1 | 52.09 | 0.568 | 0.440 | -0.147 | pass |
+| power-down (wake) | ff_wcs | 1.32 | -20 | 1.18 | 1 | 36.41 | 0.825 | 0.729 | -0.0997 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.32 | -20 | 0.917 | 1 | 36.4 | 0.825 | 0.729 | -0.111 | pass |
+| power-down (wake) | ff_wcs | 1.32 | 85 | 1.12 | 1 | 52.08 | 0.810 | 0.680 | -0.168 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.32 | 85 | 0.89 | 1 | 52.07 | 0.810 | 0.680 | -0.188 | pass |
+| power-down (wake) | ss_bcs | 1.1 | 85 | 1.3 | 1 | 58.53 | 0.412 | 0.252 | -0.00484 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.1 | 85 | 1.52 | 1 | 58.53 | 0.412 | 0.252 | -0.0147 | pass |
+
 ## Numerics (F3)
 
 tcurve at tt on the drawn, extracted core, the benches' step (0.1 ns, CI run of b9b7a7b) against
