@@ -667,7 +667,7 @@ and the ring supplies at VDD), and ss with bcs passives at 1.10 V, 85 C: the cas
 K1 among them. `make loop-crossings LOOPX_J=7` on commit 11bc261 (no escape, ts_vmid for one tap,
 the decoupled core, ts_amp sized for offset), 2026-12-24: 34 of 34 cases in the correct state
 within 5 us; the slowest wake 1.38 us, the slowest overdriven start 1.87 us (ss, bcs, 85 C,
-1.08 V). The voltage across MA is least at ss, bcs, 85 C, 1.08 V: 0.233 V (MA and MB near the edge
+1.08 V). The voltage across MA is least at ss, bcs, 85 C, 1.08 V: 0.232 V (MA and MB near the edge
 of saturation at equal drain voltages, so their currents stay matched). The same 34 cases on commit
 4057490 (the former amplifier) also all passed, the slowest wake 1.51 us and overdriven start
 0.54 us: the new amplifier's larger Miller capacitor slows the way out of runaway (failure 66).
