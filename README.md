@@ -16,8 +16,12 @@ RO2, R1 and their decoupling), which is drawn in Magic Tcl from the kit's own de
 second-order correction in fixed point (bit for bit trim/transfer.py), trim/trim.py is the
 production trim, and the controller goes through the kit's stock OpenROAD flow. The Python model
 of errors and noise (model/) takes its parameters from block runs at each corner and is compared
-with the transistors; docs/datasheet.md is the user guide. What is not met stands in
-signoff/pending: the model's agreement at -20 C, and the project's own records listed there.
+with the transistors; docs/datasheet.md is the user guide. Start-up has no runaway escape: R1
+keeps the runaway state unstable, and the overdriven start is shown at every corner, both
+temperature ends, the crossings of transistors and passives and under mismatch. What is not met
+stands in signoff/pending: the settling of one mismatch sample at ss, -20 C (RO1 beating RO2), and
+the project's own records listed there (the pulling of RO1 and RO2, the core's current budget, CI's
+cost).
 
 ## Block diagram
 
@@ -66,50 +70,53 @@ pex, the row core_fslow at tt, ss, ff, and the planted layout fault core_tie_ope
 
 ## Results
 
-ngspice 45, reltol 1e-3, gear, step 0.1 ns. "Extracted" is the CI run of commit 82c10c4
-(`.ci/run` on a clean clone, empty HOME, CI=true, 2026-12-23: `signoff run
-signoff/bobtherm.toml` with ts_core extracted, capacitance only, the other blocks schematic; the
-run's own table is build/signoff/bobtherm/spec/table.md). "Schematic" is `signoff sim
-signoff/bobtherm.toml BENCH --corner tt,ss,ff --schematic` on the same commit for the benches
-conv, pd, loop, tcurve and supply (ts_core from design/ts_core.spice with its estimated wire
-loads, which run it about 20 % faster than the extraction: sign-off is on the extraction); blank:
-not run there or a row of one corner. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff
-1.32 V 85 C, R and C low. docs/datasheet.md is the user guide with the main curves.
+ngspice 45, reltol 1e-3, gear, step 0.1 ns. Every figure is from the CI run of commit bc7739f
+(`.ci/run` on a clean clone, empty HOME, CI=true, 2026-12-24: `signoff run signoff/bobtherm.toml`
+with ts_core extracted, capacitance only, the other blocks schematic; the run's own table is
+build/signoff/bobtherm/spec/table.md, the conversion's and the model's figures from the run's logs).
+The schematic columns of earlier versions of this table (ts_core from design/ts_core.spice) were not
+run again on this commit. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R
+and C low. docs/datasheet.md is the user guide with the main curves (its plots are from the CI run
+of 82c10c4, before the changes of 2026-12-24, and say so).
 
-| figure | tt extracted | ss extracted | ff extracted | tt schematic | ss schematic | ff schematic | limit |
-|---|---|---|---|---|---|---|---|
-| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 0 (110 / 110) | 0 (80 / 80) | 0 (154 / 154) | <= 1 |
-| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 54.85 | 39.86 | 77.22 | |
-| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.621 | 0.480 | 0.759 | |
-| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 61.0 | 45.2 | 87.4 | <= 120 at tt |
-| power-down current, analog (transient) | | | 102.5 nA | | | 102.6 | <= 200 at ff |
-| phase margin (Middlebrook injection), crossover | 66.8 deg | 75.9 deg | 60.1 deg | 66.5 deg, 3.69 MHz | 72.9, 3.06 | 60.1, 4.26 | >= 50 |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | | | | <= 5 |
-| startup_state (start set at the edge, correct end) | 1 | 1 | 1 | | | | >= 1 |
-| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | | | | <= 5 |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.159 | 0.137 | 0.186 | >= 0.1 |
-| error after two-point trim and K2 (fixed at tt, extracted) | 0.21 C | 0.59 C | 0.83 C | 1.03 | 0.59 | 1.99 | <= 2 |
-| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 1.57 | 1.84 | 1.34 | <= 6 |
-| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.169 | 0.136 | 0.198 | >= 0.1 |
-| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 |
-| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 |
-| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | | | | <= 1 us |
-| wake under mismatch, 3 samples at tt | 0.67..0.70 us, correct state | | | | | | <= 5 us |
-| amplifier offset under mismatch, 30 samples (printed) | -9.7 / +8.8 mV (mean -+ 3 sigma) | | | | | | |
-| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | |
-| model against transistors, worst of -20 / 27 / 85 C | 0.49 C | 0.63 C | 0.38 C | | | | <= 0.3 (unmet) |
-| model at 27 C alone (model27) | 0.248 C | | | | | | <= 0.3 |
-| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.12..0.17 C | | | | | | <= 1 (stretch) |
-| model: rms resolution, NREF = 1000 (.noise estimate) | 0.171 C | | | | | | <= 0.3 (stretch) |
-| model: one 1000-cycle conversion at 27 C | 0.19 C | 0.19 C | 0.06 C | | | | printed |
-| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | | | | 0, 0, <= 30 us |
-| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | | | | >= 0, 0 |
-| flow: standard-cell leakage, slow library, 125 C | 1392.9 nW | | | | | | printed |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| conversion: count - f2's edges in the controller's window (NREF = 100) | 0 (90 / 90) | 0 (64 / 64) | 0 (131 / 131) | <= 1 |
+| f_slow while converting | 45.17 MHz | 31.99 MHz | 65.54 MHz | |
+| PG while converting | 0.622 V | 0.481 V | 0.760 V | |
+| converting current, analog | 59.1 uA | 43.9 uA | 84.3 uA | <= 120 at tt |
+| power-down current, analog (transient) | 2.2 nA (printed) | | 85.7 nA | <= 200 at ff |
+| phase margin (Middlebrook injection) | 72.5 deg | 78.4 deg | 64.3 deg | >= 50 |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.61..1.27 us | 0.64..1.57 us | 0.57..1.06 us | <= 5 |
+| startup_state (start set at the edge, correct end), all 18 runs | 1 | 1 | 1 | >= 1 |
+| wake from power-down, -20 / 85 C | 1.19 / 1.17 us | 1.33 / 1.27 us | 1.03 / 1.03 us | <= 5 |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.138 MHz/C | 0.117 MHz/C | 0.165 MHz/C | >= 0.1 |
+| error after two-point trim and K2 (fixed at tt) | 0.20 C | 0.62 C | 0.77 C | <= 2 |
+| supply sensitivity, 1.08..1.32 V | 0.63 C/V | 1.01 C/V | 0.41 C/V | <= 6 |
+| local slope at the corner's supply and temperature | 0.149 MHz/C | 0.116 MHz/C | 0.184 MHz/C | >= 0.1 |
+| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 0.61 us, 1 | | <= 5 us, 1 |
+| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.38 us, 1 | | <= 5 us, 1 |
+| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | <= 1 us |
+| overdriven start under mismatch, ss, -20 C, 1.08 V, 3 samples: state | | 1, 1, 1 | | 1 |
+| the same: settle | | 999 (not settled, sample 1), 2.74, 0.73 us | | <= 5 (unmet: signoff/pending) |
+| amplifier offset under mismatch, 30 samples (printed) | -2.7 / +2.5 mV (mean -+ 3 sigma) | | | |
+| MA/MB current ratio under mismatch, 30 samples (printed) | 0.62 % (sigma) | | | |
+| model against transistors, worst of -20 / 27 / 85 C | 0.248 C | 0.267 C | 0.231 C | <= 0.3 |
+| model at 27 C alone (model27) | 0.234 C | | | <= 0.3 |
+| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.10..0.17 C | | | <= 1 (stretch) |
+| model: rms resolution, NREF = 1000 (.noise estimate) | 0.147 C | | | <= 0.3 (stretch) |
+| model: one 1000-cycle conversion at 27 C | 0.125 C | 0.19 C | 0.06 C | printed |
+| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | 0, 0, <= 30 us |
+| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | >= 0, 0 |
+| flow: standard-cell leakage, slow library 125 C / typical library 25 C | 1392.9 / 315.6 nW | | | printed |
+| standby current at the typical corner: analog power-down + logic leakage (315.6 nW / 1.2 V) | 2.2 + 263 = 265 nA | | | printed |
 
-K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core (tcurve prints the K2 each
-corner would fit: -9.1e-4 at tt in this run). On the schematic the same K2 leaves 1.99 C at ff,
-since its curvature differs (k2_fit -4.2e-4 there). The core's own row (signoff/core.toml, core
-bench, extracted) and the model's per-temperature figures are in the run's logs.
+The standby current is summed only at the typical corner: the kit's Liberty files are at 1.08 V
+125 C, 1.32 V -40 C and 1.2 V 25 C (and higher supplies), so the logic's leakage at the fast
+corner's 1.32 V, 85 C was not computed; the analog's 85.7 nA there is the row powerdown_current.
+
+K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core; tcurve prints the K2 each
+corner would fit: -9.12e-4 at tt, -1.02e-3 at ss, -6.85e-4 at ff in this run.
 
 ## The controller's flow
 
@@ -224,13 +231,12 @@ passives, from power-down and from the overdriven start), `make pulling`.
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints. CI took 2312 s on 8 cores (`.ci/run` on a clean
-clone of commit 82c10c4 with an empty HOME, 2026-12-23): signoff/core.toml SIGNOFF PASS (its fault
-core_tie_open caught), signoff/bobtherm.toml SIGNOFF OPEN (33 of 34 rows met; the one failure,
-model_agreement, is on the pending list; faults 4 of 4 caught: kick_disconnected and
+the pending list, signoff/pending, which CI prints. CI took 2096 s on 8 cores (`.ci/run` on a clean
+clone of commit bc7739f with an empty HOME, 2026-12-24): signoff/core.toml SIGNOFF PASS (its fault
+core_tie_open caught), signoff/bobtherm.toml SIGNOFF OPEN (33 of 34 items passed; the one failure,
+settle_mismatch_time, is on the pending list; faults 4 of 4 caught: kick_disconnected and
 vmid_bias_removed on quick_state, ro2_seven_rings on model_agree27, math_sign_unsigned on
-ctrl_bench), exit 0. Simulation summed from the run logs (each run from its .cmd file to its log's
-last write): 15777 s, 4.4 core-hours, over the 3.5 aimed at (signoff/pending, ci_budget);
-docs/design-notes.md has each bench's share. Again on commit 992d5d2 (the datasheet and its
-plots added, no circuit, bench or logic changed): every printed row value the same, exit 0, but
-2516 s wall, over the 40 minutes, and 17018 s (4.7 core-hours) summed from the run logs.
+ctrl_bench), pytest 255 passed, exit 0. Simulation summed from the run logs (each run from its .cmd
+file to its log's last write): 13786 s, 3.83 core-hours, over the budget of 30 minutes and 3.3
+core-hours (aim 3.0; 3.5 once every block is drawn): signoff/pending, ci_budget;
+docs/design-notes.md has each bench's share and the levers taken.

@@ -7,12 +7,11 @@ the sensing core (both ring oscillators, R1, decoupling) is drawn, LVS-clean and
 other analog blocks are schematics; the controller is synthesisable SystemVerilog mapped to
 sg13g2_stdcell.
 
-Every figure below names its run. "CI" is the CI run of commit 82c10c4 (`.ci/run` on a clean
-clone with an empty HOME, 2026-12-23, 8 cores, 2312 s wall; `signoff run`, ngspice 45, step
-0.1 ns, gear, reltol 1e-3), with ts_core extracted (capacitance) and the other blocks schematic.
-"Schematic" is `signoff sim signoff/bobtherm.toml BENCH --corner tt,ss,ff --schematic` on the same
-commit (ts_core from design/ts_core.spice with its estimated wire loads), 2026-12-23. Model
-figures are from the Python model of errors and noise (bench model, same CI run).
+Every figure below names its run. "CI" is the CI run of commit bc7739f (`.ci/run` on a clean
+clone with an empty HOME, 2026-12-24, 8 cores, 2096 s wall; `signoff run`, ngspice 45, step
+0.1 ns, gear, reltol 1e-3), with ts_core extracted (capacitance) and the other blocks schematic;
+the curves are made from that run's outputs by docs/plots.py. Model figures are from the Python
+model of errors and noise (bench model, same CI run).
 
 ## How it works
 
@@ -63,8 +62,9 @@ C_slow, C_pg on cap_cmim. 4168.6 um^2.
    the analog is powered down (PG at VDD, ring supplies at VSS, bias off) and the controller, en_a
    and done are cleared, with or without clk_ref.
 2. Raise en. After a two-flop synchroniser the controller raises en_a and waits NSETTLE = 250
-   reference cycles (5 us): the loop settles within 1.73 us at the worst corner and start (CI,
-   settle, ss, -20 C, half-charged start).
+   reference cycles (5 us): the loop settles within 1.57 us at the worst corner and start (CI,
+   settle, ss, 85 C, zero start), within 2.74 us in the slowest mismatch sample from the
+   overdriven start, and within 1.87 us at the slowest crossing (`make loop-crossings`).
 3. COUNT: f_slow's edges over NREF = 1000 reference cycles (20 us), counted in f_slow's own domain
    behind a synchronised window gate; STOP waits for the counter's synchronised "stopped" flag
    (timeout 64 cycles: count 0, code -2048).
@@ -84,49 +84,46 @@ exit status 2 and writes nothing. The code has no supply term: supply rejection 
 
 ## Electrical characteristics
 
-Corners: tt 1.2 V, 27 C; ss 1.08 V, -20 C, R and C high; ff 1.32 V, 85 C, R and C low.
-"Extracted": CI run; "schematic": the schematic runs named above (blank: not run there).
-
-| figure | tt extr. | ss extr. | ff extr. | tt schem. | ss schem. | ff schem. | limit |
-|---|---|---|---|---|---|---|---|
-| conversion: count - f2's edges in the window (NREF = 100) | 0 (90 / 90) | 0 (65 / 65) | 0 (131 / 131) | 0 (110 / 110) | 0 (80 / 80) | 0 (154 / 154) | <= 1 |
-| f_slow while converting | 45.29 MHz | 32.18 MHz | 65.54 MHz | 54.85 | 39.86 | 77.22 | |
-| PG while converting | 0.622 V | 0.480 V | 0.760 V | 0.621 | 0.480 | 0.759 | |
-| converting current, analog | 60.4 uA | 44.6 uA | 86.6 uA | 61.0 | 45.2 | 87.4 | <= 120 at tt |
-| power-down current, analog (transient) | | | 102.5 nA | | | 102.6 | <= 200 at ff |
-| phase margin (Middlebrook injection), crossover | 66.8 deg | 75.9 deg | 60.1 deg | 66.5 deg, 3.69 MHz | 72.9, 3.06 | 60.1, 4.26 | >= 50 |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.47..0.77 us | 0.54..1.73 us | 0.30..0.55 us | | | | <= 5 |
-| startup_state (start set at the edge, correct end) | 1 | 1 | 1 | | | | >= 1 |
-| wake from power-down, -20 / 85 C | 0.70 / 0.75 us | 1.47 / 1.00 us | 0.50 / 0.59 us | | | | <= 5 |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.137 MHz/C | 0.116 MHz/C | 0.163 MHz/C | 0.159 | 0.137 | 0.186 | >= 0.1 |
-| error after two-point trim and K2 (fixed at tt, extracted) | 0.21 C | 0.59 C | 0.83 C | 1.03 | 0.59 | 1.99 | <= 2 |
-| supply sensitivity, 1.08..1.32 V | 1.52 C/V | 2.02 C/V | 1.18 C/V | 1.57 | 1.84 | 1.34 | <= 6 |
-| local slope at the corner's supply and temperature | 0.148 MHz/C | 0.114 MHz/C | 0.182 MHz/C | 0.169 | 0.136 | 0.198 | >= 0.1 |
-| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 1.48 us, 1 | | | | | <= 5 us, 1 |
-| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.77 us, 1 | | | | | <= 5 us, 1 |
-| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | | | | <= 1 us |
-| wake under mismatch, 3 samples at tt | 0.67..0.70 us, correct state | | | | | | <= 5 us |
-| amplifier offset under mismatch, 30 samples (printed) | -9.7 / +8.8 mV (mean -+ 3 sigma) | | | | | | |
-| MA/MB current ratio under mismatch, 30 samples (printed) | 0.41 % (sigma) | | | | | | |
-| model against transistors, worst of -20 / 27 / 85 C | 0.49 C | 0.63 C | 0.38 C | | | | <= 0.3 (unmet) |
-| model at 27 C alone (model27) | 0.248 C | | | | | | <= 0.3 |
-| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.12..0.17 C | | | | | | <= 1 (stretch) |
-| model: rms resolution, NREF = 1000 (.noise estimate) | 0.171 C | | | | | | <= 0.3 (stretch) |
-| model: one 1000-cycle conversion at 27 C | 0.19 C | 0.19 C | 0.06 C | | | | printed |
-| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | | | | 0, 0, <= 30 us |
-| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | | | | >= 0, 0 |
-| flow: standard-cell leakage, slow library, 125 C | 1392.9 nW | | | | | | printed |
-
-Model (bench model, CI run; the model's f_slow against the transistors' as temperature, the
-difference over the slope):
+Corners: tt 1.2 V, 27 C; ss 1.08 V, -20 C, R and C high; ff 1.32 V, 85 C, R and C low. Every
+figure is from the CI run of commit bc7739f (`.ci/run` on a clean clone, 2026-12-24; ts_core
+extracted, the other blocks schematic); the schematic columns of earlier versions were not run
+again on this commit.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| model against transistors at -20 / 27 / 85 C | +0.49 / +0.24 / +0.01 C | +0.63 / +0.29 / +0.01 C | +0.38 / +0.17 / +0.06 C | <= 0.3 (unmet at -20 C) |
-| trimmed error 30..45 C across mismatch, 3 sigma (8 samples) | 0.12 .. 0.17 C (mean -+ 3 sigma) | | | <= 1 (stretch) |
-| single-conversion rms resolution, NREF = 1000 (.noise estimate + quantization) | 0.171 C | | | <= 0.3 (stretch) |
-| one 1000-cycle conversion at 27 C, through the controller's arithmetic | 0.19 C | 0.19 C | 0.06 C | printed |
-| quantized product error, -20..85 C, every count +-1 | 0.63 C | 1.13 C | 1.06 C | printed |
+| conversion: count - f2's edges in the controller's window (NREF = 100) | 0 (90 / 90) | 0 (64 / 64) | 0 (131 / 131) | <= 1 |
+| f_slow while converting | 45.17 MHz | 31.99 MHz | 65.54 MHz | |
+| PG while converting | 0.622 V | 0.481 V | 0.760 V | |
+| converting current, analog | 59.1 uA | 43.9 uA | 84.3 uA | <= 120 at tt |
+| power-down current, analog (transient) | 2.2 nA (printed) | | 85.7 nA | <= 200 at ff |
+| phase margin (Middlebrook injection) | 72.5 deg | 78.4 deg | 64.3 deg | >= 50 |
+| settle from enable, starts 0/1/2, -20 and 85 C | 0.61..1.27 us | 0.64..1.57 us | 0.57..1.06 us | <= 5 |
+| startup_state (start set at the edge, correct end), all 18 runs | 1 | 1 | 1 | >= 1 |
+| wake from power-down, -20 / 85 C | 1.19 / 1.17 us | 1.33 / 1.27 us | 1.03 / 1.03 us | <= 5 |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.138 MHz/C | 0.117 MHz/C | 0.165 MHz/C | >= 0.1 |
+| error after two-point trim and K2 (fixed at tt) | 0.20 C | 0.62 C | 0.77 C | <= 2 |
+| supply sensitivity, 1.08..1.32 V | 0.63 C/V | 1.01 C/V | 0.41 C/V | <= 6 |
+| local slope at the corner's supply and temperature | 0.149 MHz/C | 0.116 MHz/C | 0.184 MHz/C | >= 0.1 |
+| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 0.61 us, 1 | | <= 5 us, 1 |
+| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.38 us, 1 | | <= 5 us, 1 |
+| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | <= 1 us |
+| overdriven start under mismatch, ss, -20 C, 1.08 V, 3 samples: state | | 1, 1, 1 | | 1 |
+| the same: settle | | 999 (not settled, sample 1), 2.74, 0.73 us | | <= 5 (unmet: signoff/pending) |
+| amplifier offset under mismatch, 30 samples (printed) | -2.7 / +2.5 mV (mean -+ 3 sigma) | | | |
+| MA/MB current ratio under mismatch, 30 samples (printed) | 0.62 % (sigma) | | | |
+| model against transistors, worst of -20 / 27 / 85 C | 0.248 C | 0.267 C | 0.231 C | <= 0.3 |
+| model at 27 C alone (model27) | 0.234 C | | | <= 0.3 |
+| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.10..0.17 C | | | <= 1 (stretch) |
+| model: rms resolution, NREF = 1000 (.noise estimate) | 0.147 C | | | <= 0.3 (stretch) |
+| model: one 1000-cycle conversion at 27 C | 0.125 C | 0.19 C | 0.06 C | printed |
+| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | 0, 0, <= 30 us |
+| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | >= 0, 0 |
+| flow: standard-cell leakage, slow library 125 C / typical library 25 C | 1392.9 / 315.6 nW | | | printed |
+| standby current at the typical corner: analog power-down + logic leakage (315.6 nW / 1.2 V) | 2.2 + 263 = 265 nA | | | printed |
+
+Model (bench model, same run; the model's f_slow against the transistors' as temperature, the
+difference over the slope): worst of -20, 27 and 85 C 0.248 / 0.267 / 0.231 C at tt / ss / ff
+(limit 0.3 C); quantized product error over -20..85 C with every count +-1: 0.56 / 1.00 / 1.00 C.
 
 The resolution is an estimate from .noise (ngspice has no periodic noise analysis): model/noise.py
 runs .noise on the core's noise sources (MA/MB, the amplifier, R1, with the rings replaced by
@@ -158,12 +155,15 @@ outputs (printed figures and settle waveforms); the layout picture from layout/p
 
 ## Known limits
 
-- The model's agreement with the transistors misses its 0.3 C at -20 C (0.38 to 0.63 C; met at 27 and
-  85 C at every corner, at most 0.29 C): signoff/pending and docs/design-notes.md (model 3 to 5).
-- The sensing core draws about 36 uA (its budget was 30 uA); the macro's converting current, 60.4
+- One of three mismatch samples at ss, -20 C does not settle within 0.05 % (its 8-period f_slow
+  stays modulated by +-0.05 % at about 2.5 MHz, RO1 beating RO2), though in its correct state:
+  signoff/pending (settle_mismatch_time). RO1 and RO2 pull each other near whole and half
+  frequency ratios (0.051 % of 8-period modulation at ss, -20 C on the drawn core before its
+  decoupling, against 0.02 %): recorded outside CI, not run again on the decoupled core.
+- The sensing core draws about 36 uA (its budget was 30 uA); the macro's converting current, 59.1
   uA at tt, is within its 120 uA.
-- RO1 and RO2 pull each other near whole and half frequency ratios (0.051 % of 8-period modulation
-  at ss, -20 C on the drawn core, against 0.02 %): recorded, outside CI.
-- The CI run's simulation time is 4.4 core-hours summed from its run logs, over the 3.5 aimed at
-  (its wall time, 2312 s, is within 40 minutes; a second run of the same benches on commit
-  992d5d2 took 2516 s and 4.7 core-hours).
+- The CI run takes 2096 s on 8 cores and 3.83 core-hours summed from its run logs, over the 30
+  minutes and 3.3 core-hours aimed at (signoff/pending, ci_budget).
+- The extraction is at nominal metal capacitance; no corner moves the wiring.
+- The pre-bias kick's current follows the start-up current ibs over its corner spread; it is not
+  bounded by a reference.
