@@ -76,8 +76,7 @@ with ts_core extracted, capacitance only, the other blocks schematic; the run's 
 build/signoff/bobtherm/spec/table.md, the conversion's and the model's figures from the run's logs).
 The schematic columns of earlier versions of this table (ts_core from design/ts_core.spice) were not
 run again on this commit. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R
-and C low. docs/datasheet.md is the user guide with the main curves (its plots are from the CI run
-of 82c10c4, before the changes of 2026-12-24, and say so).
+and C low. docs/datasheet.md is the user guide with the main curves (made from this run's outputs).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

@@ -152,8 +152,37 @@ settle 40.5, wake 46.6, tcurve 45.2, supply 43.9, loop 44.8, conv 78.8 (d_cosim)
 | loop, faults, ring_tap, flow, core, model27, the rest | 3521 | none | about 3400 (model27 165 s) | |
 | sum | 15777 (4.38 h) | | about 12700 (3.5 h) | |
 
-So the levers taken reach about 3.5 core-hours by the recorded rates, not 3.3; the CI run of the
-final commit (README) is the measured figure. Not taken: the step, the tolerance, the locked rows'
+So the levers taken reach about 3.5 core-hours by the recorded rates, not 3.3. Measured: the CI
+run of commit e600772 (`.ci/run` on a clean clone, empty HOME, CI=true, 8 cores, nothing else
+running, 2026-12-24) 2006 s wall and 13188 s summed from the run logs (3.66 h), of which 640 s were
+three runs of the flow where one was meant (a printed row without its corner list: mended in
+bc7739f); the CI run of bc7739f 2096 s wall and 13786 s (3.83 h), every printed figure the same as
+e600772's. Over 30 minutes and 3.3 core-hours: signoff/pending, ci_budget. The same benches summed
+about 5 to 10 % more a run than in the sheet's estimate (settle 153 s a run at 3.5 us against 40.5 s
+a microsecond): the run-log sum counts each run's wall time on a loaded machine.
+
+| bench (CI run of bc7739f) | runs | seconds in all |
+|---|---|---|
+| settle (18 corners, 3 mismatch samples at ss) | 21 | 3212 |
+| model (3 corners, 8 samples) | 11 | 2406 |
+| tcurve | 3 | 1220 |
+| conv | 3 | 1197 |
+| supply | 3 | 1184 |
+| wake | 6 | 974 |
+| loop | 3 | 907 |
+| faults (quick_state twice, model_agree27 with seven rings, ctrl_bench) | 20 | 661 |
+| ring_tap (30 samples) | 30 | 379 |
+| flow (two cores) | 1 | 367 |
+| brownout, ramp | 2 | 450 |
+| core.toml's core bench | 3 | 229 |
+| bias_start | 36 | 220 |
+| model27 | 1 | 196 |
+| quick, amp_offset, pair_ratio, pd, ctrl, posts | | 183 |
+
+Levers left for a later change, none taken here: the loop bench's two runs each wake from
+power-down (1.5 of their 3.5 us), tcurve's and supply's first point wakes (2.8 us), supply's
+chained points (psrr moved at 1.0 us), the model samples' ripple run (about 160 s), and the brown-out
+run's 6.6 us. Not taken: the step, the tolerance, the locked rows'
 corners, temperatures and samples; supply's chained points (above).
 
 ## Failures, causes, fixes

@@ -9,7 +9,7 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 |---|---|---|
 | R1 settle bench erased its start states | benches/settle.sp: en high from t = 0 (DC through 1 kohm and a kit buffer), start 0/1/2 by .ic without uic (with the same .nodeset as the op's first guess), PG/vfast/vres printed 1 ns after the edge, right_state 0 when > 50 mV off; run settle at tt (both temperature ends) | the start is now read at the edge itself (F1): CI run of b9b7a7b, settle at tt, ss, ff, both temperature ends, starts 0, 1, 2: right_state 1 in all 18, settled in 0.30 to 1.73 us |
 | R1 own rows: runaway after start-up (brown-out with en high), supply ramps 0 to VDD in 1 and 100 us | benches/brownout.sp and ramp.sp, rows at ss (brownout_*, ramp_*); make ramp100 | CI run: brown-out 1.48 us, ramp 1.77 us, both in the correct state; ramp100 (first cut, schematic) settled, correct state (docs/design-notes.md) |
-| R1 escape disabled must turn startup_state to 0 from start 1 | make escape-check (tests/faults/escape_disabled.patch on a copy) | run, unmet: the loop leaves runaway by itself from start 1 (signoff/pending: escape_check) |
+| R1 escape disabled must turn startup_state to 0 from start 1 | make escape-check (tests/faults/escape_disabled.patch on a copy) | run: the loop left runaway by itself; the escape was then removed (K1, design notes failure 54) and the record replaced by settle's overdriven start and `make loop-crossings` |
 | R2 bias from a supply-independent reference; start-up only from the stacked-diode branch; hold; bounded kick; timed escape | ts_bias (stacked-diode branch, constant-gm reference on rppd, its start-up shown in benches/blocks/ts_bias_tb.sp at tt/ss/ff), ts_start (kick through a replica pre-bias, hold, escape latch and timer), ts_amp (hold with o1 clamp); loop prints amp_ib_ua | loop at tt, ss, ff in CI (60.1 to 75.9 deg); ts_bias's start-up rows at every corner (bias_start) |
 | R3 whole-circuit figures passed with the loop dead | benches/post/conv.py: count against f2's own edges in the controller's window; 999 unless f2, vres - vfast, PG and done are right; loop checks its state and fails with no crossover; two planted faults (tests/faults) | run conv at tt: count_err 1, right state; faults run by signoff's faults check |
 | R4 READ before the f_slow counter stopped; frozen f_slow domain | rtl/bobtherm_ctrl.sv: stopped flag synchronised back, timeout, f_slow domain cleared while en_a is low, saturating count; tests/ctrl/tb_ctrl_count.sv at 10, 20, 37, 56, 150 MHz, en dropped in every state, now kept in tests/ctrl/tb_ctrl.sv (the bench ctrl) | Icarus bench: 245 passed, 0 failed; the bench ctrl with the trim arithmetic: 4222 passed, 0 failed; conv at ss in step 2 |
@@ -41,13 +41,13 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 
 | finding | what answers it | state |
 |---|---|---|
-| K1 the runaway sense fires in the correct state at ss, bcs, 85 C, 1.08 V | reproduced (wake 999 at 1.08 and 1.10 V; the escape-disabled copy settled from start 1 in 0.486 us); the escape removed from ts_start (architecture decision 2, the first way): power-down switches, kick and hold kept; docs/design-notes.md failure 54 | the same case after the fix: wake 0.931 us and settle from start 1 0.486 us, correct state; `make loop-crossings` (docs/design-notes.md, closed-loop crossings) |
-| K2 the same sense had little margin at ss, -20 C | no sense left to fire; the overdriven start at every corner and both temperature ends (settle start 1, rows settle_time and startup_state) and under mismatch at ss, -20 C, 1.08 V (rows settle_mismatch_state, settle_mismatch_time, 3 samples) | see the CI run in the README |
-| K3 ripple on the ring supplies and vres | vres decoupled and C_slow sized against RO2's edge charge (design/ts_core.spice and layout/ts_core.tcl together); ts_vmid's replica gates both on vfast; settle prints the ripple (vslow_pp_mv, vres_pp_mv, vfast_pp_mv, pg_pp_mv) over whole periods | before/after in docs/design-notes.md |
+| K1 the runaway sense fires in the correct state at ss, bcs, 85 C, 1.08 V | reproduced (wake 999 at 1.08 and 1.10 V; the escape-disabled copy settled from start 1 in 0.486 us); the escape removed from ts_start (architecture decision 2, the first way): power-down switches, kick and hold kept; docs/design-notes.md failure 54 | the same case after the fix: wake 0.931 us and settle from start 1 0.486 us, correct state; `make loop-crossings` on the final circuit: 34 of 34 in the correct state (that case: wake 1.38 us, start 1 1.87 us) |
+| K2 the same sense had little margin at ss, -20 C | no sense left to fire; the overdriven start at every corner and both temperature ends (settle start 1, rows settle_time and startup_state) and under mismatch at ss, -20 C, 1.08 V (rows settle_mismatch_state, settle_mismatch_time, 3 samples); ts_amp sized for offset (3 sigma 2.7 mV) so that every sample holds vres = vfast within 5 mV | CI of bc7739f: every start in the correct state; settle_mismatch_state 1 in all three samples; settle_mismatch_time unmet in sample 1 (RO1 beating RO2: signoff/pending) |
+| K3 ripple on the ring supplies and vres | vres decoupled and C_slow sized against RO2's edge charge (design/ts_core.spice and layout/ts_core.tcl together); ts_vmid's replica gates both on vfast; settle prints the ripple (vslow_pp_mv, vres_pp_mv, vfast_pp_mv, pg_pp_mv) over whole periods | ss, -20 C: vslow 54.0 -> 33.5 mV, vres 45.1 -> 13.6 mV, vfast 14.6 -> 13.9 mV peak to peak (docs/design-notes.md); loop_pm met (CI: 72.5 / 78.4 / 64.3 deg); the pulling record not run again |
 | K4 RO1 not kept apart from RO2 in the drawn core | the core's redraw (plan step 5) | open: signoff/pending (pulling) |
 | K5 f_slow crosses the 50 MHz reference | the shared-supply bench of the assembled macro (plan step 6) | open: not built yet |
-| K6 the model's residual read over a window that is not whole periods | model/periods.py: every mean over whole periods; the rectification of unequal input ripple tested first; the model's fourth attempt | docs/design-notes.md (the model) |
+| K6 the model's residual read over a window that is not whole periods | model/periods.py: every mean over whole periods; the rectification of unequal input ripple tested first (-0.117 mV at ss, -20 C); the extraction's couplings between RO2's nodes were already carried; the model's fourth attempt | met: CI of bc7739f 0.248 / 0.267 / 0.231 C (docs/design-notes.md, model 6) |
 | K7 smaller findings | conv's window from the controller's own gate (benches/conv_ctrl.sv, a test with en toggled); ts_vmid's follower sized for one tap (6.23 uA at fast, hot, low supply); the standby at the typical corner as the analog's power-down current plus the logic's leakage (rows powerdown_current_typ, logic_leakage_typ); the datasheet's claims stated with their runs | the kick current still follows ibs over its spread (not bounded); the extraction stays at nominal metal capacitance: both open, named in the closing note |
-| K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | the README's CI figures |
-| L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows | the README's CI figures; signoff/pending ci_budget if over |
-| L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | docs/design-notes.md (closed-loop crossings) |
+| K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | unmet: CI of bc7739f 2096 s, 3.83 core-hours (signoff/pending, ci_budget) |
+| L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows; the sheet before the cuts | unmet as K8 |
+| L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | 34 of 34 cases in the correct state within 5 us (docs/design-notes.md, closed-loop crossings) |
