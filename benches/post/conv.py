@@ -59,8 +59,9 @@ def figures(wave, count, vdd):
 
 def gate_window(t, gate, done, vdd):
     """The controller's counting window: the last complete high pulse of its gate that closes
-    before done's first rise after it (the conversion whose count done reports). Fails when the
-    gate never opens and closes, or done never rises after a closed window."""
+    before done's last rise (the conversion whose count done reports), or the last complete pulse
+    when done never rises (figures then reports the wrong state). Fails when the gate never opens
+    and closes."""
     rises = waves.crossings(t, gate, vdd / 2)
     falls = waves.crossings(t, gate, vdd / 2, rising=False)
     pulses = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]

@@ -66,14 +66,19 @@ def final_window(t, edges, t_end):
     return float(tail[0]), float(tail[-1])
 
 
+def _end_edges(wave):
+    """The run's time, its end, and f2's rising edges at the level of its last FINAL_S."""
+    t = wave["time"]
+    t_end = t[-1]
+    f2 = wave["v(xana.xo.f2)"]
+    return t, t_end, waves.crossings(t, f2, waves.midlevel(t, f2, t_end - FINAL_S, t_end))
+
+
 def end_state(wave, vdd):
     """The run's end, over whole periods of f2 in its last FINAL_S: (settle time, or None when
     f_slow never settles or RO2 is dead; the final f_slow, 0 when RO2 is dead; mean vres - vfast;
     mean PG; whether the loop is right)."""
-    t = wave["time"]
-    t_end = t[-1]
-    f2 = wave["v(xana.xo.f2)"]
-    edges = waves.crossings(t, f2, waves.midlevel(t, f2, t_end - FINAL_S, t_end))
+    t, t_end, edges = _end_edges(wave)
     try:
         t_settle, final = settle_time(edges, t_end - FINAL_S)
     except waves.MeasureError:
@@ -100,10 +105,7 @@ def end_state(wave, vdd):
 def end_levels(wave, vdd):
     """Mean vfast, the voltage across MA (the bench's supply less vfast: MA's headroom), and the
     peak-to-peak ripple of vslow, vres, vfast and PG, over the same whole periods as end_state."""
-    t = wave["time"]
-    t_end = t[-1]
-    f2 = wave["v(xana.xo.f2)"]
-    edges = waves.crossings(t, f2, waves.midlevel(t, f2, t_end - FINAL_S, t_end))
+    t, t_end, edges = _end_edges(wave)
     a, b = final_window(t, edges, t_end)
     inside = (t >= a) & (t <= b)
     vfast = waves.mean(t, wave["v(xana.xo.vfast)"], a, b)
