@@ -9,8 +9,8 @@ Ven en_s 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow) v(xana.xo.xstart.kick) v(xana.xo.hold)
 tran 0.1n 3.3u
-wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)
+wrdata settle_wave.txt v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow) v(xana.xo.xstart.kick) v(xana.xo.hold)
 .endc
 .end

@@ -62,8 +62,14 @@ def made_wave(start, pg0, vf0, vs0=None, t_move=5e-9):
     pg = np.where(t < t_move, pg0, 0.62)
     vf = np.where(t < t_move, vf0, 0.68)
     vs = np.where(t < t_move, vf0 if vs0 is None else vs0, 0.45)
-    return {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": pg, "v(xana.xo.vfast)": vf, "v(xana.xo.vres)": vf + 1e-4,
-            "v(xana.xo.vslow)": vs}
+    return quiet({"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": pg, "v(xana.xo.vfast)": vf, "v(xana.xo.vres)": vf + 1e-4,
+                  "v(xana.xo.vslow)": vs})
+
+
+def quiet(wave):
+    """The wave with ts_start's kick and the amplifier's hold low all through."""
+    t = wave["time"]
+    return {**wave, "v(xana.xo.xstart.kick)": np.zeros_like(t), "v(xana.xo.hold)": np.zeros_like(t)}
 
 
 def test_start_state_kept_and_lost():
@@ -93,9 +99,9 @@ def test_wake_measures_from_its_own_edge():
     t = np.linspace(0, 7.5e-6, 750001)
     on = t >= settle.WAKE_EDGE + 3e-9
     f2 = np.where(on & (((t - settle.WAKE_EDGE) * 56e6) % 1 < 0.5), 0.45, 0.0)
-    wave = {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
-            "v(xana.xo.vfast)": np.where(on, 0.68, 0.0), "v(xana.xo.vres)": np.where(on, 0.6801, 0.0),
-            "v(xana.xo.vslow)": np.where(on, 0.45, 0.0)}
+    wave = quiet({"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.where(on, 0.62, 1.2),
+                  "v(xana.xo.vfast)": np.where(on, 0.68, 0.0), "v(xana.xo.vres)": np.where(on, 0.6801, 0.0),
+                  "v(xana.xo.vslow)": np.where(on, 0.45, 0.0)})
     out = settle.figures(wave, settle.WAKE, 1.2)
     assert out["right_state"] == 1 and out["start_kept"] == 1
     # first averaged frequency ends 8 periods after the edge, measured from the edge, not from 0
@@ -141,12 +147,58 @@ def test_modulated_but_right_is_not_settled_yet_in_the_right_state():
     t = np.linspace(0, 3e-6, 600001)
     phase = 31.2e6 * t + 0.001 * 31.2e6 / (2 * np.pi * 2e6) * np.sin(2 * np.pi * 2e6 * t)
     f2 = np.where(phase % 1 < 0.5, 0.45, 0.0)
-    wave = {"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.full_like(t, 0.48),
-            "v(xana.xo.vfast)": np.full_like(t, 0.70), "v(xana.xo.vres)": np.full_like(t, 0.7002),
-            "v(xana.xo.vslow)": np.full_like(t, 0.50)}
+    wave = quiet({"time": t, "v(xana.xo.f2)": f2, "v(xana.pg)": np.full_like(t, 0.48),
+                  "v(xana.xo.vfast)": np.full_like(t, 0.70), "v(xana.xo.vres)": np.full_like(t, 0.7002),
+                  "v(xana.xo.vslow)": np.full_like(t, 0.50)})
     out = settle.figures(wave, 1, 1.08)
     assert out["settle_us"] == pytest.approx(settle.NOT_SETTLED) and out["loop_right"] == 1
     assert out["fslow_mhz"] == pytest.approx(31.2, rel=2e-4)
     # the same run in runaway (PG at VSS) is wrong as before
     wave["v(xana.pg)"] = np.full_like(t, 0.01)
     assert settle.figures(wave, 1, 1.08)["loop_right"] == 0
+
+
+def test_kick_toggling_through_the_end_is_not_the_right_state():
+    # N1's relaxation cycle: the loop's means look right, but kick and hold toggle rail to rail
+    # every 100 ns to the end of the run. Not the correct state, whatever the loop's means say.
+    wave = made_wave(2, 0.6, 0.6)
+    t = wave["time"]
+    toggling = np.where((t // 100e-9) % 2 == 1, 1.2, 0.0)
+    for name in settle.KICK_NODES:
+        out = settle.figures({**wave, name: toggling}, 2, 1.2)
+        assert out["loop_right"] == 1 and out["kick_quiet"] == 0 and out["right_state"] == 0
+    assert settle.figures(wave, 2, 1.2)["right_state"] == 1
+
+
+def test_kick_only_before_the_final_window_is_quiet():
+    # the kick acts at start-up (the first 1 us) and is low through the final window: right
+    wave = made_wave(0, 0.0, 0.0)
+    t = wave["time"]
+    early = np.where(t < 1e-6, 1.2, 0.0)
+    out = settle.figures({**wave, "v(xana.xo.xstart.kick)": early, "v(xana.xo.hold)": early}, 0, 1.2)
+    assert out["kick_quiet"] == 1 and out["right_state"] == 1 and out["kick_max_v"] == pytest.approx(0.0)
+
+
+def test_kick_highest_is_read_in_the_final_window_both_ways():
+    # one kick pulse inside the final window (0.7 V, above VDD/2) and hold quiet, then the other
+    # way round: each is caught on its own node, and its highest value is the pulse's
+    wave = made_wave(0, 0.0, 0.0)
+    t = wave["time"]
+    pulse = np.where((t > 6.8e-6) & (t < 6.81e-6), 0.7, 0.0)
+    out = settle.figures({**wave, "v(xana.xo.xstart.kick)": pulse}, 0, 1.2)
+    assert out["kick_max_v"] == pytest.approx(0.7) and out["hold_max_v"] == pytest.approx(0.0)
+    assert out["kick_quiet"] == 0
+    out = settle.figures({**wave, "v(xana.xo.hold)": pulse}, 0, 1.2)
+    assert out["hold_max_v"] == pytest.approx(0.7) and out["kick_max_v"] == pytest.approx(0.0)
+    assert out["kick_quiet"] == 0
+    # below VDD/2 (0.5 V of 1.2) is quiet
+    assert settle.figures({**wave, "v(xana.xo.hold)": pulse * 0.5 / 0.7}, 0, 1.2)["kick_quiet"] == 1
+
+
+def test_a_wave_file_without_kick_fails(tmp_path):
+    path = tmp_path / "settle_wave.txt"
+    path.write_text(" time v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow)\n"
+                    " 0 0 0 0 0 0\n 1e-9 0 0 0 0 0\n")
+    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)", *settle.KICK_NODES]
+    with pytest.raises(waves.MeasureError):
+        waves.read_wrdata(str(path), names)

@@ -6,8 +6,11 @@ after which f_slow, averaged over each run of AVG_PERIODS periods of RO2's node 
 vfast, vres and vslow at the enable edge (the first point of the transient in settle, where the .ic
 holds them; the last point before the edge in wake) lie within 50 mV of the intended start state
 (the start was really set) and the run ends in the one correct state (f2 in its band, vres = vfast
-within a few mV, PG in its band); loop_right is the last part alone. The start is read at the
-edge itself, not later: the circuit legitimately moves PG and the ring supplies within 1 ns. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
+within a few mV, PG in its band) with ts_start quiet: its kick and the amplifier's hold below
+VDD/2 through the whole final window (a kick that toggles with the loop running is a relaxation
+cycle, not a settled loop); loop_right is the loop's part alone, kick_quiet the start-up's. The
+start is read at the edge itself, not later: the circuit legitimately moves PG and the ring
+supplies within 1 ns. A run whose f_slow never settles, or whose RO2 is dead, gives settle_us = 999.
 """
 import os
 import sys
@@ -27,6 +30,7 @@ NOT_SETTLED = 999.0   # us: printed when f_slow never settles inside the run (or
 WAKE_EDGE = 0.3e-6   # s: the wake bench's enable edge, after 0.3 us of power-down
 WAKE = 3             # the start code of the wake bench: from power-down, at rest
 START_NODES = ("v(xana.pg)", "v(xana.xo.vfast)", "v(xana.xo.vres)", "v(xana.xo.vslow)")
+KICK_NODES = ("v(xana.xo.xstart.kick)", "v(xana.xo.hold)")   # ts_start's kick, the amplifier's hold
 
 
 def intended(start, vdd):
@@ -117,6 +121,17 @@ def end_levels(wave, vdd):
     return out
 
 
+def kick_quiet(wave, vdd):
+    """The highest kick and hold over the final window (whole periods of f2, as end_state's), and
+    whether both stay below VDD/2 all through it: a single sample of either above half the supply
+    means ts_start acted in the final window."""
+    t, t_end, edges = _end_edges(wave)
+    a, b = final_window(t, edges, t_end)
+    inside = (t >= a) & (t <= b)
+    highest = [float(wave[name][inside].max()) for name in KICK_NODES]
+    return highest[0], highest[1], all(v < vdd / 2 for v in highest)
+
+
 def figures(wave, start, vdd):
     t = wave["time"]
     t_edge = WAKE_EDGE if start == WAKE else 0.0
@@ -125,14 +140,18 @@ def figures(wave, start, vdd):
     at_edge = [float(np.interp(t_edge, t, wave[name])) for name in START_NODES]
     kept = all(abs(v - w) <= START_TOL for v, w in zip(at_edge, intended(start, vdd)))
     t_settle, final, dv, pg, loop_right = end_state(wave, vdd)
+    kick_max, hold_max, quiet = kick_quiet(wave, vdd)
     # RO2 dead or still moving at the end: not settled
     settle = NOT_SETTLED * 1e-6 if t_settle is None else t_settle - t_edge
-    right = kept and loop_right
+    right = kept and loop_right and quiet
     return {
         "settle_us": settle * 1e6,
         "right_state": int(right),
         "start_kept": int(kept),
         "loop_right": int(loop_right),
+        "kick_quiet": int(quiet),
+        "kick_max_v": kick_max,
+        "hold_max_v": hold_max,
         "pg_start": at_edge[0],
         "vfast_start": at_edge[1],
         "vres_start": at_edge[2],
@@ -148,7 +167,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = WAKE if "--wake" in sys.argv else int(float(os.environ["SIGNOFF_START"]))
-    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
+    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)", *KICK_NODES]
     wave = waves.read_wrdata(os.path.join(folder, "settle_wave.txt"), names)
     for name, value in figures(wave, start, vdd).items():
         print(f"{name} = {value:.6g}")
