@@ -1,6 +1,6 @@
 """The closed-loop crossings record (make loop-crossings, outside CI): reads the logs of the
-`signoff sim` runs of benches/crossings.toml (wake from power-down, settle from the overdriven
-start) and prints one table row a run, each judged as the rows settle_time/startup_state and
+`signoff sim` runs of benches/crossings.toml (wake from power-down, settle from the zero, the
+overdriven and the half-charged start) and prints one table row a run, each judged as the rows settle_time/startup_state and
 wake_settle_time/wake_state judge it: the loop in its one correct state and f_slow settled within
 5 us. Also prints PG, f_slow and the voltage across MA (the bench's supply less vfast) at the end.
 
@@ -15,6 +15,7 @@ import sys
 SETTLE_MAX_US = 5.0
 LINE = re.compile(r"^(wake|settle) (\S+)((?: \w+=[-\d.e+]+)*): (.*)$")
 KEYS = ("settle_us", "right_state", "fslow_mhz", "pg_v", "ma_vsd_v", "vres_vfast_mv")
+STARTS = {0: "zero (settle, start 0)", 1: "overdriven (settle, start 1)", 2: "half-charged (settle, start 2)"}
 
 
 class RecordError(Exception):
@@ -44,18 +45,19 @@ def parse(text):
     return runs
 
 
-def expected_cases(corners, vdds, temps, extra=()):
-    """Each bench at each corner, supply and temperature (settle from start 1), plus extra cases
-    given as (corner, vdd, temp)."""
+def expected_cases(corners, vdds, temps, extra=(), starts=(0, 1, 2)):
+    """Each bench at each corner, supply and temperature (settle from each of starts), plus extra
+    cases given as (corner, vdd, temp)."""
     cases = []
     for corner, vdd, temp in list(itertools.product(corners, vdds, temps)) + list(extra):
         cases.append(("wake", corner, (("temp", float(temp)), ("vdd", float(vdd)))))
-        cases.append(("settle", corner, (("start", 1.0), ("temp", float(temp)), ("vdd", float(vdd)))))
+        for start in starts:
+            cases.append(("settle", corner, (("start", float(start)), ("temp", float(temp)), ("vdd", float(vdd)))))
     return cases
 
 
 def judge(runs, cases):
-    """Rows (bench, corner, vdd, temp, figures, verdict); raises RecordError for a missing case
+    """Rows (start, corner, vdd, temp, figures, verdict); raises RecordError for a missing case
     or a missing figure."""
     rows = []
     for case in cases:
@@ -67,15 +69,15 @@ def judge(runs, cases):
             raise RecordError(f"{case}: missing figures {missing}")
         at = dict(case[2])
         ok = fig["right_state"] >= 1 and fig["settle_us"] <= SETTLE_MAX_US
-        rows.append((case[0], case[1], at["vdd"], at["temp"], fig, "pass" if ok else "FAIL"))
+        start = "power-down (wake)" if case[0] == "wake" else STARTS[int(at["start"])]
+        rows.append((start, case[1], at["vdd"], at["temp"], fig, "pass" if ok else "FAIL"))
     return rows
 
 
 def table(rows):
     out = ["| start | corner | VDD (V) | T (C) | settle (us) | state | f_slow (MHz) | PG (V) | across MA (V) | vres - vfast (mV) | verdict |",
            "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for bench, corner, vdd, temp, f, verdict in rows:
-        start = "power-down (wake)" if bench == "wake" else "overdriven (settle, start 1)"
+    for start, corner, vdd, temp, f, verdict in rows:
         out.append(f"| {start} | {corner} | {vdd:g} | {temp:g} | {f['settle_us']:.3g} | {int(f['right_state'])} | "
                    f"{f['fslow_mhz']:.4g} | {f['pg_v']:.3f} | {f['ma_vsd_v']:.3f} | {f['vres_vfast_mv']:.3g} | {verdict} |")
     return "\n".join(out)
@@ -88,6 +90,7 @@ def main(argv=None):
     ap.add_argument("--vdd", default="1.08,1.32")
     ap.add_argument("--temp", default="-20,85")
     ap.add_argument("--extra", action="append", default=[], help="CORNER,VDD,TEMP: one more case")
+    ap.add_argument("--starts", default="0,1,2", help="settle's starts at each case")
     args = ap.parse_args(argv)
     text = ""
     for path in args.logs:
@@ -99,7 +102,8 @@ def main(argv=None):
     extra = [tuple(e.split(",")) for e in args.extra]
     try:
         rows = judge(parse(text), expected_cases(args.corners.split(","), args.vdd.split(","),
-                                                 args.temp.split(","), extra))
+                                                 args.temp.split(","), extra,
+                                                 [int(v) for v in args.starts.split(",")]))
     except RecordError as error:
         print(f"loop-crossings: {error}", file=sys.stderr)
         return 1
