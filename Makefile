@@ -5,7 +5,8 @@
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
 #   make loop-crossings  the whole analog closed loop at the crossings of transistors and passives,
-#                   from power-down and from the overdriven start (recorded, not in CI)
+#                   from power-down and from the zero, overdriven and half-charged starts
+#                   (recorded, not in CI)
 #   make pulling    the pulling of RO1 and RO2 near a whole or half f1/f_slow ratio at tt, ss, ff
 #                   (recorded, not in CI): build/pulling/table.md and a PNG a corner
 #   make ctrl-bench the controller's Icarus bench (tests/ctrl/tb_ctrl.sv through tests/ctrl/run.py,
@@ -21,6 +22,7 @@
 #                   signoff run's outputs (build/signoff/bobtherm/spec), by docs/plots.py
 #   make crossings  each block's shortest bench once at the crossings of the ranges, plain ngspice,
 #                   outside CI; prints a table (build/crossings/table.md)
+#   make states     the settled-state table benches/states.ctl (generated, outside CI)
 #   make flow       the controller alone through the kit's stock OpenROAD flow (flow/run.sh, about
 #                   4.5 minutes on two cores): prints slack_slow_ns, slack_fast_ns, drc_count, leakage_nw
 SHELL := /bin/bash
@@ -159,9 +161,9 @@ LOOPX_AT := --corner ss_bcs,ss_wcs,ff_bcs,ff_wcs --at vdd=1.08,1.32 --at temp=-2
 loop-crossings: all
 	@mkdir -p $(LOOPX)
 	signoff sim benches/crossings.toml wake $(LOOPX_AT) --out $(LOOPX)/wake > $(LOOPX)/wake.log 2>&1 || true
-	signoff sim benches/crossings.toml settle $(LOOPX_AT) --at start=1 --out $(LOOPX)/settle > $(LOOPX)/settle.log 2>&1 || true
+	signoff sim benches/crossings.toml settle $(LOOPX_AT) --at start=0,1,2 --out $(LOOPX)/settle > $(LOOPX)/settle.log 2>&1 || true
 	signoff sim benches/crossings.toml wake --corner ss_bcs --at vdd=1.1 --at temp=85 --samples 0 --out $(LOOPX)/wake110 > $(LOOPX)/wake110.log 2>&1 || true
-	signoff sim benches/crossings.toml settle --corner ss_bcs --at vdd=1.1 --at temp=85 --at start=1 --samples 0 --out $(LOOPX)/settle110 > $(LOOPX)/settle110.log 2>&1 || true
+	signoff sim benches/crossings.toml settle --corner ss_bcs --at vdd=1.1 --at temp=85 --at start=0,1,2 --samples 0 --out $(LOOPX)/settle110 > $(LOOPX)/settle110.log 2>&1 || true
 	set -o pipefail; $(PY) benches/post/loop_crossings.py $(LOOPX)/wake.log $(LOOPX)/settle.log $(LOOPX)/wake110.log \
 	  $(LOOPX)/settle110.log --extra ss_bcs,1.1,85 | tee $(LOOPX)/table.md
 
@@ -174,14 +176,32 @@ pulling: all deps
 	cat build/pulling/spec/pulling/*/table.md > build/pulling/table.md
 	ls build/pulling/spec/pulling/*/pulling.png
 
-# Each configuration in signoff/: the drawn core (DRC, LVS, extraction, its row), then the macro.
+# The settled-state table benches/states.ctl (generated; outside CI), from which tcurve's and
+# supply's first point and both loop runs start in place of a wake from power-down: the bench state
+# (benches/states.toml) at every key that those benches and the model's reference look up, then
+# benches/post/states.py. Run it again after any change that moves the loop's settled state: the
+# rows *_start_offset (start_off_mv at most 10 mV) fail on a stale table. About 11 runs of 2.8 us.
+STATES := build/states
+STATES_J ?= 4
+STATE_RUNS := tt:1.2:-20,22,27 ss:1.2,1.08:-20 ff:1.2:-20 ff:1.32:-20,80,85 ff_wcs_cold:1.32:-20
+states: all
+	@rm -rf $(STATES); mkdir -p $(STATES)
+	set -e; for run in $(STATE_RUNS); do IFS=: read -r c v t <<< "$$run"; \
+	  signoff sim benches/states.toml state --corner $$c --at vdd=$$v --at temp=$$t --samples 0 -j $(STATES_J) \
+	    --out $(STATES)/$$c-$$v > $(STATES)/$$c-$$v.log 2>&1; done
+	$(PY) benches/post/states.py --write benches/states.ctl --source "the runs of $$(date -u +%F)" $(STATES)
+
+# Each configuration in signoff/: the drawn core (DRC, LVS, extraction, its row), the macro, and
+# the macro at the crossings where a start-up circuit failed. signoff/cells.toml (the cell list
+# both macro configurations include) and the locked limits are included files, not configurations.
 signoff: all
 	signoff run signoff/core.toml
 	signoff run signoff/bobtherm.toml
+	signoff run signoff/crossings.toml
 
 test: all pytest ctrl-bench signoff
 
 clean:
 	rm -rf build
 
-.PHONY: all deps plots flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings loop-crossings ramp100 pulling
+.PHONY: all deps plots flow netlists layout ctrl-bench vectors pytest conv27 signoff test clean blocks crossings loop-crossings ramp100 pulling states

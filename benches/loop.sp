@@ -2,20 +2,28 @@
 * The blocks are design/bobtherm_analog.spice's bobtherm_open, with the amplifier's output (pgo)
 * reaching PG through two 0 V probes (Vma, Vmb) and a chain of eleven tone sources between them.
 * Run 1 injects a voltage of eleven tones (0.5 to 24 MHz, whole multiples of 0.5 MHz, fixed
-* phases) in series: Tv = -V(pg_a)/V(pg). Run 2 injects the same tones as a current into node x:
-* Ti = -I(Vma)/I(Vmb). benches/post/loop.py demodulates each tone over the whole-period window
-* 1.5 to 3.5 us, combines T = (Tv Ti - 1)/(Tv + Ti + 2), checks the loop's state first, and prints
-* pm_deg and ugf_mhz (failing when no crossover is found) and amp_ib_ua, the amplifier's bias
-* current (its tail mirrors it 1:1).
-* Run time at tt: about 11 min (650 s), one thread, with 8 to 14 runs sharing 8 cores (signoff run, 2026-12-23).
+* phases) in series: Tv = -V(pg_a)/V(pg). It starts from the loop's settled state at the corner,
+* looked up in benches/states.ctl (state_key, state_lookup: en high from t = 0; PG, vfast, vres,
+* vslow and the amplifier's o1 and z set by .ic, without uic, the rings' nodes alternately at their
+* rails, as tcurve's chained points), runs 2.5 us and is read over 0.5 to 2.5 us; with no entry it
+* wakes the macro from power-down (en edge at 10 ns), runs 3.5 us and is read over 1.5 to 3.5 us.
+* Run 2 starts in the same way from run 1's means over its last 0.2 us and injects the same tones
+* as a current into node x: Ti = -I(Vma)/I(Vmb); 2.5 us, read over 0.5 to 2.5 us
+* (benches/post/loop.py, which also prints start_off_mv; the record of this lever against two
+* woken runs is in docs/design-notes.md, CI cost). The post demodulates each tone
+* over its run's whole-period window, combines T = (Tv Ti - 1)/(Tv + Ti + 2), checks the loop's
+* state first, and prints pm_deg and ugf_mhz (failing when no crossover is found) and amp_ib_ua,
+* the amplifier's bias current (its tail mirrors it 1:1).
+* Run time: see docs/design-notes.md (CI cost).
 .include ../design/ts_core.spice
 .include ../design/bobtherm_analog.spice
-.param av=0.5m ai=0
+.param av=0.5m ai=0 chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0 o10={vdd}
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.5
 Vddl vddl_s 0 {vdd}
 Rddl vddl_s vddl 0.5
-Ven en_s 0 pwl(0 0 10n 0 10.2n {vdd})
+* en: low for 10 ns in a woken run 1 (from power-down), high from t = 0 in a run from a settled state
+Ven en_s 0 pwl(0 {chain*vdd} 10n {chain*vdd} 10.2n {vdd})
 Ren en_s en_p 1k
 XBENA en_a en_p vddl 0 sg13g2_buf_1
 
@@ -51,17 +59,75 @@ It9 0 x sin(0 {ai} 1.2e+07 0 0 142.8)
 It10 0 x sin(0 {ai} 1.6e+07 0 0 351.5)
 It11 0 x sin(0 {ai} 2.4e+07 0 0 16.8)
 Vmb x pg 0
+.include state_key.spice
+* the corner's temperature, read back in the control block for the table's key
+Btc tcorner 0 V={temper}
+Rtc tcorner 0 1k
+
+* A settled start (a woken run 1: every node from the power-down operating point, as these values
+* give there), and 10 Gohm from every node to ground, as tcurve's chained points, whose operating
+* point did not converge from .ic alone at one supply step.
+.ic v(pg)={pg0} v(xo.vfast)={vf0} v(xo.vres)={vr0} v(xo.vslow)={vs0}
++ v(xo.xamp.o1)={o10} v(xo.xamp.z)={o10}
++ v(xo.f1)=0 v(xo.xcore.a2)={vf0} v(xo.xcore.a3)=0 v(xo.xcore.a4)={vf0}
++ v(xo.f2)=0 v(xo.xcore.b2)={vs0} v(xo.xcore.b3)=0 v(xo.xcore.b4)={vs0}
+.nodeset v(pg)={pg0} v(xo.vfast)={vf0} v(xo.vres)={vr0} v(xo.vslow)={vs0}
++ v(xo.xamp.o1)={o10} v(xo.xamp.z)={o10}
++ v(xo.f1)=0 v(xo.xcore.a2)={vf0} v(xo.xcore.a3)=0 v(xo.xcore.a4)={vf0}
++ v(xo.f2)=0 v(xo.xcore.b2)={vs0} v(xo.xcore.b3)=0 v(xo.xcore.b4)={vs0}
+.option rshunt=1e10
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
-tran 0.1n 3.5u
+op
+let st_v = v(vdda_s)
+let st_t = v(tcorner)
+.include state_lookup.ctl
+destroy all
+if $st_found = 1
+  alterparam chain=1
+  alterparam pg0=$st_pg
+  alterparam vf0=$st_vf
+  alterparam vr0=$st_vr
+  alterparam vs0=$st_vs
+  alterparam o10=$st_o1
+  reset
+end
+save v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2) v(xo.vslow) v(xo.xamp.o1)
+if $st_found = 1
+  tran 0.1n 2.5u
+  let tend = 2.5u
+else
+  tran 0.1n 3.5u
+  let tend = 3.5u
+end
 wrdata loop_v.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
+let tfrom = tend - 0.2u
+meas tran pgm avg v(pg) from=$&tfrom to=$&tend
+meas tran vfm avg v(xo.vfast) from=$&tfrom to=$&tend
+meas tran vrm avg v(xo.vres) from=$&tfrom to=$&tend
+meas tran vsm avg v(xo.vslow) from=$&tfrom to=$&tend
+meas tran o1m avg v(xo.xamp.o1) from=$&tfrom to=$&tend
+set pgs = "$&pgm"
+set vfs = "$&vfm"
+set vrs = "$&vrm"
+set vss = "$&vsm"
+set o1s = "$&o1m"
+echo "run 1 end: pg $pgs vfast $vfs vres $vrs vslow $vss o1 $o1s"
+echo "$st_key pg=$pgs vfast=$vfs vres=$vrs vslow=$vss o1=$o1s" > state_end.txt
+destroy all
 alterparam av=0
 alterparam ai=20n
+alterparam chain=1
+alterparam pg0=$pgs
+alterparam vf0=$vfs
+alterparam vr0=$vrs
+alterparam vs0=$vss
+alterparam o10=$o1s
 reset
-tran 0.1n 3.5u
+save v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
+tran 0.1n 2.5u
 wrdata loop_i.txt v(pg_a) v(pg) i(vma) i(vmb) i(vib) v(xo.vres) v(xo.vfast) v(xo.f2)
 .endc
 .end

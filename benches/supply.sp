@@ -1,14 +1,18 @@
 * supply: f_slow at 1.08, 1.2 and 1.32 V at the corner's own temperature, and at the corner's own
 * supply 5 C either side of its temperature (kept inside -20 to 85 C) for the local slope. The
-* first point (the corner's supply, 5 C below its temperature) wakes the macro from power-down (en edge at 20 ns), settles to 2.2 us and
-* is read over 2.2 to 2.8 us. Each later point starts near the correct state: en high from t = 0,
-* and vfast, vres, vslow set by .ic (without uic) to their means over the last 0.2 us of the point
-* before, PG to its mean moved by the change of supply (PG follows VDD); it runs TCHAIN and is read
-* over its last 0.6 us (benches/post/supply.py, which checks each point's state and that f_slow no
-* longer moves). Figures: psrr_c_per_v (worst half-interval of the supply range, as temperature
+* first point (the corner's supply, 5 C below its temperature) starts from the loop's settled state
+* there, looked up in benches/states.ctl (state_key, state_lookup); with no entry it wakes the macro
+* from power-down (en edge at 20 ns), settles to 2.2 us and is read over 2.2 to 2.8 us. Each point
+* that starts near the correct state (the first from the table, each later one from the point
+* before) has en high from t = 0, and vfast, vres, vslow set by .ic (without uic) to those means
+* over the last 0.2 us, PG to its mean moved by the change of supply (PG follows VDD); it runs
+* TCHAIN and is read over its last 0.6 us (benches/post/supply.py, which checks each point's state
+* and that f_slow no longer moves, and prints start_off_mv from state_start.txt and
+* state_end.txt). Figures: psrr_c_per_v (worst half-interval of the supply range, as temperature
 * error per volt), slope_mhz_per_c.
 * Run time at tt: see docs/design-notes.md (CI cost).
 .include harness.spice
+.include state_key.spice
 .param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0 o10={vdd}
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
@@ -57,7 +61,19 @@ set vcorner = "$&vcorner"
 echo "slope_t_lo = $tlo"
 echo "slope_t_hi = $thi"
 echo "$tlo $thi" > slope_temps.txt
+let st_v = vcorner
+let st_t = tlo
+.include state_lookup.ctl
 destroy all
+set chained = $st_found
+if $st_found = 1
+  set pgraw = $st_pg
+  set vfs = $st_vf
+  set vrs = $st_vr
+  set vss = $st_vs
+  set o1s = $st_o1
+  set vbefore = "$vcorner"
+end
 * the points, in this order: tlo and thi at the corner's own supply (the first wakes from
 * power-down), then the three supplies at the corner's temperature, from the corner's own supply
 * outwards, so that each point starts from a state near its own
@@ -104,7 +120,7 @@ foreach name tlo thi $n1 $n2 $n3
   let ts = tlist[k]
   set vsup = "$&vs"
   set tsup = "$&ts"
-  if k > 0
+  if $chained = 1
     let pgnext = $pgraw + $vsup - $vbefore
     set pgs = "$&pgnext"
     alterparam chain=1
@@ -119,7 +135,7 @@ foreach name tlo thi $n1 $n2 $n3
   alter vddl dc=$vsup
   option temp=$tsup
   save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow) v(xana.xo.xamp.o1)
-  if k = 0
+  if $chained = 0
     tran 0.1n 2.8u
     let tend = 2.8u
   else
@@ -139,6 +155,10 @@ foreach name tlo thi $n1 $n2 $n3
   set vss = "$&vsm"
   set o1s = "$&o1m"
   echo "point $name at $vsup V, $tsup C: pg $pgraw vfast $vfs vres $vrs vslow $vss"
+  if k = 0
+    echo "$st_key pg=$pgraw vfast=$vfs vres=$vrs vslow=$vss o1=$o1s" > state_end.txt
+  end
+  set chained = 1
   set vbefore = "$vsup"
   destroy all
   let k = k + 1

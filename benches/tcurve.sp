@@ -1,14 +1,18 @@
 * tcurve: f_slow against temperature at 1.2 V, seven points from -20 to 85 C (the trim points 25
-* and 85 among them). The first point (-20 C) wakes the macro from power-down (en edge at 20 ns),
-* settles to 2.2 us and is read over 2.2 to 2.8 us. Each later point starts near the correct
-* state: en high from t = 0 and PG, vfast, vres, vslow set by .ic (without uic) to their means
-* over the last 0.2 us of the point before, 15 to 25 C away; it runs TCHAIN (1.0 us) and is read
-* over its last 0.6 us (at ss, 1.0 us against 1.4 us: every point within 0.006 %, err_max 0.612
-* against 0.591 C; docs/design-notes.md, CI cost). benches/post/tcurve.py checks each point's state and that f_slow no longer moves
+* and 85 among them). The first point (-20 C) starts from the loop's settled state there, looked
+* up in benches/states.ctl by the corner's process, passives, supply and temperature (state_key,
+* state_lookup); with no entry it wakes the macro from power-down (en edge at 20 ns), settles to
+* 2.2 us and is read over 2.2 to 2.8 us. Each point that starts near the correct state (the first
+* from the table, each later one from the point before, 15 to 25 C away) has en high from t = 0
+* and PG, vfast, vres, vslow set by .ic (without uic) to those means over the last 0.2 us; it runs
+* TCHAIN (1.0 us) and is read over its last 0.6 us (at ss, 1.0 us against 1.4 us: every point
+* within 0.006 %, err_max 0.612 against 0.591 C; docs/design-notes.md, CI cost). The first point
+* writes state_start.txt and state_end.txt (benches/post/states.py: start_off_mv). benches/post/tcurve.py checks each point's state and that f_slow no longer moves
 * (the two halves of the read window agree within 0.05 %). Figures: slope_min_mhz_per_c,
 * err_max_c (after the two-point trim and the fixed K2 of trim/transfer.py), k2_fit.
 * Run time at tt: see docs/design-notes.md (CI cost).
 .include harness.spice
+.include state_key.spice
 .param chain=0 pg0={vdd} vf0=0 vr0=0 vs0=0 o10={vdd}
 * en: low for 20 ns on the first point (a wake from power-down), high from t = 0 on the others
 Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
@@ -34,9 +38,22 @@ Ven en_s 0 pwl(0 {chain*vdd} 20n {chain*vdd} 20.2n {vdd})
 set wr_singlescale
 set wr_vecnames
 set tchain = 1.0u
+op
+let st_v = v(vdda_s)
+let st_t = -20
+.include state_lookup.ctl
+destroy all
+set chained = $st_found
+if $st_found = 1
+  set pgs = $st_pg
+  set vfs = $st_vf
+  set vrs = $st_vr
+  set vss = $st_vs
+  set o1s = $st_o1
+end
 set first = 1
 foreach tc -20 0 25 40 55 70 85
-  if $first = 0
+  if $chained = 1
     alterparam chain=1
     alterparam pg0=$pgs
     alterparam vf0=$vfs
@@ -47,7 +64,7 @@ foreach tc -20 0 25 40 55 70 85
   end
   option temp=$tc
   save v(xana.xo.f2) v(xana.xo.vres) v(xana.xo.vfast) v(xana.pg) v(xana.xo.vslow) v(xana.xo.xamp.o1)
-  if $first = 1
+  if $chained = 0
     tran 0.1n 2.8u
     let tend = 2.8u
   else
@@ -67,7 +84,11 @@ foreach tc -20 0 25 40 55 70 85
   set vss = "$&vsm"
   set o1s = "$&o1m"
   echo "point $tc: pg $pgs vfast $vfs vres $vrs vslow $vss"
+  if $first = 1
+    echo "$st_key pg=$pgs vfast=$vfs vres=$vrs vslow=$vss o1=$o1s" > state_end.txt
+  end
   set first = 0
+  set chained = 1
   destroy all
 end
 .endc

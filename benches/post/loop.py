@@ -1,6 +1,10 @@
 """loop's figures: the regulation loop's gain from the two Middlebrook runs of benches/loop.sp.
 
-Each tone is demodulated over the window WINDOW (a whole number of periods of every tone).
+Each tone is demodulated over its run's window (a whole number of periods of every tone: 2 us),
+the last 2 us of each run: SETTLED_WINDOW in a run that starts from a settled state (the current
+run always, the voltage run when benches/states.ctl has the corner), WOKEN_WINDOW in a voltage run
+that wakes the macro from power-down. start_off_mv (benches/post/states.py) is printed when the
+voltage run started from the table.
 Tv = -V(pg_a)/V(pg) from the voltage run, Ti = -I(Vma)/I(Vmb) from the current run, and
 T = (Tv Ti - 1)/(Tv + Ti + 2). The loop's state is checked first in both runs; a run in the wrong
 state, or a gain with no unity crossing among the tones, fails.
@@ -11,10 +15,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import states  # noqa: E402
 import waves  # noqa: E402
 
 TONES = [0.5e6 * k for k in (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48)]
-WINDOW = (1.5e-6, 3.5e-6)
+WOKEN_WINDOW = (1.5e-6, 3.5e-6)
+SETTLED_WINDOW = (0.5e-6, 2.5e-6)
 
 
 def phasor(t, v, f, start, stop):
@@ -66,27 +72,29 @@ def crossover(freqs, gains):
     return float(np.exp(x)), float(180 + np.degrees(ph))
 
 
-def state_ok(run, vdd):
-    dv = waves.mean(run["time"], run["v(xo.vres)"] - run["v(xo.vfast)"], *WINDOW)
-    pg = waves.mean(run["time"], run["v(pg)"], *WINDOW)
+def state_ok(run, vdd, window):
+    dv = waves.mean(run["time"], run["v(xo.vres)"] - run["v(xo.vfast)"], *window)
+    pg = waves.mean(run["time"], run["v(pg)"], *window)
     f2 = run["v(xo.f2)"]
-    level = waves.midlevel(run["time"], f2, *WINDOW)
-    f = waves.frequency(run["time"], f2, level, *WINDOW)
+    level = waves.midlevel(run["time"], f2, *window)
+    f = waves.frequency(run["time"], f2, level, *window)
     return waves.loop_right(f, dv, pg, vdd), dv, pg
 
 
-def figures(vrun, irun, vdd):
-    for name, run in (("voltage", vrun), ("current", irun)):
-        ok, dv, pg = state_ok(run, vdd)
+def figures(vrun, irun, vdd, v_window=SETTLED_WINDOW):
+    for name, run, window in (("voltage", vrun, v_window), ("current", irun, SETTLED_WINDOW)):
+        if run["time"][-1] < window[1]:
+            raise waves.MeasureError(f"the {name} run ends at {run['time'][-1]:g} s, inside its window {window}")
+        ok, dv, pg = state_ok(run, vdd, window)
         if not ok:
             raise waves.MeasureError(f"{name} run not in the correct state: vres - vfast = {dv*1e3:.2f} mV, PG = {pg:.3f} V")
-    tv = np.array([-phasor(vrun["time"], vrun["v(pg_a)"], f, *WINDOW) / phasor(vrun["time"], vrun["v(pg)"], f, *WINDOW) for f in TONES])
-    ti = np.array([-phasor(irun["time"], irun["i(vma)"], f, *WINDOW) / phasor(irun["time"], irun["i(vmb)"], f, *WINDOW) for f in TONES])
+    tv = np.array([-phasor(vrun["time"], vrun["v(pg_a)"], f, *v_window) / phasor(vrun["time"], vrun["v(pg)"], f, *v_window) for f in TONES])
+    ti = np.array([-phasor(irun["time"], irun["i(vma)"], f, *SETTLED_WINDOW) / phasor(irun["time"], irun["i(vmb)"], f, *SETTLED_WINDOW) for f in TONES])
     gain = combine(tv, ti)
     ugf, pm = crossover(TONES, gain)
     ugf_v, pm_v = crossover(TONES, tv)
     out = {"pm_deg": pm, "ugf_mhz": ugf / 1e6, "pm_voltage_only_deg": pm_v,
-           "amp_ib_ua": waves.mean(vrun["time"], vrun["i(vib)"], *WINDOW) * 1e6,
+           "amp_ib_ua": waves.mean(vrun["time"], vrun["i(vib)"], *v_window) * 1e6,
            "t_lowest_db": 20 * np.log10(abs(gain[0]))}
     for f, g in zip(TONES, gain):
         out[f"t_db_{f/1e6:g}mhz".replace(".", "p")] = 20 * np.log10(abs(g))
@@ -99,7 +107,9 @@ def main():
     names = ["v(pg_a)", "v(pg)", "i(vma)", "i(vmb)", "i(vib)", "v(xo.vres)", "v(xo.vfast)", "v(xo.f2)"]
     vrun = waves.read_wrdata(os.path.join(folder, "loop_v.txt"), names)
     irun = waves.read_wrdata(os.path.join(folder, "loop_i.txt"), names)
-    for name, value in figures(vrun, irun, vdd).items():
+    start = states.start_offset(folder)
+    window = SETTLED_WINDOW if start else WOKEN_WINDOW
+    for name, value in {**figures(vrun, irun, vdd, window), **start}.items():
         print(f"{name} = {value:.6g}")
 
 

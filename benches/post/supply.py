@@ -1,13 +1,15 @@
 """supply's figures: f_slow at 1.08, 1.2 and 1.32 V at the corner's temperature, read as
 temperature through the local slope taken at the corner's own supply and temperature
 (point_tlo.txt, point_thi.txt at the temperatures in slope_temps.txt).
-psrr_c_per_v is the worse of the two half-intervals of the supply range."""
+psrr_c_per_v is the worse of the two half-intervals of the supply range; start_off_mv when the first
+point started from the settled-state table (benches/post/states.py)."""
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import points  # noqa: E402
+import states  # noqa: E402
 import waves  # noqa: E402
 
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -41,7 +43,7 @@ def main():
     f_by_supply = {v: points.read(folder, f"point_v{v:g}.txt", v) for v in SUPPLIES}
     t_lo, t_hi = read_temps(os.path.join(folder, "slope_temps.txt"))
     f_lo, f_hi = points.read(folder, "point_tlo.txt", vdd), points.read(folder, "point_thi.txt", vdd)
-    for name, value in figures(f_by_supply, f_lo, f_hi, t_lo, t_hi).items():
+    for name, value in {**figures(f_by_supply, f_lo, f_hi, t_lo, t_hi), **states.start_offset(folder)}.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,6 +1,7 @@
 """tcurve's figures from its seven points (point_tT.txt): the smallest local slope of f_slow,
 the error after the two-point trim at 25 and 85 C with the fixed K2 (trim/transfer.py), and the
-K2 that this corner alone would fit."""
+K2 that this corner alone would fit; start_off_mv when the first point started from the settled-state
+table (benches/post/states.py)."""
 import os
 import sys
 
@@ -10,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "..", "trim"))
 import points  # noqa: E402
+import states  # noqa: E402
 import transfer  # noqa: E402
 
 TEMPS = [-20, 0, 25, 40, 55, 70, 85]
@@ -37,7 +39,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     freqs = [points.read(folder, f"point_t{t}.txt", vdd) for t in TEMPS]
-    for name, value in figures(TEMPS, freqs).items():
+    for name, value in {**figures(TEMPS, freqs), **states.start_offset(folder)}.items():
         print(f"{name} = {value:.6g}")
 
 
