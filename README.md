@@ -52,22 +52,6 @@ kit's stock OpenROAD flow), signoff/
 vectors and their generator; tests/faults: the planted faults; tests/cases: inputs the tests
 write), docs/ (design notes, review table, plots).
 
-## The drawn core
-
-![ts_core layout](docs/ts_core_layout.png)
-
-docs/ts_core_layout.png, made by layout/plot.py from the GDS that layout/ts_core.tcl writes. A 3 x 3
-array of one ring cell, RO1 in the centre and RO2's eight rings around it, their node ties on
-Metal4 and Metal5 symmetric about the centre (tracks in the order n1 n3 n5 n2 n4, so that
-neighbouring ties switch nearly in phase); MA/MB interdigitated with dummies under C_pg; R1 as five
-straight rppd segments; C_slow and C_fast above the array. Area 4169 um^2 (signoff's
-ts_core.area_um2; 60.9 x 68.5 um), against the paper's 1850 um^2 at 65 nm; extracted wiring
-225 fF (ts_core.wiring_fF), 43 to 48 fF on each of RO2's tied nodes. That wiring is why the rings
-and the pair are four times wider than in the first cut and R1 four times shorter: the node
-voltages stay where they were, the current is four times larger, and f_slow stays in its band
-(docs/design-notes.md, failure 35). `signoff run signoff/core.toml` ends SIGNOFF PASS (drc, lvs,
-pex, the row core_fslow at tt, ss, ff, and the planted layout fault core_tie_open caught by LVS).
-
 ## Results
 
 ngspice 45, reltol 1e-3, gear, step 0.1 ns. Every figure is from the CI run of commit bc7739f
@@ -116,6 +100,22 @@ corner's 1.32 V, 85 C was not computed; the analog's 85.7 nA there is the row po
 
 K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core; tcurve prints the K2 each
 corner would fit: -9.12e-4 at tt, -1.02e-3 at ss, -6.85e-4 at ff in this run.
+
+## The drawn core
+
+![ts_core layout](docs/ts_core_layout.png)
+
+docs/ts_core_layout.png, made by layout/plot.py from the GDS that layout/ts_core.tcl writes. A 3 x 3
+array of one ring cell, RO1 in the centre and RO2's eight rings around it, their node ties on
+Metal4 and Metal5 symmetric about the centre (tracks in the order n1 n3 n5 n2 n4, so that
+neighbouring ties switch nearly in phase); MA/MB interdigitated with dummies under C_pg; R1 as five
+straight rppd segments; C_slow and C_fast above the array. Area 4169 um^2 (signoff's
+ts_core.area_um2; 60.9 x 68.5 um), against the paper's 1850 um^2 at 65 nm; extracted wiring
+225 fF (ts_core.wiring_fF), 43 to 48 fF on each of RO2's tied nodes. That wiring is why the rings
+and the pair are four times wider than in the first cut and R1 four times shorter: the node
+voltages stay where they were, the current is four times larger, and f_slow stays in its band
+(docs/design-notes.md, failure 35). `signoff run signoff/core.toml` ends SIGNOFF PASS (drc, lvs,
+pex, the row core_fslow at tt, ss, ff, and the planted layout fault core_tie_open caught by LVS).
 
 ## The controller's flow
 
