@@ -59,11 +59,18 @@ import blocks  # noqa: E402
 import bobtherm_model as bm  # noqa: E402
 import noise  # noqa: E402
 import periods  # noqa: E402
-import points  # noqa: E402
+import supply as supply_post  # noqa: E402
 import transfer  # noqa: E402
 import waves  # noqa: E402
 
 REF_TEMPS = [-20, 27, 85]          # the transistor reference (model_agreement)
+CHECK_TEMP = 55                    # at tt, a reference temperature that no attempt at the agreement
+                                   # used (design review N3): block runs and a chained reference point
+                                   # after all the others, agree55_c printed only, never used to choose
+                                   # anything (no row; not in the curve, slopes or trimmed errors)
+SUPPLY_VDDS = (1.08, 1.32)         # at tt, block runs at 27 C at these supplies beside the corner's
+                                   # 1.2 V: the model's supply sensitivity, psrr_model_c_per_v, the
+                                   # supply bench's measure (benches/post/supply.py), printed only
 NOMINAL_TEMPS = [27, 25, 45, 85, 0, -20]   # run order: each centred on the ones before
 SAMPLE_TEMPS = [25, 45, 85]        # mismatch samples: the trim points and 45 C. err_30_45_c is the
                                    # trimmed error of largest size over 30..45 C; trimmed at 25 and
@@ -112,7 +119,11 @@ PILOT_PERIODS = 4                  # the pilot's coarse runs (after two periods)
 PILOT_SKIP = 2
 PILOT_AGREE = 2e-3
 REF_AGREE = 2e-4                   # the reference's two read windows agree within 0.02 % (G2)
-REF_READ_S = 0.8e-6                # the reference's read window (two halves of 0.4 us)
+REF_READ_S = 0.8e-6                # the span at the end of a reference point in which it is read: the
+                                   # most whole periods of the beat |f1 - 5 f_slow| that fit, in two
+                                   # halves of equal whole beat periods (design review P2: a fixed
+                                   # window's halves wandered about 200 ppm at ss, -20 C with the beat)
+BEAT_HARMONIC = 5                  # RO1 pulls RO2 at f1 against RO2's fifth harmonic (five stages)
 REF_CHAIN_S = "1.4u"               # each chained reference point's length (tcurve's): the 0.8 us read
                                    # from 0.6 us on gave f_slow within 36 ppm of the read from 1.2 us
                                    # on in 2.0 us points (tt and ss, 27 and 85 C), the read's own
@@ -229,10 +240,11 @@ def tap_state(record, count):
     return [means[0] - periods.exact_mean(t, wave[names[0]], t0, t1)] + means[1:]
 
 
-def ripple_record(path, t0, t1, grid=0.1e-9):
+def ripple_record(path, t0, t1, grid=None):
     """One record of a ring supply's ripple from a ring run: the supply (the file's second column)
-    over the whole periods [t0, t1], less its mean there, on a grid of the benches' step.
+    over the whole periods [t0, t1], less its mean there, on a grid of the run's step.
     Returns (times from 0, values)."""
+    grid = blocks.step_seconds() if grid is None else grid
     with open(path) as handle:
         names = handle.readline().split()[1:]
     wave = waves.read_wrdata(path, names)
@@ -242,7 +254,7 @@ def ripple_record(path, t0, t1, grid=0.1e-9):
     return times, np.interp(times + t0, t, sup) - mean
 
 
-def amp_ripple_run(folder, header, netlist, core_text, temp, vf0, vs0, fast_rec, slow_rec):
+def amp_ripple_run(folder, header, netlist, chip, temp, vf0, vs0, fast_rec, slow_rec):
     """vres - vfast of ts_amp's loop with the rings' ripple on its inputs (blocks.amp_ripple_deck).
     fast_rec, slow_rec: (times, values, whole periods) of RO1's and RO2's supply ripple. Each is
     carried by its first RIPPLE_HARMONICS harmonics (99.6 % of its power: RO1 and RO2 at ss,
@@ -258,7 +270,7 @@ def amp_ripple_run(folder, header, netlist, core_text, temp, vf0, vs0, fast_rec,
     settle = math.ceil(AMP_SETTLE_S / w) * w
     tstop = settle + AMP_READS * w
     tag = f"ampr_t{temp:g}".replace("-", "m").replace(".", "p")
-    blocks.run_deck(folder, tag, blocks.amp_ripple_deck(header, netlist, core_text, temp, vf0, vs0,
+    blocks.run_deck(folder, tag, blocks.amp_ripple_deck(header, netlist, chip, temp, vf0, vs0,
                                                         fast, slow, tstop * 1.0001, tag))
     wave = waves.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["v(vres)", "v(vfast)"])
     t = wave["time"]
@@ -296,10 +308,10 @@ def read_sweep(path, names):
     return out
 
 
-def pair_run(folder, header, netlist, temp, vdd, drains):
+def pair_run(folder, header, netlist, temp, vdd, drains, chip):
     pg_lo = 0.15
     tag = f"pair_t{temp:g}".replace("-", "m").replace(".", "p")
-    text = blocks.pair_deck(header, netlist, [temp], vdd, drains, pg_lo).replace("wrdata pair_", f"wrdata {tag}_")
+    text = blocks.pair_deck(header, netlist, [temp], vdd, drains, pg_lo, chip).replace("wrdata pair_", f"wrdata {tag}_")
     blocks.run_deck(folder, tag, text)
     ima, imb, pgs = [], [], None
     for j, _ in enumerate(drains):
@@ -316,10 +328,10 @@ def pair_run(folder, header, netlist, temp, vdd, drains):
     return pgs, list(drains), np.array(ima), np.array(imb)
 
 
-def r1_run(folder, header, netlist, temp, slows):
+def r1_run(folder, header, netlist, temp, slows, chip):
     span = 0.45
     tag = f"r1_t{temp:g}".replace("-", "m").replace(".", "p")
-    text = blocks.r1_deck(header, netlist, [temp], slows, span).replace("wrdata r1_", f"wrdata {tag}_")
+    text = blocks.r1_deck(header, netlist, [temp], slows, span, chip).replace("wrdata r1_", f"wrdata {tag}_")
     blocks.run_deck(folder, tag, text)
     rows, dvs = [], None
     for j, vs in enumerate(slows):
@@ -332,9 +344,9 @@ def r1_run(folder, header, netlist, temp, slows):
     return list(slows), dvs, np.array(rows)
 
 
-def amp_run(folder, header, netlist, temp, commons, dv):
+def amp_run(folder, header, netlist, temp, commons, dv, chip):
     tag = f"amp_t{temp:g}".replace("-", "m").replace(".", "p")
-    log = blocks.run_deck(folder, tag, blocks.amp_deck(header, netlist, [temp], commons, dv))
+    log = blocks.run_deck(folder, tag, blocks.amp_deck(header, netlist, [temp], commons, dv, chip))
     found = re.findall(r"^amp 0 (\d+) (\S+) (\S+) (\S+)\s*$", log, re.M)
     if len(found) != len(commons):
         raise blocks.BlockError(f"{tag}: {len(found)} offset points of {len(commons)}")
@@ -355,8 +367,7 @@ class Corner:
         self.merged = not sample            # RO2's eight identical rings as one of m=8 devices
         with open(netlist) as handle:
             core = blocks.subckt_lines(handle.read(), "ts_core")
-        self.ro1_core = blocks.core_without_ro2(core)
-        self.norings = blocks.core_without_rings(core)
+        self.chip = blocks.Chip(core, sample)   # every block deck's one instance list (a sample is one chip)
         with open(netlist) as handle:
             self.tap = blocks.tap_nodes(handle.read())   # f2's tap's slow nodes, or []
         self.tap_start = None               # where RO2's next run starts them (tap_state)
@@ -391,12 +402,12 @@ class Corner:
 
     def rings(self, temp, currents, vfast, pilot=False):
         h, n = self.header, self.netlist
-        ro1 = ring_runs(self.folder, "ro1", lambda run, tag: blocks.ro1_deck(h, n, run, tag, self.ro1_core), temp, currents,
+        ro1 = ring_runs(self.folder, "ro1", lambda run, tag: blocks.ro1_deck(h, n, run, tag, self.chip), temp, currents,
                         self.estimate("ro1", self.ro1_seen, temp), pilot)
         tap = (self.tap, self.tap_start)
         cold = bool(self.tap) and self.tap_start is None and not pilot
         ro2 = ring_runs(self.folder, "ro2", lambda run, tag: blocks.ro2_deck(h, n, self.ring, self.loads, run, vfast, tag,
-                                                                              self.merged, tap),
+                                                                              self.chip, self.merged, tap),
                         temp, currents, self.estimate("ro2", self.ro2_seen, temp), pilot, COLD_SKIP if cold else None)
         if self.tap and not pilot:
             self.tap_start = tap_state(max(ro2[3], key=lambda r: r[1]), len(self.tap))
@@ -415,7 +426,7 @@ class Corner:
         mid = len(amps) // 2
         fast = ripple_record(*rec1[mid]) + (RING_PERIODS["ro1"],)
         slow = ripple_record(*rec2[mid]) + (RING_PERIODS["ro2"],)
-        dv, reads = amp_ripple_run(self.folder, self.header, self.netlist, self.norings, temp, vf_c, vs_c, fast, slow)
+        dv, reads = amp_ripple_run(self.folder, self.header, self.netlist, self.chip, temp, vf_c, vs_c, fast, slow)
         commons, offsets = np.asarray(amp[0], float), np.asarray(amp[1], float)
         dc = float(np.polyval(np.polyfit(commons, offsets, min(len(commons) - 1, 2)), vf_c))
         self.log(f"{temp:g} C: amplifier with the rings' ripple: vres - vfast {dv*1e3:+.4f} mV (reads "
@@ -426,9 +437,9 @@ class Corner:
     def dc(self, temp, vf_c, vs_c, step):
         h, n = self.header, self.netlist
         drains = [round(vf_c + d, 4) for d in (-step, 0.0, step)]
-        pair = pair_run(self.folder, h, n, temp, self.vdd, drains)
-        r1 = r1_run(self.folder, h, n, temp, [round(vs_c + d, 4) for d in (-step, 0.0, step)])
-        amp = amp_run(self.folder, h, n, temp, drains, vf_c - vs_c)
+        pair = pair_run(self.folder, h, n, temp, self.vdd, drains, self.chip)
+        r1 = r1_run(self.folder, h, n, temp, [round(vs_c + d, 4) for d in (-step, 0.0, step)], self.chip)
+        amp = amp_run(self.folder, h, n, temp, drains, vf_c - vs_c, self.chip)
         return pair, r1, amp
 
     def solve(self, temp, centre):
@@ -475,7 +486,9 @@ class Corner:
     def run(self, temps):
         order = list(temps)
         corner = os.environ.get("SIGNOFF_CORNER", "")
-        centre = FIRST_CENTRE[corner] if corner in FIRST_CENTRE else self.pilot(order[0])
+        centre = None
+        if not self.solved:                 # a later call starts from what is solved already
+            centre = FIRST_CENTRE[corner] if corner in FIRST_CENTRE else self.pilot(order[0])
         keys = ("i_ma", "vfast", "vslow")
         for temp in order:
             done = sorted(self.solved)
@@ -509,6 +522,10 @@ def reference_deck(header, netlist, temps):
     head = blocks.preamble("model: the transistor reference (tcurve's deck, the model's temperatures)", header, netlist)
     head += f".include {stdcell}\n"
     for old, new in ((".include harness.spice\n", head + harness),
+                     ("tran 0.1n 2.8u", f"tran {blocks.TSTEP} 2.8u"),            # the run's step (--step)
+                     ("tran 0.1n $tchain", f"tran {blocks.TSTEP} $tchain"),
+                     ("save v(xana.xo.f2) ", "save v(xana.xo.f2) v(xana.xo.f1) "),  # f1 for the beat
+                     ("v(xana.pg) v(xana.xo.vslow)\n", "v(xana.pg) v(xana.xo.vslow) v(xana.xo.f1)\n"),
                      ("foreach tc -20 0 25 40 55 70 85", "foreach tc " + " ".join(f"{t:g}" for t in temps)),
                      ("set tchain = 1.0u", f"set tchain = {REF_CHAIN_S}")):
         if old not in deck:
@@ -517,23 +534,76 @@ def reference_deck(header, netlist, temps):
     return deck
 
 
-def reference_f(path, vdd):
-    """f_slow of one reference point over its last REF_READ_S, in the correct state, its two
-    halves within REF_AGREE (fails otherwise: the reference is not accepted; benches/post/points.py,
-    tcurve's own reader), and the means of the saved nodes over the whole periods of f2 inside
-    the same window (model/periods.py: vres and vslow carry RO2's ripple; vfast's, RO1's, is
-    left over by at most a part of one of RO1's periods in the window's 170 or more)."""
-    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)"]
+def phase_at(edge_times, t):
+    """A ring's phase in periods at time t, counted from its first edge: whole periods by its rising
+    edges, the part period between the two edges about t by linear interpolation."""
+    e = np.asarray(edge_times, float)
+    if not e[0] <= t <= e[-1]:
+        raise waves.MeasureError(f"{t:g} s is not between the first and last edge ({e[0]:g} to {e[-1]:g} s)")
+    return float(np.interp(t, e, np.arange(e.size)))
+
+
+def beat_read(t, f1, f2, span=REF_READ_S, agree=REF_AGREE):
+    """f_slow read over whole periods of the beat |f1 - 5 f_slow| in the last `span` of a point:
+    the beat from the mean frequencies of f1 and f2 over the span, the window the most whole beat
+    periods that fit there in two halves of k each, each reading f2's phase advance over its time
+    (phase_at: the window is not whole periods of f2). Fails when fewer than one beat period fits
+    each half or the halves differ by more than `agree`. Returns {f_slow, f1, beat, k, window,
+    halves}."""
+    stop = t[-1]
+    start = stop - span
+    e2 = periods.edges(t, f2, start, stop)
+    e1 = periods.edges(t, f1, start, stop)
+    e2, e1 = e2[(e2 >= start) & (e2 <= stop)], e1[(e1 >= start) & (e1 <= stop)]
+    if e2.size < 9 or e1.size < 9:
+        raise waves.MeasureError(f"{e2.size} edges of f2 and {e1.size} of f1 in the last {span:g} s: too few")
+    fs, ff = (e2.size - 1) / (e2[-1] - e2[0]), (e1.size - 1) / (e1[-1] - e1[0])
+    beat = abs(ff - BEAT_HARMONIC * fs)
+    k = int((e2[-1] - e2[0]) * beat / 2)         # whole beat periods in each half, inside f2's edges
+    if k < 1:
+        raise waves.MeasureError(f"beat {beat/1e6:.4f} MHz: not one whole beat period in each half of {span:g} s")
+    b = e2[-1]
+    a, mid = b - 2 * k / beat, b - k / beat
+
+    def f_over(lo, hi):
+        return (phase_at(e2, hi) - phase_at(e2, lo)) / (hi - lo)
+    halves = (f_over(a, mid), f_over(mid, b))
+    out = {"f_slow": f_over(a, b), "f1": ff, "beat": beat, "k": k, "window": (a, b), "halves": halves}
+    if abs(halves[1] / halves[0] - 1) > agree:
+        raise waves.MeasureError(f"f_slow still moving over whole beat periods: {halves[0]/1e6:.5f} then "
+                                 f"{halves[1]/1e6:.5f} MHz ({(halves[1] / halves[0] - 1) * 1e6:+.0f} ppm, more than "
+                                 f"{agree * 1e6:.0f} ppm; beat {beat/1e6:.4f} MHz, {k} beat periods a half)")
+    return out
+
+
+def reference_f(path, vdd, log=None):
+    """f_slow of one reference point over whole beat periods in its last REF_READ_S (beat_read),
+    its halves within REF_AGREE, in the correct state (fails otherwise: the reference is not
+    accepted), and the means of the saved nodes over the whole periods of f2 inside the same
+    window (model/periods.py: vres and vslow carry RO2's ripple; vfast's, RO1's, is left over by at
+    most a part of one of RO1's periods in the window's hundred or more). log: prints the beat and
+    each window's reading."""
+    names = ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)", "v(xana.xo.f1)"]
     try:
         wave = waves.read_wrdata(path, names)
-        f, _ = points.settled(wave, vdd, REF_READ_S, REF_AGREE)
         t = wave["time"]
+        read = beat_read(t, wave["v(xana.xo.f1)"], wave["v(xana.xo.f2)"])
+        a, b = read["window"]
         edges = periods.edges(t, wave["v(xana.xo.f2)"], t[-1] - REF_READ_S, t[-1])
-        t0, t1, _n = periods.whole_window(edges, t[-1] - REF_READ_S, t[-1], 8)
-        means = {name: periods.exact_mean(t, wave[name], t0, t1) for name in names[1:]}
+        t0, t1, _n = periods.whole_window(edges, a, b, 8)
+        means = {name: periods.exact_mean(t, wave[name], t0, t1) for name in names[1:5]}
+        if not waves.loop_right(read["f_slow"], means["v(xana.xo.vres)"] - means["v(xana.xo.vfast)"],
+                                means["v(xana.pg)"], vdd):
+            raise waves.MeasureError(f"not in the correct state: f2 {read['f_slow']/1e6:.3f} MHz, vres - vfast "
+                                     f"{(means['v(xana.xo.vres)'] - means['v(xana.xo.vfast)'])*1e3:.2f} mV, PG {means['v(xana.pg)']:.3f} V")
     except waves.MeasureError as error:
         raise waves.MeasureError(f"{path}: the reference is not accepted: {error}") from error
-    return f, means
+    if log:
+        h0, h1 = read["halves"]
+        log(f"{os.path.basename(path)}: f1 {read['f1']/1e6:.4f} MHz, beat |f1 - 5 f_slow| {read['beat']/1e6:.4f} MHz; "
+            f"read over {2 * read['k']} beat periods ({a*1e6:.4f} to {b*1e6:.4f} us): f_slow {read['f_slow']/1e6:.6f} MHz, "
+            f"halves {h0/1e6:.6f} and {h1/1e6:.6f} MHz ({(h1 / h0 - 1) * 1e6:+.1f} ppm)")
+    return read["f_slow"], means
 
 
 # ---- figures ------------------------------------------------------------------------------------
@@ -555,6 +625,16 @@ def trimmed_error(temps, fs, t_eval, k2=transfer.K2):
     curve = bm.Curve(temps, fs, "f_slow(T)")
     f25, f85 = curve(25.0), curve(85.0)
     return [transfer.temperature(curve(t), f25, f85, k2) - t for t in t_eval]
+
+
+def agreement(model_f, ref_f, ts, fs):
+    """The model against the transistors at each reference temperature, as temperature:
+    (f_model - f_reference) / slope, the slope the model's own (slope_at on its curve ts, fs).
+    Returns (the largest size, {temperature: signed error})."""
+    if not ref_f or set(model_f) != set(ref_f):
+        raise bm.ModelError(f"model at {sorted(model_f)} C, reference at {sorted(ref_f)} C: not the same temperatures")
+    errors = {t: (model_f[t] - ref_f[t]) / slope_at(ts, fs, t) for t in ref_f}
+    return max(abs(e) for e in errors.values()), errors
 
 
 def worst(values):
@@ -617,10 +697,64 @@ def resolution(work, header, netlist, loop, means, temps, fs, nref=NREF):
     return math.hypot(quant, figs["noise_c_rms"])
 
 
+def check_55(corner, work, vdd, ts, fs, log):
+    """agree55_c: the agreement at CHECK_TEMP (tt), from block runs solved after every other
+    temperature and the reference's last chained point; the slope from the curve of the other
+    temperatures. Printed only: no row reads it and nothing is chosen on it."""
+    t_run = time.time()
+    state = corner.run([CHECK_TEMP])[CHECK_TEMP]
+    f_ref, _means = reference_f(os.path.join(work, f"point_t{CHECK_TEMP:g}.txt"), vdd, log)
+    slope = slope_at(ts, fs, CHECK_TEMP)
+    dc = agreement({CHECK_TEMP: state["f_slow"]}, {CHECK_TEMP: f_ref}, ts, fs)[1][CHECK_TEMP]
+    log(f"reference {CHECK_TEMP:g} C: f_slow {f_ref/1e6:.5f} MHz (model {state['f_slow']/1e6:.5f}, "
+        f"{(state['f_slow'] / f_ref - 1)*100:+.4f} %, {dc:+.4f} C at {slope/1e6:.4f} MHz/C); its block runs "
+        f"{time.time() - t_run:.0f} s")
+    print(f"agree55_c = {abs(dc):.5f}")
+
+
+def supply_header(header, folder, volts):
+    """A copy of the corner's header in folder with its supply parameter at volts."""
+    with open(header) as handle:
+        text, n = re.subn(r"^\.param vdd=\S+\s*$", f".param vdd={volts:g}", handle.read(), flags=re.M | re.I)
+    if n != 1:
+        raise blocks.BlockError(f"{header}: {n} lines '.param vdd=', not one")
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def supply_sensitivity(corner, work, header, netlist, ts, fs, log):
+    """psrr_model_c_per_v: the model's f_slow at 27 C solved on block runs at each of SUPPLY_VDDS
+    (every block deck at that supply, its own folder, centred on the corner's 27 C state) beside
+    the corner's, read as temperature error per volt through the model's slope at 27 C, worse
+    half-interval (benches/post/supply.py's figures, the supply bench's psrr_c_per_v)."""
+    t_run = time.time()
+    f_by = {corner.vdd: corner.solved[27]["f_slow"]}
+    s27 = corner.solved[27]
+    for volts in SUPPLY_VDDS:
+        folder = os.path.join(work, f"vdd{volts:g}".replace(".", "p"))
+        os.makedirs(folder, exist_ok=True)
+        blocks.spiceinit(folder)
+        at = Corner(folder, supply_header(header, folder, volts), netlist, volts, lambda m, v=volts: log(f"{v:g} V: {m}"))
+        f_by[volts] = at.solve(27, (s27["i_ma"], round(s27["vfast"], 4), round(s27["vslow"], 4)))["f_slow"]
+    if sorted(f_by) != sorted(supply_post.SUPPLIES):
+        raise bm.ModelError(f"supplies {sorted(f_by)} are not the supply bench's {supply_post.SUPPLIES}")
+    curve = bm.Curve(ts, fs, "f_slow(T)")
+    figs = supply_post.figures(f_by, curve(26.0), curve(28.0), 26.0, 28.0)   # slope_at's secant at 27 C
+    log(f"model at 27 C: f_slow " + ", ".join(f"{f_by[v]/1e6:.5f} MHz at {v:g} V" for v in sorted(f_by))
+        + f"; low half {figs['psrr_low_c_per_v']:.4f}, high half {figs['psrr_high_c_per_v']:.4f} C/V at "
+        f"{figs['slope_mhz_per_c']:.4f} MHz/C; supply block runs {time.time() - t_run:.0f} s")
+    print(f"psrr_model_c_per_v = {figs['psrr_c_per_v']:.5f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--at27", action="store_true", help="27 C alone: the short form")
+    parser.add_argument("--step", default=blocks.TSTEP,
+                        help="the transient step of every deck of the run, block runs and reference (default 0.1n)")
     args = parser.parse_args()
+    step = blocks.set_step(args.step)
     t_start = time.time()
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -633,6 +767,7 @@ def main():
     def log(msg):
         print(msg, flush=True)      # signoff keeps it as command.log
 
+    log(f"step of every deck of this run: {blocks.TSTEP} ({step*1e9:g} ns)")
     corner = Corner(work, header, netlist, vdd, log, sample)
     log(f"RO2 as the model holds it: {bm.N_RO2} rings of RO1's extracted devices; the extraction's "
         f"capacitance on RO2's nodes: " + ", ".join(f"{k} {v*1e15:.1f} fF" for k, v in corner.ro2_total.items())
@@ -644,23 +779,25 @@ def main():
         log("mismatch sample: the transistor reference is skipped (block runs only at 25, 45 and 85 C)")
     else:
         temps, ref_temps = NOMINAL_TEMPS, REF_TEMPS
-    solved = corner.run(temps)
+    checks = not args.at27 and not sample and os.environ.get("SIGNOFF_CORNER") == "tt"
+    solved = dict(corner.run(temps))
     log(f"block runs and solves: {time.time() - t_start:.0f} s")
 
     ts = sorted(solved)
     fs = [solved[t]["f_slow"] for t in ts]
     if ref_temps:
         t_ref = time.time()
-        blocks.run_deck(work, "reference", reference_deck(header, netlist, ref_temps), timeout=3600)
-        worst_c = 0.0
+        blocks.run_deck(work, "reference", reference_deck(header, netlist, ref_temps + ([CHECK_TEMP] if checks else [])),
+                        timeout=3600)
         ref_means = {}
         for t in ref_temps:
-            f_ref, means = reference_f(os.path.join(work, f"point_t{t:g}.txt"), vdd)
+            f_ref, means = reference_f(os.path.join(work, f"point_t{t:g}.txt"), vdd, log)
             ref_means[t] = dict(means, f_slow=f_ref)
-            f_mod = solved[t]["f_slow"]
-            slope = slope_at(ts, fs, t)
-            dc = (f_mod - f_ref) / slope
-            worst_c = max(worst_c, abs(dc))
+        worst_c, errors = agreement({t: solved[t]["f_slow"] for t in ref_temps},
+                                    {t: ref_means[t]["f_slow"] for t in ref_temps}, ts, fs)
+        for t in ref_temps:
+            means, f_ref, f_mod = ref_means[t], ref_means[t]["f_slow"], solved[t]["f_slow"]
+            dc, slope = errors[t], slope_at(ts, fs, t)
             log(f"reference {t:g} C: f_slow {f_ref/1e6:.5f} MHz (model {f_mod/1e6:.5f}, {(f_mod/f_ref-1)*100:+.4f} %, "
                 f"{dc:+.4f} C at {slope/1e6:.4f} MHz/C); means over whole periods of f2: vfast {means['v(xana.xo.vfast)']:.6f} "
                 f"vres {means['v(xana.xo.vres)']:.6f} (vres - vfast {(means['v(xana.xo.vres)'] - means['v(xana.xo.vfast)'])*1e3:+.4f} mV) "
@@ -689,6 +826,9 @@ def main():
         rng = np.random.default_rng(PHASE_SEED)
         phases = tuple(float(x) for x in rng.random(3))
         print(f"conv1000_err_c = {conversion_error(ts, fs, 27.0, NREF, phases):.5f}")
+    if checks:
+        check_55(corner, work, vdd, ts, fs, log)
+        supply_sensitivity(corner, work, header, netlist, ts, fs, log)
     log(f"model bench: {time.time() - t_start:.0f} s in all")
 
 

@@ -38,7 +38,26 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-TSTEP = "0.1n"          # the benches' step (F3): never coarsened
+TSTEP = "0.1n"          # the benches' step (F3): never coarsened; one setting of a whole bench run
+                        # (model/bench.py --step), which every deck of the run takes through set_step
+
+
+def set_step(text):
+    """Set the transient step of every deck of this run (ngspice's `tran TSTEP` also caps the
+    internal step at TSTEP) from text such as '0.05n'. Returns it in seconds."""
+    global TSTEP
+    try:
+        seconds = parse_value(text)
+    except ValueError as error:
+        raise BlockError(f"step {text}: not a time") from error
+    if not 1e-12 <= seconds <= 0.1e-9 * (1 + 1e-9):
+        raise BlockError(f"step {text}: not between 1 ps and the benches' 0.1 ns (never coarsened)")
+    TSTEP = text
+    return seconds
+
+
+def step_seconds():
+    return parse_value(TSTEP)
 
 RO1_NODES = ["f1", "a2", "a3", "a4", "a5"]
 RO2_NODES = ["f2", "b2", "b3", "b4", "b5"]
@@ -91,11 +110,12 @@ def subckt_lines(netlist_text, name):
     raise BlockError(f"no subcircuit {name} in the netlist")
 
 
-def ring_from_ro1(core_lines):
-    """One ring's devices, taken from RO1's extracted devices (drain, gate, source, bulk all among
-    RO1's nodes, its supply vfast and vss), renamed onto the ports vsup vss n1..n5."""
-    rename = {n: f"n{i + 1}" for i, n in enumerate(RO1_NODES)}
-    rename.update({"vfast": "vsup", "vss": "vss"})
+def ring_devices(core_lines, nodes, supply, count):
+    """A ring's extracted transistors (drain, gate, source, bulk all among its five nodes, its
+    supply and vss), in the extraction's order, renamed onto the ports vsup vss n1..n5; count
+    NMOS and count PMOS or it fails."""
+    rename = {n: f"n{i + 1}" for i, n in enumerate(nodes)}
+    rename.update({supply: "vsup", "vss": "vss"})
     devices = []
     for line in core_lines:
         words = line.split()
@@ -104,14 +124,21 @@ def ring_from_ro1(core_lines):
         model = words[5]
         if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
-        nodes = words[1:5]
-        if all(n in rename for n in nodes) and any(n in RO1_NODES for n in nodes):
-            devices.append(" ".join([words[0] + "r"] + [rename[n] for n in nodes] + words[5:]))
+        terminals = words[1:5]
+        if all(n in rename for n in terminals) and any(n in nodes for n in terminals):
+            devices.append(" ".join([words[0] + "r"] + [rename[n] for n in terminals] + words[5:]))
     nmos = sum(" sg13_lv_nmos " in d for d in devices)
     pmos = sum(" sg13_lv_pmos " in d for d in devices)
-    if nmos != 5 or pmos != 5:
-        raise BlockError(f"RO1 in the extracted netlist has {nmos} NMOS and {pmos} PMOS, not 5 and 5")
+    if nmos != count or pmos != count:
+        raise BlockError(f"the ring on {nodes[0]} in the extracted netlist has {nmos} NMOS and {pmos} PMOS, "
+                         f"not {count} and {count}")
     return devices
+
+
+def ring_from_ro1(core_lines):
+    """One ring's devices, taken from RO1's extracted devices, renamed onto the ports vsup vss
+    n1..n5 (ring_devices)."""
+    return ring_devices(core_lines, RO1_NODES, "vfast", 5)
 
 
 def capacitance_on(core_lines, nodes):
@@ -214,61 +241,96 @@ def ring_control(run, probe, supply, tag):
     return "\n".join(out)
 
 
-def core_without(core_lines, rings, name):
-    """The extracted ts_core less the transistors of the rings whose nodes are listed (each a
-    list of five nodes; a ring's devices have every terminal on its nodes, its supply and vss),
-    as subcircuit `name` (same ports). Every C line stays; the rings' nodes, left with
-    capacitance alone, are held at vss through 1 Gohm (0.5 pA at 0.5 mV), as the off devices
-    held them."""
-    out, dropped = [], 0
-    nodes = [n for ring in rings for n in ring]
-    allowed = set(nodes) | {"vslow", "vfast", "vss"}
-    for line in core_lines:
-        words = line.split()
-        if (words and words[0][0].upper() == "X" and len(words) >= 6
-                and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos") and all(n in allowed for n in words[1:5])
-                and any(n in nodes for n in words[1:5])):
-            dropped += 1
-            continue
-        if words and words[0].lower() == ".subckt":
-            line = f".subckt {name} " + " ".join(words[2:])
-        if words and words[0].lower() == ".ends":
-            out += [f"RHOLD{k} {n} vss 1e9" for k, n in enumerate(nodes)]
-            line = f".ends {name}"
-        out.append(line)
-    if dropped == 0 or dropped % 10:
-        raise BlockError(f"{dropped} ring transistors in the extracted netlist, not a multiple of ten")
-    return "\n".join(out) + "\n"
+# ---- one chip: the instance list of every block deck ---------------------------------------------
+#
+# The kit draws mismatch per instance, in the order the deck expands its instances (agauss in
+# each device's subcircuit, one seed a sample). A mismatch sample is one chip only if every block
+# deck expands the same instances in the same order: each deck writes CHIP_ORDER's instances from
+# the first up to the last it uses, in that order, before any instance of its own (loads, the
+# model's rings); those it does not use inside that span are written idle (every port on ground)
+# in a sample and left out where nothing is drawn. The extracted ts_core is split into its part
+# without the rings' transistors (ts_core_base, the rings' inner nodes as ports) and RO1's and
+# RO2's transistors (chip_ro1, chip_ro2), so that RO1's run, which needs no more, stops after RO1.
+# The order puts what the transient runs need first: RO1's runs use core and ro1; the amplifier's
+# ripple run core, amp, bias (ro1 idle); RO2's runs bias, vmid, lshift (core, ro1, amp idle), then
+# the model's eight rings where the drawn RO2 stands; the DC runs the whole core (rings included).
+
+CHIP_ORDER = ("core", "ro1", "amp", "bias", "vmid", "lshift", "ro2")
+CHIP_CELL = {"core": "ts_core_base", "ro1": "chip_ro1", "amp": "ts_amp", "bias": "ts_bias", "vmid": "ts_vmid",
+             "lshift": "ts_lshift", "ro2": "chip_ro2"}
+CHIP_NAME = {"core": "XC", "ro1": "XR1", "amp": "XA", "bias": "XB", "vmid": "XV", "lshift": "XLS", "ro2": "XR2"}
+CHIP_PORTS = {"core": 8, "ro1": 7, "amp": 7, "bias": 6, "vmid": 7, "lshift": 6, "ro2": 7}
+RING_NETS = {"ro1": ["f1", "ca2", "ca3", "ca4", "ca5"],      # the rings' nodes in a deck (the core's
+             "ro2": ["f2", "cb2", "cb3", "cb4", "cb5"]}      # f1, a2..a5 and f2, b2..b5)
+CORE_PORTS = ["vdd", "0", "pg", "vfast", "vres", "vslow", "f1", "f2"]   # ts_core's, as the decks wire it
+RING_PORTS = {"ro1": ["vfast", "0"] + RING_NETS["ro1"], "ro2": ["vslow", "0"] + RING_NETS["ro2"]}
 
 
-def core_without_ro2(core_lines):
-    """ts_core less RO2's transistors, as ts_core_ro1: for RO1's run, where vslow is held at 0 V
-    and RO2's forty ring devices are off, yet cost as much as RO1's ten at every step."""
-    return core_without(core_lines, [RO2_NODES], "ts_core_ro1")
+class Chip:
+    """The subcircuits of one chip's instance list and the instance lines of each block deck.
+
+    core_lines: the extracted ts_core (subckt_lines). sample: a mismatch sample (idle instances
+    written). instances(used) returns the lines of CHIP_ORDER's instances up to the last of used
+    ({block: its ports}; for core its eight ports, to which the rings' nodes are added), and holds
+    the nodes of a ring that the core carries but the deck does not run (1 Gohm to ground, 0.5 pA
+    at 0.5 mV, as off devices hold them)."""
+
+    def __init__(self, core_lines, sample=False):
+        self.sample = sample
+        ro1 = ring_devices(core_lines, RO1_NODES, "vfast", 5)
+        ro2 = ring_devices(core_lines, RO2_NODES, "vslow", 40)
+        ring_names = {d.split()[0][:-1] for d in ro1 + ro2}
+        base = []
+        for line in core_lines:
+            words = line.split()
+            if words and words[0] in ring_names:
+                continue
+            if words and words[0].lower() == ".subckt":
+                line = ".subckt ts_core_base " + " ".join(words[2:] + RO1_NODES[1:] + RO2_NODES[1:])
+            elif words and words[0].lower() == ".ends":
+                line = ".ends ts_core_base"
+            base.append(line)
+        self.text = "\n".join(base) + "\n"
+        for name, devices in (("chip_ro1", ro1), ("chip_ro2", ro2)):
+            self.text += f".subckt {name} vsup vss n1 n2 n3 n4 n5\n" + "\n".join(devices) + f"\n.ends {name}\n"
+
+    def instances(self, used):
+        unknown = set(used) - set(CHIP_ORDER)
+        if unknown or not used:
+            raise BlockError(f"no chip instance {sorted(unknown)}")
+        last = max(CHIP_ORDER.index(b) for b in used)
+        lines = []
+        for block in CHIP_ORDER[:last + 1]:
+            ports = used.get(block)
+            if ports is None and not self.sample:
+                continue
+            if ports is not None and len(ports) != CHIP_PORTS[block]:
+                raise BlockError(f"{block}: {len(ports)} ports, not {CHIP_PORTS[block]}")
+            ports = list(ports) if ports is not None else ["0"] * CHIP_PORTS[block]      # idle
+            if block == "core":
+                ports += (RING_NETS["ro1"][1:] + RING_NETS["ro2"][1:]) if block in used else ["0"] * 8
+            lines.append(f"{CHIP_NAME[block]} {' '.join(ports)} {CHIP_CELL[block]}")
+        if "core" in used:
+            held = [n for ring in ("ro1", "ro2") if ring not in used for n in RING_NETS[ring]]
+            lines += [f"RHOLD{k} {n} 0 1e9" for k, n in enumerate(held)]
+        return "* the chip's instances (model/blocks.py, Chip)\n" + "\n".join(lines) + "\n"
 
 
-def core_without_rings(core_lines):
-    """ts_core less both rings' transistors, as ts_core_norings: for the amplifier's ripple run,
-    whose ring supplies are driven by bench sources carrying the rings' own ripple."""
-    return core_without(core_lines, [RO1_NODES, RO2_NODES], "ts_core_norings")
-
-
-def ro1_deck(header, netlist, run, tag="ro1", core=None):
-    """RO1 of the extracted ts_core, PG at VDD, vfast fed the run's stepped current. core: the
-    text of a reduced core (core_without_ro2) used in place of ts_core."""
+def ro1_deck(header, netlist, run, tag, chip):
+    """RO1 of the extracted ts_core (the chip's core and RO1, RO2's nodes held), PG at VDD, vfast
+    fed the run's stepped current."""
     text = preamble("model block run: RO1 of the extracted ts_core, PG at VDD, vfast fed a current", header, netlist)
-    if core is not None:
-        text += core
+    text += chip.text
+    text += chip.instances({"core": CORE_PORTS, "ro1": RING_PORTS["ro1"]})
     text += f""".param v0={run[3]:.4f}
 Vdd vdd 0 {{vdd}}
 Rpg vdd pg 1k
 If 0 vfast {feed_pwl(run[1])}
 Vs vslow 0 0
-XC vdd 0 pg vfast vres vslow f1 f2 {'ts_core' if core is None else 'ts_core_ro1'}
 * the analog top's load on f1
 XCF1 f1 0 cap_cmim w=2u l=2u m=1
 """
-    text += ring_ic("xc.", RO1_NODES, "v0").replace("v(xc.f1)", "v(f1)").rstrip("\n") + " v(vfast)={v0}\n"
+    text += ring_ic("", RING_NETS["ro1"], "v0").rstrip("\n") + " v(vfast)={v0}\n"
     return text + ring_control(run, "v(f1)", "v(vfast)", tag)
 
 
@@ -302,33 +364,35 @@ def tap_nodes(netlist_text):
     return out
 
 
-def ro2_deck(header, netlist, ring_devices, load_lines, run, vfast, tag="ro2", merged=False, tap=None):
-    """RO2 as eight rings of RO1's extracted devices, fed the run's stepped current. merged (a
-    run without mismatch): the eight identical rings as one whose devices are eight in parallel
-    (m=8), the same circuit in a matrix one eighth the size; a mismatch sample keeps eight
-    instances, each with its own draw (tools.md: copies made with m share one draw). tap:
-    (nodes, start volts or None for their operating point) of tap_nodes, written as further
-    columns."""
+def ro2_deck(header, netlist, ring_devices, load_lines, run, vfast, tag, chip, merged=False, tap=None):
+    """RO2 as eight rings of RO1's extracted devices, fed the run's stepped current, after the
+    chip's instances up to the tap (its ts_bias, ts_vmid, ts_lshift), where the drawn RO2 stands in
+    the chip's order. merged (a run without mismatch): the eight identical rings as one whose
+    devices are eight in parallel (m=8), the same circuit in a matrix one eighth the size; a
+    mismatch sample keeps eight instances, each with its own draw (tools.md: copies made with m
+    share one draw). tap: (nodes, start volts or None for their operating point) of tap_nodes,
+    written as further columns."""
     text = preamble("model block run: RO2 as eight rings of RO1's extracted devices, with the extraction's RO2 loads", header, netlist)
     if merged:
         ring_devices = [re.sub(r"\s+m=\S+", "", d) + " m=8" for d in ring_devices]
+    text += chip.text
     text += ".subckt model_ring vsup vss n1 n2 n3 n4 n5\n" + "\n".join(ring_devices) + "\n.ends model_ring\n"
-    text += f""".param v0={run[3]:.4f}
-Vdd vdd 0 {{vdd}}
-Is 0 msup {feed_pwl(run[1])}
-"""
-    text += "".join(f"XR{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(1 if merged else 8))
-    text += "\n".join(load_lines) + "\n"
     text += f"""* the analog top's tap on f2: ts_lshift on vmid from ts_vmid (biased by ts_bias, ib into a
 * bench diode level), whose inputs are held at the loop's vfast = vres; vmid moves f_slow by about
 * -0.4 % per 100 mV (RO2 at tt, 27 C), so the tap is not given a guessed vmid
+"""
+    text += chip.instances({"bias": ["vdd", "0", "en", "ibo", "ibs", "ibv"],
+                            "vmid": ["vdd", "0", "en", "vfx", "vrx", "ibv", "vmid"],
+                            "lshift": ["vdd", "0", "en", "vmid", "m1", "fsl"]})
+    text += "".join(f"XM{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(1 if merged else 8))
+    text += "\n".join(load_lines) + "\n"
+    text += f""".param v0={run[3]:.4f}
+Vdd vdd 0 {{vdd}}
+Is 0 msup {feed_pwl(run[1])}
 Ven en 0 {{vdd}}
 Vfx vfx 0 {vfast:.4f}
 Vrx vrx 0 {vfast:.4f}
-XB vdd 0 en ibo ibs ibv ts_bias
 Vib ibo 0 0.5
-XV vdd 0 en vfx vrx ibv vmid ts_vmid
-XLS vdd 0 en vmid m1 fsl ts_lshift
 """
     text += ring_ic("", ["m1", "m2", "m3", "m4", "m5"], "v0").rstrip("\n") + " v(msup)={v0}\n"
     if not tap or not tap[0]:
@@ -338,14 +402,19 @@ XLS vdd 0 en vmid m1 fsl ts_lshift
     return text + ring_control(run, "v(m1)", "v(msup) v(vmid) " + " ".join(f"v(xls.{n})" for n in tap[0]), tag)
 
 
-def pair_deck(header, netlist, temps, vdd, drains, pg_lo):
+def core_dc(chip):
+    """The chip's instances of a DC run of the core: the whole extracted ts_core, rings included."""
+    return chip.instances({"core": CORE_PORTS, "ro1": RING_PORTS["ro1"], "ro2": RING_PORTS["ro2"]})
+
+
+def pair_deck(header, netlist, temps, vdd, drains, pg_lo, chip):
     text = preamble("model block run: MA and MB of the extracted ts_core, PG swept, drains held", header, netlist)
+    text += chip.text + core_dc(chip)
     text += """.param vd=0.7
 Vdd vdd 0 {vdd}
 Vpg pg 0 {vdd}
 Vf vfast 0 {vd}
 Vr vres 0 {vd}
-XC vdd 0 pg vfast vres vslow f1 f2 ts_core
 .control
 set wr_singlescale
 set wr_vecnames
@@ -358,15 +427,15 @@ set wr_vecnames
     return text + ".endc\n.end\n"
 
 
-def r1_deck(header, netlist, temps, slows, spans):
+def r1_deck(header, netlist, temps, slows, spans, chip):
     text = preamble("model block run: R1 of the extracted ts_core, PG at VDD, vslow held, vres swept", header, netlist)
+    text += chip.text + core_dc(chip)
     text += """.param vs=0.45
 Vdd vdd 0 {vdd}
 Vpg pg 0 {vdd}
 Vf vfast 0 0.7
 Vs vslow 0 {vs}
 Vr vres 0 {vs}
-XC vdd 0 pg vfast vres vslow f1 f2 ts_core
 .control
 set wr_singlescale
 set wr_vecnames
@@ -379,19 +448,19 @@ set wr_vecnames
     return text + ".endc\n.end\n"
 
 
-def amp_loop(core, vf_ref, vf_val, vs_ref, vs_val):
-    """ts_amp in its own loop through the core's PG, MB and R1 (amp_offset's set-up), biased by
-    ts_bias as in the macro (its ibv into a bench diode level), hold low; vfast and vslow held
-    through 10 ohm by sources of value vf_val and vs_val on the nodes vf_ref and vs_ref. core: the
-    core's subcircuit (ts_core, or ts_core_norings)."""
+AMP_BLOCKS = {"amp": ["vda", "0", "vres", "vfast", "pg", "ib", "hold"],     # ts_amp, hold low
+              "bias": ["vdd", "0", "en", "ib", "ibs", "ibv"]}               # ts_bias as in the macro
+
+
+def amp_sources(vf_ref, vf_val, vs_ref, vs_val):
+    """The bench sources of ts_amp's own loop (amp_offset's set-up): supplies, en, ts_bias's ibv
+    into a bench diode level, hold low; vfast and vslow held through 10 ohm by sources of value
+    vf_val and vs_val on the nodes vf_ref and vs_ref."""
     return f"""Vdd vdd 0 {{vdd}}
 Vda vda 0 {{vdd}}
 Ven en 0 {{vdd}}
-XB vdd 0 en ib ibs ibv ts_bias
 Vibv ibv 0 0.3
 Vhold hold 0 0
-XA vda 0 vres vfast pg ib hold ts_amp
-Xc vdd 0 pg vfast vres vslow f1 f2 {core}
 Vf vf_s {vf_ref} {vf_val}
 Rf vf_s vfast 10
 Vs vs_s {vs_ref} {vs_val}
@@ -399,10 +468,19 @@ Rs vs_s vslow 10
 """
 
 
-def amp_deck(header, netlist, temps, commons, dv):
+def amp_loop(core, vf_ref, vf_val, vs_ref, vs_val):
+    """ts_amp in its own loop through the core's PG, MB and R1, biased by ts_bias (amp_sources),
+    the core the subcircuit `core` with ts_core's ports (model/rectify.py's form, not a chip)."""
+    return (amp_sources(vf_ref, vf_val, vs_ref, vs_val) + f"XB {' '.join(AMP_BLOCKS['bias'])} ts_bias\n"
+            f"XA {' '.join(AMP_BLOCKS['amp'])} ts_amp\nXc {' '.join(CORE_PORTS)} {core}\n")
+
+
+def amp_deck(header, netlist, temps, commons, dv, chip):
     text = preamble("model block run: ts_amp's offset in its own loop through MB and R1 (amp_offset's set-up)", header, netlist)
+    text += chip.text
+    text += chip.instances({"core": CORE_PORTS, "ro1": RING_PORTS["ro1"], "ro2": RING_PORTS["ro2"], **AMP_BLOCKS})
     text += ".param vf0=0.68 vs0=0.45\n"
-    text += amp_loop("ts_core", "0", "{vf0}", "0", "{vs0}")
+    text += amp_sources("0", "{vf0}", "0", "{vs0}")
     text += ".control\n"
     for i, temp in enumerate(temps):
         for j, vc in enumerate(commons):
@@ -433,16 +511,16 @@ def sine_chain(name, top, bottom, freq, harmonics_list):
                    for i, (k, a, ph) in enumerate(harmonics_list))
 
 
-def amp_ripple_deck(header, netlist, core_text, temp, vf0, vs0, fast, slow, tstop, tag="ampr"):
+def amp_ripple_deck(header, netlist, chip, temp, vf0, vs0, fast, slow, tstop, tag="ampr"):
     """ts_amp's offset with its inputs carrying the rings' ripple: the amp block's set-up (ts_amp
     through the extracted core's PG, MB and R1, vfast and vslow held through 10 ohm, ts_bias),
-    the core without its rings (core_without_rings), and each hold carrying the harmonics of the
+    the chip's core without its rings (their nodes held), and each hold carrying the harmonics of the
     ripple of the ring block run that feeds it (fast, slow: (Hz, harmonics); RO1's on vfast,
     RO2's on vslow): the amplifier sees vfast's ripple and, through R1, vres's, as in the loop,
     where a DC point sees neither. A transient written to {tag}.txt (vres, vfast)."""
     text = preamble("model block run: ts_amp's offset with the rings' ripple on its inputs", header, netlist)
-    text += core_text
-    text += amp_loop("ts_core_norings", "vf_r", f"{vf0:.6f}", "vs_r", f"{vs0:.6f}")
+    text += chip.text + chip.instances({"core": CORE_PORTS, **AMP_BLOCKS})
+    text += amp_sources("vf_r", f"{vf0:.6f}", "vs_r", f"{vs0:.6f}")
     text += sine_chain("fr", "vf_r", "0", *fast) + sine_chain("sr", "vs_r", "0", *slow)
     text += f""".control
 set wr_singlescale

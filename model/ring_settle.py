@@ -9,9 +9,10 @@ the mean of eight from there within 1e-5 (0.001 %).
 TAP (ro2, ro2m): 'op' starts f2's tap at its operating point and writes its slow nodes
 (blocks.tap_nodes), or comma-separated start values of them as the bench chains them.
 
-KIND ro1, ro2, or their cheaper forms ro1r (RO1 in the core less RO2's devices) and ro2m (the
-eight rings merged into one of m=8 devices), whose figures must match ro1's and ro2's; AMPS the centre current; VFAST (ro2) the loop's vfast at which ts_vmid's inputs
-are held. One ngspice run, one thread, the benches' step and the header's options.
+KIND ro1 (RO1 in the core less RO2's devices, the bench's form since the chip's instance list;
+ro1r is the same), ro2, or its cheaper form ro2m (the eight rings merged into one of m=8 devices),
+whose figures must match ro2's; AMPS the centre current; VFAST (ro2) the loop's vfast at which
+ts_vmid's inputs are held. One ngspice run, one thread, the benches' step and the header's options.
 """
 import os
 import sys
@@ -48,7 +49,7 @@ def main():
     with open(netlist) as handle:
         core = blocks.subckt_lines(handle.read(), "ts_core")
     if kind.startswith("ro1"):
-        deck = blocks.ro1_deck(header, netlist, run, tag, blocks.core_without_ro2(core) if kind == "ro1r" else None)
+        deck = blocks.ro1_deck(header, netlist, run, tag, blocks.Chip(core))
     else:
         loads = blocks.ro2_loads(core)[0]
         tap = None
@@ -56,7 +57,8 @@ def main():
             with open(netlist) as handle:
                 nodes = blocks.tap_nodes(handle.read())
             tap = (nodes, None if sys.argv[9] == "op" else [float(x) for x in sys.argv[9].split(",")])
-        deck = blocks.ro2_deck(header, netlist, blocks.ring_from_ro1(core), loads, run, vfast, tag, kind == "ro2m", tap)
+        deck = blocks.ro2_deck(header, netlist, blocks.ring_from_ro1(core), loads, run, vfast, tag, blocks.Chip(core),
+                               kind == "ro2m", tap)
     blocks.run_deck(folder, tag, deck)
     path = os.path.join(folder, tag + ".txt")
     with open(path) as handle:

@@ -1,6 +1,7 @@
 """The model's own arithmetic (model/bobtherm_model.py, model/bench.py, model/blocks.py): known
 answers, worst-case picks in both orders, and garbled block-run files that must fail."""
 import math
+import re
 import os
 import sys
 
@@ -189,8 +190,12 @@ def test_ring_from_ro1_takes_ten_devices_and_no_other():
     lines = blocks.subckt_lines(CORE, "ts_core")
     ring = blocks.ring_from_ro1(lines)
     assert len(ring) == 10
-    assert all(" vsup " in d or " vss " in d for d in ring)
-    assert not any("pg" in d or "b2" in d for d in ring)
+    # renamed onto the ring's ports in the extraction's order (RO1's f1, a2..a5 -> n1..n5); MA (X11,
+    # gate on pg) and RO2's device (X12) left out. (The former check that no device named pg or b2
+    # after renaming could not fail: renaming leaves no other net.)
+    assert ring[0] == "X1r n2 n1 vsup vsup sg13_lv_pmos w=2.4u l=0.5u"
+    assert ring[9] == "X10r n1 n5 vss vss sg13_lv_nmos w=1.2u l=0.5u"
+    assert not any(d.startswith(("X11r", "X12r")) for d in ring)
     with pytest.raises(blocks.BlockError):
         blocks.ring_from_ro1(blocks.subckt_lines(CORE.replace("X10 f1 a5 vss", "X10 f1 a5 vdd"), "ts_core"))
     with pytest.raises(blocks.BlockError):
@@ -339,25 +344,63 @@ RO2_RING = "".join(
     for k, (o, i) in enumerate([("b2", "f2"), ("b3", "b2"), ("b4", "b3"), ("b5", "b4"), ("f2", "b5")]))
 
 
-def test_core_without_ro2_drops_ro2_devices_alone():
-    core = CORE.replace("X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u\n", RO2_RING)
-    text = blocks.core_without_ro2(blocks.subckt_lines(core, "ts_core"))
-    assert text.startswith(".subckt ts_core_ro1 vdd vss pg vfast vres vslow f1 f2")
-    assert text.rstrip().endswith(".ends ts_core_ro1")
-    assert "vslow vslow sg13_lv_pmos" not in text and " b5 vss vss " not in text
-    assert text.count("sg13_lv_") == 11                       # RO1's ten and MA
-    assert text.count("\nC") == 7 and "RHOLD4 b5 vss 1e9" in text
-    with pytest.raises(blocks.BlockError):                    # nine of RO2's ten: not a whole ring
-        blocks.core_without_ro2(blocks.subckt_lines(core.replace("X29 f2 b5 vss vss", "X29 f2 b5 vdd vss"), "ts_core"))
+CORE_CHIP = CORE.replace("X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u\n", "".join(
+    RO2_RING.replace("\nX", f"\nX{k}_").replace("X2", f"X{k}_2", 1) for k in range(8)))
+
+
+def test_chip_splits_the_core_into_base_and_rings():
+    chip = blocks.Chip(blocks.subckt_lines(CORE_CHIP, "ts_core"))
+    base = chip.text[:chip.text.index(".ends ts_core_base")]
+    assert base.startswith(".subckt ts_core_base vdd vss pg vfast vres vslow f1 f2 a2 a3 a4 a5 b2 b3 b4 b5")
+    assert base.count("sg13_lv_") == 1 and "X11 vfast pg vdd vdd" in base      # MA alone
+    assert base.count("\nC") == 7 and "X13 vslow vss cap_cmim" in base         # every C line, C_slow
+    ro1 = chip.text[chip.text.index(".subckt chip_ro1"):chip.text.index(".ends chip_ro1")]
+    ro2 = chip.text[chip.text.index(".subckt chip_ro2"):chip.text.index(".ends chip_ro2")]
+    assert ro1.count("sg13_lv_") == 10 and "X1r n2 n1 vsup vsup sg13_lv_pmos" in ro1
+    assert ro2.count("sg13_lv_") == 80 and "X0_20r n2 n1 vsup vsup sg13_lv_pmos" in ro2
+    with pytest.raises(blocks.BlockError):                    # nine of a ring's ten: not a whole ring
+        blocks.Chip(blocks.subckt_lines(CORE_CHIP.replace("X10 f1 a5 vss vss", "X10 f1 a5 vdd vss"), "ts_core"))
+
+
+def test_chip_instances_are_one_list_in_one_order():
+    core = blocks.subckt_lines(CORE_CHIP, "ts_core")
+    ro1_used = {"core": blocks.CORE_PORTS, "ro1": blocks.RING_PORTS["ro1"]}
+    tap_used = {"bias": ["vdd", "0", "en", "ib", "ibs", "ibv"], "vmid": ["vdd", "0", "en", "f", "r", "ibv", "vm"],
+                "lshift": ["vdd", "0", "en", "vm", "m1", "o"]}
+    nominal, sample = blocks.Chip(core), blocks.Chip(core, sample=True)
+    # RO1's run: the core and RO1, RO2's nodes held; nothing idle before them in either form
+    lines = sample.instances(ro1_used).splitlines()[1:]
+    assert lines[0] == "XC vdd 0 pg vfast vres vslow f1 f2 ca2 ca3 ca4 ca5 cb2 cb3 cb4 cb5 ts_core_base"
+    assert lines[1] == "XR1 vfast 0 f1 ca2 ca3 ca4 ca5 chip_ro1"
+    assert lines[2:] == [f"RHOLD{k} {n} 0 1e9" for k, n in enumerate(["f2", "cb2", "cb3", "cb4", "cb5"])]
+    assert nominal.instances(ro1_used) == sample.instances(ro1_used)
+    # RO2's run in a sample: core, RO1 and ts_amp idle before the tap, in the chip's order
+    names = [l.split()[0] for l in sample.instances(tap_used).splitlines()[1:]]
+    assert names == ["XC", "XR1", "XA", "XB", "XV", "XLS"]
+    assert "XA 0 0 0 0 0 0 0 ts_amp" in sample.instances(tap_used)
+    assert "XC " + "0 " * 16 + "ts_core_base" in sample.instances(tap_used)
+    assert [l.split()[0] for l in nominal.instances(tap_used).splitlines()[1:]] == ["XB", "XV", "XLS"]
+    # a DC run of the whole core: the rings on the core's nodes, nothing held; idle blocks between
+    dc = sample.instances({"core": blocks.CORE_PORTS, **{r: blocks.RING_PORTS[r] for r in ("ro1", "ro2")}})
+    assert [l.split()[0] for l in dc.splitlines()[1:]] == ["XC", "XR1", "XA", "XB", "XV", "XLS", "XR2"]
+    assert "RHOLD" not in dc
+    with pytest.raises(blocks.BlockError):
+        sample.instances({"bias": ["vdd", "0"]})              # a block with too few ports
+    with pytest.raises(blocks.BlockError):
+        sample.instances({"ts_start": ["vdd"]})               # not on the chip's list
 
 
 def test_ro2_deck_merged_is_one_ring_of_m8_devices():
-    ring = blocks.ring_from_ro1(blocks.subckt_lines(CORE, "ts_core"))
+    core = blocks.subckt_lines(CORE_CHIP, "ts_core")
+    ring = blocks.ring_from_ro1(core)
     run = (27, [(0.0, 18e-6), (1e-7, 18.7e-6)], 2e-7, 0.45)
-    eight = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7)
-    one = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7, merged=True)
+    eight = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7, "ro2", blocks.Chip(core, sample=True))
+    one = blocks.ro2_deck("h", "n", ring, ["CL0 m1 0 1f"], run, 0.7, "ro2", blocks.Chip(core), merged=True)
     assert eight.count(" m5 model_ring\n") == 8 and one.count(" m5 model_ring\n") == 1
     assert one.count(" m=8") == 10 and " m=8" not in eight
+    # the model's rings after the chip's instances, where the drawn RO2 stands in its order
+    assert eight.index("XLS vdd 0 en vmid m1 fsl ts_lshift") < eight.index("XM0 msup 0")
+    assert eight.index("XA 0 0 0 0 0 0 0 ts_amp") < eight.index("XB vdd 0 en ibo")
     assert "PWL(" in one and "tran 0.1n 2e-07" in one
 
 
@@ -392,13 +435,6 @@ def test_ripple_record_is_one_record_less_its_mean(tmp_path):
     assert np.max(values) == pytest.approx(0.35, rel=1e-2)   # the supply's ripple: 0.7 x 0.5
 
 
-def test_core_without_rings_drops_both_rings():
-    core = CORE.replace("X12 b2 f2 vslow vslow sg13_lv_pmos w=2.4u l=0.5u\n", RO2_RING)
-    text = blocks.core_without_rings(blocks.subckt_lines(core, "ts_core"))
-    assert text.startswith(".subckt ts_core_norings ") and text.count("sg13_lv_") == 1     # MA alone
-    assert "RHOLD9 b5 vss 1e9" in text and "RHOLD0 f1 vss 1e9" in text
-
-
 LSHIFT = """.subckt ts_lshift vdd vss en vmid in out
 XCC in x cap_cmim w=6.3u l=6.3u m=1
 XMN1 a1 x vss vss sg13_lv_nmos w=0.15u l=0.25u
@@ -417,10 +453,202 @@ def test_tap_nodes_find_the_coupled_node_and_its_pseudo_resistor():
 
 
 def test_ro2_deck_starts_and_writes_the_tap_nodes():
-    ring = blocks.ring_from_ro1(blocks.subckt_lines(CORE, "ts_core"))
+    core = blocks.subckt_lines(CORE_CHIP, "ts_core")
+    ring, chip = blocks.ring_from_ro1(core), blocks.Chip(core)
     run = (27, [(0.0, 18e-6)], 1e-7, 0.45)
-    text = blocks.ro2_deck("h", "n", ring, [], run, 0.7, merged=True, tap=(["x", "vt"], [0.17, 0.34]))
+    text = blocks.ro2_deck("h", "n", ring, [], run, 0.7, "ro2", chip, merged=True, tap=(["x", "vt"], [0.17, 0.34]))
     assert ".ic v(xls.x)=0.17000 v(xls.vt)=0.34000" in text
     assert "wrdata ro2.txt v(m1) v(msup) v(vmid) v(xls.x) v(xls.vt)" in text
-    cold = blocks.ro2_deck("h", "n", ring, [], run, 0.7, merged=True, tap=(["x", "vt"], None))
+    cold = blocks.ro2_deck("h", "n", ring, [], run, 0.7, "ro2", chip, merged=True, tap=(["x", "vt"], None))
     assert ".ic v(xls" not in cold and "v(xls.vt)" in cold
+
+
+# ---- the second-order transfer: exact codes (design review N6) ---------------------------------
+
+def straight_sensor():
+    """f_slow = 45 MHz + 0.2 MHz/C (T - 25): at NREF = 1000 and a 50 MHz reference, 900 counts at
+    25 C, 4 counts a degree, every count whole at whole degrees. The trim windows read 7200 and
+    9120 (8 x NREF, phase 0.5), trim_gain = 2^9 16 60 8 / 1920 = 2048 exactly, and T_lin = T."""
+    temps = [-20, 0, 25, 27, 45, 55, 65, 85]
+    return temps, [45e6 + 0.2e6 * (t - 25) for t in temps]
+
+
+def test_second_order_codes_are_exact():
+    # by hand, the controller's steps (trim/transfer.py): at 55 C x = 16 (55 - 25) = 480,
+    # t = (480 x (-944 x (480 - 960)) + 2^23) >> 24 = 13, code = 400 + 480 + 13 = 893;
+    # at -20 C x = -720, t = floor(-67.56) = -68, code = -388; at 85 and 25 C the K2 term is 0
+    temps, fs = straight_sensor()
+    half = (0.5, 0.5, 0.5)
+    assert bench.conversion_error(temps, fs, 55.0, 1000, half) == 893 / 16 - 55
+    assert bench.conversion_error(temps, fs, -20.0, 1000, half) == -388 / 16 + 20
+    assert bench.conversion_error(temps, fs, 85.0, 1000, half) == 0.0
+    assert bench.conversion_error(temps, fs, 25.0, 1000, half) == 0.0
+
+
+@pytest.mark.parametrize("factor", [-1, 0, 2])
+def test_second_order_codes_catch_a_wrong_k2(monkeypatch, factor):
+    # K2 negated, zeroed or doubled moves the codes of the exact case above: it must fail
+    temps, fs = straight_sensor()
+    monkeypatch.setattr(bench.transfer, "K2Q", factor * bench.transfer.K2Q)
+    half = (0.5, 0.5, 0.5)
+    assert bench.conversion_error(temps, fs, 55.0, 1000, half) != 893 / 16 - 55
+    assert bench.conversion_error(temps, fs, -20.0, 1000, half) != -388 / 16 + 20
+
+
+def test_trimmed_error_takes_the_transfer_k2():
+    # the model's continuous trimmed error with the transfer's own K2 (-9e-4): a straight line
+    # reads K2 (T - 25)(T - 85) off, +0.81 C at 55 C and -4.2525 C at -20 C
+    temps, fs = straight_sensor()
+    assert bench.transfer.K2 == -9.0e-4
+    errs = bench.trimmed_error(temps, fs, [55.0, -20.0])
+    assert errs == pytest.approx([0.81, -4.2525], abs=1e-9)
+
+
+# ---- the deck runner stubbed with written waveforms ---------------------------------------------
+
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{x:.15e}" for x in row) + "\n")
+
+
+def ring_run_writer(folder, runs, hz_per_a, volts_of, tap_offset, vt, grid=25e-12):
+    """A stand-in for blocks.run_deck on ring runs: writes {tag}.txt as a ring fed the run's
+    stepped current would (its node, supply, vmid, the tap's two slow nodes): frequency
+    hz_per_a x I, supply volts_of(I) with a ripple at 5 f, the tap's coupled node at the node's
+    mean + tap_offset, its second node at vt."""
+    def run_deck(_folder, name, _text, timeout=None):
+        temp, levels, tstop, _v = runs[name]
+        t = np.arange(0.0, tstop, grid)
+        amps = np.full(t.size, levels[0][1])
+        for (s0, a0), (s1, a1) in zip(levels[:-1], levels[1:]):
+            amps = np.where(t >= s1, np.where(t < s1 + blocks.RAMP, a0 + (a1 - a0) * (t - s1) / blocks.RAMP, a1), amps)
+        phase = np.concatenate(([0.0], np.cumsum((hz_per_a * amps[1:] + hz_per_a * amps[:-1]) / 2 * np.diff(t))))
+        node = 0.35 + 0.35 * np.sin(2 * math.pi * phase)
+        supply = volts_of(amps) + 0.01 * np.sin(2 * math.pi * 5 * phase)
+        x = 0.35 + tap_offset + 0.002 * np.sin(2 * math.pi * phase)
+        write_columns(os.path.join(folder, f"{name}.txt"), ["v(m1)", "v(msup)", "v(vmid)", "v(xls.x)", "v(xls.vt)"],
+                      [t, node, supply, np.full(t.size, 0.6), x, np.full(t.size, vt)])
+        return ""
+    return run_deck
+
+
+@pytest.mark.parametrize("tap_offset, vt", [(0.05, 0.31), (-0.07, 0.29)])
+def test_ring_runs_and_tap_state_from_written_waveforms(tmp_path, monkeypatch, tap_offset, vt):
+    runs = {}
+
+    def deck_of(run, tag):
+        runs[tag] = run
+        return "deck"
+    volts_of = lambda a: 0.30 + 8000.0 * a                   # 0.444 V at 18 uA
+    monkeypatch.setattr(bench.blocks, "run_deck", ring_run_writer(str(tmp_path), runs, 2.5e12, volts_of, tap_offset, vt))
+    currents = [17.28e-6, 18e-6, 18.72e-6]
+    amps, hz, volts, records = bench.ring_runs(str(tmp_path), "ro2", deck_of, 27, currents,
+                                               lambda a: (0.95 * 2.5e12 * a, 0.44))
+    assert amps == currents
+    assert hz == pytest.approx([2.5e12 * a for a in currents], rel=2e-6)
+    assert volts == pytest.approx([volts_of(a) for a in currents], abs=2e-6)
+    # the tap starts the next run at the last level's means: x less f2's mean (0.35), then vt
+    state = bench.tap_state(max(records, key=lambda r: r[1]), 2)
+    assert state == pytest.approx([tap_offset, vt], abs=1e-6)
+
+
+class StubChip:
+    text = ""
+
+    def instances(self, used):
+        return ""
+
+
+@pytest.mark.parametrize("dv", [0.25e-3, -0.35e-3])
+def test_ripple_shift_from_written_waveforms(tmp_path, monkeypatch, dv):
+    # the amplifier's reads with ripple (vres - vfast = dv) less its DC offset (-0.1 mV at every
+    # common mode): the shift is dv + 0.1 mV, above and below the DC point
+    f1, f2 = 200e6, 45e6
+    rec1 = ring_file(tmp_path / "r1.txt", f1, 0.70, periods=24)
+    rec2 = ring_file(tmp_path / "r2.txt", f2, 0.45, periods=12)
+    corner = bench.Corner.__new__(bench.Corner)
+    corner.folder, corner.header, corner.netlist, corner.chip = str(tmp_path), "h", "n", StubChip()
+    corner.log = lambda msg: None
+    corner.records = ([17e-6, 18e-6, 19e-6], [None, (rec1, 2 / f1, 18 / f1), None], [None, (rec2, 1 / f2, 9 / f2), None])
+
+    def run_deck(folder, name, text, timeout=None):
+        t = np.arange(0.0, float(re.search(r"tran \S+ (\S+)", text).group(1)), 0.02e-9)
+        vfast = 0.70 + 0.004 * np.sin(2 * math.pi * f2 * t)
+        write_columns(os.path.join(folder, f"{name}.txt"), ["v(vres)", "v(vfast)"], [t, vfast + dv, vfast])
+        return ""
+    monkeypatch.setattr(bench.blocks, "run_deck", run_deck)
+    amp = ([0.68, 0.70, 0.72], [-0.1e-3] * 3)
+    assert corner.ripple_shift(27, 0.70, 0.456, amp) == pytest.approx(dv + 0.1e-3, abs=1e-9)
+
+
+def test_ripple_shift_reads_that_differ_fail(tmp_path, monkeypatch):
+    f2 = 45e6
+    rec = ring_file(tmp_path / "r2.txt", f2, 0.45, periods=12)
+
+    def run_deck(folder, name, text, timeout=None):
+        t = np.arange(0.0, float(re.search(r"tran \S+ (\S+)", text).group(1)), 0.02e-9)
+        drift = 100.0 * t                                 # vres - vfast moving 100 uV a microsecond: 18 uV a read
+        write_columns(os.path.join(folder, f"{name}.txt"), ["v(vres)", "v(vfast)"], [t, 0.7 + drift, np.full(t.size, 0.7)])
+        return ""
+    monkeypatch.setattr(bench.blocks, "run_deck", run_deck)
+    fast = bench.ripple_record(rec, 1 / f2, 9 / f2) + (8,)
+    with pytest.raises(blocks.BlockError):
+        bench.amp_ripple_run(str(tmp_path), "h", "n", StubChip(), 27, 0.7, 0.456, fast, fast)
+
+
+def reference_point(path, f_slow, f1, drift=0.0, span=2.8e-6, grid=0.02e-9, beat_ppm=300.0):
+    """A reference point's wave: f2 at f_slow whose phase is pulled by RO1 at the beat |f1 - 5 f2|
+    (beat_ppm of frequency deviation), f1 at f1, the loop's means (vres 0.1 mV below vfast, PG
+    0.62 V); drift: a relative frequency ramp over the run."""
+    t = np.arange(0.0, span, grid)
+    beat = abs(f1 - 5 * f_slow)
+    f_inst = f_slow * (1 + drift * t / span + beat_ppm * 1e-6 * np.sin(2 * math.pi * beat * t))
+    phase = np.concatenate(([0.0], np.cumsum((f_inst[1:] + f_inst[:-1]) / 2 * np.diff(t))))
+    f2w = 0.25 + 0.25 * np.sin(2 * math.pi * phase)
+    f1w = 0.35 + 0.35 * np.sin(2 * math.pi * f1 * t)
+    ones = np.ones(t.size)
+    write_columns(path, ["v(xana.xo.f2)", "v(xana.xo.vres)", "v(xana.xo.vfast)", "v(xana.pg)", "v(xana.xo.vslow)",
+                         "v(xana.xo.f1)"], [t, f2w, 0.6999 * ones, 0.7 * ones, 0.62 * ones, 0.456 * ones, f1w])
+    return path
+
+
+def test_reference_reads_over_whole_beat_periods(tmp_path):
+    # the beat's 300 ppm of frequency deviation cancels over whole beat periods: the mean
+    # frequency to 2 ppm, where a window of 23.4 beat periods would leave a few ppm
+    path = reference_point(tmp_path / "p.txt", 45.3e6, 198.5e6)
+    lines = []
+    f, means = bench.reference_f(str(path), 1.2, lines.append)
+    assert f == pytest.approx(45.3e6, rel=2e-6)
+    assert means["v(xana.xo.vres)"] - means["v(xana.xo.vfast)"] == pytest.approx(-0.1e-3, abs=1e-9)
+    beat_mhz = float(re.search(r"beat \|f1 - 5 f_slow\| (\S+) MHz", lines[0]).group(1))
+    assert beat_mhz == pytest.approx(28.0, abs=1e-3)
+    read = bench.beat_read(*[waves.read_wrdata(str(path), ["v(xana.xo.f1)", "v(xana.xo.f2)"])[k]
+                             for k in ("time", "v(xana.xo.f1)", "v(xana.xo.f2)")])
+    a, b = read["window"]
+    assert (b - a) * read["beat"] == pytest.approx(2 * read["k"], rel=1e-9) and read["k"] == 10   # 21.8 in f2's edges
+
+
+def test_reference_still_moving_or_wrong_state_is_not_accepted(tmp_path):
+    with pytest.raises(waves.MeasureError):              # 0.3 % over the run: halves 4e-4 apart
+        bench.reference_f(str(reference_point(tmp_path / "d.txt", 45.3e6, 198.5e6, drift=3e-3)), 1.2)
+    with pytest.raises(waves.MeasureError):              # f2 at 10 MHz: not the correct state
+        bench.reference_f(str(reference_point(tmp_path / "s.txt", 10e6, 48e6, span=6e-6, grid=0.05e-9)), 1.2)
+
+
+@pytest.mark.parametrize("offsets", [(+0.2e6 * 0.02, -0.2e6 * 0.25), (-0.2e6 * 0.02, +0.2e6 * 0.25)])
+def test_agreement_from_stubbed_reference_points(tmp_path, offsets):
+    # the model 0.02 C above the reference at 27 C and 0.25 C below at 85 C, then the other way
+    # round: the worst is the larger size, whatever its sign
+    temps, fs = straight_sensor()
+    model = {27: 45.4e6, 85: 57e6}
+    for t, off in zip((27, 85), offsets):
+        reference_point(tmp_path / f"point_t{t}.txt", model[t] - off, 198.5e6)
+    refs = {t: bench.reference_f(str(tmp_path / f"point_t{t}.txt"), 1.2)[0] for t in (27, 85)}
+    worst, errors = bench.agreement(model, refs, temps, fs)
+    assert errors[27] == pytest.approx(offsets[0] / 0.2e6, abs=2e-3)
+    assert errors[85] == pytest.approx(offsets[1] / 0.2e6, abs=2e-3)
+    assert worst == pytest.approx(0.25, abs=2e-3)
+    with pytest.raises(bm.ModelError):
+        bench.agreement({27: 45.4e6}, refs, temps, fs)
