@@ -5,14 +5,20 @@ them, the transistor reference, and the model's figures.
     python3 model/bench.py --at27     the short form: 27 C alone (block runs and reference), for
                                       the row model_agree27 that the planted fault ro2_seven_rings
                                       fails
+    --step 0.05n                      the transient step of every deck of the run, block runs and
+                                      reference alike (default the benches' 0.1n; model27 runs at
+                                      0.05n, the bench model at 0.1n); never coarser than 0.1n
 
 Environment (from signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_CORNER. A mismatch sample (the header loads the kit's *_mismatch libraries) runs the block
 runs only, at 25, 45 and 85 C, and says that it skipped the transistor reference.
 
-What is run (one ngspice run at a time, one thread; the benches' step 0.1 ns, gear, reltol 1e-3):
+What is run (one ngspice run at a time, one thread; the run's step, gear, reltol 1e-3). Every
+block deck expands one chip's instances in one order (model/blocks.py, Chip: the core less its
+rings, RO1, ts_amp, ts_bias, ts_vmid, ts_lshift, RO2), those it does not use idle in a mismatch
+sample, so that a sample draws each device alike in every deck (model/chip_draws.py shows it):
   at each temperature (27, 25, 45, 85, 0, -20 C; a sample 25, 45, 85)
-    ro1    one transient: RO1 of the extracted ts_core less RO2's (idle) devices, its feed
+    ro1    one transient: RO1 of the extracted ts_core less RO2's devices, its feed
            stepped through three currents 4 % apart; 4 periods unread after the start, 3
            after each step, 16 read at each level
     ro2    one transient: the model's RO2 (eight rings of RO1's devices, the extraction's loads
@@ -21,14 +27,21 @@ What is run (one ngspice run at a time, one thread; the benches' step 0.1 ns, ge
            ring of m=8 devices where there is no mismatch, eight instances in a sample
     pair, r1, amp   DC runs of the extracted core and ts_amp about the centre's voltages
   run again about the solution when it lies off the centre
+  at tt only, after all of the above: the block runs at 55 C, and at 27 C at 1.08 and 1.32 V
   the transistor reference (not in a sample): tcurve's deck at -20 C (woken, 2.8 us), 27 and
-    85 C (chained, 1.4 us each), read over each point's last 0.8 us
+    85 C (chained, 1.4 us each; at tt a fourth point, 55 C, chained after 85 C), read over the
+    most whole periods of the beat |f1 - 5 f_slow| that fit its last 0.8 us, its two halves of
+    equal whole beat periods within 0.02 %
 Every mean (a ring supply, vres, vslow, vfast, PG) is read over whole periods of the ring whose
 ripple it carries, its ends interpolated (model/periods.py).
 
 Figures (each printed as "name = value"):
   agree_c          worst |f_model - f_transistors| / slope at -20, 27 and 85 C (model_agreement)
   agree27_c        the same at 27 C alone (the --at27 form)
+  agree55_c        the same at 55 C, a temperature no attempt at the row used (tt; printed only,
+                   no row, nothing chosen on it)
+  psrr_model_c_per_v  the model's f_slow at 27 C at 1.08, 1.2 and 1.32 V as temperature error
+                   per volt, worse half-interval (tt; the supply bench's psrr_c_per_v measure)
   err_30_45_c      trimmed error from 30 to 45 C, the signed value of largest size (mismatch_error)
   res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000 (tt only): quantization
                    over a random phase and the count noise of model/noise.py's .noise estimate
@@ -40,6 +53,10 @@ Run time, one thread, `signoff sim` on a shared 8-core machine (load 3 to 5), 20
 about 365 to 395 s a corner (block runs 138 to 159 s, of them the amplifier's ripple runs about
 40 s; transistor reference 206 to 258 s), 102 to 138 s a mismatch sample; the eleven runs of
 CI's model bench summed 2087 s (before: 3540 s in CI, 510 s a corner, 217 to 279 s a sample).
+With 55 C and the supply runs (tt only, 0.1 ns, load about 8): 550 s at tt (block runs 174 s,
+reference with its 55 C point 277 s, of it 60 s the 55 C point; 55 C block runs 29 s; supply
+block runs 68 s); a sample with the chip's idle instances 162 s beside 155 s before, run side by
+side. model27 (--at27) at 0.1 ns 192 s; at 0.05 ns: see docs/design-notes.md (the model).
 """
 import argparse
 import math

@@ -3,7 +3,7 @@ corner that signoff gives (its $SIGNOFF_HEADER: models, corner, seed, options; i
 $SIGNOFF_NETLIST: the extracted ts_core and the leaf cells), and the parsers of what they write.
 
 Blocks (design review G2):
-  ro1    the extracted ts_core through its ports: PG at VDD (MA, MB off), vfast fed a current
+  ro1    the extracted ts_core less RO2's devices: PG at VDD (MA, MB off), vfast fed a current
          on a grid, as MA feeds it, RO1 running with the analog top's load on f1 (a 2 x 2 um
          cap_cmim): RO1's frequency and mean supply voltage against its current. A current feed,
          not a stiff voltage, so that each edge's charge comes from C_fast as in the loop.
@@ -27,8 +27,12 @@ Blocks (design review G2):
          point lands in the on state), vres - vfast at a DC point, for a
          few common-mode voltages.
 
-Every ring run uses the benches' time step (0.1 ns) and the configuration's options (method,
-reltol) from the header, as the transistor reference does (design review F3).
+Every deck is built on one chip's instance list (Chip, below: the extracted ts_core split into
+its part without the rings and its two rings, ts_amp, ts_bias, ts_vmid, ts_lshift, in one order),
+so that a mismatch sample draws each device alike in every deck (design review N5). Every
+transient uses the run's step (TSTEP, set once a run by set_step: model/bench.py --step, the
+benches' 0.1 ns unless given) and the configuration's options (method, reltol) from the header, as
+the transistor reference does (design review F3).
 """
 import os
 import re

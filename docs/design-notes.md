@@ -579,6 +579,64 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
 - model 7. The ripple run's PWL record put a breakpoint every 0.1 ns (61 s for 0.8 us). Fix: ten
   harmonics as sine sources (8 s a microsecond). At ff, 85 C its two reads differed by 11.6 uV:
   settle 0.2 -> 0.45 us.
+- model 8 (design review N3 to N6, P1, P2; branch h_model, 2026-12-24). Runs: `signoff sim
+  signoff/bobtherm.toml model27 --corner tt --samples 0` and `... model --corner tt --samples 0`,
+  one mismatch sample by hand (model/bench.py with a tt_mismatch header, seed 1), all on the
+  schematic leaf cells and the drawn core, shared machine (load about 8).
+  - The step is one setting of a run: `model/bench.py --step 0.05n` sets blocks.TSTEP, which
+    every block deck, the amplifier's ripple record and the reference deck (tcurve's two `tran`
+    lines) take; the log's first line names it. model27 runs at 0.05 ns (signoff/bobtherm.toml),
+    the locked bench model stays at 0.1 ns. A step above 0.1 ns is refused.
+  - model27 at tt, 27 C: at 0.1 ns agree27_c 0.234 C (192 s; the fixed-window reader; the beat
+    reader reads 0.237 C from the same waves), at 0.05 ns **0.481 C, missed** (307 s: block runs
+    112 s, reference 195 s; the beat reader; the fixed-window reader read 0.478 C from the same
+    waves). Model 45.2856 -> 45.0903 MHz (-0.431 %),
+    reference 45.3217 -> 45.1624 MHz (-0.351 %). Where the step acts (block figures at 18.33 uA,
+    27 C, 0.1 -> 0.05 ns): RO1 199.219 -> 199.855 MHz (+0.32 %) at 0.702006 -> 0.701327 V
+    (-0.68 mV); RO2 45.504 -> 45.480 MHz (-0.05 %) at +0.02 mV; the amplifier's rectified
+    offset -0.025 -> -0.013 mV. So the loop's step dependence comes through RO1's supply at a
+    given current (0.68 mV of the 0.244 V across R1 is -0.28 % of current), not through RO2. At
+    the reference's own mean vslow the model's RO2 block runs 0.15 % (0.1 ns) and 0.26 %
+    (0.05 ns) slower than the loop's RO2: the gap between block and loop grows at the finer
+    step, and the row misses there. Cause not found; the row's fifth attempt is the lead's.
+  - The reference is read over whole beat periods (design review P2): RO1 pulls RO2 at
+    |f1 - 5 f_slow|; f1 is saved beside f2 in the reference deck, the beat taken from the two
+    rings' mean frequencies over the last 0.8 us, and f_slow read as f2's phase advance over the
+    most whole beat periods that fit, in two halves of equal whole beat periods (beat_read). At
+    tt (0.1 ns): -20 C beat 11.37 MHz, 8 beat periods, halves -51.7 ppm; 27 C 28.10 MHz, 22,
+    +2.3 ppm; 85 C 54.73 MHz, 42, +37.3 ppm; 55 C 40.13 MHz, 30, +42.5 ppm. Against the former
+    fixed window on the same waves: +20.9, +3.7, +0.8, -14.2 ppm (agree_c's -20 C term -0.248 ->
+    -0.254 C).
+  - agree55_c, printed only (no row, nothing chosen on it): block runs at 55 C after every other
+    temperature (so they centre nothing), a fourth reference point chained after 85 C, the slope
+    from the curve of the other six temperatures. tt, 0.1 ns: model 49.5612 MHz, reference
+    49.5923 MHz, **agree55_c 0.199 C**. Cost 89 s (the 1.4 us point 60 s, the block runs 29 s).
+  - Supply: block runs at tt, 27 C at 1.08 and 1.32 V (a copy of the header with `.param vdd`
+    changed, each in its own folder, centred on the 1.2 V solution), psrr_model_c_per_v through
+    benches/post/supply.py's figures and the model's slope at 27 C (0.1486 MHz/C): f_slow
+    45.29888 / 45.28558 / 45.27714 MHz at 1.08 / 1.2 / 1.32 V, halves 0.746 and 0.474 C/V,
+    **psrr_model_c_per_v 0.746 C/V**. Cost 68 s. The whole tt run with both: 550 s (block runs
+    174 s, reference 277 s).
+  - One chip (design review N5): the kit draws mismatch per instance in expansion order, and
+    the pair deck expanded ts_core alone while the amplifier's deck expanded ts_bias, ts_amp, then
+    ts_core, so a sample's MA, MB and R1 differed between the runs that the loop joins (seed 1 at
+    tt: MA X25 delvto +0.249 mV in the pair run, -0.663 mV in the amplifier's run; R1 X33 nsmm_rsh
+    +0.49 against -0.43). Fix: every block deck writes one list (blocks.Chip: the core without
+    its rings, RO1, ts_amp, ts_bias, ts_vmid, ts_lshift, RO2) up to the last block it uses,
+    idle copies (every port on ground) where it uses none in a sample, before any instance of its
+    own; the model's eight rings stand where the drawn RO2 does. `python3 model/chip_draws.py
+    HEADER NETLIST FOLDER` (a tt_mismatch header, seed 1) prints MA's, MB's and R1's draws in the
+    ro1, ro2, pair, r1, amp and ampr decks: all equal (MA X25 delvto 0.43758 mV, factuo
+    0.9994654; MB X36 delvto 0.17414 mV; R1 X33 nsmm_rsh 0.7613635, ...). Without mismatch no
+    idle copy is written and the circuits are those before: model27 at 0.1 ns gave the same
+    45.28558 MHz. A sample costs 162 s against 155 s for the former decks run side by side; its
+    err_30_45_c moved 0.126 -> 0.147 C (other draws, now one chip's).
+  - Tests (design review N6, tests/test_model.py): the second-order transfer with exact codes
+    (a straight sensor whose counts and trim gain are exact: 893 at 55 C, -388 at -20 C; K2
+    negated, zeroed or doubled changes them); ring_runs and tap_state, the amplifier's ripple
+    shift and the reference's beat read with the agreement, each through a stubbed deck runner
+    writing known waves, with values either side; the ring test whose renamed nets could never
+    hold pg or b2 now checks the renamed devices.
 
 ## Attempts at rows still missed
 
