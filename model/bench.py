@@ -53,9 +53,9 @@ Run time, one thread, `signoff sim` on a shared 8-core machine (load 3 to 5), 20
 about 365 to 395 s a corner (block runs 138 to 159 s, of them the amplifier's ripple runs about
 40 s; transistor reference 206 to 258 s), 102 to 138 s a mismatch sample; the eleven runs of
 CI's model bench summed 2087 s (before: 3540 s in CI, 510 s a corner, 217 to 279 s a sample).
-With 55 C and the supply runs (tt only, 0.1 ns, load about 8): 550 s at tt (block runs 174 s,
-reference with its 55 C point 277 s, of it 60 s the 55 C point; 55 C block runs 29 s; supply
-block runs 68 s); a sample with the chip's idle instances 162 s beside 155 s before, run side by
+With 55 C and the supply runs (tt only, 0.1 ns, load about 8): 550 and 578 s at tt (block runs
+174 to 177 s, reference with its 55 C point 277 to 303 s, of it 60 s the 55 C point; 55 C block
+runs 24 to 29 s; supply block runs 68 to 71 s); a sample with the chip's idle instances 162 s beside 155 s before, run side by
 side. model27 (--at27) at 0.1 ns 192 s; at 0.05 ns: see docs/design-notes.md (the model).
 """
 import argparse
