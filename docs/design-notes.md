@@ -616,9 +616,9 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
     benches/post/supply.py's figures and the model's slope at 27 C (0.1486 MHz/C): f_slow
     45.29888 / 45.28558 / 45.27714 MHz at 1.08 / 1.2 / 1.32 V, halves 0.746 and 0.474 C/V,
     **psrr_model_c_per_v 0.746 C/V**. Cost 68 to 71 s. The whole tt run with both: 550 and
-    578 s in two runs (block runs 174 to 177 s, reference 277 to 303 s); agree_c 0.254 C, the
-    other figures as before the change (err_30_45_c 0.1417, prod_err_max_c 0.5625, res_rms_c
-    0.1472 C).
+    578 s in two runs (block runs 174 to 177 s, reference 277 to 303 s); agree_c 0.254 C; the
+    others err_30_45_c 0.1417 (nominal), prod_err_max_c 0.5625, res_rms_c 0.1472 and
+    conv1000_err_c 0.125 C (the README's res_rms_c and conv1000_err_c before: 0.147, 0.125 C).
   - One chip (design review N5): the kit draws mismatch per instance in expansion order, and
     the pair deck expanded ts_core alone while the amplifier's deck expanded ts_bias, ts_amp, then
     ts_core, so a sample's MA, MB and R1 differed between the runs that the loop joins (seed 1 at
