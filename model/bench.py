@@ -592,31 +592,6 @@ def quantized_errors(temps, fs, nref=NREF):
     return worst(out)
 
 
-def resolution(work, header, netlist, loop, means, temps, fs, nref=NREF):
-    """Single-conversion rms resolution at 27 C (tt): quantization over a random phase
-    (1/sqrt(6) of a count, bm.QUANT_RMS_MEAN) with the count noise of model/noise.py's .noise
-    estimate about the converting state of the transistor reference's 27 C point. The branch
-    current is R1's at the reference's mean vres - vslow (the R1 block run); the rings' dI/dV and
-    RO2's df/dV come from the ring block runs at that current."""
-    vres, vslow = means["v(xana.xo.vres)"], means["v(xana.xo.vslow)"]
-    dv_grid = loop.ir1.rows[0].x
-    i_branch = bm.Curve(dv_grid, [loop.ir1(d, vslow) for d in dv_grid], "I_R1(dv)")(vres - vslow)
-    d = 0.01 * i_branch
-    g1 = 2 * d / (loop.v1(i_branch + d) - loop.v1(i_branch - d))
-    dv2 = loop.v2(i_branch + d) - loop.v2(i_branch - d)
-    g2 = 2 * d / dv2
-    dfdv = (loop.f2(i_branch + d) - loop.f2(i_branch - d)) / dv2
-    slope = slope_at(temps, fs, 27.0)
-    os.makedirs(os.path.join(work, "noise"), exist_ok=True)
-    figs = noise.noise_estimate(os.path.join(work, "noise"), header, netlist,
-                                vfast=means["v(xana.xo.vfast)"], vres=vres, vslow=vslow,
-                                pg=means["v(xana.pg)"], i_branch=i_branch, g_ro1=g1, g_ro2=g2,
-                                dfdv_ro2=dfdv, f_slow=means["f_slow"], slope_mhz_per_c=slope / 1e6,
-                                nref=nref, temp_c=27.0)
-    quant = bm.QUANT_RMS_MEAN * figs["lsb_c"]
-    return math.hypot(quant, figs["noise_c_rms"])
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--at27", action="store_true", help="27 C alone: the short form")
@@ -671,9 +646,6 @@ def main():
                 f"vslow {(s_mod['vslow'] - means['v(xana.xo.vslow)'])*1e3:+.4f} mV, PG {(s_mod['pg'] - means['v(xana.pg)'])*1e3:+.4f} mV")
             print(f"ref_fslow_mhz_t{t:g} = {f_ref/1e6:.6f}".replace("t-", "tm"))
         log(f"transistor reference: {time.time() - t_ref:.0f} s")
-        if 27 in ref_temps and not args.at27 and os.environ.get("SIGNOFF_CORNER") == "tt":
-            res = resolution(work, header, netlist, corner.loops[27], ref_means[27], ts, fs)
-            print(f"res_rms_c = {res:.5f}")
         print(f"{'agree27_c' if args.at27 else 'agree_c'} = {worst_c:.5f}")
     for t in ts:
         print(f"model_fslow_mhz_t{t:g} = {solved[t]['f_slow']/1e6:.6f}".replace("t-", "tm"))
@@ -686,9 +658,20 @@ def main():
         full = trimmed_error(ts, fs, np.arange(-20.0, 85.01, 0.5))
         print(f"err_model_max_c = {abs(worst(full)):.5f}")
         print(f"prod_err_max_c = {abs(quantized_errors(ts, fs)):.5f}")
+        # the resolution and the 1000-cycle conversion about the model's own state at 27 C, with
+        # ts_bias's simulated current (model/noise.py); the conversion's counts carry seeded draws
+        # of the count noise (the phases drawn first, as before the noise was added)
+        figs = noise.resolution(os.path.join(work, "noise"), header, netlist, solved[27], corner.loops[27],
+                                slope_at(ts, fs, 27.0), nref=NREF, out=log)
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            print(f"res_rms_c = {figs['resolution_c_rms']:.5f}")
         rng = np.random.default_rng(PHASE_SEED)
         phases = tuple(float(x) for x in rng.random(3))
-        print(f"conv1000_err_c = {conversion_error(ts, fs, 27.0, NREF, phases):.5f}")
+        draws = noise.count_noise_draws(figs, rng)
+        log(f"conversion at 27 C: phases {', '.join(f'{p:.4f}' for p in phases)}, count noise "
+            f"{', '.join(f'{n:+.4f}' for n in draws)} (25 C, 85 C trim windows; the conversion's)")
+        f_at = bm.Curve(ts, fs, "f_slow(T)")
+        print(f"conv1000_err_c = {noise.conversion_error(f_at, 27.0, NREF, phases, draws):.5f}")
     log(f"model bench: {time.time() - t_start:.0f} s in all")
 
 

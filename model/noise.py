@@ -12,7 +12,9 @@ noise analysis is made about the converting state, with that state taken from a 
          MA/MB, R1 (rppd), the decoupling and the extracted wiring; the ring nodes keep their wiring
          capacitance and a noiseless 1 nS shunt to VSS for the operating point. ts_amp closes the
          loop as in the macro (vres to +, vfast to -), hold low, its bias a bench current of the
-         value ts_bias gives (ib, 1 uA at tt, 27 C: bias_start). ts_bias's own noise and the gates
+         value that ts_bias gives at the corner (bias_current: a short run of ts_bias feeding
+         ts_amp's input diode, as in the macro; ts_amp makes about 77 % of the loop's noise, so a
+         change of ts_bias reaches the figure). ts_bias's own noise and the gates
          of ts_start and ts_vmid on the core's nets are left out (ts_bias's noise enters ts_amp as
          tail and load currents, which the amplifier's first stage rejects). Because no ring sits at
          its trip point, the operating point has one solution, the converting one (R7: at DC an odd
@@ -50,16 +52,32 @@ noise analysis is made about the converting state, with that state taken from a 
          that is an accumulated jitter sigma_t(T_w) = sqrt(S_f T_w / 2) / f0. The rings' flicker
          (up-converted 1/f) is left out, and so is the rings' own current noise into their supplies
          (about 2 q I: a few nV/rtHz on vslow, the size of R1's thermal part).
-  total  resolution = sqrt(quantization^2 + loop^2 + rings^2), quantization LSB / sqrt(12) as the
-         architecture budgets it (LSB = one count = 1 / (slope T_w) C); an edge counter whose window
-         starts at a random phase of f_slow reads N or N + 1, up to LSB / 2 rms, and that worst
-         case is printed beside it.
+  total  resolution = sqrt(quantization^2 + loop^2 + rings^2), LSB = one count = 1 / (slope T_w) C,
+         and one quantization term, LSB / sqrt(6) (QUANT_RMS). Reason: the window opens at a phase
+         of f_slow that is random from one conversion to the next (the reference and the ring are
+         not locked), so a count over x = f_slow T_w ring periods reads floor(x) or floor(x) + 1,
+         with mean x and variance frac(x) (1 - frac(x)); over the temperatures frac(x) is uniform and
+         the variance averages 1/6 of an LSB^2. LSB / sqrt(12) would be a rounding quantizer's
+         error at a fixed phase, a deterministic error of the transfer, not a spread of repeated
+         conversions (model/bobtherm_model.py's QUANT_RMS_MEAN holds the same 1/sqrt(6)). The
+         worst temperature (frac = 1/2, LSB / 2 rms) is printed beside it.
+  state  resolution() takes the loop's state from the model's own solve at 27 C (vfast, vres,
+         vslow, PG, I_MA, I_MB, f_slow), the rings' dI/dV and RO2's df/dV from the model's ring
+         curves at those currents, and ib from bias_current; the .noise deck's operating point is
+         checked against that state. conversion_error() is one 1000-cycle conversion through the
+         controller's integer transfer, each window's count carrying a seeded draw of the count
+         noise (the trim windows' over 8 T_w, from the same 27 C spectrum: a stated approximation
+         at 85 C).
 
 Call (the model bench):
+    resolution(workdir, header, netlist, state, loop, slope_hz_per_c) -> dict of figures
+        (resolution_c_rms is the row's res_rms_c), through bias_current and noise_estimate:
+    bias_current(workdir, header, netlist, vfast=, vres=, pg=, temp_c=) -> ib (A)
     noise_estimate(workdir, header, netlist, vfast=, vres=, vslow=, pg=, i_branch=, g_ro1=,
-                   g_ro2=, dfdv_ro2=, f_slow=, slope_mhz_per_c=, ...) -> dict of figures
-every value in SI units except slope_mhz_per_c. It raises NoiseError when a run fails, its output
-is missing or garbled, or the operating point is more than 2 % from the transient's.
+                   g_ro2=, dfdv_ro2=, f_slow=, slope_mhz_per_c=, ib=, ...) -> dict of figures
+    conversion_error(f_at, t, nref, phases, count_noise) -> the code's temperature less t
+every value in SI units except slope_mhz_per_c. They raise NoiseError when a run fails, its output
+is missing or garbled, or the operating point is more than 2 % from the state it is given.
 
 Standalone (a command bench; it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR):
     python3 model/noise.py --vfast 0.70158 --vres 0.70113 --vslow 0.45612 --pg 0.62107 \
@@ -117,6 +135,18 @@ DECK_NODES = {"vdd": "vdd", "vss": "0", "pg": "pg", "vfast": "vfast", "vres": "v
 SHUNT_S = 1e-9                  # S, the noiseless shunt on each ring node left without devices
 KEPT_GATES = ("pg", "vdd", "vss")   # MA/MB on PG; dummies tied off
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+QUANT_RMS = 1 / math.sqrt(6)    # LSB, a count read at a random phase of f_slow (module docstring)
+QUANT_WORST = 0.5               # LSB, the same at the worst temperature (frac = 1/2)
+TRIM_WINDOWS = 8                # the trim windows are 8 x NREF reference cycles (3 fractional bits)
+BIAS_TSTOP = 2e-6               # s, the bias run: en rises at 20 ns; ts_bias starts within 0.23 us
+BIAS_READ = 0.5e-6              # s, ib read over the run's last 0.5 us, in two halves ...
+BIAS_AGREE = 1e-3               # ... that agree within 0.1 % (a started, settled reference)
+BIAS_STEP = "1n"                # the bias run's largest step: no ring in it
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "trim"))
+import transfer  # noqa: E402  (the controller's integer transfer, bit for bit the RTL's)
 
 
 class NoiseError(Exception):
@@ -261,6 +291,7 @@ def write_deck(path, header, netlist, core_file, core_name, info, tr, g_ro1, g_r
         seg.append(f"let op_r1seg_{k} = v({_node(a, ports)}) - v({_node(b, ports)})")
         seg.append(f'echo "op_r1seg_{k} = $&op_r1seg_{k}"')
     i0, vf0, vs0 = tr["i_branch"], tr["vfast"], tr["vslow"]
+    i01 = tr.get("i_ro1", i0)
     summary = " 1" if raw else ""
     keep = f"set filetype=ascii\nwrite {raw}\n" if raw else ""
     text = f"""* noise ({core_name}): written by model/noise.py. An estimate from .noise about the converting
@@ -277,10 +308,10 @@ Iib vdd ib {ib:.10g}
 Vhold hold 0 0
 XA vdd 0 vres vfast pg ib hold ts_amp
 Xc {xc} {core_name}
-* RO1 on vfast: I0 = {i0:.6g} A at V0 = {vf0:.6g} V, g = {g_ro1:.6g} S; Vm1 reads its current
+* RO1 on vfast: I0 = {i01:.6g} A at V0 = {vf0:.6g} V, g = {g_ro1:.6g} S; Vm1 reads its current
 Vm1 vfast l1 0
 G1 l1 0 l1 0 {g_ro1:.10g}
-I1 l1 0 {i0 - g_ro1 * vf0:.10g}
+I1 l1 0 {i01 - g_ro1 * vf0:.10g}
 * RO2 on vslow: I0 = {i0:.6g} A at V0 = {vs0:.6g} V, g = {g_ro2:.6g} S; Vm2 reads I through R1
 Vm2 vslow l2 0
 G2 l2 0 l2 0 {g_ro2:.10g}
@@ -562,21 +593,24 @@ def _one_run(workdir, tag, header, netlist, text, inputs, runner, contributions=
 
 
 def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch, g_ro1, g_ro2,
-                   dfdv_ro2, f_slow, slope_mhz_per_c, ib=1e-6, nref=NREF, f_ref=F_REF,
+                   dfdv_ro2, f_slow, slope_mhz_per_c, ib, i_ro1=None, nref=NREF, f_ref=F_REF,
                    f_lo=F_LO, f_hi=F_HI, temp_c=None, tol=OP_TOL, runner=None, out=print):
     """The .noise estimate of the count noise at one temperature (module docstring).
 
     workdir: folder for the decks and logs. header, netlist: the corner's models and options, and
     the configured cells (ts_core extracted, ts_amp), as $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-    vfast, vres, vslow, pg (V), i_branch (A): the converting transient's means. g_ro1, g_ro2 (S):
+    vfast, vres, vslow, pg (V), i_branch (A, MB's: through R1 into RO2), i_ro1 (A, MA's into RO1;
+    i_branch when None): the converting state (the model's solve). g_ro1, g_ro2 (S):
     dI/dV of RO1 at vfast and of RO2 at vslow; dfdv_ro2 (Hz/V): RO2's df/dV at vslow; f_slow (Hz);
-    slope_mhz_per_c: f_slow's slope. ib (A): ts_amp's bias. temp_c: the header's .temp when None.
+    slope_mhz_per_c: f_slow's slope. ib (A): ts_amp's bias (bias_current). temp_c: the header's
+    .temp when None.
     runner(deck, log_path) -> exit code stands in for ngspice (tests). out prints each line.
     Returns the figures printed, as a dict."""
     for name, value in (("vfast", vfast), ("vres", vres), ("vslow", vslow), ("pg", pg),
                         ("i_branch", i_branch), ("g_ro1", g_ro1), ("g_ro2", g_ro2),
                         ("dfdv_ro2", dfdv_ro2), ("f_slow", f_slow), ("slope_mhz_per_c", slope_mhz_per_c),
-                        ("ib", ib), ("nref", nref), ("f_ref", f_ref)):
+                        ("ib", ib), ("nref", nref), ("f_ref", f_ref),
+                        ("i_ro1", i_branch if i_ro1 is None else i_ro1)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise NoiseError(f"{name} = {value!r}: a finite positive number is needed")
     started = time.time()
@@ -584,7 +618,8 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
     with open(netlist) as handle:
         text = handle.read()
     temp = _header_temp(header) if temp_c is None else temp_c
-    tr = {"vfast": vfast, "vres": vres, "vslow": vslow, "pg": pg, "i_branch": i_branch}
+    tr = {"vfast": vfast, "vres": vres, "vslow": vslow, "pg": pg, "i_branch": i_branch,
+          "i_ro1": i_branch if i_ro1 is None else i_ro1}
     inputs = {"tr": tr, "g_ro1": g_ro1, "g_ro2": g_ro2, "ib": ib}
     t_w = window_time(nref, f_ref)
     slope = slope_mhz_per_c * 1e6            # Hz/C
@@ -600,7 +635,7 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
         f"{len(info['pair'])} MOS on PG, R1 in {len(info['r1'])} rppd segments, "
         f"{len(info['shunted'])} ring nodes shunted")
     lines, worst, bad = check_op(op, tr, tol)
-    out("operating point of the .noise deck beside the converting transient's means:")
+    out("operating point of the .noise deck beside the converting state it was given:")
     for line in lines:
         out(line)
     out(f"  (RO1's load draws {op['i_ro1'] * 1e6:.5g} uA: MA's current)")
@@ -649,17 +684,22 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
 
     sigma_loop, sigma_ring = math.sqrt(var_all), math.sqrt(var_ring)
     sigma = math.hypot(sigma_loop, sigma_ring)
+    # the count noise of the trim windows (TRIM_WINDOWS x T_w), from the same spectrum
+    t_trim = TRIM_WINDOWS * t_w
+    var_trim = averaged_variance(freq, sf_all, t_trim, f_lo, f_hi) + sf_ring / (2 * t_trim)
     lsb_c = 1 / (slope * t_w)
-    quant_c, quant_worst_c = lsb_c / math.sqrt(12), lsb_c / 2
+    quant_c, quant_worst_c = QUANT_RMS * lsb_c, QUANT_WORST * lsb_c
     noise_c = sigma / slope
     fig = {
         "op_max_diff_pct": 100 * worst,
+        "ib_ua": ib * 1e6,
         "window_us": t_w * 1e6,
         "vslow_noise_1khz_nv": s_at(1e3, dens) * 1e9,
         "vslow_noise_100khz_nv": s_at(100e3, dens) * 1e9,
         "count_noise_loop_rms": t_w * sigma_loop,
         "count_noise_ring_rms": t_w * sigma_ring,
         "count_noise_rms": t_w * sigma,
+        "count_noise_trim_rms": t_trim * math.sqrt(var_trim),
         "noise_loop_c_rms": sigma_loop / slope,
         "noise_ring_c_rms": sigma_ring / slope,
         "noise_c_rms": noise_c,
@@ -702,6 +742,148 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
     return fig
 
 
+# ---- ts_amp's bias from ts_bias -------------------------------------------------------------------
+
+def write_bias_deck(path, header, netlist, vfast, vres, pg, temp):
+    """A short transient of ts_bias feeding ts_amp's input diode as in the macro (ibo to iba through
+    a 0 V meter), ts_amp's inputs and output held at the converting state (they do not reach its
+    ib pin: gates only), hold low; ibs and ibv into NMOS diodes as the receivers' inputs (ts_bias's
+    own bench, benches/blocks/ts_bias_tb.sp). en rises at 20 ns; ib is read over the last
+    BIAS_READ in two halves, by ngspice's meas."""
+    t_end = BIAS_TSTOP
+    t_mid = t_end - BIAS_READ / 2
+    t_from = t_end - BIAS_READ
+    text = f"""* bias: written by model/noise.py. ts_bias's ib into ts_amp's input diode, as in the macro.
+.include {header}
+.include {netlist}
+.option sparse
+Vdd vdd 0 dc {{vdd}}
+Ven en 0 pwl(0 0 20n 0 20.2n {{vdd}})
+XB vdd 0 en ibo ibs ibv ts_bias
+* the meter: current from ts_bias's output into ts_amp's ib pin (positive into ts_amp)
+Vmib ibo iba 0
+Vhold hold 0 0
+Vinp inp 0 {vres:.6f}
+Vinn inn 0 {vfast:.6f}
+Vout out 0 {pg:.6f}
+XA vdd 0 inp inn out iba hold ts_amp
+* ibs and ibv into NMOS diodes (the receivers' inputs in ts_bias's own bench)
+XDS ibs ibs 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDV ibv ibv 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.control
+set num_threads=1
+set numdgt=10
+option temp={temp:g}
+save i(vmib)
+tran {BIAS_STEP} {t_end:.6g}
+meas tran bias_ib_a avg i(vmib) from={t_from:.6g} to={t_mid:.6g}
+meas tran bias_ib_b avg i(vmib) from={t_mid:.6g} to={t_end:.6g}
+echo "bias_ib_a = $&bias_ib_a"
+echo "bias_ib_b = $&bias_ib_b"
+.endc
+.end
+"""
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def settled_bias(a, b, agree=BIAS_AGREE):
+    """ib from the two halves of the read: their mean; fails when either is not a positive
+    current into ts_amp (the reference not started, or the meter turned round) or when the halves
+    differ by more than agree (not settled)."""
+    if not (a > 0 and b > 0):
+        raise NoiseError(f"ts_bias gives {a:.4g} and {b:.4g} A into ts_amp's ib: not a positive current")
+    if abs(b / a - 1) > agree:
+        raise NoiseError(f"ts_bias's ib is not settled: {a:.6g} and {b:.6g} A in the read's halves")
+    return (a + b) / 2
+
+
+def bias_current(workdir, header, netlist, *, vfast, vres, pg, temp_c=None, runner=None):
+    """ts_amp's bias current as ts_bias gives it at the corner (write_bias_deck). Returns ib (A)."""
+    os.makedirs(workdir, exist_ok=True)
+    temp = _header_temp(header) if temp_c is None else temp_c
+    deck = os.path.join(workdir, "bias.sp")
+    write_bias_deck(deck, header, netlist, vfast, vres, pg, temp)
+    log = run_deck(deck, workdir, runner)
+    values = read_figures(log, ["bias_ib_a", "bias_ib_b"])
+    return settled_bias(values["bias_ib_a"], values["bias_ib_b"])
+
+
+# ---- the resolution from the model's state ---------------------------------------------------------
+
+def ring_slopes(loop, i_ma, i_mb, rel=0.01):
+    """(g_ro1, g_ro2, dfdv_ro2) from the model's ring curves (loop.v1: RO1's supply against its
+    current; loop.v2, loop.f2: RO2's supply and frequency against its current): RO1's dI/dV at
+    MA's current, RO2's dI/dV and df/dV at MB's, each by a central difference of +-rel."""
+    d1, d2 = rel * i_ma, rel * i_mb
+    g1 = 2 * d1 / (loop.v1(i_ma + d1) - loop.v1(i_ma - d1))
+    dv2 = loop.v2(i_mb + d2) - loop.v2(i_mb - d2)
+    g2 = 2 * d2 / dv2
+    dfdv = (loop.f2(i_mb + d2) - loop.f2(i_mb - d2)) / dv2
+    return g1, g2, dfdv
+
+
+def resolution(workdir, header, netlist, state, loop, slope_hz_per_c, *, nref=NREF, temp_c=27.0,
+               runner=None, out=print):
+    """The single-conversion resolution about the model's own converting state at temp_c.
+
+    state: the model's solve (bobtherm_model.Loop.solve: vfast, vres, vslow, pg, i_ma, i_mb,
+    f_slow); loop: its curves (ring_slopes); slope_hz_per_c: the model's f_slow slope there. ib
+    from bias_current. Returns noise_estimate's figures; resolution_c_rms is the row's res_rms_c
+    (one quantization, QUANT_RMS)."""
+    for key in ("vfast", "vres", "vslow", "pg", "i_ma", "i_mb", "f_slow"):
+        value = state.get(key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise NoiseError(f"the model's state has {key} = {value!r}: a finite positive number is needed")
+    if not (math.isfinite(slope_hz_per_c) and slope_hz_per_c > 0):
+        raise NoiseError(f"f_slow's slope {slope_hz_per_c!r} Hz/C: f_slow must rise with temperature")
+    g1, g2, dfdv = ring_slopes(loop, state["i_ma"], state["i_mb"])
+    if not (g1 > 0 and g2 > 0 and dfdv > 0):
+        raise NoiseError(f"the ring curves give dI/dV {g1:.4g} and {g2:.4g} S, df/dV {dfdv:.4g} Hz/V: "
+                         "a ring's current and frequency rise with its supply")
+    ib = bias_current(os.path.join(workdir, "bias"), header, netlist, vfast=state["vfast"],
+                      vres=state["vres"], pg=state["pg"], temp_c=temp_c, runner=runner)
+    out(f"resolution about the model's state at {temp_c:g} C: I_MA {state['i_ma'] * 1e6:.4f} uA, "
+        f"I_MB {state['i_mb'] * 1e6:.4f} uA; RO1 dI/dV {g1 * 1e6:.4g} uS, RO2 dI/dV {g2 * 1e6:.4g} uS, "
+        f"df/dV {dfdv / 1e6:.4g} MHz/V; ts_bias gives ib {ib * 1e6:.4f} uA into ts_amp")
+    return noise_estimate(workdir, header, netlist, vfast=state["vfast"], vres=state["vres"],
+                          vslow=state["vslow"], pg=state["pg"], i_branch=state["i_mb"],
+                          i_ro1=state["i_ma"], g_ro1=g1, g_ro2=g2, dfdv_ro2=dfdv,
+                          f_slow=state["f_slow"], slope_mhz_per_c=slope_hz_per_c / 1e6, ib=ib,
+                          nref=nref, temp_c=temp_c, runner=runner, out=out)
+
+
+# ---- one conversion with the count noise -----------------------------------------------------------
+
+def noisy_count(f_slow, nref, phase, noise=0.0, f_ref=F_REF):
+    """Rising edges of f_slow in nref reference cycles, the first at phase (0..1) of a ring period
+    after the window opens, with `noise` counts of accumulated frequency noise over the window."""
+    if not 0 <= phase < 1:
+        raise ValueError("phase must lie in [0, 1)")
+    return int(math.floor(f_slow * nref / f_ref + phase + noise))
+
+
+def conversion_error(f_at, t, nref, phases, count_noise=(0.0, 0.0, 0.0), f_ref=F_REF):
+    """One conversion at t (C) through the controller's integer transfer (trim/transfer.py):
+    trim counts at 25 and 85 C over TRIM_WINDOWS x nref cycles, the count at t over nref. f_at(T)
+    is f_slow at T (Hz); phases and count_noise (counts) are the three windows' (25 C, 85 C, t).
+    Returns the code's temperature less t."""
+    n8_25 = noisy_count(f_at(25.0), TRIM_WINDOWS * nref, phases[0], count_noise[0], f_ref)
+    n8_85 = noisy_count(f_at(85.0), TRIM_WINDOWS * nref, phases[1], count_noise[1], f_ref)
+    trim_n25, trim_gain = transfer.trim_words(n8_25, n8_85)
+    code = transfer.code_int(noisy_count(f_at(t), nref, phases[2], count_noise[2], f_ref),
+                             trim_n25, trim_gain)
+    return code / 16 - t
+
+
+def count_noise_draws(figs, rng):
+    """Seeded count noise of the three windows (25 C, 85 C, the conversion), in counts: the trim
+    windows' rms count noise and the conversion window's, each times a standard normal draw."""
+    z = rng.standard_normal(3)
+    return (figs["count_noise_trim_rms"] * float(z[0]), figs["count_noise_trim_rms"] * float(z[1]),
+            figs["count_noise_rms"] * float(z[2]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     env = os.environ
@@ -718,18 +900,24 @@ def main(argv=None):
     parser.add_argument("--dfdv-ro2", type=float, required=True, help="Hz/V, RO2's df/dV at vslow")
     parser.add_argument("--f-slow", type=float, required=True, help="Hz")
     parser.add_argument("--slope", type=float, required=True, help="MHz/C, f_slow's slope")
-    parser.add_argument("--ib", type=float, default=1e-6,
-                        help="A, ts_amp's bias (1 uA: what ts_bias gives at tt, 27 C)")
+    parser.add_argument("--ib", type=float, default=None,
+                        help="A, ts_amp's bias (default: a run of ts_bias at the header's corner)")
+    parser.add_argument("--i-ro1", type=float, default=None, help="A, MA's current (default: --i-branch)")
     parser.add_argument("--nref", type=float, default=NREF)
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         parser.error("--header and --netlist (or $SIGNOFF_HEADER and $SIGNOFF_NETLIST) are needed")
     try:
-        noise_estimate(os.path.abspath(args.workdir), os.path.abspath(args.header),
-                       os.path.abspath(args.netlist), vfast=args.vfast, vres=args.vres,
-                       vslow=args.vslow, pg=args.pg, i_branch=args.i_branch, g_ro1=args.g_ro1,
-                       g_ro2=args.g_ro2, dfdv_ro2=args.dfdv_ro2, f_slow=args.f_slow,
-                       slope_mhz_per_c=args.slope, ib=args.ib, nref=args.nref)
+        workdir, header = os.path.abspath(args.workdir), os.path.abspath(args.header)
+        netlist = os.path.abspath(args.netlist)
+        ib = args.ib
+        if ib is None:
+            ib = bias_current(os.path.join(workdir, "bias"), header, netlist, vfast=args.vfast,
+                              vres=args.vres, pg=args.pg)
+        noise_estimate(workdir, header, netlist, vfast=args.vfast, vres=args.vres,
+                       vslow=args.vslow, pg=args.pg, i_branch=args.i_branch, i_ro1=args.i_ro1,
+                       g_ro1=args.g_ro1, g_ro2=args.g_ro2, dfdv_ro2=args.dfdv_ro2,
+                       f_slow=args.f_slow, slope_mhz_per_c=args.slope, ib=ib, nref=args.nref)
     except NoiseError as error:
         print(f"noise: FAILED: {error}", file=sys.stderr)
         return 1

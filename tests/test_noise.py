@@ -243,6 +243,16 @@ def test_contributions_that_do_not_add_up_fail():
 
 AMP_NV, DFDV, SLOPE = 50e-9, 470e6, 0.137
 R_SEG = 2680.0
+IB = 1.02e-6
+
+
+def bias_runner(a, b, extra=""):
+    """A stand-in for ngspice on the bias deck: prints the two halves' ib."""
+    def run(deck, log_path):
+        with open(log_path, "w") as handle:
+            handle.write(f"Using SPARSE 1.3 as Direct Linear Solver\nbias_ib_a = {a}\nbias_ib_b = {b}\n{extra}")
+        return 0
+    return run
 
 
 def fake_runner(op_scale=1.0, write_noise=True, r1_density=None):
@@ -251,6 +261,8 @@ def fake_runner(op_scale=1.0, write_noise=True, r1_density=None):
     def run(deck, log_path):
         text = open(deck).read()
         folder = os.path.dirname(deck)
+        if os.path.basename(deck) == "bias.sp":
+            return bias_runner(IB, IB)(deck, log_path)
         silent = "r1silent" in os.path.basename(deck)
         n_seg = len(re.findall(r"^let op_r1seg_", text, re.MULTILINE))
         i_op = TR["i_branch"] * op_scale
@@ -292,7 +304,7 @@ def estimate(tmp_path, runner, **kw):
     netlist.write_text(core_extracted())
     args = dict(vfast=TR["vfast"], vres=TR["vres"], vslow=TR["vslow"], pg=TR["pg"],
                 i_branch=TR["i_branch"], g_ro1=103e-6, g_ro2=245e-6, dfdv_ro2=DFDV, f_slow=45e6,
-                slope_mhz_per_c=SLOPE, out=lambda line: None)
+                slope_mhz_per_c=SLOPE, ib=IB, out=lambda line: None)
     args.update(kw)
     return noise.noise_estimate(str(tmp_path / "run"), str(header), str(netlist), runner=runner, **args)
 
@@ -315,8 +327,13 @@ def test_the_estimate_of_a_known_white_loop_noise(tmp_path):
     count_ring = math.sqrt(ring * T_W / 2)
     assert fig["count_noise_rms"] == pytest.approx(math.hypot(sigma_f * T_W, count_ring), rel=3e-3)
     lsb = 1 / (SLOPE * 1e6 * T_W)
-    assert fig["quant_c_rms"] == pytest.approx(lsb / math.sqrt(12))
-    assert fig["resolution_c_rms"] == pytest.approx(math.hypot(lsb / math.sqrt(12), fig["noise_c_rms"]))
+    # one quantization: a count at a random phase, variance frac (1 - frac), 1/6 LSB^2 on average
+    assert fig["quant_c_rms"] == pytest.approx(lsb / math.sqrt(6))
+    assert fig["resolution_c_rms"] == pytest.approx(math.hypot(lsb / math.sqrt(6), fig["noise_c_rms"]))
+    assert fig["resolution_c_rms_worst"] == pytest.approx(math.hypot(lsb / 2, fig["noise_c_rms"]))
+    # the trim windows (8 T_w): a white frequency noise gives count variance S_f T / 2, 8 times
+    assert fig["count_noise_trim_rms"] == pytest.approx(fig["count_noise_rms"] * math.sqrt(8), rel=3e-3)
+    assert fig["ib_ua"] == pytest.approx(IB * 1e6)
 
 
 def test_the_estimate_at_nref_2000_halves_the_frequency_variance(tmp_path):
@@ -350,3 +367,235 @@ def test_an_ngspice_error_line_fails(tmp_path):
         return 0
     with pytest.raises(noise.NoiseError, match="failed"):
         estimate(tmp_path, run)
+
+
+# ---- ts_amp's bias from ts_bias -----------------------------------------------------------------
+
+def header_and_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(core_extracted())
+    return str(header), str(netlist)
+
+
+def test_the_bias_is_the_mean_of_the_two_halves_and_the_deck_is_the_macros(tmp_path):
+    header, netlist = header_and_netlist(tmp_path)
+    ib = noise.bias_current(str(tmp_path / "b"), header, netlist, vfast=0.7009, vres=0.7008, pg=0.6216,
+                            runner=bias_runner(1.0010e-6, 1.0000e-6))
+    assert ib == pytest.approx(1.0005e-6, rel=1e-9)
+    deck = (tmp_path / "b" / "bias.sp").read_text()
+    # ts_bias's ib output through the meter into ts_amp's ib pin; inputs at vres (+) and vfast (-)
+    assert "XB vdd 0 en ibo ibs ibv ts_bias" in deck and "Vmib ibo iba 0" in deck
+    assert "XA vdd 0 inp inn out iba hold ts_amp" in deck
+    assert "Vinp inp 0 0.700800" in deck and "Vinn inn 0 0.700900" in deck
+    assert "option temp=27" in deck and "as=" in deck.split("XDS", 1)[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("a, b, why", [(1.0e-6, 1.0015e-6, "not settled"), (-1.0e-6, -1.0e-6, "positive"),
+                                       (0.0, 0.0, "positive"), (1.0e-6, -1.0e-6, "positive")])
+def test_a_bias_that_is_unsettled_or_of_the_wrong_sign_fails(tmp_path, a, b, why):
+    header, netlist = header_and_netlist(tmp_path)
+    with pytest.raises(noise.NoiseError, match=why):
+        noise.bias_current(str(tmp_path / "b"), header, netlist, vfast=0.7, vres=0.7, pg=0.62,
+                           runner=bias_runner(a, b))
+
+
+@pytest.mark.parametrize("a, extra", [("garbage", ""), ("nan", ""), ("1e-6", "Error: no such vector\n")])
+def test_a_garbled_bias_log_fails(tmp_path, a, extra):
+    header, netlist = header_and_netlist(tmp_path)
+    with pytest.raises(noise.NoiseError):
+        noise.bias_current(str(tmp_path / "b"), header, netlist, vfast=0.7, vres=0.7, pg=0.62,
+                           runner=bias_runner(a, 1e-6, extra))
+
+
+def test_a_bias_log_without_its_figure_fails(tmp_path):
+    header, netlist = header_and_netlist(tmp_path)
+
+    def run(deck, log_path):
+        with open(log_path, "w") as handle:
+            handle.write("Using SPARSE 1.3 as Direct Linear Solver\nbias_ib_a = 1e-6\n")
+        return 0
+    with pytest.raises(noise.NoiseError, match="bias_ib_b"):
+        noise.bias_current(str(tmp_path / "b"), header, netlist, vfast=0.7, vres=0.7, pg=0.62, runner=run)
+
+
+# ---- the resolution about the model's state -----------------------------------------------------
+
+class Loop:
+    """The model's ring curves, written: RO1's supply v1(I) = 0.5 + a1 I^2 and RO2's v2(I) =
+    0.3 + a2 I^2 (dV/dI = 2 a I, which a central difference gives exactly), RO2's frequency
+    f2(I) = c I^2 (df/dV = c / a2 at every current)."""
+    A1, A2, C = 2.7e8, 1.1e8, 5.2e16       # about 103 and 245 uS, 473 MHz/V at 18 uA (tt)
+
+    def v1(self, i):
+        return 0.5 + self.A1 * i * i
+
+    def v2(self, i):
+        return 0.3 + self.A2 * i * i
+
+    def f2(self, i):
+        return self.C * i * i
+
+
+# the model's state, every value unequal to its neighbour: MA's current is not MB's, vres not vfast
+STATE = {"vfast": 0.7012, "vres": 0.7004, "vslow": 0.4561, "pg": 0.6214, "i_ma": 18.0e-6,
+         "i_mb": 18.6e-6, "f_slow": 45.3e6}
+
+
+def state_runner(state, ib=IB, op_scale=1.0, r1_density=None):
+    """ngspice's stand-in for the resolution: the bias deck prints ib; the noise decks print the
+    state's operating point (scaled) and white spectra, as fake_runner."""
+    if r1_density is None:
+        g1, g2, _ = noise.ring_slopes(Loop(), state["i_ma"], state["i_mb"])
+        r1 = 2 * R_SEG
+        r1_density = noise.loop_gain_to_vslow(r1, g1, g2) * math.sqrt(4 * noise.K_BOLTZMANN * 300.15 * r1)
+
+    def run(deck, log_path):
+        if os.path.basename(deck) == "bias.sp":
+            return bias_runner(ib, ib)(deck, log_path)
+        saved = dict(TR)
+        TR.update({"vfast": state["vfast"], "vres": state["vres"], "vslow": state["vslow"],
+                   "pg": state["pg"], "i_branch": state["i_mb"]})
+        try:
+            return fake_runner(op_scale=op_scale, r1_density=r1_density)(deck, log_path)
+        finally:
+            TR.clear()
+            TR.update(saved)
+    return run
+
+
+def resolve(tmp_path, state=STATE, loop=None, slope=SLOPE * 1e6, runner=None):
+    header, netlist = header_and_netlist(tmp_path)
+    return noise.resolution(str(tmp_path / "res"), header, netlist, state, loop or Loop(), slope,
+                            runner=runner or state_runner(state), out=lambda line: None)
+
+
+def test_the_rings_slopes_are_taken_at_each_rings_own_current_both_ways():
+    loop = Loop()
+    g1, g2, dfdv = noise.ring_slopes(loop, 18.0e-6, 18.6e-6)
+    assert g1 == pytest.approx(1 / (2 * Loop.A1 * 18.0e-6), rel=1e-9)
+    assert g2 == pytest.approx(1 / (2 * Loop.A2 * 18.6e-6), rel=1e-9)
+    assert dfdv == pytest.approx(Loop.C / Loop.A2, rel=1e-9)
+    h1, h2, _ = noise.ring_slopes(loop, 18.6e-6, 18.0e-6)     # the currents swapped
+    assert h1 == pytest.approx(1 / (2 * Loop.A1 * 18.6e-6), rel=1e-9) and abs(h1 / g1 - 1) > 0.03
+    assert h2 == pytest.approx(1 / (2 * Loop.A2 * 18.0e-6), rel=1e-9) and abs(h2 / g2 - 1) > 0.03
+
+
+def deck_loads(text):
+    """(I0 of RO1's load, I0 of RO2's load, ib) from a noise deck: I = I_k + g V0 at V0."""
+    g1 = float(re.search(r"^G1 l1 0 l1 0 (\S+)", text, re.M).group(1))
+    i1 = float(re.search(r"^I1 l1 0 (\S+)", text, re.M).group(1))
+    g2 = float(re.search(r"^G2 l2 0 l2 0 (\S+)", text, re.M).group(1))
+    i2 = float(re.search(r"^I2 l2 0 (\S+)", text, re.M).group(1))
+    ib = float(re.search(r"^Iib vdd ib (\S+)", text, re.M).group(1))
+    return i1 + g1 * STATE["vfast"], i2 + g2 * STATE["vslow"], g1, g2, ib
+
+
+def test_the_resolution_is_taken_about_the_models_state_and_ts_bias_current(tmp_path):
+    fig = resolve(tmp_path)
+    text = (tmp_path / "res" / "noise_all.sp").read_text()
+    i_ro1, i_ro2, g1, g2, ib = deck_loads(text)
+    # MA's current into RO1's load, MB's into RO2's: unequal, and not swapped
+    assert i_ro1 == pytest.approx(STATE["i_ma"], rel=1e-7) and i_ro2 == pytest.approx(STATE["i_mb"], rel=1e-7)
+    assert g1 == pytest.approx(1 / (2 * Loop.A1 * STATE["i_ma"]), rel=1e-8)
+    assert g2 == pytest.approx(1 / (2 * Loop.A2 * STATE["i_mb"]), rel=1e-8)
+    # ib is what the bias run printed, not a typed 1 uA
+    assert ib == pytest.approx(IB) and fig["ib_ua"] == pytest.approx(IB * 1e6)
+    bias = (tmp_path / "res" / "bias" / "bias.sp").read_text()
+    assert f"Vinp inp 0 {STATE['vres']:.6f}" in bias and f"Vinn inn 0 {STATE['vfast']:.6f}" in bias
+    assert f"Vout out 0 {STATE['pg']:.6f}" in bias
+
+
+def test_the_resolutions_arithmetic_catches_a_factor_of_two(tmp_path):
+    fig = resolve(tmp_path)
+    dfdv = Loop.C / Loop.A2
+    g1, g2, _ = noise.ring_slopes(Loop(), STATE["i_ma"], STATE["i_mb"])
+    r1n = noise.loop_gain_to_vslow(2 * R_SEG, g1, g2) * math.sqrt(4 * noise.K_BOLTZMANN * 300.15 * 2 * R_SEG)
+    s_f = dfdv ** 2 * (AMP_NV ** 2 + r1n ** 2)
+    ring = noise.ring_frequency_noise(STATE["f_slow"], STATE["i_mb"], STATE["vslow"], 27.0)
+    noise_c = math.sqrt(s_f / (2 * T_W) + ring / (2 * T_W)) / (SLOPE * 1e6)
+    lsb = 1 / (SLOPE * 1e6 * T_W)
+    expected = math.hypot(lsb / math.sqrt(6), noise_c)
+    assert fig["noise_c_rms"] == pytest.approx(noise_c, rel=3e-3)
+    assert fig["resolution_c_rms"] == pytest.approx(expected, rel=3e-3)
+    # what a factor of two (or LSB / sqrt(12), sqrt 2 of the quantization) would give is far off
+    for wrong in (math.hypot(lsb / math.sqrt(12), noise_c), math.hypot(lsb / math.sqrt(6), 2 * noise_c),
+                  math.hypot(2 * lsb / math.sqrt(6), noise_c)):
+        assert abs(fig["resolution_c_rms"] / wrong - 1) > 0.05
+    # twice the slope: half the LSB and half the noise in C
+    fig2 = resolve(tmp_path, slope=2 * SLOPE * 1e6)
+    assert fig2["resolution_c_rms"] == pytest.approx(expected / 2, rel=3e-3)
+
+
+def test_a_falling_ring_curve_or_slope_fails(tmp_path):
+    class Falling(Loop):
+        def f2(self, i):
+            return 60e6 - self.C * i * i
+    with pytest.raises(noise.NoiseError, match="rise with its supply"):
+        resolve(tmp_path, loop=Falling())
+    with pytest.raises(noise.NoiseError, match="rise with temperature"):
+        resolve(tmp_path, slope=-SLOPE * 1e6)
+
+
+@pytest.mark.parametrize("key, value", [("vslow", None), ("i_mb", float("nan")), ("pg", -0.6), ("f_slow", "45e6")])
+def test_a_missing_or_garbled_state_fails(tmp_path, key, value):
+    state = dict(STATE)
+    if value is None:
+        del state[key]
+    else:
+        state[key] = value
+    with pytest.raises(noise.NoiseError, match=key):
+        resolve(tmp_path, state=state, runner=state_runner(STATE))
+
+
+def test_a_noise_deck_off_the_models_state_fails(tmp_path):
+    with pytest.raises(noise.NoiseError, match="more than 2 %"):
+        resolve(tmp_path, runner=state_runner(STATE, op_scale=1.03))
+
+
+# ---- one conversion with the count noise --------------------------------------------------------
+
+def straight(t):
+    """f_slow of a straight sensor: 45 MHz at 27 C, 0.137 MHz/C."""
+    return 45.0e6 + 0.137e6 * (t - 27.0)
+
+
+def test_a_noiseless_conversion_is_the_benchs_own(tmp_path):
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+    import bench  # noqa: E402
+    temps = [-20, 0, 25, 27, 45, 85]
+    fs = [straight(t) for t in temps]
+    f_at = bench.bm.Curve(temps, fs, "f")
+    for phases in ((0.5, 0.5, 0.5), (0.1, 0.9, 0.3), (0.0, 0.999, 0.7)):
+        assert noise.conversion_error(f_at, 27.0, 1000, phases) == bench.conversion_error(temps, fs, 27.0, 1000, phases)
+
+
+def test_the_count_noise_moves_the_code_by_its_counts_with_its_sign():
+    phases = (0.5, 0.5, 0.5)
+    base = noise.conversion_error(straight, 27.0, 1000, phases)
+    lsb = 1 / (0.137e6 * T_W)                      # 0.365 C a count
+    up = noise.conversion_error(straight, 27.0, 1000, phases, (0.0, 0.0, 3.0))
+    down = noise.conversion_error(straight, 27.0, 1000, phases, (0.0, 0.0, -3.0))
+    assert up - base == pytest.approx(3 * lsb, abs=0.1) and base - down == pytest.approx(3 * lsb, abs=0.1)
+    # a trim count read high by 24 of its counts (8 x 1000 window: 3 of the conversion's): at 85 C
+    # the span 25..85 C (164.4 counts) looks 3 counts wider, so 75 C reads 50 / 60 of 3 LSB low
+    # (a flipped sign would read high); at 25 C the offset moves 3 counts up and the span 3
+    # narrower, so 27 C reads 3 LSB (58 / 60 of it, through the gain) low
+    span = 60 * 0.137e6 * T_W
+    base75 = noise.conversion_error(straight, 75.0, 1000, phases)
+    hi85 = noise.conversion_error(straight, 75.0, 1000, phases, (0.0, 24.0, 0.0))
+    hi25 = noise.conversion_error(straight, 27.0, 1000, phases, (24.0, 0.0, 0.0))
+    assert hi85 - base75 == pytest.approx(-60 * (50 / 60 * span) * (1 / span - 1 / (span + 3)), abs=0.1)
+    assert hi85 - base75 < -0.6
+    assert hi25 - base == pytest.approx(-3 * lsb * 58 / 60, abs=0.1)
+
+
+def test_the_count_noise_draws_are_the_sigmas_times_the_rngs_normals():
+    class Rng:
+        def standard_normal(self, n):
+            return np.array([1.0, -2.0, 0.5])[:n]
+    figs = {"count_noise_trim_rms": 0.8, "count_noise_rms": 0.3}
+    assert noise.count_noise_draws(figs, Rng()) == pytest.approx((0.8, -1.6, 0.15))
+    a = noise.count_noise_draws(figs, np.random.default_rng(7))
+    assert a == noise.count_noise_draws(figs, np.random.default_rng(7))
