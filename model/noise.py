@@ -13,7 +13,7 @@ noise analysis is made about the converting state, with that state taken from a 
          capacitance and a noiseless 1 nS shunt to VSS for the operating point. ts_amp closes the
          loop as in the macro (vres to +, vfast to -), hold low, its bias a bench current of the
          value that ts_bias gives at the corner (bias_current: a short run of ts_bias feeding
-         ts_amp's input diode, as in the macro; ts_amp makes about 77 % of the loop's noise, so a
+         ts_amp's input diode, as in the macro; ts_amp makes 17 % of the loop's noise at tt, MA/MB 82 %, so a
          change of ts_bias reaches the figure). ts_bias's own noise and the gates
          of ts_start and ts_vmid on the core's nets are left out (ts_bias's noise enters ts_amp as
          tail and load currents, which the amplifier's first stage rejects). Because no ring sits at
