@@ -7,8 +7,8 @@ noise analysis is made about the converting state, with that state taken from a 
   deck   ts_core as signoff gives it ($SIGNOFF_NETLIST: the extracted core), reached through its
          ports, with its ring transistors (RO1, RO2: 9 rings x 5 stages x 2 = 90 MOS) taken out and
          each ring replaced by a bench load on its supply port, outside the IP: a linearised source
-         I0 + g (V - V0) (a noiseless controlled source), with I0 the transient's branch current,
-         V0 the transient's mean supply and g the ring's dI/dV there. What is left of the core is
+         I0 + g (V - V0) (a noiseless controlled source), with I0 the state's branch current (MA's
+         for RO1, MB's for RO2), V0 the state's ring supply and g the ring's dI/dV there. What is left of the core is
          MA/MB, R1 (rppd), the decoupling and the extracted wiring; the ring nodes keep their wiring
          capacitance and a noiseless 1 nS shunt to VSS for the operating point. ts_amp closes the
          loop as in the macro (vres to +, vfast to -), hold low, its bias a bench current of the
@@ -20,7 +20,9 @@ noise analysis is made about the converting state, with that state taken from a 
          its trip point, the operating point has one solution, the converting one (R7: at DC an odd
          ring draws a few percent of its switching current and the loop settles elsewhere).
   check  the deck's operating point (I through R1 = the RO2 load's current, vfast, vres, vslow, PG)
-         is printed beside the transient's means, and the run FAILS on any difference over 2 %.
+         is printed beside the state's (the model's solve), and the run FAILS on any difference
+         over 2 %. The decks set the state's temperature themselves (a corner's header may hold
+         another .temp: ss -20 C, ff 85 C).
   noise  .noise on v(vslow), 1 Hz to 1 GHz, 20 points a decade, without KLU (.option sparse: KLU
          breaks .noise). RO2's frequency follows its supply: S_f = (df/dV)^2 S_v, with RO2's df/dV
          at vslow. A count over T_w = NREF / f_ref is f_slow averaged over T_w, so the mean
@@ -278,11 +280,12 @@ def _node(port_or_inner, ports):
 
 
 def write_deck(path, header, netlist, core_file, core_name, info, tr, g_ro1, g_ro2, ib, spectrum,
-               raw=None):
+               raw=None, temp=None):
     """The .noise deck: ts_core without rings, ts_amp in its loop, the rings' linearised loads.
 
     With raw, ngspice also keeps each device's contribution (pts_per_summary 1) and the deck writes
-    the whole spectral plot there as an ASCII raw file."""
+    the whole spectral plot there as an ASCII raw file. temp (C): the analyses' temperature, set in
+    the deck (a corner's header may hold another .temp: ss -20, ff 85); the header's when None."""
     ports = info["ports"]
     xc = " ".join(DECK_NODES[p] for p in ports)
     start, stop, per_dec = DECK_F
@@ -323,7 +326,7 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 unset sqrnoise
-op
+{'' if temp is None else f'option temp={temp:g}' + chr(10)}op
 let op_vfast = v(vfast)
 let op_vres = v(vres)
 let op_vslow = v(vslow)
@@ -534,7 +537,7 @@ def loop_gain_to_vslow(r1, g_ro1, g_ro2):
 
 
 def check_op(op, tr, tol=OP_TOL):
-    """Lines of the deck's operating point beside the transient's means; fails over tol."""
+    """Lines of the deck's operating point beside the state's; fails over tol."""
     rows = [("I through R1", "i_branch", 1e6, "uA"), ("vfast", "vfast", 1, "V"),
             ("vres", "vres", 1, "V"), ("vslow", "vslow", 1, "V"), ("PG", "pg", 1, "V")]
     lines, worst, bad = [], 0.0, []
@@ -544,7 +547,7 @@ def check_op(op, tr, tol=OP_TOL):
         flag = "" if abs(diff) <= tol else "   <-- over the limit"
         if flag:
             bad.append(label)
-        lines.append(f"  {label:<13} deck {op[key] * scale:10.5g} {unit:<2}  transient "
+        lines.append(f"  {label:<13} deck {op[key] * scale:10.5g} {unit:<2}  state "
                      f"{tr[key] * scale:10.5g} {unit:<2}  {100 * diff:+7.3f} %{flag}")
     return lines, worst, bad
 
@@ -574,7 +577,7 @@ def _one_run(workdir, tag, header, netlist, text, inputs, runner, contributions=
         if old and os.path.exists(os.path.join(workdir, old)):
             os.remove(os.path.join(workdir, old))
     write_deck(deck, header, netlist, core_file, core_name, info, inputs["tr"], inputs["g_ro1"],
-               inputs["g_ro2"], inputs["ib"], spectrum, raw)
+               inputs["g_ro2"], inputs["ib"], spectrum, raw, inputs.get("temp"))
     log = run_deck(deck, workdir, runner)
     names = ["op_vfast", "op_vres", "op_vslow", "op_pg", "op_i_r1", "op_i_ro1", "noise_written"]
     names += [f"op_r1seg_{k}" for k in range(len(info["r1"]))]
@@ -620,7 +623,7 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
     temp = _header_temp(header) if temp_c is None else temp_c
     tr = {"vfast": vfast, "vres": vres, "vslow": vslow, "pg": pg, "i_branch": i_branch,
           "i_ro1": i_branch if i_ro1 is None else i_ro1}
-    inputs = {"tr": tr, "g_ro1": g_ro1, "g_ro2": g_ro2, "ib": ib}
+    inputs = {"tr": tr, "g_ro1": g_ro1, "g_ro2": g_ro2, "ib": ib, "temp": temp}
     t_w = window_time(nref, f_ref)
     slope = slope_mhz_per_c * 1e6            # Hz/C
 
@@ -628,7 +631,7 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
     out("analysis; the rings' own jitter is a hand estimate added beside it). Rings replaced by bench")
     out(f"loads I0 + g (V - V0); ts_amp biased by a bench ib of {ib * 1e6:.3g} uA; {temp:g} C.")
 
-    # 1. the deck with every noise source, and its operating point against the transient's
+    # 1. the deck with every noise source, and its operating point against the state's
     op, segments, freq, dens, info, groups = _one_run(workdir, "all", header, netlist, text, inputs,
                                                       runner, contributions=True)
     out(f"deck: ts_core from the netlist with {info['removed']} ring MOS taken out, "
@@ -641,7 +644,7 @@ def noise_estimate(workdir, header, netlist, *, vfast, vres, vslow, pg, i_branch
     out(f"  (RO1's load draws {op['i_ro1'] * 1e6:.5g} uA: MA's current)")
     if bad:
         raise NoiseError(f"the deck's operating point is more than {100 * tol:g} % from the "
-                         f"transient's in {', '.join(bad)}")
+                         f"state's in {', '.join(bad)}")
 
     # 2. R1 silent: each rppd segment as a noiseless conductance from this operating point
     i_r1 = op["i_branch"]

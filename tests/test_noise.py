@@ -599,3 +599,16 @@ def test_the_count_noise_draws_are_the_sigmas_times_the_rngs_normals():
     assert noise.count_noise_draws(figs, Rng()) == pytest.approx((0.8, -1.6, 0.15))
     a = noise.count_noise_draws(figs, np.random.default_rng(7))
     assert a == noise.count_noise_draws(figs, np.random.default_rng(7))
+
+
+def test_the_decks_run_at_the_states_temperature_not_the_headers(tmp_path):
+    """A corner's header holds its own .temp (ff: 85 C); the resolution at 27 C sets 27 C in the
+    .noise decks and the bias deck, and kT is taken at 27 C."""
+    header, netlist = header_and_netlist(tmp_path)
+    with open(header, "w") as handle:
+        handle.write(".temp 85\n.param vdd=1.32\n")
+    noise.resolution(str(tmp_path / "res"), header, netlist, STATE, Loop(), SLOPE * 1e6,
+                     runner=state_runner(STATE), out=lambda line: None)
+    for deck in ("noise_all.sp", "noise_r1silent.sp", os.path.join("bias", "bias.sp")):
+        text = (tmp_path / "res" / deck).read_text()
+        assert "option temp=27\n" in text and "option temp=85" not in text
