@@ -579,6 +579,32 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
 - model 7. The ripple run's PWL record put a breakpoint every 0.1 ns (61 s for 0.8 us). Fix: ten
   harmonics as sine sources (8 s a microsecond). At ff, 85 C its two reads differed by 11.6 uV:
   settle 0.2 -> 0.45 us.
+- model 8 (design review N4, N5's count noise). The resolution (res_rms_c) was computed about the
+  transistor reference's 27 C point, its .noise deck checked against that same point, ts_amp
+  biased by a typed 1 uA, and the row took LSB / sqrt(6) for quantization while the log printed
+  LSB / sqrt(12). Now (model/noise.py's resolution): the model's own solved state at 27 C (vfast,
+  vres, vslow, PG, I_MA into RO1's load, I_MB into RO2's, f_slow), the rings' dI/dV and RO2's df/dV
+  from the model's ring curves at those currents, the deck's operating point checked against that
+  state, and ib from a short run of ts_bias at the corner feeding ts_amp's input diode as in the
+  macro (bias_current: 2 us, ib read over the last 0.5 us, halves within 0.1 %; 0.9997 uA at tt,
+  0.877 at ss, 1.143 at ff, 27 C). One quantization, LSB / sqrt(6): the window opens at a phase of
+  f_slow that is random from one conversion to the next, so the count is floor(x) or floor(x) + 1
+  with variance frac(x) (1 - frac(x)), 1/6 of an LSB^2 over the temperatures (LSB / sqrt(12) is a
+  rounding quantizer's error at a fixed phase, a deterministic error, not a spread); the worst
+  temperature, LSB / 2, is printed beside it. conv1000_err_c: each of the three windows' counts
+  (25 and 85 C over 8 x NREF, 27 C over NREF) carries a seeded draw of the count noise (the phases
+  drawn first from the same seed, as before), the trim windows' from the same 27 C spectrum over
+  8 T_w (1.04 counts rms at tt against 0.158 over T_w: the loop's flicker). The estimate now runs
+  at every corner of a nominal run (about 4 s); res_rms_c is printed at tt, its row's corner.
+  Found on the way: the .noise decks ran at the header's .temp (ss -20 C, ff 85 C), not at the
+  state's 27 C; at ff the deck sat 1.9 % off the state (PG), 0.02 % once the decks set 27 C.
+  tt (`signoff sim signoff/bobtherm.toml model --corner tt --samples 0`, before on ad99136, after
+  on 4c4838c): res_rms_c 0.14722 -> 0.14722 C (noise 0.0531 C, quantization 0.1373 C, LSB 0.3364
+  C; the .noise deck within 0.018 % of the model's state; count noise 0.158 counts, ts_amp 17 %
+  of it and MA/MB 82 %); conv1000_err_c 0.12500 -> 0.12500 C (draws +0.21, +1.25 and -0.03
+  counts: the 85 C trim count 8693 -> 8694, the others unchanged, and the code's 1/16 C step
+  did not move). At 27 C with the decks at 27 C: ss 0.1713 C, ff 0.1264 C
+  (not rows).
 
 ## Attempts at rows still missed
 
@@ -756,6 +782,118 @@ half of it (0.05 ns, a copy of the deck with only the two tran steps changed, `s
 The step moves f_slow by about 0.35 % nearly uniformly across temperature, which the two-point trim
 removes: the trimmed error moves by 0.0004 C. The model's agreement row (0.3 C, about 0.08 % of
 f_slow) must therefore compare runs at the same step, as F3 says.
+
+### Where the loop's step dependence comes from (design review N3), 2026-12-24
+
+Runs at tt, 27 C on the drawn, extracted core with the schematics of the other blocks, the header
+and cells of `signoff sim signoff/bobtherm.toml model --corner tt --samples 0` (commit ad99136),
+one thread, each at 0.1, 0.05 and 0.025 ns with nothing else changed (scratch scripts in
+build/num, not committed):
+- the loop: model/bench.py's reference deck (tcurve's) at 27 C alone (woken, 2.8 us), its two
+  tran steps changed, with 0 V meters on MA's and MB's drains in a copy of the netlist and f1
+  saved; read over whole periods of f2 in the last 0.8 us (134, 232 and about 450 s);
+- the model's blocks: model/bench.py's Corner at 27 C alone with blocks.TSTEP set (RO1, RO2 and
+  the amplifier's ripple run; the pair, R1 and amplifier DC runs have no step); each block read at
+  the loop's own state of each step, and the loop solved with one block's runs from another step.
+
+The loop (the transistor reference):
+
+| figure | 0.1 ns | 0.05 ns | 0.025 ns |
+|---|---|---|---|
+| f_slow | 45.3206 MHz | 45.1619 MHz (-0.350 %) | 45.1179 MHz (-0.098 %) |
+| f1 | 198.514 MHz | 198.529 MHz (+0.008 %) | 198.502 MHz (-0.014 %) |
+| I_MA = I_MB (meters) | 18.2129 uA | 18.1278 uA (-0.468 %) | 18.1042 uA (-0.130 %) |
+| vfast | 0.700738 V | 0.699228 V (-1.511 mV) | 0.698807 V (-0.421 mV) |
+| vres - vfast | -0.0751 mV | -0.0754 mV | -0.0741 mV |
+| vslow | 0.456702 V | 0.456331 V (-0.371 mV) | 0.456230 V (-0.101 mV) |
+
+Each block against the loop at the same step (block less loop, at the loop's mean state):
+
+| block | 0.1 ns | 0.05 ns | 0.025 ns |
+|---|---|---|---|
+| RO1: supply at the loop's I_MA | +0.103 mV | +0.097 mV | +0.093 mV |
+| RO1: supply at 18.2129 uA, block alone | 0.700842 V | 0.700169 V (-0.673 mV) | 0.699978 V (-0.191 mV) |
+| RO2: frequency at the loop's I_MB | -0.084 % | -0.141 % | -0.043 % |
+| RO2: supply at the loop's I_MB | +0.068 mV | +0.117 mV | +0.135 mV |
+| pair: I_MB / I_MA (DC, the loop's PG, vfast, vres) | 1.000004 (loop 1.000004) | 1.000004 (1.000007) | 1.000004 (1.000004) |
+| pair: I_MA (DC) against the loop's meter | -0.019 % | -0.020 % | -0.020 % |
+| R1: current (DC) against the loop's I_MB | -0.0035 % | -0.0035 % | -0.0038 % |
+| amplifier: offset with ripple (loop's vres - vfast) | -0.0900 mV (-0.0751) | -0.0783 mV (-0.0754) | -0.0718 mV (-0.0741) |
+
+The model solved with one block's runs at a finer step, the others at 0.1 ns (f_slow against the
+model at 0.1 ns, 45.2856 MHz):
+
+| block at the finer step | 0.05 ns | 0.025 ns |
+|---|---|---|
+| RO1 | -0.373 % | -0.479 % |
+| RO2 | -0.065 % | +0.030 % |
+| amplifier's ripple run | +0.007 % | +0.010 % |
+| all three | -0.431 % | -0.440 % |
+| model less loop at that step | -0.159 % (-0.482 C) | -0.069 % (-0.211 C); at 0.1 ns -0.077 % (-0.236 C) |
+
+The loop's sensitivities (the model at tt, 27 C, by solving with one curve shifted): +0.1 mV on
+RO1's supply at a given current moves f_slow +558 ppm, on RO2's -559 ppm, on the amplifier's
+offset +564 ppm; +100 ppm on RO2's frequency +100 ppm; +100 ppm on I_MB / I_MA -101 ppm.
+
+Answer: RO1 carries it. At 0.1 ns RO1 (period 5 ns, an edge in about five steps) runs 0.32 %
+slower at a given current than at 0.05 ns and takes that current at a supply 0.67 mV higher (the
+block alone, fed the loop's current). vfast is the loop's reference voltage
+across R1; 0.67 mV at 558 ppm a 0.1 mV is -0.37 % of f_slow, the loop's -0.35 % (its current
+-0.47 %, vfast -1.51 mV, f1 unchanged). RO2 adds -0.065 %, the amplifier's ripple run +0.007 %;
+the pair and R1 are DC and equal at both steps. The RO2 block alone moves -0.05 % in frequency
+at its current (model 5 found -0.02 % at ss, -20 C, on the core before its decoupling).
+
+What holds at half the step, and what does not:
+- RO1's block against the loop (+0.10, +0.10, +0.09 mV) holds at all three steps: the block is
+  a faithful copy of RO1 in the loop, step for step. Neither is converged at 0.05 ns: RO1 moves
+  0.19 mV more at 0.025 ns (a ratio 3.5, second order), the loop -0.098 %; by the ratio, f_slow
+  at no step is about 45.103 MHz, 0.48 % under the 0.1 ns figure.
+- RO2's block against the loop does not hold: -0.084, -0.141, -0.043 % in frequency. The loop's
+  RO2 at its current stays within 0.01 % at all three steps, while the block moves -0.05 % and
+  then +0.10 %, alike at its three currents. Without f2's tap the block moves -0.13 % and +0.28 %;
+  with reltol 1e-4 (no tap) 0.00 % and -0.07 %; eight ring instances in place of one of m = 8
+  give the same (-0.052 % at 0.05 ns, equal to 1e-7 at 0.025 ns). It is the block run's own numerics (one ring of
+  m = 8 fed by a current, C_slow, its start), not RO2's physics. Its cause is not found.
+- The amplifier's rectified ripple (-0.025, -0.013, -0.007 mV beyond its DC offset -0.065 mV)
+  halves with the step: it is numerical (the ten harmonics of RO1's ripple reach 2 GHz, five
+  steps a period at 0.1 ns). The loop's own vres - vfast is -0.075 mV at all three steps, 0.010
+  mV under the DC point.
+- The agreement at 27 C is -0.236, -0.482 and -0.211 C at 0.1, 0.05 and 0.025 ns: the 0.3 C row
+  holds at 0.1 and 0.025 ns and not at 0.05 ns. Its numerical part is about +-0.14 C at 27 C,
+  carried by the RO2 block, beside the measured spreads of the budget below (about 0.03 C).
+
+### The error budget of agree_c (design review N3, P2), 2026-12-24
+
+The spreads of one model bench run a corner (`signoff sim signoff/bobtherm.toml model --corner
+tt|ss|ff --samples 0`, commit 4c4838c; agree_c 0.248 / 0.267 / 0.231 C, each at -20 C, the
+model low), read again from the runs' files: each ring level's two read windows (frequency and
+mean supply), the amplifier's two ripple reads, ts_vmid's centring (the solved vfast less the
+vfast that RO2's run held ts_vmid's inputs at), the reference's two halves, and RO1's beat on RO2
+in the reference's read (f2's periods fitted by a mean and a sine at |f1 - k f_slow|; the read
+less the fitted mean). A read's error is taken as half its two windows' difference. In f_slow
+through the sensitivities above (5.6 ppm a uV of a ring supply or of the offset); in C at 2800
+ppm/C (ff, 85 C: the smallest relative slope; tt 27 C is 3280).
+
+| term | tolerance in model/bench.py | what it lets through | measured, largest tt / ss / ff | in f_slow, C | proposal |
+|---|---|---|---|---|---|
+| RO2's frequency read (two windows of 4 periods) | RING_AGREE 5e-4 | +-250 ppm, 0.089 C | 23 / 27 / 5 ppm | +-14 ppm, 0.005 C | 1e-4 for RO2 (four times the largest) |
+| RO1's supply read (two windows of 8 periods) | RING_AGREE 5e-4 on RO1's frequency; its supply unchecked | about +-70 uV (5e-4 of f1 at 3.5 /V), +-390 ppm, 0.14 C | frequency 142 / 113 / 55 ppm; supply 15.9 / 7.6 / 4.5 uV | +-8 uV, +-44 ppm, 0.016 C | check RO1's supply windows within 30 uV (+-84 ppm, 0.030 C); its frequency at 3e-4 |
+| RO2's supply read | none | | 0.9 / 2.3 / 0.8 uV | +-1.2 uV, 7 ppm, 0.002 C | |
+| the amplifier's ripple reads | AMP_AGREE 5 uV | +-2.5 uV, 14 ppm, 0.005 C | 2.8 / 0.3 / 3.9 uV | +-2.0 uV, 11 ppm, 0.004 C | keep |
+| ts_vmid's centring (-0.4 % a 100 mV) | VMID_FAST 4 mV | 160 ppm, 0.057 C | 1.14 / 1.43 / 0.71 mV at 27 C (FIRST_CENTRE), at most 1.13 mV elsewhere | 57 ppm, 0.020 C (a bias: vfast held high, the model low) | 2 mV (80 ppm, 0.029 C), and FIRST_CENTRE's vfast at the solved 0.7009 / 0.7301 / 0.6726 V |
+| the reference's read (halves of 0.4 us) | REF_AGREE 2e-4 | +-100 ppm, 0.036 C | 79 / 84 / 18 ppm (-20 C at tt and ss) | +-42 ppm, 0.015 C | keep: at ss, -20 C the beat swings f2's period +-862 ppm with 2.3 beats in the read |
+| the beat in the reference's read (residue of the fit) | none | | 27 / 13 / 18 ppm (tt 85 C: f1 / f_slow 3.992, 0.36 beats in the read) | 27 ppm, 0.010 C | |
+| the reference woken or chained (27 C, tt) | none | | 31 ppm | 0.011 C | |
+| the curves' interpolation | CURRENT_STEP 4 % | | about 10 ppm (bobtherm_model.Curve) | 0.004 C | |
+| the step: model less loop at 27 C, 0.1 / 0.05 / 0.025 ns | none (F3: compare at one step) | | -0.236 / -0.482 / -0.211 C | +-0.14 C | see above |
+
+The measured read terms add to 243 ppm (0.087 C) in the worst case, 95 ppm (0.034 C) root-sum-
+square; the tolerances would let 914 ppm through (0.33 C, the whole row), and with the proposals
+328 ppm (0.12 C). Neither explains agree_c: at 0.1 ns the model is 0.08 to 0.10 % low at -20 C at
+all three corners, a structural difference of the block runs (RO1's block +0.10 mV against the
+loop, the model high by 0.056 %; RO2's block -0.084 % and +0.068 mV, the model low by 0.12 %), and
+the step moves it by +-0.14 C. The proposals are not made in model/bench.py here (another branch
+owns it); ss, -20 C is the corner that sets REF_AGREE and RO1's windows.
 
 
 ### The crossings (make crossings, outside CI)
