@@ -31,8 +31,10 @@ Figures (each printed as "name = value"):
   agree27_c        the same at 27 C alone (the --at27 form)
   err_30_45_c      trimmed error from 30 to 45 C, the signed value of largest size (mismatch_error)
   res_rms_c        single-conversion rms resolution at 27 C, NREF = 1000 (tt only): quantization
-                   over a random phase and the count noise of model/noise.py's .noise estimate
-  conv1000_err_c   one 1000-cycle conversion at 27 C through the controller's integer transfer
+                   over a random phase and the count noise of model/noise.py's .noise estimate,
+                   about the model's own 27 C state with ts_bias's simulated ib (noise.resolution)
+  conv1000_err_c   one 1000-cycle conversion at 27 C through the controller's integer transfer,
+                   each window's count with a seeded draw of that count noise
   prod_err_max_c   the quantized product error over -20..85 C at 1.2 V: trim counts and reading
                    each +-1 count, worst case (design review R5)
 
