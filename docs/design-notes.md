@@ -852,7 +852,9 @@ What holds at half the step, and what does not:
   RO2 at its current stays within 0.01 % at all three steps, while the block moves -0.05 % and
   then +0.10 %, alike at its three currents. Without f2's tap the block moves -0.13 % and +0.28 %;
   with reltol 1e-4 (no tap) 0.00 % and -0.07 %; eight ring instances in place of one of m = 8
-  give the same (-0.052 % at 0.05 ns, equal to 1e-7 at 0.025 ns). It is the block run's own numerics (one ring of
+  give the same (-0.052 % at 0.05 ns, equal to 1e-7 at 0.025 ns), and so does a read of 32
+  periods in place of 8 (within 3 ppm, no tap). In the loop RO1's edges, every 2.5 ns, hold the
+  step small for RO2 too; the block alone steps at the cap between its edges. It is the block run's own numerics (one ring of
   m = 8 fed by a current, C_slow, its start), not RO2's physics. Its cause is not found.
 - The amplifier's rectified ripple (-0.025, -0.013, -0.007 mV beyond its DC offset -0.065 mV)
   halves with the step: it is numerical (the ten harmonics of RO1's ripple reach 2 GHz, five
