@@ -97,7 +97,12 @@ count_noise_rms = 0.286 (loop 0.286, rings 0.016) at NREF = 1000, noise_c_rms = 
 from 1 Hz); shares of the loop's variance: ts_amp 77 % (its PMOS loads M3/M4 most), MA/MB 22 %,
 R1 0.31 % by both ways (white part 7.9 nV/rtHz in the deck, 7.8 by hand); with quantization
 (0.105 C) resolution_c_rms = 0.148 C (0.210 C with the edge counter's worst case).
-Run time at tt (two .noise decks, 1 Hz..1 GHz, 181 points): about 1.3 s, one thread.
+Since then (model bench at tt on the redrawn core, about the model's own state, ib from ts_bias
+0.9997 uA, LSB / sqrt(6), 2026-12-24): deck within 0.018 % of the state; vslow's noise 188 nV/rtHz
+at 1 kHz, 34 nV/rtHz at 100 kHz; count_noise_rms 0.158, noise_c_rms 0.053 C, ts_amp 17 %, MA/MB
+82 %, R1 1.1 %; quantization 0.137 C; resolution_c_rms 0.147 C (0.176 C at the worst temperature).
+Run time at tt (two .noise decks, 1 Hz..1 GHz, 181 points): about 1.3 s, one thread; the bias run
+about 2 s.
 As a command bench (build/scratch/noise.toml: the [library], [[cell]] and [spice] parts of
 signoff/bobtherm.toml, and [[bench]] name = "noise", command = "python3 model/noise.py ...",
 cell = ["ts_core", "ts_amp"]): signoff sim build/scratch/noise.toml noise --corner tt.
