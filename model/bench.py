@@ -28,8 +28,10 @@ sample, so that a sample draws each device alike in every deck (model/chip_draws
     pair, r1, amp   DC runs of the extracted core and ts_amp about the centre's voltages
   run again about the solution when it lies off the centre
   at tt only, after all of the above: the block runs at 55 C, and at 27 C at 1.08 and 1.32 V
-  the transistor reference (not in a sample): tcurve's deck at -20 C (woken, 2.8 us), 27 and
-    85 C (chained, 1.4 us each; at tt a fourth point, 55 C, chained after 85 C), read over the
+  the transistor reference (not in a sample): tcurve's deck at -20 C (from the settled-state
+    table, benches/states.ctl; woken, 2.8 us, where it has no entry), 27 and 85 C (chained,
+    1.4 us each, as the first from the table; at tt a fourth point, 55 C, chained after 85 C;
+    model27's one point at 27 C from the table likewise), read over the
     most whole periods of the beat |f1 - 5 f_slow| that fit its last 0.8 us, its two halves of
     equal whole beat periods within 0.02 %
 Every mean (a ring supply, vres, vslow, vfast, PG) is read over whole periods of the ring whose
@@ -540,7 +542,19 @@ def reference_deck(header, netlist, temps):
     stdcell = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     head = blocks.preamble("model: the transistor reference (tcurve's deck, the model's temperatures)", header, netlist)
     head += f".include {stdcell}\n"
+    # the settled-state table's probes and lookup (benches/state_key.spice, state_lookup.ctl,
+    # states.ctl), written in: the first point starts from the table's state at the first
+    # temperature where it has one, and wakes where it has none, as in tcurve
+    with open(os.path.join(ROOT, "benches", "state_key.spice")) as handle:
+        key = handle.read()
+    with open(os.path.join(ROOT, "benches", "state_lookup.ctl")) as handle:
+        lookup = handle.read()
+    with open(os.path.join(ROOT, "benches", "states.ctl")) as handle:
+        lookup = lookup.replace(".include states.ctl\n", handle.read(), 1)
     for old, new in ((".include harness.spice\n", head + harness),
+                     (".include state_key.spice\n", key),
+                     (".include state_lookup.ctl\n", lookup),
+                     ("let st_t = -20\n", f"let st_t = {temps[0]:g}\n"),
                      ("tran 0.1n 2.8u", f"tran {blocks.TSTEP} 2.8u"),            # the run's step (--step)
                      ("tran 0.1n $tchain", f"tran {blocks.TSTEP} $tchain"),
                      ("save v(xana.xo.f2) ", "save v(xana.xo.f2) v(xana.xo.f1) "),  # f1 for the beat

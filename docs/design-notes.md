@@ -598,7 +598,9 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
     given current (0.68 mV of the 0.244 V across R1 is -0.28 % of current), not through RO2. At
     the reference's own mean vslow the model's RO2 block runs 0.15 % (0.1 ns) and 0.26 %
     (0.05 ns) slower than the loop's RO2: the gap between block and loop grows at the finer
-    step, and the row misses there. Cause not found; the row's fifth attempt is the lead's.
+    step, and the row misses there. Cause not found: model 8 is the fifth attempt at the agreement
+    (attempts 1 to 4: models 3 to 6), the first at half the step, recorded under model_agree27 in
+    "Attempts at rows still missed".
   - The reference is read over whole beat periods (design review P2): RO1 pulls RO2 at
     |f1 - 5 f_slow|; f1 is saved beside f2 in the reference deck, the beat taken from the two
     rings' mean frequencies over the last 0.8 us, and f_slow read as f2's phase advance over the
@@ -667,6 +669,20 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
   (not rows).
 
 ## Attempts at rows still missed
+
+### model_agree27 (model27.agree27_c at 0.05 ns, at most 0.3 C)
+
+The model's agreement at 27 C with every block run and the transistor reference at 0.05 ns, half
+the benches' step (design review N3, P1). Attempts 1 to 4 at the agreement are models 3 to 6
+above (at 0.1 ns; the fourth met model_agreement, which still holds at 0.1 ns). Attempt 5, model 8
+(`signoff sim signoff/bobtherm.toml model27 --corner tt`, branch h_model, 2026-12-24): 0.481 C,
+missed; the same code at 0.1 ns 0.237 C. Where it comes from (model 8 and Numerics, B1): the
+whole loop moves -0.351 % from 0.1 to 0.05 ns, the model -0.431 %; RO1's supply at the loop's
+current drops 0.67 mV (-0.37 % of f_slow alone), and the model's RO2 block parts from the loop's
+own RO2 by 0.15 % at 0.1 ns and 0.26 % at 0.05 ns, a gap whose cause was not found; at 0.025 ns
+the 27 C agreement is -0.21 C (Numerics). The row stays on signoff/pending with its figure; the
+planted fault ro2_seven_rings now fails model_agree27_step01, the same measure at 0.1 ns.
+
 
 ### startup_state (settle.right_state, at least 1)
 
