@@ -121,11 +121,13 @@ STEP_SKIP = {"ro1": 3, "ro2": 1}   # periods left unread after each 4 % step of 
                                    # periods, -455 ppm after 0, -7 after 2, +17 and +1 after 3, where
                                    # its read carries +-20 ppm of step jitter anyway
 RING_PERIODS = {"ro1": 16, "ro2": 8}   # periods read after them, in two equal windows
-RING_AGREE = 5e-4                  # ... whose frequencies agree within 0.05 %: at the 0.1 ns step a
-                                   # single period carries up to +-8e-4 of numerical jitter that
-                                   # repeats every few periods (RO1 at -20 C, tt), so a window of a
-                                   # few periods reads a few 1e-4 either way; RO1's runs are short
-                                   # and read 16 periods, RO2's 8
+RING_AGREE = {"ro1": 5e-4, "ro2": 1e-4}   # ... whose frequencies agree within these: at the 0.1 ns
+                                   # step a single period of RO1 carries up to +-8e-4 of numerical
+                                   # jitter that repeats every few periods (-20 C, tt), so its 16
+                                   # periods read a few 1e-4 either way (measured: windows up to
+                                   # 142 ppm apart at tt); RO2's 8 periods, slower and smoother,
+                                   # read at most 27 ppm apart at tt, ss and ff (design notes,
+                                   # Numerics: the agreement's budget), so 1e-4, not the former 5e-4
 RIPPLE_OFFSET = True               # the amplifier's offset taken with the rings' ripple (ripple_shift)
 RIPPLE_IN_SAMPLES = True
 AMP_SETTLE_S = 0.45e-6             # the ripple run's start, left unread (rounded up to whole records
@@ -195,7 +197,7 @@ def ring_runs(folder, kind, deck_of, temp, currents, estimate, pilot=False, star
         for k, a in enumerate(todo):
             try:
                 path = os.path.join(folder, f"{tag}.txt")
-                f, v, t0, t1 = ring_figures(path, periods_n, PILOT_AGREE if pilot else RING_AGREE, skips[k > 0],
+                f, v, t0, t1 = ring_figures(path, periods_n, PILOT_AGREE if pilot else RING_AGREE[kind], skips[k > 0],
                                             bounds[k] + (blocks.RAMP if k else 0.0), bounds[k + 1], window=True)
                 results[a] = (f, v, (path, t0, t1))
             except waves.MeasureError as error:
@@ -219,7 +221,7 @@ def ring_figures(path, n=None, agree=None, skip=None, start=None, stop=None, win
     ends interpolated (model/periods.py). window: also the read's first and last edge."""
     n = RING_PERIODS["ro2"] if n is None else n
     skip = RING_SKIP["ro2"] if skip is None else skip
-    agree = RING_AGREE if agree is None else agree
+    agree = RING_AGREE["ro2"] if agree is None else agree
     with open(path) as handle:
         names = handle.readline().split()[1:]
     wave = waves.read_wrdata(path, names)
