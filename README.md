@@ -154,14 +154,27 @@ design's eight rings (a constant of the model) built from RO1's extracted device
 extraction's loads and couplings on RO2's nodes and f2's tap, MA/MB with PG swept, R1 with vres
 swept, ts_amp's offset at a DC point and then with its rings' ripple on its inputs (the amplifier
 rectifies unequal ripple: -0.117 mV of vres - vfast at ss, -20 C, before the core's decoupling).
-Every mean is read over whole periods of the ripple it carries (model/periods.py). Its transistor
-reference is tcurve's deck on the same netlists at -20, 27 and 85 C, accepted only when the two
-halves of its read window agree within 0.02 %. Block runs and reference use the benches' step
-(0.1 ns), gear and reltol 1e-3. A mismatch sample runs the block runs only (25, 45 and 85 C) and
-says so. model/noise.py is the .noise estimate of the count noise (an estimate: ngspice has no
-periodic noise analysis). The bench model27 is the same at 27 C alone, for the planted fault
-ro2_seven_rings (RO2 drawn and netlisted with seven rings). docs/design-notes.md (the model) has
-the four attempts at the agreement row; the fourth meets it.
+Every mean is read over whole periods of the ripple it carries (model/periods.py). Every block
+deck of a run expands one instance list in one order (blocks.Chip), so that a mismatch sample is
+one chip: MA, MB and R1 draw the same values in the pair run as in the amplifier's. Its transistor
+reference is tcurve's deck on the same netlists at -20, 27 and 85 C, its first point from the
+settled-state table (benches/states.ctl), read over whole periods of the beat |f1 - 5 f_slow| in
+its last 0.8 us and accepted only when the two halves agree within 0.02 %. The bench model uses
+the benches' step (0.1 ns), gear and reltol 1e-3; `--step` sets one step for every deck of a
+run. At tt it also prints, with no row and nothing chosen on them, the agreement at 55 C
+(agree55_c, a temperature no attempt used) and the model's supply sensitivity
+(psrr_model_c_per_v, from block runs at 27 C at 1.08 and 1.32 V), beside the supply bench's. A
+mismatch sample runs the block runs only (25, 45 and 85 C) and says so. model/noise.py is the
+.noise estimate of the count noise (an estimate: ngspice has no periodic noise analysis) about the
+model's own solved state at 27 C, with ts_amp biased by ts_bias's simulated ib; the resolution
+takes one quantization term, LSB/sqrt(6) (the window opens at a random phase of f_slow, so a
+count is floor(x) or floor(x) + 1), and the 1000-cycle conversion carries seeded draws of the
+count noise. The bench model27 is the agreement at 27 C alone with every deck at 0.05 ns, half the
+step (missed: signoff/pending, the fifth attempt); model27_step01 is the same at 0.1 ns, the row
+that the planted fault ro2_seven_rings (RO2 drawn and netlisted with seven rings) fails.
+docs/design-notes.md has the attempts at the agreement (models 3 to 8), the step dependence
+(Numerics: RO1's supply at the loop's current carries the loop's -0.35 % at half the step) and
+the agreement's error budget from measured spreads.
 
 ## Use
 
