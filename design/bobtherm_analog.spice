@@ -10,13 +10,14 @@ XO vdd vss en_a fslow pg pg ib ib bobtherm_open
 .ends bobtherm_analog
 
 * bobtherm_open: the wiring of the blocks, with the loop's two ties left to the level above.
-* Blocks: ts_bias (start-up current ibs, constant-gm currents ibo, ibv), ts_start (power-down,
-* kick, hold), ts_amp (holds vres = vfast through its output pgo), ts_core (MA/MB on PG,
-* RO1, RO2, R1, decoupling), ts_vmid (supply of the isolation inverters), ts_lshift on f2 (fslow),
-* and on f1 a kit capacitor for RO1's share of the tap's load.
+* Blocks: ts_bias (start-up current ibs, constant-gm currents ibo, ibv, and ibk, sunk, for
+* ts_start's kick detector), ts_start (power-down, kick, hold), ts_amp (holds vres = vfast
+* through its output pgo), ts_core (MA/MB on PG, RO1, RO2, R1, decoupling), ts_vmid (supply of
+* the isolation inverters), ts_lshift on f2 (fslow), and on f1 a kit capacitor for RO1's share of
+* the tap's load.
 .subckt bobtherm_open vdd vss en_a fslow pgo pg ibo iba
-XBIAS vdd vss en_a ibo ibs ibv ts_bias
-XSTART vdd vss en_a pg vfast vres vslow ibs hold ts_start
+XBIAS vdd vss en_a ibo ibs ibv ibk ts_bias
+XSTART vdd vss en_a pg vfast vres vslow ibs ibk hold ts_start
 XAMP vdd vss vres vfast pgo iba hold ts_amp
 XCORE vdd vss pg vfast vres vslow f1 f2 ts_core
 XVMID vdd vss en_a vfast vres ibv vmid ts_vmid

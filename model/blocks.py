@@ -325,7 +325,7 @@ Is 0 msup {feed_pwl(run[1])}
 Ven en 0 {{vdd}}
 Vfx vfx 0 {vfast:.4f}
 Vrx vrx 0 {vfast:.4f}
-XB vdd 0 en ibo ibs ibv ts_bias
+XB vdd 0 en ibo ibs ibv ibk ts_bias
 Vib ibo 0 0.5
 XV vdd 0 en vfx vrx ibv vmid ts_vmid
 XLS vdd 0 en vmid m1 fsl ts_lshift
@@ -387,7 +387,7 @@ def amp_loop(core, vf_ref, vf_val, vs_ref, vs_val):
     return f"""Vdd vdd 0 {{vdd}}
 Vda vda 0 {{vdd}}
 Ven en 0 {{vdd}}
-XB vdd 0 en ib ibs ibv ts_bias
+XB vdd 0 en ib ibs ibv ibk ts_bias
 Vibv ibv 0 0.3
 Vhold hold 0 0
 XA vda 0 vres vfast pg ib hold ts_amp

@@ -7,7 +7,8 @@
 * configuration's bench bias_start (rows bias_started, bias_start_time).
 *
 * Loads are NMOS diodes like the receivers': ib into ts_amp's diode (two-stack W=0.3u L=2u),
-* ibv and ibs into W=1u L=2u diodes; a 0 V source in each measures the current.
+* ibv and ibs into W=1u L=2u diodes, ibk (sunk) from ts_start's PMOS diode (W=4u L=2u) on the same
+* supply; a 0 V source in each measures the current.
 * XA: vdd at vsup from t=0, en low (power-down state from the operating point), en rises at 1 us
 *     from a source through 1 kohm with 200 ps edges. Power-down current is taken over 0.5-0.95 us.
 * XR: all-zero start: its supply ramps 0 -> vsup in 1 us, en tied to that supply through 1 kohm.
@@ -16,8 +17,8 @@
 .include corner.spice
 .option method=gear reltol=1e-4
 
-.subckt rx ib ibs ibv vss
-* receiver stand-ins: ts_amp diode, ts_vmid diode, ts_start diode
+.subckt rx ib ibs ibv ibk vdd vss
+* receiver stand-ins: ts_amp diode, ts_vmid diode, ts_start diodes (ibs, ibk)
 Vmib ib ib1 0
 XD1A ib1 ib1 d1m vss sg13_lv_nmos w=0.3u l=2u
 XD1B d1m ib1 vss vss sg13_lv_nmos w=0.3u l=2u
@@ -25,35 +26,37 @@ Vmibv ibv ibv1 0
 XD2 ibv1 ibv1 vss vss sg13_lv_nmos w=1u l=2u
 Vmibs ibs ibs1 0
 XD3 ibs1 ibs1 vss vss sg13_lv_nmos w=1u l=2u
+Vmibk ibk1 ibk 0
+XD4 ibk1 ibk1 vdd vdd sg13_lv_pmos w=4u l=2u
 .ends
 
 * XA: en step at the corner's supply
 Vda vda 0 {vsup}
 Vea ensa 0 PWL(0 0 1u 0 1.0002u {vsup})
 Rea ensa ena 1k
-XA vda 0 ena iba ibsa ibva ts_bias
-XRA iba ibsa ibva 0 rx
+XA vda 0 ena iba ibsa ibva ibka ts_bias
+XRA iba ibsa ibva ibka vda 0 rx
 * XR: supply ramp from zero, en high
 Vdr vdr 0 PWL(0 0 1u {vsup})
 Rer vdr enr 1k
-XR vdr 0 enr ibr ibsr ibvr ts_bias
-XRR ibr ibsr ibvr 0 rx
+XR vdr 0 enr ibr ibsr ibvr ibkr ts_bias
+XRR ibr ibsr ibvr ibkr vdr 0 rx
 * supply sweep
 Vd1 vd1 0 1.08
 Ve1 ens1 0 PWL(0 0 1u 0 1.0002u 1.08)
 Re1 ens1 en1 1k
-X108 vd1 0 en1 ib1 ibs1 ibv1 ts_bias
-XR1 ib1 ibs1 ibv1 0 rx
+X108 vd1 0 en1 ib1 ibs1 ibv1 ibk1 ts_bias
+XR1 ib1 ibs1 ibv1 ibk1 vd1 0 rx
 Vd2 vd2 0 1.2
 Ve2 ens2 0 PWL(0 0 1u 0 1.0002u 1.2)
 Re2 ens2 en2 1k
-X120 vd2 0 en2 ib2 ibs2 ibv2 ts_bias
-XR2 ib2 ibs2 ibv2 0 rx
+X120 vd2 0 en2 ib2 ibs2 ibv2 ibk2 ts_bias
+XR2 ib2 ibs2 ibv2 ibk2 vd2 0 rx
 Vd3 vd3 0 1.32
 Ve3 ens3 0 PWL(0 0 1u 0 1.0002u 1.32)
 Re3 ens3 en3 1k
-X132 vd3 0 en3 ib3 ibs3 ibv3 ts_bias
-XR3 ib3 ibs3 ibv3 0 rx
+X132 vd3 0 en3 ib3 ibs3 ibv3 ibk3 ts_bias
+XR3 ib3 ibs3 ibv3 ibk3 vd3 0 rx
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ def figures(t, ib, edge=EDGE):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    names = ["i(vmib)", "i(vmibv)", "i(vmibs)", "i(vdd)"]
+    names = ["i(vmib)", "i(vmibv)", "i(vmibs)", "i(vmibk)", "i(vdd)"]
     wave = waves.read_wrdata(os.path.join(folder, "bias_start.txt"), names)
     t = wave["time"]
     t_start_us, started, ib = figures(t, wave["i(vmib)"])
@@ -59,6 +59,7 @@ def main():
         "ib_ua": ib * 1e6,
         "ibv_ua": waves.mean(t, wave["i(vmibv)"], t_end - FINAL_S, t_end) * 1e6,
         "ibs_ua": waves.mean(t, wave["i(vmibs)"], t_end - FINAL_S, t_end) * 1e6,
+        "ibk_ua": waves.mean(t, wave["i(vmibk)"], t_end - FINAL_S, t_end) * 1e6,
         "i_vdd_ua": -waves.mean(t, wave["i(vdd)"], t_end - FINAL_S, t_end) * 1e6,
         "i_pd_na": -waves.mean(t, wave["i(vdd)"], EDGE - 0.2e-6, EDGE) * 1e9,
     }

@@ -27,11 +27,12 @@ def loop_right(f_slow, vres_minus_vfast, pg, vdd):
             and PG_MARGIN <= pg <= vdd - PG_MARGIN)
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: array} for 'time' and each of names; fails on a missing file, column or a
-    non-numeric or non-finite entry."""
+    Returns {name: array} for the scale ('time', or 'v-sweep' of a DC sweep) and each of names;
+    fails on a missing file, column or a non-numeric or non-finite entry, and on time running
+    backwards (a DC sweep may run either way)."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -45,10 +46,10 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
     columns = {name.lower(): rows[:, index] for index, name in enumerate(header)}
-    out = {"time": columns.get("time")}
-    if out["time"] is None:
-        raise MeasureError(f"{path}: no time column")
-    if np.any(np.diff(out["time"]) < 0):
+    out = {scale: columns.get(scale)}
+    if out[scale] is None:
+        raise MeasureError(f"{path}: no {scale} column")
+    if scale == "time" and np.any(np.diff(out["time"]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     for name in names:
         if name.lower() not in columns:

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ts_bias: start-up branch (ibs) and constant-gm reference on rppd (ib, ibv), enable en (high = on)} -200 -300 0 0 0.3 0.3 {}
+T {ts_bias: start-up branch (ibs) and constant-gm reference on rppd (ib, ibv; ibk, sunk, for ts_start's kick detector), enable en (high = on)} -200 -300 0 0 0.3 0.3 {}
 T {Start-up branch: two stacked diode-connected devices, a PMOS diode and a long NMOS diode, in series across} -200 -275 0 0 0.3 0.3 {}
 T {VDD through an en switch; its current (a fraction of a uA) only starts things: ibs for ts_start and the} -200 -250 0 0 0.3 0.3 {}
 T {reference's kick. Nothing that must be accurate is biased from it.} -200 -225 0 0 0.3 0.3 {}
@@ -17,6 +17,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=en}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=ib}
 C {iopin.sym} -200 80 0 0 {name=p4 lab=ibs}
 C {iopin.sym} -200 100 0 0 {name=p5 lab=ibv}
+C {iopin.sym} -200 120 0 0 {name=p6 lab=ibk}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MIP
 model=sg13_lv_pmos
 spiceprefix=X
@@ -352,3 +353,63 @@ C {lab_pin.sym} 1380 1400 0 1 {name=l114 sig_type=std_logic lab=np}
 C {lab_pin.sym} 1420 1370 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1400 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {ibv output 1 uA into ts_vmid's diode} 1460 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MNO1
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=1u}
+C {lab_pin.sym} 220 1570 0 0 {name=l117 sig_type=std_logic lab=ibk}
+C {lab_pin.sym} 180 1600 0 1 {name=l118 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 220 1630 0 0 {name=l119 sig_type=std_logic lab=ko1}
+C {lab_pin.sym} 220 1600 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {ibk output, sunk: five of MR1's 4u/1u in series (MNO1 to MNO5), 1/5 of MR1's current, 0.2 uA at tt, from ts_start's PMOS diode MPK: the kick detector's reference; off with nb low at en low} 260 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MNO2
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=1u}
+C {lab_pin.sym} 620 1570 0 0 {name=l121 sig_type=std_logic lab=ko1}
+C {lab_pin.sym} 580 1600 0 1 {name=l122 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 620 1630 0 0 {name=l123 sig_type=std_logic lab=ko2}
+C {lab_pin.sym} 620 1600 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {ibk stack, 2 of 5: units of MR1's own size, so the 1:5 holds across corners (one 4u/5u device gave 0.6 uA: its Vt is not MR1's)} 660 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1600 0 0 {name=MNO3
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=1u}
+C {lab_pin.sym} 1020 1570 0 0 {name=l125 sig_type=std_logic lab=ko2}
+C {lab_pin.sym} 980 1600 0 1 {name=l126 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1020 1630 0 0 {name=l127 sig_type=std_logic lab=ko3}
+C {lab_pin.sym} 1020 1600 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {ibk stack, 3 of 5: 20 um2 of gate in all against mismatch (0.8u/1u alone: ibk 18 % sigma, release 17 mV sigma)} 1060 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MNO4
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=1u}
+C {lab_pin.sym} 1420 1570 0 0 {name=l129 sig_type=std_logic lab=ko3}
+C {lab_pin.sym} 1380 1600 0 1 {name=l130 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1420 1630 0 0 {name=l131 sig_type=std_logic lab=ko4}
+C {lab_pin.sym} 1420 1600 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {ibk stack, 4 of 5} 1460 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNO5
+model=sg13_lv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=1u}
+C {lab_pin.sym} 220 1770 0 0 {name=l133 sig_type=std_logic lab=ko4}
+C {lab_pin.sym} 180 1800 0 1 {name=l134 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 220 1830 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1800 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {ibk stack, 5 of 5} 260 1780 0 0 0.2 0.2 {}

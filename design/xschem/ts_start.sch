@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {ts_start: power-down switches, bounded pre-bias kick of PG, turn-off once current flows, hold.} -200 -300 0 0 0.3 0.3 {}
+T {ts_start: power-down switches, bounded pre-bias kick of PG, a kick detector with hysteresis, hold.} -200 -300 0 0 0.3 0.3 {}
 T {No runaway escape: R1 keeps vres above vfast with PG at VSS, so the amplifier lifts PG out of runaway (decision 2;} -200 -275 0 0 0.3 0.3 {}
 T {settle from the overdriven start at every corner, crossing and mismatch sample). Logic: static CMOS on VDD, L 0.3u, low leakage.} -200 -250 0 0 0.3 0.3 {}
+T {Kick detector (design review N1): MS on vfast against copies of ibk, the constant-gm current, so its trip points follow neither} -200 -225 0 0 0.3 0.3 {}
+T {the supply nor ibs: released (rising vfast) against MPA + MPR, re-armed (falling vfast) against MPA alone. ibs feeds only the pre-bias (MN0, MN5).} -200 -200 0 0 0.3 0.3 {}
+T {Trip points (benches/detector.sp, row kick_release, kick_rearm, kick_hysteresis): release 0.34..0.49 V, re-arm 0.16..0.28 V, hysteresis 0.13 V or more.} -200 -175 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=en}
@@ -15,6 +18,7 @@ C {iopin.sym} -200 80 0 0 {name=p4 lab=vfast}
 C {iopin.sym} -200 100 0 0 {name=p5 lab=vres}
 C {iopin.sym} -200 120 0 0 {name=p6 lab=vslow}
 C {iopin.sym} -200 140 0 0 {name=p7 lab=ibs}
+C {iopin.sym} -200 150 0 0 {name=p9 lab=ibk}
 C {iopin.sym} -200 160 0 0 {name=p8 lab=hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN0
 model=sg13_lv_nmos
@@ -27,55 +31,55 @@ C {lab_pin.sym} 220 170 0 0 {name=l10 sig_type=std_logic lab=ibs}
 C {lab_pin.sym} 180 200 0 1 {name=l11 sig_type=std_logic lab=ibs}
 C {lab_pin.sym} 220 230 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {diode for the start-up current ibs from ts_bias; L 2u for mirror accuracy} 260 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MN1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=1u
-l=2u}
-C {lab_pin.sym} 620 170 0 0 {name=l14 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 580 200 0 1 {name=l15 sig_type=std_logic lab=ibs}
-C {lab_pin.sym} 620 230 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {1:1 copy of ibs into the PMOS diode MP1} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MP1
+T {diode for the start-up current ibs from ts_bias, now for the pre-bias sink MN5 alone; L 2u for mirror accuracy} 260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MPK
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
-l=2u}
-C {lab_pin.sym} 1020 230 0 0 {name=l18 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 980 200 0 1 {name=l19 sig_type=std_logic lab=pb}
+w=4u
+l=4u}
+C {lab_pin.sym} 620 230 0 0 {name=l14 sig_type=std_logic lab=ibk}
+C {lab_pin.sym} 580 200 0 1 {name=l15 sig_type=std_logic lab=ibk}
+C {lab_pin.sym} 620 170 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 200 0 0 {name=l17 sig_type=std_logic lab=vdd}
+T {receiver of ibk (sunk by ts_bias: 1/5 of its constant-gm MR1, 0.13 to 0.18 uA over tt/ss/ff, -20 C); L 4u: 16 um2 against mismatch; gate ibk for the ks pull-ups} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPR
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=4u
+l=4u}
+C {lab_pin.sym} 1020 230 0 0 {name=l18 sig_type=std_logic lab=kr}
+C {lab_pin.sym} 980 200 0 1 {name=l19 sig_type=std_logic lab=ibk}
 C {lab_pin.sym} 1020 170 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l21 sig_type=std_logic lab=vdd}
-T {PMOS diode: gate pb for the pull-up sources} 1060 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MP2
+T {release pull-up, 1:1 of ibk, on ks through MPRS while the kick is requested (ks high)} 1060 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPA
 model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
-w=0.5u
-l=2u}
+w=0.3u
+l=4u}
 C {lab_pin.sym} 1420 230 0 0 {name=l22 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 1380 200 0 1 {name=l23 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1380 200 0 1 {name=l23 sig_type=std_logic lab=ibk}
 C {lab_pin.sym} 1420 170 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l25 sig_type=std_logic lab=vdd}
-T {ks pull-up, ibs/2: kick requested while vfast is low} 1460 180 0 0 0.2 0.2 {}
+T {re-arm pull-up, 1/13 of ibk (about 12 nA), always on ks; with MS it sets the re-arm, 0.16 to 0.28 V} 1460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MS
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=0.3u
-l=20u}
+w=0.4u
+l=15u}
 C {lab_pin.sym} 220 370 0 0 {name=l26 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 180 400 0 1 {name=l27 sig_type=std_logic lab=vfast}
 C {lab_pin.sym} 220 430 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {current flows sense: long L so that it sinks ibs/2 only once vfast nears ~0.5 V (tt)} 260 380 0 0 0.2 0.2 {}
+T {current-flows sense on vfast, 0.4u/15u: released when it sinks MPA + MPR, at vfast 0.34 to 0.49 V over tt/ss/ff and the crossings at 1.08/1.32 V, -20/85 C (the supply moves it 4 mV at most; mismatch sigma 8 mV at tt); at ff 0.36 to 0.41 V, at ff wcs -20 C 0.35 V against the lowest correct vfast 0.591 V; re-armed below MPA's current at 0.16 to 0.28 V, above the zero-current state's vfast (0.074 V at most); 0.45u/15u put the release 16 mV lower, 0.3u/20u (moderate inversion) 0.1 V higher hot than cold} 260 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MKD
 model=sg13_lv_nmos
 spiceprefix=X
@@ -87,7 +91,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l30 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 580 400 0 1 {name=l31 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 620 430 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {holds ks low in power-down, where ks would float} 660 380 0 0 0.2 0.2 {}
+T {holds ks low in power-down, where ks would float: with en low the kick starts released, and is requested once ibk flows} 660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MN5
 model=sg13_lv_nmos
 spiceprefix=X
@@ -436,3 +440,15 @@ C {lab_pin.sym} 980 1800 0 1 {name=l221 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1020 1830 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1800 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {hold = kick or off} 1060 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=MPRS
+model=sg13_lv_pmos
+spiceprefix=X
+ng=1
+m=1
+w=0.6u
+l=0.3u}
+C {lab_pin.sym} 1420 1830 0 0 {name=l140 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1380 1800 0 1 {name=l141 sig_type=std_logic lab=ksb}
+C {lab_pin.sym} 1420 1770 0 0 {name=l142 sig_type=std_logic lab=kr}
+C {lab_pin.sym} 1420 1800 0 0 {name=l143 sig_type=std_logic lab=vdd}
+T {hysteresis: adds MPR to MPA while ks is high (ksb low): release at 14x the re-arm current} 1460 1780 0 0 0.2 0.2 {}
