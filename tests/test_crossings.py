@@ -6,7 +6,8 @@ def good():
     return {"started": 1, "t_start_us": 0.2, "i_vdd_ua": 5.0, "i_pd_na": 1.0, "i_amp_ua": 7.0,
             "offset_mv": -0.4, "i_ma_ua": 4.4, "i_mb_ua": 4.4, "ratio_pct": 0.0, "f1_mhz": 195.0,
             "f2_mhz": 51.0, "i_ro1_ua": 4.0, "i_ro2_ua": 5.0, "fslow_mhz": 51.0, "duty_pct": 54.0,
-            "i_vmid_ua": 7.0, "i_ls_ua": 6.0}
+            "i_vmid_ua": 7.0, "i_ls_ua": 6.0, "rel_max_v": 0.43, "arm_min_v": 0.19, "hyst_min_v": 0.14,
+            "i_start_ua": 0.3}
 
 
 def verdicts(figs):
@@ -52,3 +53,12 @@ def test_deck_replaces_only_the_named_parameters(tmp_path):
     text = crossings.deck("amp_offset", "* head\n", {"vslow0": 0.4, "ib0": "0.75u"})
     assert ".param vfast0=0.68 vslow0=0.4 ib0=0.75u" in text
     assert ".include ../design/ts_core.spice" not in text
+
+
+def test_a_late_release_or_a_high_rearm_fails():
+    figs = good()
+    figs["rel_max_v"] = 0.585              # N1's release at ff, 1.32 V, -20 C
+    figs["arm_min_v"] = 0.05               # under the zero-current state's margin
+    out = verdicts(figs)
+    assert out["rel_max_v"] == "FAIL" and out["arm_min_v"] == "FAIL"
+    assert out["hyst_min_v"] == "pass"

@@ -11,8 +11,10 @@ Benches, in order (each run of a case feeds the next): bias_start (ts_bias); rin
 rings with ts_vmid and the ts_lshift tap on f2 (f1 carries its capacitor load), with the ibv that bias_start gave; the rings are fed
 currents as MA and MB feed them, see ring_current, and find their own supplies); amp_offset
 (ts_amp, with the ib that bias_start gave, its ring supplies held at the vfast and vslow that the
-rings found); pair_ratio (ts_core's pair at that vfast, PG at the value that ts_amp held). The
-loop itself is not closed: each block is judged at a bias near the loop's, not at it.
+rings found); pair_ratio (ts_core's pair at that vfast, PG at the value that ts_amp held);
+detector (ts_start's kick detector with ts_bias, vfast swept up and down at both supply and
+temperature ends of its own, whatever the case's). The loop itself is not closed: each block is
+judged at a bias near the loop's, not at it.
 
 Each figure is judged against its block's budget in the architecture (section 4: converting
 current, power-down current, function), or, where a line says so, against the project's own
@@ -27,6 +29,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias_start  # noqa: E402
+import detector  # noqa: E402
 import ring_tap  # noqa: E402
 import waves  # noqa: E402
 
@@ -72,6 +75,10 @@ BUDGETS = [
     ("ts_vmid + ts_lshift", "duty_pct", 30.0, 70.0, "fslow's high time 30..70 % (project's reading)"),
     ("ts_vmid + ts_lshift", "i_vmid_ua", None, 10.0, "ts_vmid I conv <= 10 uA (sec. 4)"),
     ("ts_vmid + ts_lshift", "i_ls_ua", None, 8.0, "ts_lshift I conv <= 8 uA (sec. 4)"),
+    ("ts_start", "rel_max_v", None, 0.49, "kick released 100 mV below the lowest correct vfast, 0.591 V (row kick_release)"),
+    ("ts_start", "arm_min_v", 0.15, None, "kick re-armed above the zero-current state's vfast, 0.074 V (row kick_rearm)"),
+    ("ts_start", "hyst_min_v", 0.1, None, "re-armed only near the zero-current state (row kick_hysteresis)"),
+    ("ts_start", "i_start_ua", None, 3.0, "I conv <= 3 uA (sec. 4)"),
 ]
 
 
@@ -201,6 +208,15 @@ def one_case(name, out_dir, spiceinit):
         params = {"vbus": vfast0, "pgbias": f"{figs['pg_v']:.5g}"}
         log = run("pair_ratio", os.path.join(base, "pair_ratio"), deck("pair_ratio", head, params), spiceinit)
         figs.update(printed(log))
+
+        folder = os.path.join(base, "detector")
+        run("detector", folder, deck("detector", head, {}), spiceinit)
+        points = {}
+        for vdd_end, temp_end in detector.POINTS:
+            up, down = (waves.read_wrdata(os.path.join(folder, f"detector_{vdd_end}_{temp_end}_{way}.txt"),
+                                          detector.NAMES, scale=detector.SCALE) for way in ("up", "down"))
+            points[(vdd_end, temp_end)] = detector.point(up, down, float(vdd_end))
+        figs.update(detector.figures(points))
     except waves.MeasureError as error:
         figs["error"] = str(error)
     return figs

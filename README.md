@@ -32,7 +32,7 @@ en_a ─►│ ts_bias    │ ib  ┌──────┐ │ PG   ┌───
        │ diode start│     │ hold │◄┼──────┤ MB ─► vres ─R1─► vslow ─► RO2 (8 x) │ │
        │ + const-gm │     └──▲───┘ │      │ C_fast, C_slow to VSS; C_pg to VDD  │ │
        └──┬─────────┘        │hold │      └──────┬───────────────┬──────────────┘ │
-          │ ibs        ┌─────┴───┐ │             │ f2            │ f1             │
+          │ ibs, ibk   ┌─────┴───┐ │             │ f2            │ f1             │
           └───────────►│ts_start │◄┴ PG, vfast, vres, vslow      │                │
                        │pd, kick,│   ┌───────┐ vmid ┌────────────▼─────────┐      │
                        │hold     │   │ts_vmid├─────►│ ts_lshift on f2 (AC- │─ fslow
