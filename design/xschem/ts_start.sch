@@ -8,7 +8,7 @@ T {ts_start: power-down switches, bounded pre-bias kick of PG, a kick detector w
 T {No runaway escape: R1 keeps vres above vfast with PG at VSS, so the amplifier lifts PG out of runaway (decision 2;} -200 -275 0 0 0.3 0.3 {}
 T {settle from the overdriven start at every corner, crossing and mismatch sample). Logic: static CMOS on VDD, L 0.3u, low leakage.} -200 -250 0 0 0.3 0.3 {}
 T {Kick detector (design review N1): MS on vfast against copies of ibk, the constant-gm current, so its trip points follow neither} -200 -225 0 0 0.3 0.3 {}
-T {the supply nor ibs: released (rising vfast) against MPA + MPR, re-armed (falling vfast) against MPA alone. ibs feeds only the pre-bias (MN0, MN5).} -200 -200 0 0 0.3 0.3 {}
+T {the supply nor ibs: released (rising vfast) against MPA + MPR, re-armed (falling vfast) against MPA alone; requested from the en edge (MKU). ibs feeds only the pre-bias (MN0, MN5).} -200 -200 0 0 0.3 0.3 {}
 T {Trip points (benches/detector.sp, row kick_release, kick_rearm, kick_hysteresis): release 0.34..0.49 V, re-arm 0.16..0.28 V, hysteresis 0.13 V or more.} -200 -175 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -200 20 0 0 {name=p1 lab=vss}
@@ -80,18 +80,18 @@ C {lab_pin.sym} 180 400 0 1 {name=l27 sig_type=std_logic lab=vfast}
 C {lab_pin.sym} 220 430 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {current-flows sense on vfast, 0.4u/15u: released when it sinks MPA + MPR, at vfast 0.34 to 0.49 V over tt/ss/ff and the crossings at 1.08/1.32 V, -20/85 C (the supply moves it 4 mV at most; mismatch sigma 8 mV at tt); at ff 0.36 to 0.41 V, at ff wcs -20 C 0.35 V against the lowest correct vfast 0.591 V; re-armed below MPA's current at 0.16 to 0.28 V, above the zero-current state's vfast (0.074 V at most); 0.45u/15u put the release 16 mV lower, 0.3u/20u (moderate inversion) 0.1 V higher hot than cold} 260 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MKD
-model=sg13_lv_nmos
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MKU
+model=sg13_lv_pmos
 spiceprefix=X
 ng=1
 m=1
 w=0.3u
 l=0.3u}
-C {lab_pin.sym} 620 370 0 0 {name=l30 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 580 400 0 1 {name=l31 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 620 430 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 400 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {holds ks low in power-down, where ks would float: with en low the kick starts released, and is requested once ibk flows} 660 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 430 0 0 {name=l30 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 580 400 0 1 {name=l31 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 370 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 400 0 0 {name=l33 sig_type=std_logic lab=vdd}
+T {holds ks high in power-down, where ks would float: the kick is requested from the en edge (hold with it), before ibk flows, as the wake needs; released once vfast lifts MS} 660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MN5
 model=sg13_lv_nmos
 spiceprefix=X
@@ -200,30 +200,6 @@ C {lab_pin.sym} 980 800 0 1 {name=l93 sig_type=std_logic lab=off}
 C {lab_pin.sym} 1020 830 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {power-down: RO2 supply to VSS} 1060 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MPI1
-model=sg13_lv_pmos
-spiceprefix=X
-ng=1
-m=1
-w=0.6u
-l=0.3u}
-C {lab_pin.sym} 1420 830 0 0 {name=l96 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1380 800 0 1 {name=l97 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1420 770 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 800 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {enb = not en} 1460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MNI1
-model=sg13_lv_nmos
-spiceprefix=X
-ng=1
-m=1
-w=0.3u
-l=0.3u}
-C {lab_pin.sym} 220 970 0 0 {name=l100 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 180 1000 0 1 {name=l101 sig_type=std_logic lab=en}
-C {lab_pin.sym} 220 1030 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 1000 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {enb = not en} 260 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MPC1
 model=sg13_lv_pmos
 spiceprefix=X

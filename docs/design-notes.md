@@ -580,6 +580,141 @@ Failures on the way (each a run at tt, 27 C unless said; reference f_slow 45.438
   harmonics as sine sources (8 s a microsecond). At ff, 85 C its two reads differed by 11.6 uV:
   settle 0.2 -> 0.45 us.
 
+### ts_start's kick detector (N1)
+
+Design review N1: at ff transistors, res and cap wcs, 1.32 V, -20 C, settle from the half-charged
+start never settled, kick and hold toggling rail to rail every 100 ns. ts_start released the kick
+when vfast lifted MS (0.3u/20u) against MP2's copy of ibs, the stacked-diode start-up current,
+which grows with the supply.
+
+**Reproduction** on commit ad99136, before any change (2026-12-24; schematic blocks, ts_core
+extracted):
+`signoff sim benches/crossings.toml settle --corner ff_wcs --at vdd=1.32 --at temp=-20 --at start=2 --samples 0 --out build/kick/repro2`
+(and `--at start=0`). Start 2: settle_us 999 (right_state 1: the deck did not yet judge kick and
+hold), vfast 0.592 V mean with 102 mV p-p, PG 0.824 V mean with 70.5 mV p-p, vres 172 mV p-p,
+f_slow 36.65 MHz over the last 0.5 us. A scratch copy of the run's deck saving
+xana.xo.xstart.kick and xana.xo.hold (ngspice by hand, same netlist) showed over the last 1 us
+kick and hold going 0 to 1.32 V, 36 rising edges of the kick in 3.5 us, about one every 100 ns,
+PG 0.779 to 0.850 V, vfast 0.553 to 0.656 V. Start 0: settled in 1.69 us, f_slow 36.40 MHz,
+vfast 0.591 V, vfast ripple 9.1 mV p-p: two end states, as N1 says.
+
+**The detector now.** ts_bias gives a fourth output, ibk: a sink of five of MR1's own 4u/1u
+devices in series (MNO1..MNO5), 1/5 of the constant-gm current (0.13 to 0.18 uA at -20 C over tt,
+ss, ff; 0.24 uA at tt, 85 C). ts_start receives it in a PMOS diode (MPK, 4u/4u) and pulls ks up
+with two copies: MPR (1:1) through MPRS while ks is high, and MPA (1/13, about 12 nA) always. MS
+(now 0.4u/15u) on vfast pulls ks down. Rising vfast releases the kick when MS sinks MPA + MPR;
+falling vfast re-arms it only when MS sinks less than MPA: 14 times less current, so the re-arm
+lies 0.13 V or more below the release. ks is held high in power-down (MKU, PMOS on en), so the kick
+and hold come from the en edge as before. ibs now feeds only the kick's pre-bias sink (MN0, MN5);
+MN1, MP1, MP2 and the enb inverter (MPI1, MNI1) are gone. New port: ts_bias ... ibv ibk, ts_start
+... ibs ibk hold (design/bobtherm_analog.spice, benches/bias_start.sp, benches/blocks/ts_bias_tb.sp,
+model/blocks.py, tests/faults/vmid_bias_removed.patch's context; benches/post/crossings.py runs the
+detector at each crossing; shared/architecture.md's port list of ts_start is not mine to change).
+
+**The zero-current state** (re-arm target): the extracted ts_core with PG at VDD (MA and MB off)
+and ts_start's off power-down switches on vfast, vres, vslow, an operating point (scratch deck
+build/kick/zero.sp, signoff sim at ff_bcs, ff_wcs, tt, ss_bcs, ss_wcs, both supply and temperature
+ends): vfast 0.074 V at most (ss, -20 C, 1.32 V), 0.050 V at tt, -20 C, 1.32 V, 0.030 V at ff,
+-20 C, 1.32 V and 0.009 V at ff, 85 C. The rings' own leakage grows faster with temperature than
+MA's, so the state sits highest cold and slow, not hot and fast.
+
+**DC sweep of ts_bias and ts_start alone** (benches/detector.sp, vfast swept 0 -> 0.8 V -> 0 by a
+bench source through 1 kohm, at both supply and both temperature ends of each corner). Before (a
+scratch copy of the bench for the old ports, build/kick/det_old.sp; no hysteresis, so release and
+re-arm are one point), release in V:
+
+| corner | 1.08 V, -20 C | 1.08 V, 85 C | 1.32 V, -20 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt | 0.433 | 0.449 | 0.561 | 0.577 |
+| ss (= ss_wcs) | 0.413 | 0.425 | 0.541 | 0.555 |
+| ff (= ff_bcs) | 0.457 | 0.473 | 0.585 | 0.603 |
+| ss_bcs | 0.413 | 0.425 | 0.541 | 0.555 |
+| ff_wcs | 0.457 | 0.473 | 0.585 | 0.603 |
+
+The supply moved it 128 mV at every corner; at ff, wcs, 1.32 V, -20 C it stood 6 mV below the
+correct state's vfast (0.591 V). After (commit of this section), release / re-arm in V:
+
+| corner | 1.08 V, -20 C | 1.08 V, 85 C | 1.32 V, -20 C | 1.32 V, 85 C | least hysteresis | ibk, least (uA) | ts_start released / kick (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.387 / 0.243 | 0.425 / 0.193 | 0.391 / 0.243 | 0.429 / 0.193 | 0.144 | 0.151 | 0.27 / 2.04 |
+| ss (= ss_wcs) | 0.415 / 0.271 | 0.447 / 0.217 | 0.419 / 0.271 | 0.451 / 0.217 | 0.144 | 0.126 | 0.22 / 1.49 |
+| ff (= ff_bcs) | 0.361 / 0.221 | 0.407 / 0.175 | 0.365 / 0.221 | 0.411 / 0.177 | 0.140 | 0.181 | 0.35 / 2.70 |
+| ss_bcs | 0.435 / 0.279 | 0.479 / 0.229 | 0.439 / 0.281 | 0.485 / 0.231 | 0.156 | 0.157 | 0.28 / 1.52 |
+| ff_wcs | 0.341 / 0.211 | 0.375 / 0.163 | 0.345 / 0.213 | 0.379 / 0.165 | 0.130 | 0.146 | 0.29 / 2.67 |
+
+The supply moves the release 4 mV at most. Margins: at ff, wcs, -20 C the release (0.345 V) is
+246 mV below the correct vfast (0.591 V); the highest release anywhere (0.485 V, ss_bcs, 85 C,
+1.32 V) is 106 mV below the lowest correct vfast anywhere, and 0.36 V below ss_bcs's own (0.848
+V). The lowest re-arm (0.163 V, ff_wcs, 85 C) is 0.154 V above that crossing's zero-current vfast
+and 89 mV above the highest anywhere (0.074 V). Mismatch, 30 samples at tt (`signoff sim
+signoff/bobtherm.toml detector --corner tt --samples 30`): highest release 0.413 to 0.445 V (sigma
+8.3 mV), lowest re-arm 0.185 to 0.199 V (sigma 4.1 mV), least hysteresis 0.138 to 0.154 V,
+ts_start's converting current 0.24 to 0.30 uA. At ff, -20 C, 3 sigma puts the release at 0.39 V
+against 0.49 V. The bench costs about 5 s a corner, 70 s for the 30 samples on two cores: about
+150 core-seconds added to CI.
+
+New rows (signoff/bobtherm.toml): kick_release (detector.rel_max_v <= 0.49 V: 0.591 V less 100 mV,
+held at every corner), kick_rearm (arm_min_v >= 0.15 V: the zero-current state's 0.074 V with
+75 mV to spare), kick_hysteresis (hyst_min_v >= 0.1 V), start_supply_current (i_start_ua <= 3 uA at
+tt, 30 samples), kick_release_mismatch (<= 0.49 V, 30 samples at tt), kick_rearm_mismatch (>= 0.15
+V, 30 samples at tt), kick_release_spread (sigma, printed). At tt, ss, ff: kick_release 0.429 /
+0.451 / 0.411 V, kick_rearm 0.193 / 0.217 / 0.175 V, kick_hysteresis 0.144 / 0.144 / 0.140 V; the
+mismatch rows 0.445 V, 0.185 V, 0.296 uA, sigma 8.3 mV.
+
+**Failures met on the way**
+
+- kick 1. First cut (MS 0.3u/20u as before, ibk a single 0.8u/1u copy of MR1, MPA 1/8): the release
+  rose 0.1 V from -20 to 85 C (tt 0.453 -> 0.555 V at 1.08 V) and still 18 to 26 mV with the supply.
+  Cause: at 0.2 uA a W/L of 1/67 puts MS in moderate inversion, above its zero-temperature-
+  coefficient point, fed a PTAT current; ibk grew 16 % from 1.08 to 1.32 V through the copy's drain
+  voltage. Fix: MS wider for its length (0.3u/10u then 0.4u/15u: weak inversion, +40 mV from -20
+  to 85 C) and ibk from a stack (kick 3).
+- kick 2. With the 0.8u/1u copy, 30 mismatch samples at tt spread the release by sigma 17 mV (one
+  sample 0.489 V); the release followed ln(ibk) with correlation 0.98 (ibk sigma 18 %). Fix: more
+  gate area in the copy.
+- kick 3. A single 4u/5u copy (W/L 0.8, 20 um2) gave 0.5 to 0.8 uA in place of 0.2: a long device's
+  threshold is not MR1's (halo), so the ratio does not follow W/L. Fix: five of MR1's own 4u/1u in
+  series; ibk 0.13 to 0.18 uA cold as meant, the supply's effect on it gone (the lower four shield
+  the first), and the release's mismatch sigma 8.3 mV.
+- kick 4. ks held low in power-down (MKD, as before) made the kick wait for ibk to charge ks through
+  MPA's 12 nA; meanwhile hold was low, and at tt the amplifier started the loop by itself: the
+  planted fault kick_disconnected was no longer caught (quick at tt on the patched copy: ok 1,
+  45.33 MHz). Fix: ks held high in power-down (MKU, a PMOS on en), so the kick and hold come from
+  the en edge as in the former design; the enb inverter, then unused, removed. The fault is caught
+  again (below).
+
+**Verification** (`signoff sim`, schematic blocks, ts_core extracted, 2026-12-24; the settle runs
+through a scratch copy of benches/settle.sp that also saves kick and hold, build/kick/settle_k.sp,
+the committed decks untouched):
+
+| run | settle (us) | state | f_slow (MHz) | vfast (V) | kick, hold in the last 0.5 us |
+|---|---|---|---|---|---|
+| N1's case, ff_wcs, 1.32 V, -20 C, start 0 | 1.72 | 1 | 36.400 | 0.5912 | 0, 0 (kick released at 7 ns) |
+| the same, start 1 | 0.917 | 1 | 36.398 | 0.5912 | 0, 0 (never requested) |
+| the same, start 2 | 0.928 | 1 | 36.395 | 0.5912 | 0, 0 (never requested) |
+| K1's case, ss_bcs, 1.08 V, 85 C, wake | 1.35 | 1 | 58.530 | 0.8475 | not saved |
+| K1's case, settle start 1 | 1.85 | 1 | 58.527 | 0.8475 | not saved |
+| wake, ff_wcs, 1.08 V, -20 C (the lowest release) | 1.19 | 1 | 36.422 | 0.5912 | not saved |
+| wake, ff_wcs, 1.32 V, -20 C | 1.12 | 1 | 36.407 | 0.5912 | not saved |
+| quick, tt | ok 1 | | 45.327 (fslow 45.327) | | |
+| brownout, ss | 0.605 | 1 | 32.056 | | |
+| ramp, ss | 1.33 | 1 | 32.055 | | |
+
+Start 2 now holds vfast ripple at 9.3 mV p-p and PG at 0.37 mV p-p (102 and 70.5 mV before).
+bias_start: tt / ss / ff at -20 and 85 C all started, start 0.01 to 0.21 us (ss, -20 C the
+slowest), ibk 0.15 / 0.13 / 0.19 uA cold and 0.24 / 0.20 / 0.29 uA hot, i_vdd 3.80 to 8.12 uA (ff,
+85 C the highest; the 8 uA budget is at tt); at tt over 30 mismatch samples i_vdd 5.28 to 5.92 uA
+(row bias_supply_current), every sample started within 0.097 us. pd at ff: 71.9 nA (85.7 nA
+before: MN1, MP1, MP2 and the enb inverter are gone). Planted fault: tests/faults/kick_disconnected
+.patch remade against the new schematic (the same two labels of MTN and MTP, lines moved), applied
+to a copy of the worktree, `make netlists` there, quick at tt: ok 0, f2 0 MHz, PG 0.993 V (caught).
+
+Not run: the whole CI; signoff run on any configuration; the closed-loop crossings record (make
+loop-crossings) on the new detector; settle and wake at the signed corners (tt, ss, ff) and under
+mismatch; the loop's margin at N1's case; brownout and ramp at tt and ff; the 30-sample mismatch
+of the whole analog; make blocks and make crossings (ts_bias_tb.sp and crossings.py were changed
+for the ports and pass their Python tests, not run with ngspice).
+
 ## Attempts at rows still missed
 
 ### startup_state (settle.right_state, at least 1)
