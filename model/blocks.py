@@ -263,7 +263,7 @@ CHIP_ORDER = ("core", "ro1", "amp", "bias", "vmid", "lshift", "ro2")
 CHIP_CELL = {"core": "ts_core_base", "ro1": "chip_ro1", "amp": "ts_amp", "bias": "ts_bias", "vmid": "ts_vmid",
              "lshift": "ts_lshift", "ro2": "chip_ro2"}
 CHIP_NAME = {"core": "XC", "ro1": "XR1", "amp": "XA", "bias": "XB", "vmid": "XV", "lshift": "XLS", "ro2": "XR2"}
-CHIP_PORTS = {"core": 8, "ro1": 7, "amp": 7, "bias": 6, "vmid": 7, "lshift": 6, "ro2": 7}
+CHIP_PORTS = {"core": 8, "ro1": 7, "amp": 7, "bias": 7, "vmid": 7, "lshift": 6, "ro2": 7}
 RING_NETS = {"ro1": ["f1", "ca2", "ca3", "ca4", "ca5"],      # the rings' nodes in a deck (the core's
              "ro2": ["f2", "cb2", "cb3", "cb4", "cb5"]}      # f1, a2..a5 and f2, b2..b5)
 CORE_PORTS = ["vdd", "0", "pg", "vfast", "vres", "vslow", "f1", "f2"]   # ts_core's, as the decks wire it
@@ -385,7 +385,7 @@ def ro2_deck(header, netlist, ring_devices, load_lines, run, vfast, tag, chip, m
 * bench diode level), whose inputs are held at the loop's vfast = vres; vmid moves f_slow by about
 * -0.4 % per 100 mV (RO2 at tt, 27 C), so the tap is not given a guessed vmid
 """
-    text += chip.instances({"bias": ["vdd", "0", "en", "ibo", "ibs", "ibv"],
+    text += chip.instances({"bias": ["vdd", "0", "en", "ibo", "ibs", "ibv", "ibk"],
                             "vmid": ["vdd", "0", "en", "vfx", "vrx", "ibv", "vmid"],
                             "lshift": ["vdd", "0", "en", "vmid", "m1", "fsl"]})
     text += "".join(f"XM{k} msup 0 m1 m2 m3 m4 m5 model_ring\n" for k in range(1 if merged else 8))
@@ -453,7 +453,7 @@ set wr_vecnames
 
 
 AMP_BLOCKS = {"amp": ["vda", "0", "vres", "vfast", "pg", "ib", "hold"],     # ts_amp, hold low
-              "bias": ["vdd", "0", "en", "ib", "ibs", "ibv"]}               # ts_bias as in the macro
+              "bias": ["vdd", "0", "en", "ib", "ibs", "ibv", "ibk"]}        # ts_bias as in the macro
 
 
 def amp_sources(vf_ref, vf_val, vs_ref, vs_val):

@@ -767,7 +767,7 @@ def write_bias_deck(path, header, netlist, vfast, vres, pg, temp):
 .option sparse
 Vdd vdd 0 dc {{vdd}}
 Ven en 0 pwl(0 0 20n 0 20.2n {{vdd}})
-XB vdd 0 en ibo ibs ibv ts_bias
+XB vdd 0 en ibo ibs ibv ibk ts_bias
 * the meter: current from ts_bias's output into ts_amp's ib pin (positive into ts_amp)
 Vmib ibo iba 0
 Vhold hold 0 0

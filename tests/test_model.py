@@ -365,7 +365,7 @@ def test_chip_splits_the_core_into_base_and_rings():
 def test_chip_instances_are_one_list_in_one_order():
     core = blocks.subckt_lines(CORE_CHIP, "ts_core")
     ro1_used = {"core": blocks.CORE_PORTS, "ro1": blocks.RING_PORTS["ro1"]}
-    tap_used = {"bias": ["vdd", "0", "en", "ib", "ibs", "ibv"], "vmid": ["vdd", "0", "en", "f", "r", "ibv", "vm"],
+    tap_used = {"bias": ["vdd", "0", "en", "ib", "ibs", "ibv", "ibk"], "vmid": ["vdd", "0", "en", "f", "r", "ibv", "vm"],
                 "lshift": ["vdd", "0", "en", "vm", "m1", "o"]}
     nominal, sample = blocks.Chip(core), blocks.Chip(core, sample=True)
     # RO1's run: the core and RO1, RO2's nodes held; nothing idle before them in either form

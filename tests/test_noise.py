@@ -386,7 +386,7 @@ def test_the_bias_is_the_mean_of_the_two_halves_and_the_deck_is_the_macros(tmp_p
     assert ib == pytest.approx(1.0005e-6, rel=1e-9)
     deck = (tmp_path / "b" / "bias.sp").read_text()
     # ts_bias's ib output through the meter into ts_amp's ib pin; inputs at vres (+) and vfast (-)
-    assert "XB vdd 0 en ibo ibs ibv ts_bias" in deck and "Vmib ibo iba 0" in deck
+    assert "XB vdd 0 en ibo ibs ibv ibk ts_bias" in deck and "Vmib ibo iba 0" in deck
     assert "XA vdd 0 inp inn out iba hold ts_amp" in deck
     assert "Vinp inp 0 0.700800" in deck and "Vinn inn 0 0.700900" in deck
     assert "option temp=27" in deck and "as=" in deck.split("XDS", 1)[1].splitlines()[0]
