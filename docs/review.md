@@ -51,3 +51,14 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | unmet: CI of bc7739f 2096 s, 3.83 core-hours (signoff/pending, ci_budget) |
 | L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows; the sheet before the cuts | unmet as K8 |
 | L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | 34 of 34 cases in the correct state within 5 us (docs/design-notes.md, closed-loop crossings) |
+
+## Review of the robust loop, the model's fourth attempt and CI (N1 to N6)
+
+| finding | what answers it | state |
+|---|---|---|
+| N1 the kick and the loop in a relaxation cycle at ff, wcs, 1.32 V, -20 C | reproduced first (settle from the half-charged start 999, the kick rising 36 times in 3.5 us; from the zero start 1.69 us); ts_start's detector now compares vfast with ibk, a constant-gm output of ts_bias, with hysteresis (docs/design-notes.md, ts_start's kick detector); benches/detector.sp and the rows kick_release (at most 0.49 V, 100 mV below the lowest correct vfast, 0.591 V), kick_rearm (at least 0.15 V, above the zero-current state's 0.074 V), kick_hysteresis and their 30-sample mismatch rows; settle's and wake's right state also requires kick and hold low through the final window (benches/post/settle.py, tests with a toggling kick); signoff/crossings.toml runs settle from the half-charged start and the loop's margin at that crossing, and K1's crossing (wake, settle from the overdriven start), with the specification's limits; `make loop-crossings` from all three starts | the failing case from starts 0, 1, 2: 1.72, 0.917, 0.928 us, kick and hold low (branch h_kick's runs); CI and the crossings record: README and docs/design-notes.md |
+| N2 RO1 pulls RO2 through wiring couplings in the drawn core | the core's redraw (plan step 5b) | open: signoff/pending (settle_mismatch_time, pulling) |
+| N3 the model's agreement inside the reference's numerical uncertainty | the step dependence traced block by block (docs/design-notes.md, Numerics: RO1's supply at the loop's current carries the loop's -0.35 %); model27 with every deck at 0.05 ns in CI, and model27_step01 at 0.1 ns for the planted fault; agree55_c printed at tt; the reference read over whole beat periods; the error budget from measured spreads, RO2's read windows tightened to 1e-4 | model27 at 0.05 ns 0.479 C, missed: signoff/pending, the fifth attempt (design notes, model_agree27) |
+| N4 the resolution about the reference's point, ib typed | noise.resolution about the model's own 27 C state, ib from a ts_bias run at the corner, one quantization term LSB/sqrt(6) with its reason; the .noise decks at 27 C (they ran at the header's temperature) | res_rms_c at tt unchanged at 0.147 C (design notes, model 9) |
+| N5 no supply in the model; a sample not one chip; a noiseless conversion | block runs at tt, 27 C at 1.08 and 1.32 V, psrr_model_c_per_v printed beside the supply bench's; one instance list for every block deck (blocks.Chip; model/chip_draws.py shows MA's, MB's and R1's draws equal in all six decks); conv1000_err_c with seeded count noise | psrr_model_c_per_v 0.746 C/V at tt against the transistors' 0.62 C/V (design notes, model 8) |
+| N6 model tests that could not catch a sign or a factor | tests/test_model.py: exact codes with K2 negated, zeroed or doubled; the deck runner stubbed with written waves for the ripple's shift, the tap's state, the beat read and the agreement; tests/test_noise.py for the resolution's arithmetic | pytest in CI |
