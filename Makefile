@@ -179,11 +179,12 @@ pulling: all deps
 # The settled-state table benches/states.ctl (generated; outside CI), from which tcurve's and
 # supply's first point and both loop runs start in place of a wake from power-down: the bench state
 # (benches/states.toml) at every key that those benches and the model's reference look up, then
-# benches/post/states.py. Run it again after any change that moves the loop's settled state: the
+# benches/post/states.py (supply's first point: the corner's supply, 5 C below its temperature, or
+# 75 C where that would pass 85 C). Run it again after any change that moves the loop's settled state: the
 # rows *_start_offset (start_off_mv at most 10 mV) fail on a stale table. About 11 runs of 2.8 us.
 STATES := build/states
 STATES_J ?= 4
-STATE_RUNS := tt:1.2:-20,22,27 ss:1.2,1.08:-20 ff:1.2:-20 ff:1.32:-20,80,85 ff_wcs_cold:1.32:-20
+STATE_RUNS := tt:1.2:-20,22,27 ss:1.2,1.08:-20 ff:1.2:-20 ff:1.32:-20,75,85 ff_wcs_cold:1.32:-20
 states: all
 	@rm -rf $(STATES); mkdir -p $(STATES)
 	set -e; for run in $(STATE_RUNS); do IFS=: read -r c v t <<< "$$run"; \

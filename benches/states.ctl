@@ -57,13 +57,13 @@ if (abs(kp - (1.431)) < 0.001) & (abs(kr - (234)) < 0.5) & (abs(st_v - (1.32)) <
   set st_vs = 0.424572
   set st_o1 = 0.837491
 end
-if (abs(kp - (1.431)) < 0.001) & (abs(kr - (234)) < 0.5) & (abs(st_v - (1.32)) < 0.001) & (abs(st_t - (80)) < 0.01)
+if (abs(kp - (1.431)) < 0.001) & (abs(kr - (234)) < 0.5) & (abs(st_v - (1.32)) < 0.001) & (abs(st_t - (75)) < 0.01)
   set st_found = 1
-  set st_pg = 0.760073
-  set st_vf = 0.709793
-  set st_vr = 0.709620
-  set st_vs = 0.403998
-  set st_o1 = 0.834660
+  set st_pg = 0.761354
+  set st_vf = 0.706206
+  set st_vr = 0.706067
+  set st_vs = 0.405341
+  set st_o1 = 0.834433
 end
 if (abs(kp - (1.431)) < 0.001) & (abs(kr - (234)) < 0.5) & (abs(st_v - (1.32)) < 0.001) & (abs(st_t - (85)) < 0.01)
   set st_found = 1

@@ -117,7 +117,8 @@ def subckt_lines(netlist_text, name):
 def ring_devices(core_lines, nodes, supply, count):
     """A ring's extracted transistors (drain, gate, source, bulk all among its five nodes, its
     supply and vss), in the extraction's order, renamed onto the ports vsup vss n1..n5; count
-    NMOS and count PMOS or it fails."""
+    NMOS and count PMOS or it fails (count None: as many NMOS as PMOS, a whole number of rings of
+    five, at least one)."""
     rename = {n: f"n{i + 1}" for i, n in enumerate(nodes)}
     rename.update({supply: "vsup", "vss": "vss"})
     devices = []
@@ -133,6 +134,8 @@ def ring_devices(core_lines, nodes, supply, count):
             devices.append(" ".join([words[0] + "r"] + [rename[n] for n in terminals] + words[5:]))
     nmos = sum(" sg13_lv_nmos " in d for d in devices)
     pmos = sum(" sg13_lv_pmos " in d for d in devices)
+    if count is None:
+        count = nmos if nmos == pmos and nmos >= 5 and nmos % 5 == 0 else -1
     if nmos != count or pmos != count:
         raise BlockError(f"the ring on {nodes[0]} in the extracted netlist has {nmos} NMOS and {pmos} PMOS, "
                          f"not {count} and {count}")
@@ -282,7 +285,10 @@ class Chip:
     def __init__(self, core_lines, sample=False):
         self.sample = sample
         ro1 = ring_devices(core_lines, RO1_NODES, "vfast", 5)
-        ro2 = ring_devices(core_lines, RO2_NODES, "vslow", 40)
+        # the drawn RO2's devices, whatever its number of rings: they stand in the chip's list for
+        # the order of the draws and in the DC runs; the model's own RO2 is eight of RO1's rings
+        # (a constant of the model), so a drawn RO2 of another size shows in the agreement
+        ro2 = ring_devices(core_lines, RO2_NODES, "vslow", None)
         ring_names = {d.split()[0][:-1] for d in ro1 + ro2}
         base = []
         for line in core_lines:

@@ -652,3 +652,28 @@ def test_agreement_from_stubbed_reference_points(tmp_path, offsets):
     assert worst == pytest.approx(0.25, abs=2e-3)
     with pytest.raises(bm.ModelError):
         bench.agreement({27: 45.4e6}, refs, temps, fs)
+
+
+def test_ring_devices_of_any_whole_number_of_rings():
+    # a drawn RO2 of seven rings (the planted fault's core) is read as 35 + 35 devices, so that the
+    # model still runs and its agreement shows the difference; unequal or broken rings fail
+    nodes = ["f2", "b2", "b3", "b4", "b5"]
+
+    def core(rings, extra_n=0):
+        lines = []
+        for r in range(rings):
+            for k in range(5):
+                a, b = nodes[k], nodes[(k + 1) % 5]
+                lines.append(f"XN{r}_{k} {b} {a} vss vss sg13_lv_nmos w=1u l=0.13u")
+                lines.append(f"XP{r}_{k} {b} {a} vslow vslow sg13_lv_pmos w=2u l=0.13u")
+        lines += [f"XE{k} b2 b3 vss vss sg13_lv_nmos w=1u l=0.13u" for k in range(extra_n)]
+        return lines
+
+    assert len(blocks.ring_devices(core(7), nodes, "vslow", None)) == 70
+    assert len(blocks.ring_devices(core(8), nodes, "vslow", 40)) == 80
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_devices(core(7), nodes, "vslow", 40)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_devices(core(8, extra_n=1), nodes, "vslow", None)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_devices(core(0), nodes, "vslow", None)

@@ -837,6 +837,20 @@ mismatch; the loop's margin at N1's case; brownout and ramp at tt and ff; the 30
 of the whole analog; make blocks and make crossings (ts_bias_tb.sp and crossings.py were changed
 for the ports and pass their Python tests, not run with ngspice).
 
+### The start-up rows and records of the robust kick (2026-12-24)
+
+68. The closed-loop crossings record from all three starts on e235f56: ss, wcs, 1.32 V, -20 C from
+    the half-charged start never stays within 0.05 % (settle 999), while the loop is in its correct
+    state and ts_start is quiet. Cause: f_slow's 8-period mean is modulated by 0.064 % peak to peak
+    to the end (RO1 beating RO2 near f1/f_slow = 5, through the drawn core's RO1-to-RO2 wiring
+    couplings: design review N2); the start-up circuit takes no part. Fix: the core's redraw with
+    RO1 kept apart from RO2 (plan step 5b); until then it stands in this record as a miss. (The
+    zero and overdriven starts and the wake at the same crossing settle: 1.22 to 1.94 us.)
+69. The loop bench's figures moved with the settled start beyond the read tolerance at ff (64.32 ->
+    63.72 deg). Cause: the woken voltage run was read from 1.5 us, within the wake's tail; the
+    settled run reads the same in its first and second 2 us (63.67 to 63.81 deg). Kept: the settled
+    figure is the loop's own (CI cost, starting from the settled state).
+
 ## Attempts at rows still missed
 
 ### model_agree27 (model27.agree27_c at 0.05 ns, at most 0.3 C)
@@ -962,52 +976,92 @@ plot that make pulling (benches/pulling.py) wrote for this run.
 
 The whole analog closed loop with ts_core extracted, at the crossings of transistors and passives
 (benches/crossings.toml: ss and ff transistors, each with bcs and wcs passives) at 1.08 and 1.32 V
-and -20 and 85 C, from power-down (wake) and from the overdriven start (settle, start 1, PG at VSS
-and the ring supplies at VDD), and ss with bcs passives at 1.10 V, 85 C: the cases of design review
-K1 among them. `make loop-crossings LOOPX_J=7` on commit 11bc261 (no escape, ts_vmid for one tap,
-the decoupled core, ts_amp sized for offset), 2026-12-24: 34 of 34 cases in the correct state
-within 5 us; the slowest wake 1.38 us, the slowest overdriven start 1.87 us (ss, bcs, 85 C,
-1.08 V). The voltage across MA is least at ss, bcs, 85 C, 1.08 V: 0.232 V (MA and MB near the edge
-of saturation at equal drain voltages, so their currents stay matched). The same 34 cases on commit
-4057490 (the former amplifier) also all passed, the slowest wake 1.51 us and overdriven start
-0.54 us: the new amplifier's larger Miller capacitor slows the way out of runaway (failure 66).
+and -20 and 85 C, from power-down (wake) and from the zero, overdriven and half-charged starts
+(settle, start 0, 1, 2), and ss with bcs passives at 1.10 V, 85 C: the cases of design review K1
+and N1 among them. Each case is judged as the rows judge it: the correct state with kick and hold
+low through the final window, and f_slow within 0.05 % within 5 us. `make loop-crossings
+LOOPX_J=5` on commit e235f56 (ts_start's detector against ibk, with hysteresis), 2026-12-24: 67 of
+68 cases pass. The slowest wake 1.36 us; the slowest start 1.94 us (ss, wcs, 1.32 V, -20 C, from
+the zero start). N1's case (ff, wcs, 1.32 V, -20 C) settles from every start with the kick
+quiet. The one miss, ss, wcs, 1.32 V, -20 C from the half-charged start, is in its correct state
+with kick and hold low (kick at most 5 uV in the final window), but f_slow's 8-period mean stays
+modulated by 0.064 % peak to peak from 1 us to the end of the run (0.0705, 0.0637, 0.0646, 0.0645,
+0.0639 % in the 0.5 us windows from 1.0, 1.5, 2.0, 2.5 and 3.0 us): RO1 beating RO2 near f1 = 5
+f_slow, the wiring coupling of design review N2 that keeps settle_mismatch_time open, not the
+start-up circuit (failure 68). The earlier record (commit 11bc261, the former detector, wake and
+the overdriven start only): 34 of 34.
 
 | start | corner | VDD (V) | T (C) | settle (us) | state | f_slow (MHz) | PG (V) | across MA (V) | vres - vfast (mV) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| power-down (wake) | ss_bcs | 1.08 | -20 | 1.33 | 1 | 42.21 | 0.443 | 0.324 | -0.00718 | pass |
-| overdriven (settle, start 1) | ss_bcs | 1.08 | -20 | 0.838 | 1 | 42.2 | 0.443 | 0.324 | -0.00336 | pass |
-| power-down (wake) | ss_bcs | 1.08 | 85 | 1.38 | 1 | 58.53 | 0.388 | 0.232 | 0.00401 | pass |
-| overdriven (settle, start 1) | ss_bcs | 1.08 | 85 | 1.87 | 1 | 58.53 | 0.388 | 0.232 | -0.00384 | pass |
-| power-down (wake) | ss_bcs | 1.32 | -20 | 1.13 | 1 | 42.18 | 0.685 | 0.564 | -0.0451 | pass |
-| overdriven (settle, start 1) | ss_bcs | 1.32 | -20 | 0.791 | 1 | 42.18 | 0.685 | 0.564 | -0.0689 | pass |
-| power-down (wake) | ss_bcs | 1.32 | 85 | 1.12 | 1 | 58.51 | 0.642 | 0.473 | -0.0672 | pass |
-| overdriven (settle, start 1) | ss_bcs | 1.32 | 85 | 0.704 | 1 | 58.51 | 0.642 | 0.473 | -0.0827 | pass |
-| power-down (wake) | ss_wcs | 1.08 | -20 | 1.33 | 1 | 32.06 | 0.481 | 0.378 | -0.0127 | pass |
-| overdriven (settle, start 1) | ss_wcs | 1.08 | -20 | 1.22 | 1 | 32.06 | 0.481 | 0.378 | -0.0267 | pass |
-| power-down (wake) | ss_wcs | 1.08 | 85 | 1.27 | 1 | 45.42 | 0.455 | 0.313 | -0.0151 | pass |
-| overdriven (settle, start 1) | ss_wcs | 1.08 | 85 | 1.41 | 1 | 45.42 | 0.455 | 0.313 | -0.0231 | pass |
-| power-down (wake) | ss_wcs | 1.32 | -20 | 1.34 | 1 | 32.03 | 0.722 | 0.618 | -0.0481 | pass |
-| overdriven (settle, start 1) | ss_wcs | 1.32 | -20 | 1.22 | 1 | 32.03 | 0.722 | 0.618 | -0.0614 | pass |
-| power-down (wake) | ss_wcs | 1.32 | 85 | 1.19 | 1 | 45.4 | 0.698 | 0.553 | -0.0738 | pass |
-| overdriven (settle, start 1) | ss_wcs | 1.32 | 85 | 1.01 | 1 | 45.4 | 0.698 | 0.553 | -0.0955 | pass |
-| power-down (wake) | ff_bcs | 1.08 | -20 | 1.08 | 1 | 47.33 | 0.548 | 0.438 | -0.0545 | pass |
-| overdriven (settle, start 1) | ff_bcs | 1.08 | -20 | 0.618 | 1 | 47.32 | 0.548 | 0.438 | -0.0614 | pass |
-| power-down (wake) | ff_bcs | 1.08 | 85 | 1.05 | 1 | 65.77 | 0.516 | 0.366 | -0.124 | pass |
-| overdriven (settle, start 1) | ff_bcs | 1.08 | 85 | 0.913 | 1 | 65.76 | 0.516 | 0.366 | -0.138 | pass |
-| power-down (wake) | ff_bcs | 1.32 | -20 | 1.03 | 1 | 47.31 | 0.790 | 0.679 | -0.0896 | pass |
-| overdriven (settle, start 1) | ff_bcs | 1.32 | -20 | 0.59 | 1 | 47.3 | 0.790 | 0.679 | -0.0991 | pass |
-| power-down (wake) | ff_bcs | 1.32 | 85 | 1.03 | 1 | 65.75 | 0.759 | 0.606 | -0.171 | pass |
-| overdriven (settle, start 1) | ff_bcs | 1.32 | 85 | 0.586 | 1 | 65.75 | 0.759 | 0.606 | -0.188 | pass |
-| power-down (wake) | ff_wcs | 1.08 | -20 | 1.16 | 1 | 36.42 | 0.584 | 0.489 | -0.0669 | pass |
-| overdriven (settle, start 1) | ff_wcs | 1.08 | -20 | 0.963 | 1 | 36.42 | 0.584 | 0.489 | -0.0669 | pass |
-| power-down (wake) | ff_wcs | 1.08 | 85 | 1.22 | 1 | 52.09 | 0.568 | 0.440 | -0.133 | pass |
-| overdriven (settle, start 1) | ff_wcs | 1.08 | 85 | 1.04 | 1 | 52.09 | 0.568 | 0.440 | -0.147 | pass |
-| power-down (wake) | ff_wcs | 1.32 | -20 | 1.18 | 1 | 36.41 | 0.825 | 0.729 | -0.0997 | pass |
+| power-down (wake) | ss_bcs | 1.08 | -20 | 1.26 | 1 | 42.21 | 0.443 | 0.324 | -0.0097 | pass |
+| zero (settle, start 0) | ss_bcs | 1.08 | -20 | 0.917 | 1 | 42.2 | 0.443 | 0.324 | -0.0107 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.08 | -20 | 0.838 | 1 | 42.2 | 0.443 | 0.324 | -0.00492 | pass |
+| half-charged (settle, start 2) | ss_bcs | 1.08 | -20 | 0.511 | 1 | 42.2 | 0.443 | 0.324 | -0.00467 | pass |
+| power-down (wake) | ss_bcs | 1.08 | 85 | 1.35 | 1 | 58.53 | 0.388 | 0.232 | 0.0117 | pass |
+| zero (settle, start 0) | ss_bcs | 1.08 | 85 | 1.85 | 1 | 58.53 | 0.388 | 0.232 | -0.000928 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.08 | 85 | 1.85 | 1 | 58.53 | 0.388 | 0.232 | -0.00422 | pass |
+| half-charged (settle, start 2) | ss_bcs | 1.08 | 85 | 0.42 | 1 | 58.53 | 0.388 | 0.232 | 0.00128 | pass |
+| power-down (wake) | ss_bcs | 1.32 | -20 | 1.13 | 1 | 42.18 | 0.685 | 0.564 | -0.0487 | pass |
+| zero (settle, start 0) | ss_bcs | 1.32 | -20 | 1.11 | 1 | 42.18 | 0.685 | 0.564 | -0.0665 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.32 | -20 | 0.791 | 1 | 42.18 | 0.685 | 0.564 | -0.069 | pass |
+| half-charged (settle, start 2) | ss_bcs | 1.32 | -20 | 0.595 | 1 | 42.18 | 0.685 | 0.564 | -0.0589 | pass |
+| power-down (wake) | ss_bcs | 1.32 | 85 | 1.1 | 1 | 58.51 | 0.642 | 0.473 | -0.0682 | pass |
+| zero (settle, start 0) | ss_bcs | 1.32 | 85 | 0.898 | 1 | 58.51 | 0.642 | 0.473 | -0.0798 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.32 | 85 | 0.704 | 1 | 58.5 | 0.642 | 0.473 | -0.082 | pass |
+| half-charged (settle, start 2) | ss_bcs | 1.32 | 85 | 0.46 | 1 | 58.51 | 0.642 | 0.473 | -0.085 | pass |
+| power-down (wake) | ss_wcs | 1.08 | -20 | 1.3 | 1 | 32.06 | 0.481 | 0.378 | -0.00739 | pass |
+| zero (settle, start 0) | ss_wcs | 1.08 | -20 | 1.47 | 1 | 32.06 | 0.481 | 0.378 | -0.036 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.08 | -20 | 1.22 | 1 | 32.06 | 0.481 | 0.378 | -0.0279 | pass |
+| half-charged (settle, start 2) | ss_wcs | 1.08 | -20 | 0.907 | 1 | 32.05 | 0.481 | 0.378 | -0.0319 | pass |
+| power-down (wake) | ss_wcs | 1.08 | 85 | 1.21 | 1 | 45.42 | 0.455 | 0.313 | -0.0272 | pass |
+| zero (settle, start 0) | ss_wcs | 1.08 | 85 | 1.55 | 1 | 45.42 | 0.455 | 0.313 | -0.0204 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.08 | 85 | 1.41 | 1 | 45.42 | 0.455 | 0.313 | -0.0222 | pass |
+| half-charged (settle, start 2) | ss_wcs | 1.08 | 85 | 0.639 | 1 | 45.42 | 0.455 | 0.313 | -0.0326 | pass |
+| power-down (wake) | ss_wcs | 1.32 | -20 | 1.36 | 1 | 32.03 | 0.722 | 0.618 | -0.0504 | pass |
+| zero (settle, start 0) | ss_wcs | 1.32 | -20 | 1.94 | 1 | 32.03 | 0.722 | 0.618 | -0.06 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.32 | -20 | 1.22 | 1 | 32.03 | 0.722 | 0.618 | -0.0615 | pass |
+| half-charged (settle, start 2) | ss_wcs | 1.32 | -20 | 999 | 1 | 32.04 | 0.722 | 0.618 | -0.0847 | FAIL |
+| power-down (wake) | ss_wcs | 1.32 | 85 | 1.2 | 1 | 45.41 | 0.698 | 0.553 | -0.0748 | pass |
+| zero (settle, start 0) | ss_wcs | 1.32 | 85 | 1.38 | 1 | 45.4 | 0.698 | 0.553 | -0.101 | pass |
+| overdriven (settle, start 1) | ss_wcs | 1.32 | 85 | 1.01 | 1 | 45.4 | 0.698 | 0.553 | -0.0948 | pass |
+| half-charged (settle, start 2) | ss_wcs | 1.32 | 85 | 0.736 | 1 | 45.4 | 0.698 | 0.553 | -0.0956 | pass |
+| power-down (wake) | ff_bcs | 1.08 | -20 | 1.06 | 1 | 47.33 | 0.548 | 0.438 | -0.0569 | pass |
+| zero (settle, start 0) | ff_bcs | 1.08 | -20 | 0.872 | 1 | 47.32 | 0.548 | 0.439 | -0.0642 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.08 | -20 | 0.618 | 1 | 47.32 | 0.548 | 0.439 | -0.0625 | pass |
+| half-charged (settle, start 2) | ff_bcs | 1.08 | -20 | 0.597 | 1 | 47.32 | 0.548 | 0.439 | -0.0617 | pass |
+| power-down (wake) | ff_bcs | 1.08 | 85 | 1.03 | 1 | 65.77 | 0.516 | 0.366 | -0.132 | pass |
+| zero (settle, start 0) | ff_bcs | 1.08 | 85 | 1.46 | 1 | 65.77 | 0.516 | 0.366 | -0.136 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.08 | 85 | 0.913 | 1 | 65.76 | 0.516 | 0.366 | -0.137 | pass |
+| half-charged (settle, start 2) | ff_bcs | 1.08 | 85 | 0.465 | 1 | 65.77 | 0.516 | 0.366 | -0.143 | pass |
+| power-down (wake) | ff_bcs | 1.32 | -20 | 1.04 | 1 | 47.31 | 0.790 | 0.679 | -0.0883 | pass |
+| zero (settle, start 0) | ff_bcs | 1.32 | -20 | 1.06 | 1 | 47.3 | 0.790 | 0.679 | -0.102 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.32 | -20 | 0.59 | 1 | 47.3 | 0.790 | 0.679 | -0.0978 | pass |
+| half-charged (settle, start 2) | ff_bcs | 1.32 | -20 | 0.647 | 1 | 47.3 | 0.790 | 0.679 | -0.106 | pass |
+| power-down (wake) | ff_bcs | 1.32 | 85 | 0.997 | 1 | 65.75 | 0.759 | 0.606 | -0.172 | pass |
+| zero (settle, start 0) | ff_bcs | 1.32 | 85 | 0.945 | 1 | 65.75 | 0.759 | 0.606 | -0.187 | pass |
+| overdriven (settle, start 1) | ff_bcs | 1.32 | 85 | 0.586 | 1 | 65.75 | 0.759 | 0.606 | -0.187 | pass |
+| half-charged (settle, start 2) | ff_bcs | 1.32 | 85 | 0.552 | 1 | 65.75 | 0.759 | 0.606 | -0.182 | pass |
+| power-down (wake) | ff_wcs | 1.08 | -20 | 1.19 | 1 | 36.42 | 0.584 | 0.489 | -0.0668 | pass |
+| zero (settle, start 0) | ff_wcs | 1.08 | -20 | 1.43 | 1 | 36.42 | 0.584 | 0.489 | -0.0654 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.08 | -20 | 0.963 | 1 | 36.42 | 0.584 | 0.489 | -0.0653 | pass |
+| half-charged (settle, start 2) | ff_wcs | 1.08 | -20 | 0.759 | 1 | 36.42 | 0.584 | 0.489 | -0.0757 | pass |
+| power-down (wake) | ff_wcs | 1.08 | 85 | 1.21 | 1 | 52.09 | 0.568 | 0.440 | -0.135 | pass |
+| zero (settle, start 0) | ff_wcs | 1.08 | 85 | 1.74 | 1 | 52.09 | 0.568 | 0.440 | -0.143 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.08 | 85 | 1.04 | 1 | 52.09 | 0.568 | 0.440 | -0.146 | pass |
+| half-charged (settle, start 2) | ff_wcs | 1.08 | 85 | 0.558 | 1 | 52.09 | 0.568 | 0.440 | -0.141 | pass |
+| power-down (wake) | ff_wcs | 1.32 | -20 | 1.12 | 1 | 36.41 | 0.825 | 0.729 | -0.0916 | pass |
+| zero (settle, start 0) | ff_wcs | 1.32 | -20 | 1.72 | 1 | 36.4 | 0.825 | 0.729 | -0.116 | pass |
 | overdriven (settle, start 1) | ff_wcs | 1.32 | -20 | 0.917 | 1 | 36.4 | 0.825 | 0.729 | -0.111 | pass |
-| power-down (wake) | ff_wcs | 1.32 | 85 | 1.12 | 1 | 52.08 | 0.810 | 0.680 | -0.168 | pass |
-| overdriven (settle, start 1) | ff_wcs | 1.32 | 85 | 0.89 | 1 | 52.07 | 0.810 | 0.680 | -0.188 | pass |
-| power-down (wake) | ss_bcs | 1.1 | 85 | 1.3 | 1 | 58.53 | 0.412 | 0.252 | -0.00484 | pass |
-| overdriven (settle, start 1) | ss_bcs | 1.1 | 85 | 1.52 | 1 | 58.53 | 0.412 | 0.252 | -0.0147 | pass |
+| half-charged (settle, start 2) | ff_wcs | 1.32 | -20 | 0.928 | 1 | 36.4 | 0.825 | 0.729 | -0.11 | pass |
+| power-down (wake) | ff_wcs | 1.32 | 85 | 1.14 | 1 | 52.08 | 0.810 | 0.680 | -0.171 | pass |
+| zero (settle, start 0) | ff_wcs | 1.32 | 85 | 1.45 | 1 | 52.07 | 0.810 | 0.680 | -0.193 | pass |
+| overdriven (settle, start 1) | ff_wcs | 1.32 | 85 | 0.891 | 1 | 52.07 | 0.810 | 0.680 | -0.189 | pass |
+| half-charged (settle, start 2) | ff_wcs | 1.32 | 85 | 0.627 | 1 | 52.07 | 0.810 | 0.680 | -0.183 | pass |
+| power-down (wake) | ss_bcs | 1.1 | 85 | 1.28 | 1 | 58.53 | 0.412 | 0.252 | -0.00786 | pass |
+| zero (settle, start 0) | ss_bcs | 1.1 | 85 | 1.57 | 1 | 58.52 | 0.412 | 0.252 | -0.00501 | pass |
+| overdriven (settle, start 1) | ss_bcs | 1.1 | 85 | 1.52 | 1 | 58.52 | 0.412 | 0.252 | -0.0158 | pass |
+| half-charged (settle, start 2) | ss_bcs | 1.1 | 85 | 0.489 | 1 | 58.52 | 0.412 | 0.252 | -0.00678 | pass |
+loop-crossings: 67 of 68 cases in the correct state within 5 us
 
 ## Numerics (F3)
 
