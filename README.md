@@ -243,12 +243,16 @@ passives, from power-down and from the overdriven start), `make pulling`.
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints. CI took 2096 s on 8 cores (`.ci/run` on a clean
-clone of commit bc7739f with an empty HOME, 2026-12-24): signoff/core.toml SIGNOFF PASS (its fault
-core_tie_open caught), signoff/bobtherm.toml SIGNOFF OPEN (33 of 34 items passed; the one failure,
-settle_mismatch_time, is on the pending list; faults 4 of 4 caught: kick_disconnected and
-vmid_bias_removed on quick_state, ro2_seven_rings on model_agree27, math_sign_unsigned on
-ctrl_bench), pytest 255 passed, exit 0. Simulation summed from the run logs (each run from its .cmd
-file to its log's last write): 13786 s, 3.83 core-hours, over the budget of 30 minutes and 3.3
-core-hours (aim 3.0; 3.5 once every block is drawn): signoff/pending, ci_budget;
-docs/design-notes.md has each bench's share and the levers taken.
+the pending list, signoff/pending, which CI prints. CI took 2202 s on 8 cores (`.ci/run` on a clean
+clone of commit a9d3f50 with an empty HOME, 2026-12-24): signoff/core.toml SIGNOFF PASS,
+signoff/bobtherm.toml SIGNOFF OPEN (42 of 44 spec items passed; the two failures,
+settle_mismatch_time and model_agree27, are on the pending list; faults 4 of 4 caught),
+signoff/crossings.toml SIGNOFF PASS (8 of 8 rows at its two crossings), pytest 317 passed, exit 0.
+Simulation summed from the run logs: 14187 s, 3.94 core-hours, over the budget of 30 minutes and
+3.3 core-hours (3.5 once every block is drawn): signoff/pending, ci_budget. The results table
+above is from the CI run of bc7739f, before ts_start's new detector and the settled-state starts;
+the figures of this version are in that run's build/signoff/*/spec/table.md and, for the changed
+parts, in docs/design-notes.md (crossings 0.93 us from the half-charged start and 74.4 deg at ff,
+wcs, 1.32 V, -20 C; 1.35 us wake and 1.85 us from the overdriven start at ss, bcs, 1.08 V, 85 C;
+kick release 0.41 to 0.45 V, re-arm at least 0.175 V; model27 0.479 C at 0.05 ns, 0.242 C at
+0.1 ns).
