@@ -551,6 +551,8 @@ def reference_deck(header, netlist, temps):
         key = handle.read()
     with open(os.path.join(ROOT, "benches", "state_lookup.ctl")) as handle:
         lookup = handle.read()
+    if ".include states.ctl\n" not in lookup:
+        raise blocks.BlockError("benches/state_lookup.ctl no longer holds '.include states.ctl'")
     with open(os.path.join(ROOT, "benches", "states.ctl")) as handle:
         lookup = lookup.replace(".include states.ctl\n", handle.read(), 1)
     for old, new in ((".include harness.spice\n", head + harness),
