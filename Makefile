@@ -1,7 +1,7 @@
 # bobtherm: build, benches and tests.
 #   make            netlists of the leaf cells, the controller's Icarus model for d_cosim, the drawn
-#                   core (build/layout/ts_core.gds) and its LVS schematic (build/core/ts_core.spice)
-#   make layout     the drawn core alone: Magic from layout/ts_core.tcl, then EXTBlock on rppd
+#                   blocks (build/layout/<block>.gds) and the core's LVS schematic (build/core/ts_core.spice)
+#   make layout     the drawn blocks alone: Magic from layout/<block>.tcl, then EXTBlock on rppd
 #   make conv27     one whole-circuit conversion at tt, 27 C: prints count and f_slow
 #   make ramp100    the supply ramp 0 -> VDD in 100 us with en high, at ss (recorded, not in CI)
 #   make loop-crossings  the whole analog closed loop at the crossings of transistors and passives,
@@ -46,14 +46,17 @@ build/xschem/%.spice: design/xschem/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
-# The drawn core. Magic writes rppd without EXTBlock (111/0); layout/extblock.py adds it.
-layout: build/layout/ts_core.gds
+# The drawn blocks: one Magic script a block, layout/<block>.tcl, each drawing in its own folder
+# build/layout/<block>/ (so that several can run at once) and writing build/layout/<block>.gds.
+# Magic writes rppd without EXTBlock (111/0); layout/extblock.py adds it.
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/ts_*.tcl))
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/ts_core.gds: layout/ts_core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ts_core.tcl > build/layout.log 2>&1 || \
-	  { tail -n 20 build/layout.log; exit 1; }
-	grep -q '^ts_core: wrote' build/layout.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || \
+	  { tail -n 20 build/layout/$*.log; exit 1; }
+	grep -q '^$*: wrote' build/layout/$*.log
 	$(KLAYOUT_PY) layout/extblock.py $@
 
 # The core's schematic for LVS: ring5's netlist and design/ts_core.spice without its estimated

@@ -1,7 +1,7 @@
 # ts_core: the sensing core of bobtherm, drawn from the kit's own device generators.
 # Run from the project's root (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ts_core.tcl
-# Writes build/layout/ts_core.mag (with its subcells) and build/layout/ts_core.gds.
+# Writes build/layout/ts_core/ts_core.mag (with its subcells) and build/layout/ts_core.gds.
 #
 # Floorplan (um, origin at the lower left of the ring array):
 #   - ring5, drawn once: five inverters (NMOS 1.2/0.5, PMOS 2.4/0.5, one finger each), PMOS row
@@ -20,7 +20,7 @@
 # Layers: M1-M3 inside the rings, M4 row ties, M5 column ties and exits, TopMetal1 to the MIM
 # top plates (the first terminal of each cap_cmim in design/ts_core.spice).
 
-set out build/layout
+set out build/layout/ts_core
 file mkdir $out
 # start clean: stale subcells on disk would be read back in place of the new ones
 foreach f [glob -nocomplain $out/*.mag] { file delete $f }
@@ -363,6 +363,6 @@ label_on metal5 $xl(1) 20.0 f2
 select top cell
 catch {cellname delete (UNNAMED)}
 writeall force
-gds write ts_core.gds
-puts "ts_core: wrote $out/ts_core.mag and $out/ts_core.gds"
+gds write ../ts_core.gds
+puts "ts_core: wrote $out/ts_core.mag and build/layout/ts_core.gds"
 quit -noprompt
