@@ -22,8 +22,9 @@ def main(path):
     for cell in cells:
         cell.shapes(ext).insert(db.Region(cell.shapes(sal)))
     layout.write(path)
+    # a block without rppd (ts_start, ts_vmid, ts_lshift) has nothing to add
     print(f"extblock: EXTBlock added to {len(cells)} rppd cell(s) in {path}")
-    return 0 if cells else 1
+    return 0
 
 
 if __name__ == "__main__":
