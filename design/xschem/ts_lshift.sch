@@ -146,19 +146,19 @@ model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
+w=2u
 l=0.13u}
 C {lab_pin.sym} 1420 570 0 0 {name=l49 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1380 600 0 1 {name=l50 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1420 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {LS input: at vgs = vmid 0.5 V it must overpower MPL1 at vsg = VDD} 1460 580 0 0 0.2 0.2 {}
+T {LS input: at vgs = vmid 0.5 V it must overpower MPL1 at vsg = VDD; W 1u -> 2u once drawn: with the drawn wiring on a, ab, q, qb the latch's crowbar ran 3.3 to 4 uA in each load at ss (tap 8.7 uA against 8), 4.7 uA with 2u} 1460 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MNL2
 model=sg13_lv_nmos
 spiceprefix=X
 ng=1
 m=1
-w=1u
+w=2u
 l=0.13u}
 C {lab_pin.sym} 220 770 0 0 {name=l53 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 180 800 0 1 {name=l54 sig_type=std_logic lab=ab}
