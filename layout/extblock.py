@@ -22,8 +22,9 @@ def main(path):
     for cell in cells:
         cell.shapes(ext).insert(db.Region(cell.shapes(sal)))
     layout.write(path)
+    # A block with no rppd (ts_start) needs nothing; a block that lost its resistors fails LVS.
     print(f"extblock: EXTBlock added to {len(cells)} rppd cell(s) in {path}")
-    return 0 if cells else 1
+    return 0
 
 
 if __name__ == "__main__":
