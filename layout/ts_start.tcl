@@ -83,14 +83,22 @@ proc cr {x l} { return [expr {$x + $l / 2.0 + 0.19}] }
 # contact to a rail on Metal1 (NMOS down to vss, PMOS up to vdd)
 proc tovss {xc w} { rect metal1 [expr {$xc - 0.13}] 0.25 [expr {$xc + 0.13}] [expr {$::yNt - $w / 2.0}] }
 proc tovdd {xc w} { rect metal1 [expr {$xc - 0.13}] [expr {$::yPb + $w / 2.0}] [expr {$xc + 0.13}] $::yrail }
+# A narrow device's contact with only a Via1 on it is under Metal1's minimum area (M1.d, 0.09 um2):
+# Metal1 grows 0.35 um away from the gate side (dir -1 down, 1 up) where w is under 0.7 um.
+proc mpad1 {xc yc w dir} {
+    if {$w >= 0.7} { return }
+    rect metal1 [expr {$xc - 0.13}] [expr {min($yc, $yc + 0.35 * $dir)}] [expr {$xc + 0.13}] [expr {max($yc, $yc + 0.35 * $dir)}]
+}
 # Metal2 stub from a contact (generator's Via1 on it) to track t, Via2 there
 proc nstub {xc w t} {
     set y [set ::trk($t)]
+    mpad1 $xc [expr {$::yNt - $w / 2.0}] $w -1
     rect metal2 [expr {$xc - 0.15}] [expr {$::yNt - $w / 2.0}] [expr {$xc + 0.15}] [expr {$y + 0.2}]
     vias $xc $y 2 3
 }
 proc pstub {xc w t} {
     set y [set ::trk($t)]
+    mpad1 $xc [expr {$::yPb + $w / 2.0}] $w 1
     rect metal2 [expr {$xc - 0.15}] [expr {$y - 0.2}] [expr {$xc + 0.15}] [expr {$::yPb + $w / 2.0}]
     vias $xc $y 2 3
 }
@@ -231,7 +239,9 @@ proc column {x pn wp nn wn tin tout pleft out} {
     if {$tout eq ""} { return }
     set yo [set ::trk($tout)]
     switch $out {
-        both { rect metal2 [expr {$xr - 0.15}] [expr {$::yNt - $wn / 2.0}] [expr {$xr + 0.15}] [expr {$::yPb + $wp / 2.0}]
+        both { mpad1 $xr [expr {$::yNt - $wn / 2.0}] $wn -1
+               mpad1 $xr [expr {$::yPb + $wp / 2.0}] $wp 1
+               rect metal2 [expr {$xr - 0.15}] [expr {$::yNt - $wn / 2.0}] [expr {$xr + 0.15}] [expr {$::yPb + $wp / 2.0}]
                vias $xr $yo 2 3 }
         n    { nstub $xr $wn $tout }
         p    { pstub $xr $wp $tout }
