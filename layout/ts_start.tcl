@@ -10,13 +10,14 @@
 # Gates face the channel (NMOS contact on top, PMOS below), so that gates of one net join on a
 # Metal1 band along the row. From left to right:
 #   x 0..35   the detector: PMOS dummy, MPK/MPR (K R R K), MPA, dummy; under them MS, MN0, MN5
-#   x 23..41  the kick's pre-bias: MN5S, MTN (NMOS), MPB, MTP, MPU (PMOS)
-#   x 41..69  the logic, one column a gate at a 2 um pitch (PMOS over NMOS, a Metal1 gate column
-#             between them), then MDF, MDR, MDS at the right edge beside their ports
+#   x 25..41  the kick's pre-bias: MN5S, MTN (NMOS), MPB, MTP, MPU (PMOS); under MPB the
+#             power-down switches MDF, MDR, MDS, their drains down to their ports at the bottom edge
+#   x 41..63  the logic, one column a gate at a 2 um pitch (PMOS over NMOS, a Metal1 gate column
+#             between them)
 # Wiring: a terminal reaches its net's track on a Metal2 stub (S/D) or a Metal1 gate column and a
-# via stack (gates); tracks run on Metal3. Ports: ibs, ibk, pg on tracks at the left edge; vfast,
-# vres, vslow, en, hold at the right edge; vdd and vss on the rails. The inner net kick is labelled
-# on its track (benches probe xstart.kick).
+# via stack (gates); tracks run on Metal3. Ports: ibs, ibk, pg on tracks at the left edge; en, hold
+# at the right edge; vfast, vres, vslow on Metal2 at the bottom edge; vdd and vss on the rails. The
+# inner net kick is labelled on its track (benches probe xstart.kick).
 
 set out build/layout/ts_start
 file mkdir $out
@@ -59,13 +60,14 @@ proc label_on {layer x y text} {
 }
 
 # ---- rows and tracks ----------------------------------------------------------------------
-set yNt 3.4                        ;# top of every NMOS diffusion (MN5's 2.4 um from 1.0)
+set yNt 2.2                        ;# top of every NMOS diffusion (MN5's 1.2 um fingers from 1.0)
 set yNg [expr {$yNt + 0.22}]       ;# NMOS gate contacts (the generator's, 0.14 to 0.3 um over)
-set yPb 9.72                       ;# bottom of every PMOS diffusion
+set i 0
+foreach t {A B C D E F G H} { set trk($t) [expr {$yNt + 0.9 + 0.65 * $i}]; incr i }
+set yPb [expr {$trk(H) + 0.87}]    ;# bottom of every PMOS diffusion
 set yPg [expr {$yPb - 0.22}]       ;# PMOS gate contacts
-set yrail 12.5                     ;# vdd rail centre
-set xR 69.5                        ;# right edge
-array set trk {A 4.3 B 4.95 C 5.6 D 6.25 E 6.9 F 7.55 G 8.2 H 8.85}
+set yrail [expr {$yPb + 2.78}]     ;# vdd rail centre
+set xR 63.3                        ;# right edge
 
 # NMOS with its diffusion's top at yNt, PMOS with its bottom at yPb (the generator centres the
 # device with one gate contact 0.095 um off the diffusion's centre)
@@ -155,19 +157,22 @@ pstub $c(2) 2 D                    ;# kr
 pstub [cr $xMPA 4] 0.3 E           ;# ks
 
 # MS (0.4u/15u, vfast against MPA's copy of ibk) under the detector's PMOS; MN0 and MN5 (the ibs
-# mirror, 1u/2u and 2.4u/2u, 1 : 2.4) side by side right of it, MN0 the diode.
+# mirror, 1u/2u and 2.4u/2u, 1 : 2.4) side by side right of it, MN0 the diode. MN5 is two 1.2u/2u
+# fingers (LVS merges them), drains outside, source between, so that the NMOS row is 1.2 um lower.
 set xMS 8.5
 set xMN0 18.18
-set xMN5 21.36
+set xMN5 22.55
 nmos xms $xMS 0.4 15 viadrn 0
 tovss [cl $xMS 15] 0.4
 ngate 2.0 A                        ;# vfast
 nstub [cr $xMS 15] 0.4 E           ;# ks
 nmos xmn0 $xMN0 1 2 viasrc 0 viadrn 0
-nmos xmn5 $xMN5 2.4 2 viasrc 0 viadrn 0
+device sg13_lv_nmos xmn5 $xMN5 [expr {$yNt - 0.6 + 0.095}] w 1.2 l 2 nf 2 botc 0 viagate 0 viasrc 0
 tovss [cl $xMN0 2] 1
-tovss [cl $xMN5 2] 2.4
-nband [expr {$xMN0 - 0.9}] [expr {$xMN5 + 0.9}]
+tovss $xMN5 1.2
+# nk: both drains joined on Metal2 over the source
+rect metal2 [expr {$xMN5 - 2.53}] [expr {$yNt - 0.75}] [expr {$xMN5 + 2.53}] [expr {$yNt - 0.45}]
+nband [expr {$xMN0 - 0.9}] [expr {$xMN5 + 2.15}]
 set x [cr $xMN0 2]
 rect metal1 [expr {$x - 0.13}] [expr {$yNt - 0.5}] [expr {$x + 0.13}] [expr {$yNt + 0.325}]
 ngate 18.2 C                       ;# ibs
@@ -175,15 +180,15 @@ ngate 18.2 C                       ;# ibs
 # ==== the kick's pre-bias branch ============================================================
 # MN5S (1u/0.13u) switches MN5's current into MPB (1u/2u, the diode on vpb); MTN and MTP (1u/0.13u
 # each) pass vpb to PG in the kick; MPU (1u/0.13u) pulls PG to vdd in power-down.
-set xMN5S 23.6
-set xMTN 24.8
+set xMN5S 26.0
+set xMTN 27.2
 nmos xmn5s $xMN5S 1 0.13 viadrn 0
 nmos xmtn $xMTN 1 0.13 viadrn 0
 # nk: MN5 to MN5S; vpb: MN5S to MTN, on Metal1 over the contacts
-rect metal1 [expr {[cr $xMN5 2] - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMN5S 0.13] + 0.13}] [expr {$yNt - 0.3}]
+rect metal1 [expr {$xMN5 + 2.38 - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMN5S 0.13] + 0.13}] [expr {$yNt - 0.3}]
 rect metal1 [expr {[cr $xMN5S 0.13] - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMTN 0.13] + 0.13}] [expr {$yNt - 0.3}]
-nband [expr {$xMN5S - 0.215}] 25.8
-ngate 25.65 F                      ;# kick
+nband [expr {$xMN5S - 0.215}] [expr {$xMTN + 1.0}]
+ngate [expr {$xMTN + 0.85}] F      ;# kick
 nstub [cr $xMN5S 0.13] 1 C         ;# vpb
 nstub [cr $xMTN 0.13] 1 B          ;# pg
 set xMPB 36.06
@@ -260,12 +265,18 @@ foreach {k pn wp nn wn tin tout pleft out} {
     8  xmph1 0.6 xmnh1 0.3 F C vdd n
     9  xmph2 0.6 xmnh2 0.3 H C ""  both
     10 xmpj1 0.6 xmnj1 0.3 C D vdd both
-    11 ""    0   xmdf  0.6 H A vdd n
-    12 ""    0   xmdr  0.6 H C vdd n
-    13 ""    0   xmds  0.6 H E vdd n
 } {
     set xk($k) [expr {$x0 + 2.0 * $k}]
     column $xk($k) $pn $wp $nn $wn $tin $tout $pleft $out
+}
+# The power-down switches MDF, MDR, MDS (0.6u/0.3u, gates on off) in the NMOS row under MPB,
+# clear of MPA's ks stub (x 28.9): vfast also to track A, each drain down to its port.
+foreach {x name t} {30.2 xmdf A 32.2 xmdr "" 34.2 xmds ""} {
+    column $x "" 0 $name 0.6 H $t "" n
+    set xd [cr $x 0.3]
+    mpad1 $xd [expr {$yNt - 0.3}] 0.6 -1
+    rect metal2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] [expr {$yNt - 0.3}]
+    set xpd($name) $xd
 }
 # MKU (en, pulls ks up in power-down): the column above drew its gate and drain (p)
 # MPRS (ksb, closes MPR's copy onto ks in the kick): its left contact is kr, to track D
@@ -276,7 +287,7 @@ foreach k {5 8} {
 }
 
 # ==== tracks (Metal3), two or more nets a track where their spans do not meet ===============
-track A 1.8 $xR                    ;# vfast: MS's gate, MDF, port
+track A 1.8 [expr {$xpd(xmdf) + 0.2}]                              ;# vfast: MS's gate, MDF
 track B 0 [cr $xMPU 0.13]          ;# pg: MTN, MPU (MTP through MPU's left contact), port
 track B [expr {$xk(0) - 0.8}] $xR  ;# en: MPC1/MNC1, MKU, port
 track C 0 18.4                     ;# ibs: MN0's gate, port
@@ -284,15 +295,13 @@ track C [expr {[cr $xMN5S 0.13] - 0.2}] [expr {[cr $xMPB 2] + 0.2}]   ;# vpb
 track C 39.86 [expr {[cr $xk(1) 0.3] + 0.2}]                         ;# offb
 track C [expr {[cr $xk(3) 0.3] - 0.2}] [expr {$xk(5) - 0.4}]         ;# ksb
 track C [expr {[cr $xk(8) 0.3] - 0.2}] [expr {$xk(10) - 0.4}]        ;# holdb
-track C [expr {[cr $xk(12) 0.3] - 0.2}] $xR                          ;# vres
 track D 0 12.9                     ;# ibk, port
 track D [expr {$c(2) - 0.2}] [expr {[cl $xk(4) 0.3] + 0.2}]          ;# kr
 track D [expr {[cr $xk(10) 0.3] - 0.2}] $xR                          ;# hold
 track E [expr {[cr $xMS 15] - 0.2}] [expr {[cr $xk(4) 0.3] + 0.2}]   ;# ks
-track E [expr {[cr $xk(13) 0.3] - 0.2}] $xR                          ;# vslow
-track F 25.45 [expr {$xk(8) - 0.4}]                                  ;# kick
+track F [expr {$xMTN + 0.65}] [expr {$xk(8) - 0.4}]                 ;# kick
 track G 37.96 [expr {[cr $xk(7) 0.3] + 0.2}]                         ;# kickb
-track H [expr {[cr $xk(0) 0.3] - 0.2}] [expr {$xk(13) - 0.4}]        ;# off
+track H 29.4 [expr {$xk(9) - 0.4}]                                  ;# off
 
 # ==== rails and ties ========================================================================
 # vss: Metal1 rail over a substrate tie along the whole strip; vdd: rail over the n-well tie.
@@ -310,14 +319,14 @@ label_on metal1 0.2 $yrail vdd
 label_on metal1 0.2 0.25 vss
 label_on metal3 [expr {$xR - 0.15}] $trk(B) en
 label_on metal3 0.15 $trk(B) pg
-label_on metal3 [expr {$xR - 0.15}] $trk(A) vfast
-label_on metal3 [expr {$xR - 0.15}] $trk(C) vres
-label_on metal3 [expr {$xR - 0.15}] $trk(E) vslow
+label_on metal2 $xpd(xmdf) 0.15 vfast
+label_on metal2 $xpd(xmdr) 0.15 vres
+label_on metal2 $xpd(xmds) 0.15 vslow
 label_on metal3 0.15 $trk(C) ibs
 label_on metal3 0.15 $trk(D) ibk
 label_on metal3 [expr {$xR - 0.15}] $trk(D) hold
 # kick: an inner net, labelled (not a port) so that the extraction keeps its name
-box 40um $trk(F)um 40um $trk(F)um
+box 40um [expr {$trk(F)}]um 40um [expr {$trk(F)}]um
 label kick FreeSans 0.2um 0 0 0 c metal3
 
 select top cell
