@@ -10,7 +10,7 @@
 # Gates face the channel (NMOS contact on top, PMOS below), so that gates of one net join on a
 # Metal1 band along the row. From left to right:
 #   x 0..35   the detector: PMOS dummy, MPK/MPR (K R R K), MPA, dummy; under them MS, MN0, MN5
-#   x 25..41  the kick's pre-bias: MN5S, MTN (NMOS), MPB, MTP, MPU (PMOS); under MPB the
+#   x 25..41  the kick's pre-bias: MN5S, MTN (NMOS), MPB, MTP, MPU (PMOS); under the right dummy the
 #             power-down switches MDF, MDR, MDS, their drains down to their ports at the bottom edge
 #   x 41..63  the logic, one column a gate at a 2 um pitch (PMOS over NMOS, a Metal1 gate column
 #             between them)
@@ -269,8 +269,8 @@ foreach {k pn wp nn wn tin tout pleft out} {
     set xk($k) [expr {$x0 + 2.0 * $k}]
     column $xk($k) $pn $wp $nn $wn $tin $tout $pleft $out
 }
-# The power-down switches MDF, MDR, MDS (0.6u/0.3u, gates on off) in the NMOS row under MPB,
-# clear of MPA's ks stub (x 28.9): vfast also to track A, each drain down to its port.
+# The power-down switches MDF, MDR, MDS (0.6u/0.3u, gates on off) in the NMOS row under the right
+# dummy, clear of MPA's ks stub (x 28.9): vfast also to track A, each drain down to its port.
 foreach {x name t} {30.2 xmdf A 32.2 xmdr "" 34.2 xmds ""} {
     column $x "" 0 $name 0.6 H $t "" n
     set xd [cr $x 0.3]
