@@ -8,7 +8,8 @@
 * the way down, with one edge through VDD/2 in each sweep; otherwise the point's release reads 1 V
 * and its re-arm 0 V, which fail both rows.
 * Prints: rel_max_v (highest release of the four points), arm_min_v (lowest re-arm), hyst_min_v
-* (least release - re-arm at one point), and a line a point with its release and re-arm.
+* (least release - re-arm at one point), and a line a point with its release and re-arm; the
+* measures print relm and armm (each point's, on no row).
 * Run time: about 5 s a corner, one thread (signoff sim, 2026-12-24).
 .include ../build/xschem/ts_bias.spice
 .include ../build/xschem/ts_start.spice
