@@ -60,7 +60,7 @@ proc label_on {layer x y text} {
 }
 
 # ---- rows and tracks ----------------------------------------------------------------------
-set yNt 2.2                        ;# top of every NMOS diffusion (MN5's 1.2 um fingers from 1.0)
+set yNt 2.2                        ;# top of every NMOS diffusion (MN5's 2.4 um reach under the rail)
 set yNg [expr {$yNt + 0.22}]       ;# NMOS gate contacts (the generator's, 0.14 to 0.3 um over)
 set i 0
 foreach t {A B C D E F G H} { set trk($t) [expr {$yNt + 0.9 + 0.65 * $i}]; incr i }
@@ -68,6 +68,7 @@ set yPb [expr {$trk(H) + 0.87}]    ;# bottom of every PMOS diffusion
 set yPg [expr {$yPb - 0.22}]       ;# PMOS gate contacts
 set yrail [expr {$yPb + 2.78}]     ;# vdd rail centre
 set xR 63.3                        ;# right edge
+set yB -0.4                        ;# bottom edge (MN5's gate end), where vfast, vres, vslow leave
 
 # NMOS with its diffusion's top at yNt, PMOS with its bottom at yPb (the generator centres the
 # device with one gate contact 0.095 um off the diffusion's centre)
@@ -157,22 +158,21 @@ pstub $c(2) 2 D                    ;# kr
 pstub [cr $xMPA 4] 0.3 E           ;# ks
 
 # MS (0.4u/15u, vfast against MPA's copy of ibk) under the detector's PMOS; MN0 and MN5 (the ibs
-# mirror, 1u/2u and 2.4u/2u, 1 : 2.4) side by side right of it, MN0 the diode. MN5 is two 1.2u/2u
-# fingers (LVS merges them), drains outside, source between, so that the NMOS row is 1.2 um lower.
+# mirror, 1u/2u and 2.4u/2u, 1 : 2.4) side by side right of it, MN0 the diode. MN5 stays one
+# 2.4 um finger as in the schematic (two 1.2 um fingers gave 10 % less kick current: narrow-width
+# effect); it reaches down through the vss rail, which crosses it on Metal2, so that the NMOS row
+# is 1.2 um lower for everything else.
 set xMS 8.5
 set xMN0 18.18
-set xMN5 22.55
+set xMN5 21.36
 nmos xms $xMS 0.4 15 viadrn 0
 tovss [cl $xMS 15] 0.4
 ngate 2.0 A                        ;# vfast
 nstub [cr $xMS 15] 0.4 E           ;# ks
 nmos xmn0 $xMN0 1 2 viasrc 0 viadrn 0
-device sg13_lv_nmos xmn5 $xMN5 [expr {$yNt - 0.6 + 0.095}] w 1.2 l 2 nf 2 botc 0 viagate 0 viasrc 0
+nmos xmn5 $xMN5 2.4 2 viasrc 0 viadrn 0
 tovss [cl $xMN0 2] 1
-tovss $xMN5 1.2
-# nk: both drains joined on Metal2 over the source
-rect metal2 [expr {$xMN5 - 2.53}] [expr {$yNt - 0.75}] [expr {$xMN5 + 2.53}] [expr {$yNt - 0.45}]
-nband [expr {$xMN0 - 0.9}] [expr {$xMN5 + 2.15}]
+nband [expr {$xMN0 - 0.9}] [expr {$xMN5 + 0.9}]
 set x [cr $xMN0 2]
 rect metal1 [expr {$x - 0.13}] [expr {$yNt - 0.5}] [expr {$x + 0.13}] [expr {$yNt + 0.325}]
 ngate 18.2 C                       ;# ibs
@@ -180,12 +180,12 @@ ngate 18.2 C                       ;# ibs
 # ==== the kick's pre-bias branch ============================================================
 # MN5S (1u/0.13u) switches MN5's current into MPB (1u/2u, the diode on vpb); MTN and MTP (1u/0.13u
 # each) pass vpb to PG in the kick; MPU (1u/0.13u) pulls PG to vdd in power-down.
-set xMN5S 26.0
-set xMTN 27.2
+set xMN5S 23.6
+set xMTN 24.8
 nmos xmn5s $xMN5S 1 0.13 viadrn 0
 nmos xmtn $xMTN 1 0.13 viadrn 0
 # nk: MN5 to MN5S; vpb: MN5S to MTN, on Metal1 over the contacts
-rect metal1 [expr {$xMN5 + 2.38 - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMN5S 0.13] + 0.13}] [expr {$yNt - 0.3}]
+rect metal1 [expr {[cr $xMN5 2] - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMN5S 0.13] + 0.13}] [expr {$yNt - 0.3}]
 rect metal1 [expr {[cr $xMN5S 0.13] - 0.13}] [expr {$yNt - 0.7}] [expr {[cl $xMTN 0.13] + 0.13}] [expr {$yNt - 0.3}]
 nband [expr {$xMN5S - 0.215}] [expr {$xMTN + 1.0}]
 ngate [expr {$xMTN + 0.85}] F      ;# kick
@@ -275,7 +275,7 @@ foreach {x name t} {30.2 xmdf A 32.2 xmdr "" 34.2 xmds ""} {
     column $x "" 0 $name 0.6 H $t "" n
     set xd [cr $x 0.3]
     mpad1 $xd [expr {$yNt - 0.3}] 0.6 -1
-    rect metal2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] [expr {$yNt - 0.3}]
+    rect metal2 [expr {$xd - 0.15}] $yB [expr {$xd + 0.15}] [expr {$yNt - 0.3}]
     set xpd($name) $xd
 }
 # MKU (en, pulls ks up in power-down): the column above drew its gate and drain (p)
@@ -306,9 +306,19 @@ track H 29.4 [expr {$xk(9) - 0.4}]                                  ;# off
 # ==== rails and ties ========================================================================
 # vss: Metal1 rail over a substrate tie along the whole strip; vdd: rail over the n-well tie.
 # The n-well holds every PMOS (all bodies on vdd, as the schematic gives them).
-rect metal1 0 0 $xR 0.5
-rect psd 0.3 0.1 [expr {$xR - 0.3}] 0.4
-rect psc 0.4 0.17 [expr {$xR - 0.4}] 0.33
+# MN5's diffusion (x 20.0 .. 22.7) reaches under the rail: the rail's Metal1 stops short of its
+# drain contact and crosses on Metal2; the substrate tie stops 0.4 um from it.
+set xs [cl $xMN5 2]
+set xd [cr $xMN5 2]
+rect metal1 0 0 [expr {$xs + 0.13}] 0.5
+rect metal1 [expr {$xd + 0.45}] 0 $xR 0.5
+rect metal2 [expr {$xs - 0.3}] 0.05 [expr {$xd + 0.75}] 0.45
+vias [expr {$xs - 0.1}] 0.25 1 2
+vias [expr {$xd + 0.65}] 0.25 1 2
+foreach {a b} [list 0.3 [expr {$xs - 0.25 - 0.4}] [expr {$xd + 0.15 + 0.4}] [expr {$xR - 0.3}]] {
+    rect psd $a 0.1 $b 0.4
+    rect psc [expr {$a + 0.1}] 0.17 [expr {$b - 0.1}] 0.33
+}
 rect nwell 0.3 [expr {$yPb - 0.7}] [expr {$xR - 0.3}] [expr {$yrail + 0.55}]
 rect metal1 0 [expr {$yrail - 0.25}] $xR [expr {$yrail + 0.25}]
 rect nsd 0.6 [expr {$yrail - 0.15}] [expr {$xR - 0.6}] [expr {$yrail + 0.15}]
@@ -319,9 +329,9 @@ label_on metal1 0.2 $yrail vdd
 label_on metal1 0.2 0.25 vss
 label_on metal3 [expr {$xR - 0.15}] $trk(B) en
 label_on metal3 0.15 $trk(B) pg
-label_on metal2 $xpd(xmdf) 0.15 vfast
-label_on metal2 $xpd(xmdr) 0.15 vres
-label_on metal2 $xpd(xmds) 0.15 vslow
+label_on metal2 $xpd(xmdf) [expr {$yB + 0.15}] vfast
+label_on metal2 $xpd(xmdr) [expr {$yB + 0.15}] vres
+label_on metal2 $xpd(xmds) [expr {$yB + 0.15}] vslow
 label_on metal3 0.15 $trk(C) ibs
 label_on metal3 0.15 $trk(D) ibk
 label_on metal3 [expr {$xR - 0.15}] $trk(D) hold
