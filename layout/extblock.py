@@ -22,7 +22,8 @@ def main(path):
     for cell in cells:
         cell.shapes(ext).insert(db.Region(cell.shapes(sal)))
     layout.write(path)
-    # a block without rppd (ts_start, ts_vmid, ts_lshift) has nothing to add
+    # a block without rppd (ts_start, ts_vmid, ts_lshift) needs nothing; one that lost its
+    # resistors fails LVS
     print(f"extblock: EXTBlock added to {len(cells)} rppd cell(s) in {path}")
     return 0
 
