@@ -13,7 +13,8 @@
 # nets that leave a channel do so on Metal4 spines at the left (x 0.5 .. 11.3), which end at the
 # top edge for the ports inn inp ib hold out. vss and vdd: Metal1 rails joined at the left edge.
 # CC (cap_cmim 28 x 28 um) lies over the right part of rows C and D (Metal5 plate = out, over
-# Metal1..4 only); RZ (rppd) stands at the right as five 22 um segments and two dummies.
+# Metal1..4 only); RZ (rppd) stands in row B right of the hold NMOS, ten 11 um segments and
+# two dummies, under CC's lower edge.
 
 set out build/layout/ts_amp
 file mkdir $out
@@ -301,8 +302,9 @@ set xD $xcur
 set ytop [expr {$topD + 0.8}]
 
 # ==== rails, n-wells, the left edge ==========================================================
-set xR0 [expr {max($xA, $xB, $xC, $xD) + 0.6}]
-rail $yB -0.8 [expr {$xR0 + 10.0}] ptap
+# RZ stands in row B right of the hold NMOS, under CC's corner; row B's rail runs under it.
+set xR0 [expr {$xB + 0.3}]
+rail $yB -0.8 [expr {$xR0 + 18.5}] ptap
 rail $yC -0.8 $xC ntap
 rail $yD -0.8 $xD ntap
 rect nwell -0.8 [expr {$yC - 0.35}] $xC [expr {$yC + 5.6}]
@@ -310,31 +312,33 @@ rect nwell -0.8 [expr {$yD - 0.35}] $xD [expr {$yD + 3.6}]
 rect metal1 -0.8 $yA -0.3 [expr {$yB + 0.5}]
 rect metal1 -0.8 $yC -0.3 [expr {$yD + 0.5}]
 
-# ==== RZ: rppd 0.5 x 110 um as five 22 um segments in series, a dummy at each end ============
+# ==== RZ: rppd 0.5 x 110 um as ten 11 um segments in series, a dummy at each end ============
 # Equal segments at a 1.5 um pitch, joined on Metal1 (LVS merges them into the schematic's one
 # 0.5u x 110u); the dummies (both heads and their body on a Metal1 strip to the vss rail) keep
-# the outer segments' surroundings equal to the inner ones. Four extra heads add about 1 % to
-# the 57 kohm. seg1's top head is o1, seg5's bottom head is z.
-set rl 22.0
+# the outer segments' surroundings equal to the inner ones. The nine joins add eighteen heads
+# (about 1.3 kohm, 2 % of the 57 kohm): ten short segments fit in row B's height, under CC,
+# where five of 22 um stood beside the block and made it 10 um wider.
+# seg1's top head is o1 (up to its track in channel B), seg10's top head is z.
+set rl 11.0
 set h [expr {$rl / 2.0}]
 set yr [expr {$yB + 1.6 + $h}]
-for {set i 0} {$i <= 6} {incr i} {
+for {set i 0} {$i <= 11} {incr i} {
     set xr($i) [expr {$xR0 + 0.5 + 1.5 * $i}]
     device xrz$i $xr($i) $yr rppd w 0.5 l $rl bar 0 guard 0
     load ts_amp
     pad metal2 $xr($i) [expr {$yr + $h + 0.24}] 0.4
     pad metal2 $xr($i) [expr {$yr - $h - 0.24}] 0.4
 }
-foreach i {0 6} {
+foreach i {0 11} {
     rect metal1 [expr {$xr($i) - 0.23}] [expr {$yB + 0.25}] [expr {$xr($i) + 0.23}] [expr {$yr + $h + 0.385}]
 }
 set yt [expr {$yr + $h + 0.1}]
 set yb [expr {$yr - $h - 0.385}]
-foreach {a b end} {1 2 b 2 3 t 3 4 b 4 5 t} {
-    set y1 [expr {$end eq "t" ? $yt : $yb}]
-    rect metal1 [expr {$xr($a) - 0.23}] $y1 [expr {$xr($b) + 0.23}] [expr {$y1 + 0.285}]
+for {set i 1} {$i < 10} {incr i} {
+    set y1 [expr {$i % 2 ? $yb : $yt}]
+    rect metal1 [expr {$xr($i) - 0.23}] $y1 [expr {$xr([expr {$i + 1}]) + 0.23}] [expr {$y1 + 0.285}]
 }
-riser C o1 $xr(1) [expr {$yr + $h + 0.24}]
+riser B o1 $xr(1) [expr {$yr + $h + 0.24}]
 
 # ==== CC: cap_cmim 28 x 28 um, top plate z, bottom plate (Metal5) out ========================
 # Over the right part of rows C and D, whose wiring stays on Metal1..4.
@@ -342,12 +346,14 @@ set xcc [expr {$xD - 15.0}]
 set ycc [expr {$ytop - 14.9}]
 device xcc $xcc $ycc cap_cmim w 28 l 28
 load ts_amp
-# z: seg5's bottom head up to TopMetal1, which runs up and into the plate
-set yz [expr {$yr - $h - 0.24}]
-vias $xr(5) $yz 2 5
-topvia $xr(5) $yz
-rect metal6 [expr {$xr(5) - 0.9}] [expr {$yz - 0.9}] [expr {$xr(5) + 0.9}] [expr {$ycc + 0.9}]
-rect metal6 [expr {$xcc + 8.0}] [expr {$ycc - 0.9}] [expr {$xr(5) + 0.9}] [expr {$ycc + 0.9}]
+# z: seg10's top head on Metal3 over the right dummy, up to TopMetal1 there and into the plate
+set yz [expr {$yr + $h + 0.24}]
+set xz [expr {$xr(11) + 1.6}]
+vias $xr(10) $yz 2 3
+rect metal3 [expr {$xr(10) - 0.2}] [expr {$yz - 0.2}] [expr {$xz + 0.2}] [expr {$yz + 0.2}]
+vias $xz $yz 3 5
+topvia $xz $yz
+rect metal6 [expr {$xz - 0.9}] [expr {$yz - 0.9}] [expr {$xz + 0.9}] [expr {$ycc - 8.0}]
 # out: from its spine on Metal5 into the bottom plate
 vias $xs(out) $ycc 4 5
 rect metal5 [expr {$xs(out) - 0.2}] [expr {$ycc - 0.5}] [expr {$xcc - 14.0}] [expr {$ycc + 0.5}]
