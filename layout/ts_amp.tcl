@@ -14,7 +14,7 @@
 # top edge for the ports inn inp ib hold out. vss and vdd: Metal1 rails joined at the left edge.
 # CC (cap_cmim 28 x 28 um) lies over the right part of rows C and D (Metal5 plate = out, over
 # Metal1..4 only); RZ (rppd) stands in row B right of the hold NMOS, ten 11 um segments and
-# two dummies, under CC's lower edge.
+# two dummies, below CC.
 
 set out build/layout/ts_amp
 file mkdir $out
@@ -316,7 +316,7 @@ rect metal1 -0.8 $yC -0.3 [expr {$yD + 0.5}]
 # Equal segments at a 1.5 um pitch, joined on Metal1 (LVS merges them into the schematic's one
 # 0.5u x 110u); the dummies (both heads and their body on a Metal1 strip to the vss rail) keep
 # the outer segments' surroundings equal to the inner ones. The nine joins add eighteen heads
-# (about 1.3 kohm, 2 % of the 57 kohm): ten short segments fit in row B's height, under CC,
+# (about 1.3 kohm, 2 % of the 57 kohm): ten short segments fit in row B's height, below CC,
 # where five of 22 um stood beside the block and made it 10 um wider.
 # seg1's top head is o1 (up to its track in channel B), seg10's top head is z.
 set rl 11.0

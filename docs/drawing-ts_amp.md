@@ -6,7 +6,7 @@ kit's generators by layout/ts_amp.tcl; DRC, LVS, extraction and its rows in sign
 **Floorplan** (76.8 x 56.4 um; bottom to top). Row A, NMOS: M9 M10 side by side, MBNC, the ib
 stacks MB2 MB1 M0 M5 M7 MRN together (each stack one two-finger device, M0 in the middle).
 Row B, NMOS: dummy, M1/M2 as A B B A (two 10/4 fingers each), dummy; M9C M10C side by side; the
-hold NMOS, then RZ: ten 11 um rppd segments and a dummy at each end, under CC's lower edge.
+hold NMOS, then RZ: ten 11 um rppd segments and a dummy at each end, below CC.
 Row C, PMOS: MBP MBP MBN, MBPC, M3C M4C side by side, M6, MRP, the hold PMOS. Row D,
 PMOS: M3/M4 as A B A B A B between two dummies. Each row sits on its own tie rail (substrate tie
 under vss, n-well tie under vdd) and has a channel above it: pins rise on Metal2 to one Metal3
@@ -46,7 +46,7 @@ No extracted figure misses a limit, so nothing was mended for it.
 4. DRC M1.b: at 0.15 um wide (MB2) the generator's full-length gate contact comes 0.15 um from
    the columns' Metal1. Fix: gate contacts over half the gate length (polycov 50) on the stacks.
 5. Area: RZ as five 22 um segments stood beside the block and made it 10 um wider (4927 um2).
-   Fix: ten 11 um segments in row B under CC's edge (4330 um2), at 2 % more RZ from the heads.
+   Fix: ten 11 um segments in row B below CC (4330 um2), at 2 % more RZ from the heads.
 6. Bench: amp_dc under ts_amp.toml lacked ring5 (ts_core comes from design/ts_core.spice there,
    not from the drawn core). Fix: the deck includes build/xschem/ring5.spice.
 
