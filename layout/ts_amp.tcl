@@ -302,7 +302,7 @@ set xD $xcur
 set ytop [expr {$topD + 0.8}]
 
 # ==== rails, n-wells, the left edge ==========================================================
-# RZ stands in row B right of the hold NMOS, under CC's corner; row B's rail runs under it.
+# RZ stands in row B right of the hold NMOS, below CC's corner; row B's rail runs under it.
 set xR0 [expr {$xB + 0.3}]
 rail $yB -0.8 [expr {$xR0 + 18.5}] ptap
 rail $yC -0.8 $xC ntap
