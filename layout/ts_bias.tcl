@@ -194,12 +194,12 @@ set p2 {}
 set x [expr {$X0 - 0.84}]
 foreach d {
     {xmsp sg13_lv_pmos 2 2 2 {sp vdd ibs} {sp sp}}
-    {xmsk sg13_lv_pmos 0.5 2 1 {kick vdd} {sp}}
     {xmpc2 sg13_lv_pmos 0.25 2 1 {vc vdd} {sp}}
     {xmpc sg13_lv_pmos 1 2 1 {vc vdd} {np}}
     {xmip sg13_lv_pmos 0.3 0.3 1 {enb vdd} {en}}
     {xmsu sg13_lv_pmos 0.3 0.13 1 {sp vdd} {en}}
     {xmpu sg13_lv_pmos 0.3 0.13 1 {np vdd} {en}}
+    {xmsk sg13_lv_pmos 0.5 2 1 {kick vdd} {sp}}
 } {
     lassign $d name gen w l nf cols gates
     set half [expr {$nf * [lindex [geom $w $l] 0] + 0.15}]
@@ -248,6 +248,7 @@ foreach t $terms {
 array set netgroups {}
 foreach key [array names grp] { lappend netgroups([lindex $key 2]) $key }
 set risers {}
+set rsep 1.0   ;# um between risers: 0.5 put kick 2.2 fF onto nb
 array set riser {}
 foreach net [lsort [array names netgroups]] {
     if {[llength $netgroups($net)] < 2} continue
@@ -264,7 +265,7 @@ foreach net [lsort [array names netgroups]] {
     for {set k 0} {$k < 1000} {incr k} {
         set c [expr {$want + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.05}]
         set ok 1
-        foreach o $risers { if {abs($o - $c) < 0.5} { set ok 0; break } }
+        foreach o $risers { if {abs($o - $c) < $rsep} { set ok 0; break } }
         if {$ok} break
     }
     set riser($net) $c
@@ -437,6 +438,7 @@ writeall force
 gds write ../ts_bias.gds
 puts "ts_bias: [format %.2f [expr {[rx [expr {$nseg + 1}]] + 0.75 - $XL}]] x [format %.2f $ytop] um"
 foreach ch [lsort [array names strip]] { puts "ts_bias: channel $ch strip at $strip($ch)" }
+foreach net [lsort [array names riser]] { puts "ts_bias: riser $net at $riser($net)" }
 puts "ts_bias: resistor from $yh to $yt"
 puts "ts_bias: wrote $out/ts_bias.mag and build/layout/ts_bias.gds"
 quit -noprompt
