@@ -4,19 +4,19 @@
 # Writes build/layout/ts_bias/ts_bias.mag (with its subcells) and build/layout/ts_bias.gds.
 #
 # Floorplan (um, origin at the lower left corner), rows bottom to top, channels between them:
-#   C0  vss tie; lanes of N1's sources and drains (y, ns, nb)
+#   C0  vss tie; N4's sources and drains
+#   N4  MSD2 (0.3/15), then the switches MENS MVD MND
+#   C1  N4's gates | vss tie | N1's sources and drains (y, ns, nb)
 #   N1  MR1 and MR2 in one symmetric row: D R2 R2 R2 R2 R1 R2 R2 R2 R2 D (4/1 each, pitch 2.2)
-#   C1  N1's gates | vss tie | N2's sources and drains
+#   C2  N1's gates | vss tie | N2's sources and drains
 #   N2  D MNO1..MNO5 MNK D at N1's pitch and orientation, then the cascode MCAS MCB1 MCB2
-#   C2  N2's gates | vss tie | N3's sources and drains
+#   C3  N2's gates | vss tie | N3's sources and drains
 #   N3  MSD1 (0.3/15), then the switches MSEN MST MKD MIN
-#   C3  N3's gates | vss tie | N4's sources and drains
-#   N4  MSD2 (0.3/15), then MENS MVD MND
-#   C4  N4's gates | n-well edge, vdd tie | P1's sources and drains
+#   C4  N3's gates | n-well edge, vdd tie | P2's sources and drains
+#   P2  MSP/MSO (one diffusion, shared source), MPC2 MPC, the switches MIP MSU MPU, MSK
+#   C5  P2's gates | vdd tie | P1's sources and drains
 #   P1  the PMOS mirror: one diffusion of ten 1/2 fingers, D MPO1 MP1 MP2 MPO2 D
-#   C5  P1's gates | vdd tie | P2's sources and drains
-#   P2  MSP/MSO (one diffusion, shared source), MSK MPC2 MPC, the switches MIP MSU MPU
-#   C6  P2's gates | vdd tie
+#   C6  P1's gates | vdd tie
 #   RR  right of rows N1 to N3: five 0.5 x 26 um rppd segments in series, a dummy at each end.
 # Wiring: every device terminal rises (gates) or falls (sources, drains) on Metal2 to a Metal3 lane
 # of its net in the channel next to its row; a net in more than one channel joins its lanes on a
@@ -148,7 +148,6 @@ for {set i 0} {$i <= 10} {incr i} {
         lappend n1 [list xmr2_$i sg13_lv_nmos 4 1 1 [ux $i] {y ns} {nb}]
     }
 }
-lappend rows $n1
 
 # N2: ibk's series copies MNO1..MNO5 (4/1 each, MR1's unit) and MNK (4/1, 1:1 of MR1) at N1's
 # pitch, in N1's orientation right above it, dummies at both ends; then the cascode MCAS (2/1) and
@@ -163,20 +162,19 @@ lappend n2 [list xdn2_7 sg13_lv_nmos 4 1 1 [ux 7] {vss vss} {vss}]
 lappend n2 [list xmcas sg13_lv_nmos 2 1 1 [ux 8] {yc y} {vc}]
 lappend n2 [list xmcb1 sg13_lv_nmos 1 1 1 [ux 9] {vc cb} {vc}]
 lappend n2 [list xmcb2 sg13_lv_nmos 1 1 1 [ux 10] {cb vss} {cb}]
-lappend rows $n2
 
 # N3, N4: the stacked-diode start-up branch, MSD1 over MSD2 (0.3/15 each, one above the other so
 # that their sm columns meet), and the small switches beside them (minimum length, 1.2 um apart).
 set xsd [expr {$X0 - 0.84 + 7.84}]
 set xs0 [expr {$X0 + 15.84}]
 proc sx {i} { global xs0; return [expr {$xs0 + 1.2 * $i}] }
-lappend rows [list \
+set n3 [list \
     [list xmsd1 sg13_lv_nmos 0.3 15 1 $xsd {sm sd} {sd}] \
     [list xmsen sg13_lv_nmos 0.3 0.13 1 [sx 0] {sd sp} {en}] \
     [list xmst sg13_lv_nmos 0.3 0.13 1 [sx 1] {nb np} {kick}] \
     [list xmkd sg13_lv_nmos 0.3 0.13 1 [sx 2] {kick vss} {enb}] \
     [list xmin sg13_lv_nmos 0.15 0.13 1 [sx 3] {enb vss} {en}]]
-lappend rows [list \
+set n4 [list \
     [list xmsd2 sg13_lv_nmos 0.3 15 1 $xsd {sm vss} {sd}] \
     [list xmens sg13_lv_nmos 1 0.13 1 [sx 0] {yc np} {en}] \
     [list xmvd sg13_lv_nmos 0.3 0.13 1 [sx 1] {vc vss} {enb}] \
@@ -185,7 +183,7 @@ lappend rows [list \
 # P1: the PMOS mirror, one diffusion of ten 1/2 fingers over N1's centre: a dummy finger at each
 # end (gate, source and drain on vdd), and MPO1 MP1 MP2 MPO2 (2/2 each: two 1/2 fingers about
 # their own drain), the reference pair MP1/MP2 in the middle, the outputs ib and ibv beside it.
-lappend rows [list [list xmp sg13_lv_pmos 1 2 10 [ux 5] \
+set p1 [list [list xmp sg13_lv_pmos 1 2 10 [ux 5] \
     {vdd vdd ib vdd nb vdd np vdd ibv vdd vdd} {vdd np np np np np np np np vdd}]]
 
 # P2: MSP and MSO (2/2 each, the start-up mirror 1:1) on one diffusion about their common source,
@@ -207,9 +205,13 @@ foreach d {
     lappend p2 [list $name $gen $w $l $nf $x $cols $gates]
     set x [expr {$x + $half + 0.6}]
 }
-lappend rows $p2
+# Rows bottom to top. N3 (MST, MKD) right under P2 (MSK) and over N2 (MNK): the start-up's
+# kick node, pulled up by MSK's few tens of nA, stays within channels 2 and 3 (its wiring slowed
+# the start 3x when N4 sat between N3 and the PMOS rows). N4 goes to the bottom.
+set rows [list $n4 $n1 $n2 $n3 $p2 $p1]
 set nrows [llength $rows]
 set prow 4   ;# the first PMOS row: channel 4 holds the n-well's edge
+set rrow 1   ;# N1: the resistor's heads fall into its channel
 
 # RR: five 0.5 x 26 um rppd segments in series (130 um in all as design/xschem/ts_bias.sch; LVS
 # merges them), 1.25 um apart (EXTBlock's 0.31 um spacing, EXTB.b), right of N1..N3 and clear of
@@ -224,11 +226,11 @@ proc rx {k} { global xr0; return [expr {$xr0 + 1.25 * $k}] }
 # ---- pass 1: every terminal's x, so that lanes and risers can be laid out -----------------
 for {set r 0} {$r < $nrows} {incr r} { place_row $r [lindex $rows $r] 0.0 }
 proc res_terms {yh} {
-    global terms nseg
-    # the resistor's bottom heads fall into channel 0 like row 0's drains
-    lappend terms [list ns [rx 1] $yh down 0]
-    lappend terms [list vss [rx 0] $yh down 0]
-    lappend terms [list vss [rx [expr {$nseg + 1}]] $yh down 0]
+    global terms nseg rrow
+    # the resistor's bottom heads fall into N1's channel like N1's drains
+    lappend terms [list ns [rx 1] $yh down $rrow]
+    lappend terms [list vss [rx 0] $yh down $rrow]
+    lappend terms [list vss [rx [expr {$nseg + 1}]] $yh down $rrow]
 }
 res_terms 0.0
 
@@ -248,7 +250,7 @@ foreach t $terms {
 array set netgroups {}
 foreach key [array names grp] { lappend netgroups([lindex $key 2]) $key }
 set risers {}
-set rsep 1.0   ;# um between risers: 0.5 put kick 2.2 fF onto nb
+set rsep 1.5   ;# um between risers: at 0.5 kick took 2.2 fF from nb
 array set riser {}
 foreach net [lsort [array names netgroups]] {
     if {[llength $netgroups($net)] < 2} continue
@@ -337,7 +339,7 @@ for {set ch 0} {$ch <= $nrows} {incr ch} {
 }
 
 # the resistor, its bottom heads 0.3 um over N1's base
-set yh [expr {$rowbase(0) + 0.3}]
+set yh [expr {$rowbase($rrow) + 0.3}]
 set yr [expr {$yh + $rl / 2.0 + 0.24}]
 set yt [expr {$yr + $rl / 2.0 + 0.24}]
 for {set k 0} {$k <= $nseg + 1} {incr k} {
