@@ -163,8 +163,9 @@ lappend n2 [list xmcas sg13_lv_nmos 2 1 1 [ux 8] {yc y} {vc}]
 lappend n2 [list xmcb1 sg13_lv_nmos 1 1 1 [ux 9] {vc cb} {vc}]
 lappend n2 [list xmcb2 sg13_lv_nmos 1 1 1 [ux 10] {cb vss} {cb}]
 
-# N3, N4: the stacked-diode start-up branch, MSD1 over MSD2 (0.3/15 each, one above the other so
-# that their sm columns meet), and the small switches beside them (minimum length, 1.2 um apart).
+# N3, N4: the stacked-diode start-up branch, MSD1 and MSD2 (0.3/15 each) at the same x so that
+# their sm columns share one riser, and the small switches beside them (minimum length, 1.2 um
+# apart); the switches stay short and next to the nets they cut.
 set xsd [expr {$X0 - 0.84 + 7.84}]
 set xs0 [expr {$X0 + 15.84}]
 proc sx {i} { global xs0; return [expr {$xs0 + 1.2 * $i}] }

@@ -31,21 +31,15 @@ Every row still meets its limit. ib is 1 to 1.5 % lower extracted: RR's four inn
 heads (about 70 ohm each, the model's rzspec / w), +0.8 %; the rest is P1's 1 um fingers.
 
 **Failures met in drawing**
-1. EXTB.b (EXTBlock spacing 0.31 um) at a 1 um segment pitch: pitch 1.25 um, and five 26 um
-   segments in place of ten of 13 um, so that the block does not widen.
-2. M1.d: the generators' contact Metal1 on the columns of devices under 0.6 um wide is below
-   0.09 um2: lengthened downwards, away from the gate contacts.
-3. V1.c, V1.c1, M2.c1 at the Via1 stubs over short gates: Metal1 as wide as the via and Metal2
-   starting at the via's centre; now Metal1 0.26 um wide and a Metal2 pad 0.15 um under the via.
-4. M1.b: a 0.005 um notch between the resistor links (drawn +-0.14 um) and the heads' Metal1
-   (+-0.145 um): links drawn +-0.145 um.
-5. The 26 um segments reached the n-well of the PMOS rows: RR moved 1.2 um right (seen in the
-   script's printed channel heights, before any DRC).
-6. Extracted start up to 4x slower than the schematic (first cut: 0.150 against 0.038 us at tt
-   -20 C, 0.495 against 0.208 us at ss -20 C). Cause: about 9 fF of wiring on kick, which MSK
-   charges with a quarter of the start current (30 nA at ss), and its coupling to nb, np and en
-   (removing kick's capacitors alone gave 0.056 us at tt). Fix: risers 1.5 um apart, MSK moved to
-   the end of P2 over MST/MKD, N3 moved under the PMOS rows: 0.093 us (tt) and 0.393 us (ss).
+1. EXTB.b (EXTBlock space 0.31 um) at a 1 um segment pitch: 1.25 um, five 26 um segments.
+2. M1.d: the generators' column Metal1 on devices under 0.6 um wide is below 0.09 um2: lengthened.
+3. V1.c, V1.c1, M2.c1 at my Via1 stubs over short gates: Metal1 now 0.26 um wide, Metal2 pad under.
+4. M1.b: 0.005 um notch between resistor links (+-0.14 um) and the heads (+-0.145 um): +-0.145 um.
+5. 26 um segments reached the PMOS rows' n-well: RR moved 1.2 um right (before any DRC).
+6. Extracted start up to 4x slower (first cut: 0.150 against 0.038 us at tt -20 C, 0.495 against
+   0.208 at ss -20 C): about 9 fF of wiring on kick, which MSK charges with a quarter of the start
+   current (30 nA at ss), and its coupling to nb, np, en (kick's capacitors removed: 0.056 us at
+   tt). Fix: risers 1.5 um apart, MSK over MST/MKD, N3 under the PMOS rows: 0.093 / 0.393 us.
 
 **Ran**: `make all`; `signoff run signoff/ts_bias.toml` (full, PASS); the two `signoff sim` runs
 above on schematic and extraction; ngspice by hand on copies of the extracted deck with chosen
