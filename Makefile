@@ -195,11 +195,13 @@ states: all
 	    --out $(STATES)/$$c-$$v > $(STATES)/$$c-$$v.log 2>&1; done
 	$(PY) benches/post/states.py --write benches/states.ctl --source "the runs of $$(date -u +%F)" $(STATES)
 
-# Each configuration in signoff/: the drawn core (DRC, LVS, extraction, its row), the macro, and
-# the macro at the crossings where a start-up circuit failed. signoff/cells.toml (the cell list
-# both macro configurations include) and the locked limits are included files, not configurations.
+# Each configuration in signoff/: the six drawn blocks (DRC, LVS, extraction and one short row on
+# each), the macro, and the macro at the crossings where a start-up circuit failed.
+# signoff/cells.toml (the cell list both macro configurations include) and the locked limits are
+# included files, not configurations.
+BLOCK_CONFIGS := core ts_amp ts_bias ts_start ts_vmid ts_lshift
 signoff: all
-	signoff run signoff/core.toml
+	set -e; for c in $(BLOCK_CONFIGS); do signoff run signoff/$$c.toml; done
 	signoff run signoff/bobtherm.toml
 	signoff run signoff/crossings.toml
 
