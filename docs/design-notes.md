@@ -851,6 +851,122 @@ for the ports and pass their Python tests, not run with ngspice).
     settled run reads the same in its first and second 2 us (63.67 to 63.81 deg). Kept: the settled
     figure is the loop's own (CI cost, starting from the settled state).
 
+### The drawn blocks (layout/<block>.tcl, signoff/<block>.toml; design review K8, L3 to L5), 2026-12-24
+
+70. layout/extblock.py failed (exit 1) on ts_vmid's GDS: it took a GDS without rppd for a mistake.
+    Fix: a block without rppd has nothing to add (ts_start, ts_vmid, ts_lshift); a missing
+    resistor is LVS's to find.
+71. ts_vmid's first drawing: the generator's 0.3/0.13 devices with Via1 and Metal2 on the gate
+    contact failed M2.b and V1.b (0.1 um from the source's and drain's), and their contact Metal1
+    M1.d (0.063 um^2). Fix: no Via1 on the gate (viagate 0): Metal1 rises 0.6 um from the contact
+    and Via1 sits there; the contacts' Metal1 grown 0.35 um away from the gate. The same for a
+    0.15/2 device's contacts (its own contact Metal1 within 0.15 um of its gate contact's, M1.b):
+    viasrc/viadrn 0 and Via1 on the grown Metal1 (ts_lshift's MTN).
+72. ts_lshift's first drawing, on ts_vmid's long Metal3 tracks across the block with Metal4 joins at
+    the left, put 13.6 fF on a1 and 20 to 27 fF on a, ab, q and qb: INV1 (0.15/0.25 on vmid) took
+    a1 no higher than 0.46 V before x turned, and out stayed high at tt (`signoff sim
+    signoff/ts_lshift.toml tap --corner tt`, first tap bench). Fix: one column a stage (NMOS under
+    PMOS, drains joined across the channel on Metal2, the gate on Metal3 beside it) and Metal4
+    jumpers between neighbouring columns only: a1 2.4 fF, x 6.1 fF, q 4.1 fF, qb 6.8 fF.
+73. The tap bench at tt's converting voltages (vfast 0.65 V, ring swing 0.45 V) at every corner:
+    at ss the tap did not toggle on its schematic either, where the loop holds 0.70/0.51 V. Fix:
+    benches/tap.sp reads the corner's settled vfast and vslow from benches/states.ctl (no entry:
+    no figure, the row fails).
+74. The drawn ts_lshift drew 8.6 to 8.9 uA at ss against the 8 uA budget (its schematic 5.1 uA).
+    Cause: the level shifter's crowbar, 3.3 to 4.0 uA average in each weak load MPL1/MPL2
+    (measured with 0 V sources in the extraction's copy), lasting while a and ab, driven by INV2
+    and INV3 on vmid, cross slowly: without the wiring on a and ab the tap drew 6.3 uA, without
+    any wiring 3.8 uA. Keeping a, ab, q and qb within the latch's four columns gained 0.3 uA; INV3
+    or INV2 twice as wide, or MPL's L 0.5 to 0.8 um, moved it to 4.8 to 9.5 uA with the duty
+    cycle at 79 to 87 % or lost. Fix: MNL1/MNL2 1 -> 2 um (the NMOS wins the latch sooner): 4.37 to
+    5.76 uA extracted over tt, ss, ff (signoff run signoff/ts_lshift.toml, 2026-12-24); its
+    schematic 2.79 to 4.11 uA. The cost: out's high time is 83.6 % of the period at ss on the
+    extraction (61.9 % on the schematic, 64.6 % before the change); fslow's rising edges, which
+    the counter counts, are not moved by it.
+75. ts_lshift with MNL 2 um: the NMOS's grown contact Metal1 reached the vss rail (LVS: q and qb on
+    vss). Fix: the rail 0.4 um lower.
+76. ts_start: LVS found 10 transistor terminals off the rails: the rail straps began short of a
+    0.3/0.4 um device's contact. Fix: they start at the contact's centre (layout/ts_start.tcl).
+77. ts_start: its first bobtherm run after its [[cell]] entry still simulated its schematic, with
+    the name also in cells.toml's [library] cells. Fix: the name left that list (as ts_core's had).
+    The cause was not pinned down: ts_amp, listed in both, was simulated extracted in the lead's
+    check (`signoff sim signoff/bobtherm.toml amp_offset --corner tt`, its cells.spice). The list
+    now holds no cell: every leaf block is a [[cell]] with its layout.
+78. ts_start: MN5 (the kick's pre-bias sink, 2.4/2) split into two 1.2 um fingers gave 10 % less
+    kick current (1.84 against 2.04 uA at tt). Fix: one 2.4 um finger again, reaching under the
+    vss rail, which crosses it on Metal2 (775 um^2 against 750).
+79. ts_amp: LVS found M5's two stacks with separate inner nodes (one of its two m5m columns was
+    off the track). Fix: both columns to the m5m track.
+80. ts_amp: DRC M1.d / M2.d on the 0.15 to 0.5 um wide devices' contacts, and V2.c1 (Metal2 risers
+    ending 0.035 um past their Via2). Fix: Metal1 and Metal2 grown over the poly end; risers end
+    0.065 um past.
+81. ts_amp: DRC M1.b at 0.15 um wide (MB2): the generator's full-length gate contact 0.15 um from
+    the columns' Metal1. Fix: gate contacts over half the gate length (polycov 50) on the stacks.
+82. ts_amp: RZ as five 22 um segments beside the block made it 10 um wider (4927 um^2). Fix: ten
+    11 um segments in row B under CC (4330 um^2), at 2 % (1.3 kohm) more RZ from the heads.
+83. ts_amp: its bench under signoff/ts_amp.toml lacked ring5 (ts_core comes from
+    design/ts_core.spice there). Fix: benches/amp_dc.sp includes build/xschem/ring5.spice.
+84. ts_bias: EXTB.b (EXTBlock space 0.31 um) at a 1 um rppd pitch; M1.d on devices under 0.6 um;
+    V1.c, V1.c1, M2.c1 at Via1 stubs over short gates; a 0.005 um M1.b notch between RR's links and
+    heads; RR reaching the PMOS n-well. Fix: 1.25 um pitch with five 26 um segments; grown Metal1;
+    0.26 um Metal1 and a Metal2 pad under the via; links at the heads' +-0.145 um; RR 1.2 um right.
+85. ts_bias's first drawing started up to 4x slower than its schematic (0.150 against 0.038 us at
+    tt, -20 C; 0.495 against 0.208 us at ss, -20 C). Cause: about 9 fF of wiring on kick, which MSK
+    charges with about 30 nA at ss, and its coupling to nb, np and en (kick's capacitors removed
+    from a copy of the extraction: 0.056 us at tt). Fix: risers 1.5 um apart, MSK at the end of its
+    row over MST/MKD, the MSD1 row under the PMOS rows: 0.093 us at tt and 0.393 us at ss, -20 C
+    (limit 1 us).
+86. The six extractions together: settle_time at ss, -20 C fails from all three starts (settle_us
+    999; `signoff sim signoff/bobtherm.toml settle --corner ss --at temp=-20,85 --at start=0,1,2
+    --samples 0`, 2026-12-24) with the loop in its correct state: f_slow's 8-period mean stays
+    modulated 0.12 % peak to peak (0.06 % from its final value) to the end, RO1 beating RO2. It was
+    1.22 us on the CI run of a9d3f50; with the tap's MNL at 2 um alone (schematic tap) the
+    modulation reached 0.050 %, with the drawn tap and vmid 0.061 %: the tap's drawn input (x's
+    wiring, CC's plates) lowers f_slow 0.6 % and moves f1/f_slow nearer the beat. Cause (copies of
+    the extracted run, ss, -20 C, start 1): removing the drawn core's vfast-vslow capacitor (1.26
+    fF) left it at 0.063 %; removing its other 24 RO1-to-RO2 capacitors (about 1.85 fF: f1-vslow
+    0.37, f2-vfast 0.28, b2-f1 0.17, b4-vfast 0.15, f1-f2 0.15, ...) brought it to 0.0017 %. Fix:
+    RO1's wiring taken off RO2's in layout/ts_core.tcl (below).
+
+### What the drawing moved in the blocks' own rows (schematic against extraction), 2026-12-24
+
+Each block's rows of signoff/bobtherm.toml (and its own configuration's), on its schematic and on
+its extraction, the other blocks as they were. Runs of `signoff sim` named below, 2026-12-24.
+
+| block, bench, figure | limit | schematic tt / ss / ff | extracted tt / ss / ff |
+|---|---|---|---|
+| ts_amp, amp_offset, offset_mv | - | -0.064 / -0.002 / -0.174 | -0.065 / -0.002 / -0.176 |
+| ts_amp, amp_offset, i_amp_ua (ib 1 uA) | 15 (tt) | 9.480 / 9.836 / 9.245 | 9.480 / 9.835 / 9.245 |
+| ts_amp, amp_offset, offset 3 sigma, 30 samples tt | stretch | -2.71 / +2.50 mV | -2.21 / +2.56 mV |
+| ts_amp, amp_offset, i_amp_ua worst of 30, tt | 15 | 10.20 | 10.05 |
+| ts_bias, bias_start, t_start_us at -20 C | 1 | 0.038 / 0.208 / 0.014 | 0.093 / 0.393 / 0.032 |
+| ts_bias, bias_start, t_start_us at 85 C | 1 | 0.099 / 0.184 / 0.067 | 0.145 / 0.332 / 0.087 |
+| ts_bias, bias_start, ib_ua at -20 C | - | 0.854 / 0.747 / 0.980 | 0.844 / 0.739 / 0.966 |
+| ts_bias, bias_start, i_vdd_ua worst of 30, tt | 8 | 5.92 | 5.99 |
+| ts_start, detector, rel_max_v | 0.49 | 0.429 / 0.451 / 0.411 | 0.429 / 0.451 / 0.411 |
+| ts_start, detector, arm_min_v | >= 0.15 | 0.193 / 0.217 / 0.175 | 0.189 / 0.213 / 0.171 |
+| ts_start, detector, hyst_min_v | >= 0.1 | 0.144 / 0.144 / 0.140 | 0.146 / 0.146 / 0.144 |
+| ts_start, detector, i_start_ua | 3 (tt) | 0.270 / 0.222 / 0.347 | 0.269 / 0.222 / 0.345 |
+| ts_vmid, vmid, i_vmid_ua | 10 | 4.95 / 4.14 / 5.69 | 4.95 / 4.14 / 5.69 |
+| ts_vmid, vmid, vmid_dv_mv | stretch | 15.4 / 18.6 / -23.0 | 15.4 / 18.6 / -23.0 |
+| ts_lshift, tap, i_tap_ua (MNL 2 um) | 8 | 2.86 / 2.79 / 4.11 | 4.37 / 4.79 / 5.76 |
+| ts_lshift, tap, duty_pct (MNL 2 um) | stretch | 55.9 / 61.9 / 52.6 | 60.0 / 83.6 / 54.0 |
+
+Runs: amp_offset `--corner tt,ss,ff --samples 0` and `--corner tt --samples 30`; bias_start the same
+with `--at temp=-20,85`; detector the same; vmid and tap through `signoff sim
+signoff/ts_vmid.toml vmid` and `signoff/ts_lshift.toml tap` with and without `--schematic`. The
+30-sample spreads move with the device list (drawn units are separate instances, where the
+schematic's m=2 or m=3 share one draw); a sigma from 30 samples is itself uncertain by about 13 %.
+ts_vmid's figures are DC and do not see wiring. ts_bias's ib is 1 to 1.5 % lower drawn (RR's
+eight extra heads, +0.8 %, and P1's split fingers). The whole-macro figures are in the README's
+results table.
+
+Cost of drawn blocks (design review K8, L1): the same single runs at ss on the schematics and with
+ts_vmid and ts_lshift drawn, 2026-12-24 (`/usr/bin/time` of `signoff sim signoff/bobtherm.toml
+settle --corner ss --at temp=-20 --at start=1 --samples 0`, and `conv --corner ss`): settle 129.1
+-> 132.8 CPU-s (+3 %), conv 254.6 -> 257.0 CPU-s (+1 %). The CI run's cost with all six is in the
+CI cost section.
+
 ## Attempts at rows still missed
 
 ### model_agree27 (model27.agree27_c at 0.05 ns, at most 0.3 C)
