@@ -10,15 +10,16 @@
 #     around it. Every cell carries the same Metal4 segments: one for each node n1..n5 and one
 #     for its supply. RO2's segments join across the gaps and, at both sides of the array, onto
 #     Metal5 verticals (n1..n5, vslow), so the ties are symmetric about the centre. RO1's
-#     segments end short of its neighbours; its supply (vfast) and n1 (f1) leave on Metal5.
+#     segments end short of its neighbours; a vss ring (Metal1 to Metal5) runs round RO1, and its
+#     supply (vfast) and n1 (f1) leave on TopMetal1 over a vss Metal5 shield across row 2.
 #   - above the array: C_slow (left), C_fast (centre, over RO1's exit),
 #     MA/MB (16/2 each, two 8 um fingers, A B B A with dummies; right) with C_pg over them;
 #     R1 (five 0.5 x 5 um rppd) to the right of the array, C_vres above it (design review K3).
 # Sizes: the rings, MA/MB and 1/R1 are 4x the schematic design's, so that the rings' drive, and
 # not the ties' wiring (about 45 fF on each of RO2's nodes), sets f_slow: with 0.3/0.6 um rings
 # the drawn core ran at 25.5 MHz at tt against 50 MHz in the schematic.
-# Layers: M1-M3 inside the rings, M4 row ties, M5 column ties and exits, TopMetal1 to the MIM
-# top plates (the first terminal of each cap_cmim in design/ts_core.spice).
+# Layers: M1-M3 inside the rings, M4 row ties, M5 column ties and shield, TopMetal1 for RO1's exits
+# and to the MIM top plates (the first terminal of each cap_cmim in design/ts_core.spice).
 
 set out build/layout/ts_core
 file mkdir $out
@@ -204,13 +205,25 @@ for {set j 1} {$j <= 6} {incr j} {
     rect metal5 [expr {$xl($j) - 0.2}] $ylo [expr {$xl($j) + 0.2}] $yhi
     rect metal5 [expr {$xr($j) - 0.2}] $ylo [expr {$xr($j) + 0.2}] $yhi
 }
-# RO1's exits on Metal5: vfast from its supply segment (x 18.3), f1 from its n1 segment (x 16.0)
+# RO1's exits (design review K4, N2): each rises on Metal5 inside RO1's own cell only, to a
+# TopVia1 in the gap between rows 1 and 2 (y 25.6), and crosses row 2 on TopMetal1 over a vss
+# Metal5 shield (drawn with RO1's vss ring below). Straight up across row 2 on Metal5 they coupled
+# 1.85 fF to RO2's nets, which pulled RO2 0.12 % p-p at ss, -20 C. vfast leaves its supply
+# segment at x 18.3, f1 its n1 segment at x 14.5 (TopMetal1 1.8 um wide, 2 um apart: TM1.b 1.64).
 set xc1 $px
 set yc1 $py
-vias [expr {$xc1 + 5.3}] [expr {$yc1 + $ytie(6)}] 4 5
-rect metal5 [expr {$xc1 + 5.1}] [expr {$yc1 + $ytie(6) - 0.2}] [expr {$xc1 + 5.5}] [expr {$U + 26.45}]
-vias [expr {$xc1 + 3.0}] [expr {$yc1 + $ytie(1)}] 4 5
-rect metal5 [expr {$xc1 + 2.8}] [expr {$yc1 + $ytie(1) - 0.2}] [expr {$xc1 + 3.2}] [expr {$U + 26.0}]
+set xf1 [expr {$xc1 + 1.5}]
+set xvf [expr {$xc1 + 5.3}]
+set yexit 25.6
+vias $xvf [expr {$yc1 + $ytie(6)}] 4 5
+rect metal5 [expr {$xvf - 0.2}] [expr {$yc1 + $ytie(6) - 0.2}] [expr {$xvf + 0.2}] $yexit
+topvia $xvf $yexit
+vias $xf1 [expr {$yc1 + $ytie(1)}] 4 5
+rect metal5 [expr {$xf1 - 0.2}] [expr {$yc1 + $ytie(1) - 0.2}] [expr {$xf1 + 0.2}] $yexit
+topvia $xf1 $yexit
+# f1 on TopMetal1 up to the top of row 2 (its port); vfast on up to C_fast's top plate
+rect metal6 [expr {$xf1 - 0.9}] [expr {$yexit - 0.9}] [expr {$xf1 + 0.9}] [expr {$U + 26.0}]
+rect metal6 [expr {$xvf - 0.9}] [expr {$yexit - 0.9}] [expr {$xvf + 0.9}] [expr {$U + 30.0}]
 # vss: row rails joined across the row (substrate tie under them), side verticals, a top rail
 for {set r 0} {$r < 3} {incr r} {
     set y0 [expr {$r * $py}]
@@ -225,6 +238,33 @@ for {set r 0} {$r < 3} {incr r} {
 rect metal1 -0.8 0 -0.3 [expr {$U + 25.1}]
 rect metal1 [expr {$xmax + 0.3}] 0 [expr {$xmax + 0.8}] [expr {$U + 25.1}]
 rect metal1 -0.8 [expr {$U + 24.6}] [expr {$xmax + 0.8}] [expr {$U + 25.1}]
+# vss ring around RO1 (design review K4, N2), 0.4 um wide on Metal1 to Metal4 in the column gaps
+# (x 11.6..12.0, 24.6..25.0) and over the row rails below and above it (y 13.2..13.6, 26.4..26.8),
+# on Metal5 at the sides and below: RO1's wires saw RO2's n-wells, rails and node wires 2 to 8 um
+# away across the gaps (the extraction's side halo is 8 um): about 0.9 fF in all, besides the exits.
+set rx1 [expr {$px - 1.4}]
+set rx2 [expr {$px + $cw + 1.4}]
+set ry1 $py
+set ry2 [expr {2 * $py + 0.4}]
+foreach m {metal1 metal2 metal3 metal4} {
+    rect $m $rx1 $ry1 [expr {$rx1 + 0.4}] $ry2
+    rect $m [expr {$rx2 - 0.4}] $ry1 $rx2 $ry2
+    rect $m $rx1 $ry1 $rx2 [expr {$ry1 + 0.4}]
+    rect $m $rx1 [expr {$ry2 - 0.4}] $rx2 $ry2
+}
+foreach x [list [expr {$rx1 + 0.2}] [expr {$rx2 - 0.2}]] {
+    foreach y [list [expr {$ry1 + 0.2}] [expr {($ry1 + $ry2) / 2.0}] [expr {$ry2 - 0.2}]] { vias $x $y 1 4 }
+    vias $x [expr {$ry1 + 0.2}] 4 5
+}
+rect metal5 $rx1 $ry1 [expr {$rx1 + 0.4}] 26.7
+rect metal5 [expr {$rx2 - 0.4}] $ry1 $rx2 26.7
+rect metal5 $rx1 $ry1 $rx2 [expr {$ry1 + 0.4}]
+# the exits' shield: vss Metal5 over row 2 from y 26.7 (0.6 um from the TopVia1 pads, M5.f) to
+# 39.0 (under the top vss rail, 0.65 um from vfast's Via4 pad), x 5.0..28.0: 8.6 um past each
+# TopMetal1 exit, the side halo; joined to the ring and to C_slow's and C_fast's vss stacks.
+# It adds 2 to 3 fF to each of RO2's tied nodes (about 5 %), a third of what a shield over the
+# whole row would add; 11.6..25.0 left f1 0.06 fF on vslow.
+rect metal5 5.0 26.7 28.0 39.0
 
 # ==== MA / MB: A B B A on one diffusion, a dummy on each side ============================
 # W/L 16/2 each as design/ts_core.spice: two fingers of 8/2 (the generator's w is per finger),
@@ -270,10 +310,11 @@ foreach side {-1 1} {
 }
 rect metal2 45.5 $yb0 45.9 [expr {$yvdd + 0.15}]
 pad via1 45.7 [expr {$yb0 + 0.2}] 0.26
-# vfast from RO1's exit: Metal4 from (18.3, 25.0) to the MA block, down to the vfast strap
-vias 18.3 [expr {$U + 25.0}] 4 5
-rect metal4 18.1 [expr {$U + 24.8}] 29.1 [expr {$U + 25.2}]
-rect metal4 28.7 [expr {$U + 24.8}] 29.1 [expr {$ym + 0.2}]
+# vfast from RO1's exit: down from TopMetal1 to Metal4 at (18.3, 40.1), above the shield and 2 um
+# over row 2's vslow tie, across to the MA block and down to the vfast strap
+vias 18.3 [expr {$U + 26.0}] 4 5
+rect metal4 18.1 [expr {$U + 25.8}] 29.1 [expr {$U + 26.2}]
+rect metal4 28.7 [expr {$U + 25.8}] 29.1 [expr {$ym + 0.2}]
 vias 28.9 $ym 2 4
 # vres: Metal2 strap to R1's top end
 rect metal2 52.8 21.7 53.2 [expr {$yvres + 0.15}]
@@ -324,7 +365,6 @@ device cap_cmim xcpg 37.0 [expr {$U + 48.0}] w 11.5 l 11.5
 load ts_core
 # C_fast: top plate from the vfast exit (TopVia1 at y 26.0), bottom plate down to the vss rail
 topvia 18.3 [expr {$U + 26.0}]
-rect metal6 17.4 [expr {$U + 25.1}] 19.2 [expr {$U + 30.0}]
 rect metal5 13.6 [expr {$U + 24.45}] 14.8 [expr {$U + 27.6}]
 vias 14.2 [expr {$U + 24.85}] 1 5
 # C_slow (xcs): top plate from the left vslow vertical (one TopMetal1 block up into the plate: no
@@ -354,10 +394,10 @@ vias 46.9 $yvdd 2 5
 label_on metal2 45.0 $yvdd vdd
 label_on metal1 -0.55 12.0 vss
 label_on metal1 35.0 $ypg pg
-label_on metal4 24.0 [expr {$U + 25.0}] vfast
+label_on metal4 24.0 [expr {$U + 26.0}] vfast
 label_on metal2 50.0 $yvres vres
 label_on metal5 $xl(6) 20.0 vslow
-label_on metal5 [expr {$xc1 + 3.0}] [expr {$U + 25.5}] f1
+label_on metal6 $xf1 [expr {$U + 25.5}] f1
 label_on metal5 $xl(1) 20.0 f2
 
 select top cell
