@@ -65,17 +65,18 @@ XCPG vdd pg cap_cmim w=11.5u l=11.5u m=1
 * Estimated wire loads for the schematic-level benches (the drawn core's extraction replaces them;
 * the LVS schematic build/core/ts_core.spice is this file without them, see the Makefile): the
 * extraction of the drawn core (layout/ts_core.tcl; each net's C lines summed, couplings to the
-* other ring nodes included) gives 43 to 48 fF on each of RO2's tied nodes (M4 row ties and M5
-* verticals over the 3 x 3 array) and about 4 fF on RO1's local nodes (6 fF on f1 with its exit).
+* other ring nodes included) gives 46 to 51 fF on each of RO2's tied nodes (M4 row ties and M5
+* verticals over the 3 x 3 array, with the vss shield over row 2 and the ring round RO1) and about
+* 4 fF on RO1's local nodes (9 fF on f1 with its exit on TopMetal1).
 * Lumped to vss they are optimistic: benches/core.sp at tt gave f_slow 54.1 MHz on this schematic
 * against 44.6 MHz on the extraction (couplings between ring nodes that switch in opposite
 * directions, and the drawn junctions). Sign off on the extraction.
-CW2a f2 vss 43f
-CW2b b2 vss 47f
-CW2c b3 vss 46f
-CW2d b4 vss 48f
-CW2e b5 vss 47f
-CW1a f1 vss 6f
+CW2a f2 vss 46f
+CW2b b2 vss 50f
+CW2c b3 vss 47f
+CW2d b4 vss 51f
+CW2e b5 vss 49f
+CW1a f1 vss 9f
 CW1b a2 vss 4f
 CW1c a3 vss 4f
 CW1d a4 vss 4f

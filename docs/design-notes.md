@@ -926,7 +926,25 @@ for the ports and pass their Python tests, not run with ngspice).
     the extracted run, ss, -20 C, start 1): removing the drawn core's vfast-vslow capacitor (1.26
     fF) left it at 0.063 %; removing its other 24 RO1-to-RO2 capacitors (about 1.85 fF: f1-vslow
     0.37, f2-vfast 0.28, b2-f1 0.17, b4-vfast 0.15, f1-f2 0.15, ...) brought it to 0.0017 %. Fix:
-    RO1's wiring taken off RO2's in layout/ts_core.tcl (below).
+    RO1's wiring taken off RO2's in layout/ts_core.tcl (87, 88).
+87. The core's first shield (86's fix): RO1's exits taken up on Metal5 only inside RO1's cell, to
+    TopVia1 in the gap between rows 1 and 2, across row 2 on TopMetal1 over a 9.6 um vss Metal5
+    shield, still left 1.11 fF of RO1-to-RO2 node coupling (Magic's side halo reaches 8 um). Cause:
+    about 0.9 fF of the 1.85 fF was RO1's own wires, n-well and rail seen across the 2 to 8 um gaps
+    by the rings round it, not the exits. Fix: a vss ring round RO1, 0.4 um wide on Metal1 to
+    Metal4 and Metal5 at its sides and bottom: 0.236 fF, then 0.160 fF.
+88. A shield from x 11.6 to 25 left f1-vslow at 0.06 fF: TopMetal1's fringe past the shield's edges
+    onto row 2's side cells. Fix: the shield from x 5 to 28 (8.6 um past each exit), y 26.7 to 39:
+    0.052 fF in all (largest f1-vslow 0.0094 fF, the others under 0.005 fF); vfast-vslow 1.258 ->
+    0.602 fF. A shield over the whole row would have added about 5 fF a node for the same sum;
+    this one adds 2.1 to 2.8 fF to each of RO2's tied nodes (43.3..48.4 -> 46.1..50.5 fF) and 3.1 fF
+    to f1. Outline and area unchanged (4168.6 um^2), wiring 253.0 fF; `signoff run
+    signoff/core.toml` SIGNOFF PASS with core_tie_open still caught (its hunk moved one line);
+    core's f_slow 44.727 / 31.627 / 64.916 MHz against 45.331 / 32.061 / 65.759 on 9f7271d (`signoff
+    sim signoff/core.toml core --corner tt,ss,ff`). settle at ss, -20 C from starts 1 / 0 / 2:
+    1.017 / 1.460 / 1.953 us (was 999), 8-period f_slow 0.0015 to 0.0027 % peak to peak over the
+    last 0.5 us (was 0.12 %); tt and ff at -20 and 85 C from start 1: 0.56 to 0.76 us (`signoff sim
+    signoff/bobtherm.toml settle ...`, 2026-12-24, 15:04 to 15:31 UTC).
 
 ### What the drawing moved in the blocks' own rows (schematic against extraction), 2026-12-24
 
