@@ -38,8 +38,10 @@ docs/design-notes.md), which is not met yet. A constant-gm reference biases the 
 
 The drawn core (layout/ts_core.tcl, `make docs/ts_core_layout.png`): a 3 x 3 array of one ring
 cell with RO1 at the centre and RO2's eight copies around it, node ties on Metal4/Metal5
-symmetric about the centre; MA/MB interdigitated with dummies; R1 as five rppd segments; C_fast,
-C_slow, C_pg on cap_cmim. 4168.6 um^2.
+symmetric about the centre; RO1 inside a vss ring, its exits on TopMetal1 over a vss Metal5
+shield across row 2 (RO1-to-RO2 node coupling 0.052 fF in the extraction); MA/MB interdigitated
+with dummies; R1 as five rppd segments; C_fast, C_slow, C_pg on cap_cmim. 4168.6 um^2. The other
+five blocks are drawn too (README, The drawn analog: 12474 um^2 in all, not yet placed).
 
 ## Ports
 
