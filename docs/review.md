@@ -44,20 +44,23 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | K1 the runaway sense fires in the correct state at ss, bcs, 85 C, 1.08 V | reproduced (wake 999 at 1.08 and 1.10 V; the escape-disabled copy settled from start 1 in 0.486 us); the escape removed from ts_start (architecture decision 2, the first way): power-down switches, kick and hold kept; docs/design-notes.md failure 54 | the same case after the fix: wake 0.931 us and settle from start 1 0.486 us, correct state; `make loop-crossings` on the final circuit: 34 of 34 in the correct state (that case: wake 1.38 us, start 1 1.87 us) |
 | K2 the same sense had little margin at ss, -20 C | no sense left to fire; the overdriven start at every corner and both temperature ends (settle start 1, rows settle_time and startup_state) and under mismatch at ss, -20 C, 1.08 V (rows settle_mismatch_state, settle_mismatch_time, 3 samples); ts_amp sized for offset (3 sigma 2.7 mV) so that every sample holds vres = vfast within 5 mV | CI of bc7739f: every start in the correct state; settle_mismatch_state 1 in all three samples; settle_mismatch_time unmet in sample 1 (RO1 beating RO2: signoff/pending) |
 | K3 ripple on the ring supplies and vres | vres decoupled and C_slow sized against RO2's edge charge (design/ts_core.spice and layout/ts_core.tcl together); ts_vmid's replica gates both on vfast; settle prints the ripple (vslow_pp_mv, vres_pp_mv, vfast_pp_mv, pg_pp_mv) over whole periods | ss, -20 C: vslow 54.0 -> 33.5 mV, vres 45.1 -> 13.6 mV, vfast 14.6 -> 13.9 mV peak to peak (docs/design-notes.md); loop_pm met (CI: 72.5 / 78.4 / 64.3 deg); the pulling record not run again |
-| K4 RO1 not kept apart from RO2 in the drawn core | the core's redraw (plan step 5) | open: signoff/pending (pulling) |
+| K4 RO1 not kept apart from RO2 in the drawn core | first part with the drawn blocks: RO1's exits on TopMetal1 over a vss Metal5 shield across row 2, a vss ring round RO1 (layout/ts_core.tcl; docs/design-notes.md, failures 86 to 88); RO1-to-RO2 node coupling 1.845 -> 0.052 fF in the extraction; the rest of the redraw (own VSS return, dummy rings, the coupling printed by a command bench) is the next step | settle at ss, -20 C from starts 0/1/2: 999 -> 1.46 / 1.02 / 1.95 us; `make pulling` not run again (signoff/pending, pulling) |
 | K5 f_slow crosses the 50 MHz reference | the shared-supply bench of the assembled macro (plan step 6) | open: not built yet |
 | K6 the model's residual read over a window that is not whole periods | model/periods.py: every mean over whole periods; the rectification of unequal input ripple tested first (-0.117 mV at ss, -20 C); the extraction's couplings between RO2's nodes were already carried; the model's fourth attempt | met: CI of bc7739f 0.248 / 0.267 / 0.231 C (docs/design-notes.md, model 6) |
 | K7 smaller findings | conv's window from the controller's own gate (benches/conv_ctrl.sv, a test with en toggled); ts_vmid's follower sized for one tap (6.23 uA at fast, hot, low supply); the standby at the typical corner as the analog's power-down current plus the logic's leakage (rows powerdown_current_typ, logic_leakage_typ); the datasheet's claims stated with their runs | the kick current still follows ibs over its spread (not bounded); the extraction stays at nominal metal capacitance: both open, named in the closing note |
 | K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | unmet: CI of bc7739f 2096 s, 3.83 core-hours (signoff/pending, ci_budget) |
 | L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows; the sheet before the cuts | unmet as K8 |
 | L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | 34 of 34 cases in the correct state within 5 us (docs/design-notes.md, closed-loop crossings) |
+| L3 drawing ts_start would disarm kick_disconnected | tests/faults/kick_disconnected.patch edits layout/ts_start.tcl too (MTN's and MTP's drains joined on Metal4, off PG, as the schematic's edit), DRC- and LVS-clean against the patched schematic; the fault's build is `make netlists layout`; vmid_bias_removed edits the level above only, ro2_seven_rings the core's netlist and model | caught: quick_state 0 at tt on the patched extraction (a scratch configuration holding the quick bench, its row and this fault alone); all four faults in CI (README, Results) |
+| L4 a met row could be parked on the pending list | every row met before the drawing is met on the six extractions or was mended: the tap's current (MNL 1 -> 2 um), the reference's start (its kick node's wiring), settle at ss, -20 C (the core's shield and ring, failure 86); nothing was added to signoff/pending for a drawn block | CI run named in the README: the pending list holds no row that the drawing broke |
+| L5 narrowing the core could undo the start-up repair | not narrowed in this step: the rings and the pair keep their widths; settle prints MA's headroom (ma_vsd_v) and the crossings configuration runs K1's crossing (ss, bcs, 85 C, 1.08 V) from the overdriven start on the six extractions | signoff/crossings.toml in CI (README); the narrowing and its record are the core's redraw's |
 
 ## Review of the robust loop, the model's fourth attempt and CI (N1 to N6)
 
 | finding | what answers it | state |
 |---|---|---|
 | N1 the kick and the loop in a relaxation cycle at ff, wcs, 1.32 V, -20 C | reproduced first (settle from the half-charged start 999, the kick rising 36 times in 3.5 us; from the zero start 1.69 us); ts_start's detector now compares vfast with ibk, a constant-gm output of ts_bias, with hysteresis (docs/design-notes.md, ts_start's kick detector); benches/detector.sp and the rows kick_release (at most 0.49 V, 100 mV below the lowest correct vfast, 0.591 V), kick_rearm (at least 0.15 V, above the zero-current state's 0.074 V), kick_hysteresis and their 30-sample mismatch rows; settle's and wake's right state also requires kick and hold low through the final window (benches/post/settle.py, tests with a toggling kick); signoff/crossings.toml runs settle from the half-charged start and the loop's margin at that crossing, and K1's crossing (wake, settle from the overdriven start), with the specification's limits; `make loop-crossings` from all three starts | the failing case from starts 0, 1, 2: 1.72, 0.917, 0.928 us, kick and hold low (branch h_kick's runs); CI and the crossings record: README and docs/design-notes.md |
-| N2 RO1 pulls RO2 through wiring couplings in the drawn core | the core's redraw (plan step 5b) | open: signoff/pending (settle_mismatch_time, pulling) |
+| N2 RO1 pulls RO2 through wiring couplings in the drawn core | reproduced on the six extractions (settle at ss, -20 C, 999 from all three starts, 0.12 % peak to peak) and traced on copies of the extracted run (vfast-vslow alone: no change; the 24 node couplings: 0.0017 %); RO1's exits shielded and RO1 ringed (K4) | settle at ss, -20 C: 1.02 to 1.95 us; the mismatch samples and the crossings record: README and signoff/pending |
 | N3 the model's agreement inside the reference's numerical uncertainty | the step dependence traced block by block (docs/design-notes.md, Numerics: RO1's supply at the loop's current carries the loop's -0.35 %); model27 with every deck at 0.05 ns in CI, and model27_step01 at 0.1 ns for the planted fault; agree55_c printed at tt; the reference read over whole beat periods; the error budget from measured spreads, RO2's read windows tightened to 1e-4 | model27 at 0.05 ns 0.479 C, missed: signoff/pending, the fifth attempt (design notes, model_agree27) |
 | N4 the resolution about the reference's point, ib typed | noise.resolution about the model's own 27 C state, ib from a ts_bias run at the corner, one quantization term LSB/sqrt(6) with its reason; the .noise decks at 27 C (they ran at the header's temperature) | res_rms_c at tt unchanged at 0.147 C (design notes, model 9) |
 | N5 no supply in the model; a sample not one chip; a noiseless conversion | block runs at tt, 27 C at 1.08 and 1.32 V, psrr_model_c_per_v printed beside the supply bench's; one instance list for every block deck (blocks.Chip; model/chip_draws.py shows MA's, MB's and R1's draws equal in all six decks); conv1000_err_c with seeded count noise | psrr_model_c_per_v 0.746 C/V at tt against the transistors' 0.62 C/V (design notes, model 8) |
