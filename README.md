@@ -54,52 +54,61 @@ write), docs/ (design notes, review table, plots).
 
 ## Results
 
-ngspice 45, reltol 1e-3, gear, step 0.1 ns. Every figure is from the CI run of commit bc7739f
-(`.ci/run` on a clean clone, empty HOME, CI=true, 2026-12-24: `signoff run signoff/bobtherm.toml`
-with ts_core extracted, capacitance only, the other blocks schematic; the run's own table is
-build/signoff/bobtherm/spec/table.md, the conversion's and the model's figures from the run's logs).
-The schematic columns of earlier versions of this table (ts_core from design/ts_core.spice) were not
-run again on this commit. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high; ff 1.32 V 85 C, R
-and C low. docs/datasheet.md is the user guide with the main curves (made from this run's outputs).
+ngspice 45, reltol 1e-3, gear, step 0.1 ns. Corners: tt 1.2 V 27 C; ss 1.08 V -20 C, R and C high;
+ff 1.32 V 85 C, R and C low. Two CI runs (`.ci/run` on a clean clone, empty HOME, CI=true, 8 cores,
+2026-12-24), each `signoff run signoff/bobtherm.toml`, the run's own tables in
+build/signoff/bobtherm/spec/table.md, the conversion's and the model's figures from its logs:
+**schematic**, the CI run of a9d3f50 (ts_core extracted, the other five blocks from their
+schematics); **drawn**, the CI run of e37b2d1 (all six blocks extracted, capacitance only; the
+tap's level-shifter inputs 2 um, RO1 shielded and ringed in the core). Each cell is tt / ss / ff.
+docs/datasheet.md (the user guide with the main curves) was made from an earlier run and not
+remade on these.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| conversion: count - f2's edges in the controller's window (NREF = 100) | 0 (90 / 90) | 0 (64 / 64) | 0 (131 / 131) | <= 1 |
-| f_slow while converting | 45.17 MHz | 31.99 MHz | 65.54 MHz | |
-| PG while converting | 0.622 V | 0.481 V | 0.760 V | |
-| converting current, analog | 59.1 uA | 43.9 uA | 84.3 uA | <= 120 at tt |
-| power-down current, analog (transient) | 2.2 nA (printed) | | 85.7 nA | <= 200 at ff |
-| phase margin (Middlebrook injection) | 72.5 deg | 78.4 deg | 64.3 deg | >= 50 |
-| settle from enable, starts 0/1/2, -20 and 85 C | 0.61..1.27 us | 0.64..1.57 us | 0.57..1.06 us | <= 5 |
-| startup_state (start set at the edge, correct end), all 18 runs | 1 | 1 | 1 | >= 1 |
-| wake from power-down, -20 / 85 C | 1.19 / 1.17 us | 1.33 / 1.27 us | 1.03 / 1.03 us | <= 5 |
-| smallest slope of f_slow, -20..85 C, 1.2 V | 0.138 MHz/C | 0.117 MHz/C | 0.165 MHz/C | >= 0.1 |
-| error after two-point trim and K2 (fixed at tt) | 0.20 C | 0.62 C | 0.77 C | <= 2 |
-| supply sensitivity, 1.08..1.32 V | 0.63 C/V | 1.01 C/V | 0.41 C/V | <= 6 |
-| local slope at the corner's supply and temperature | 0.149 MHz/C | 0.116 MHz/C | 0.184 MHz/C | >= 0.1 |
-| brown-out 1.08 -> 0.5 -> 1.08 V, en high: settle, state | | 0.61 us, 1 | | <= 5 us, 1 |
-| supply ramp 0 -> VDD in 1 us, en high: settle, state | | 1.38 us, 1 | | <= 5 us, 1 |
-| ts_bias start from en, -20 / 85 C (90 %) | | 0.225 us worst | | <= 1 us |
-| overdriven start under mismatch, ss, -20 C, 1.08 V, 3 samples: state | | 1, 1, 1 | | 1 |
-| the same: settle | | 999 (not settled, sample 1), 2.74, 0.73 us | | <= 5 (unmet: signoff/pending) |
-| amplifier offset under mismatch, 30 samples (printed) | -2.7 / +2.5 mV (mean -+ 3 sigma) | | | |
-| MA/MB current ratio under mismatch, 30 samples (printed) | 0.62 % (sigma) | | | |
-| model against transistors, worst of -20 / 27 / 85 C | 0.248 C | 0.267 C | 0.231 C | <= 0.3 |
-| model at 27 C alone (model27) | 0.234 C | | | <= 0.3 |
-| model: trimmed error 30..45 C under mismatch, 3 sigma (8 samples) | 0.10..0.17 C | | | <= 1 (stretch) |
-| model: rms resolution, NREF = 1000 (.noise estimate) | 0.147 C | | | <= 0.3 (stretch) |
-| model: one 1000-cycle conversion at 27 C | 0.125 C | 0.19 C | 0.06 C | printed |
-| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | | | 0, 0, <= 30 us |
-| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | | | >= 0, 0 |
-| flow: standard-cell leakage, slow library 125 C / typical library 25 C | 1392.9 / 315.6 nW | | | printed |
-| standby current at the typical corner: analog power-down + logic leakage (315.6 nW / 1.2 V) | 2.2 + 263 = 265 nA | | | printed |
+| figure | schematic (a9d3f50) | drawn (e37b2d1) | limit |
+|---|---|---|---|
+| conversion: count - f2's edges in the controller's window (NREF = 100) | 0 / 0 / 0 | 0 / 1 / 0 | <= 1 |
+| converting current, analog (tt) | 58.6 uA | 59.0 uA | <= 120 |
+| power-down current, analog (ff) | 71.9 nA | 74.2 nA | <= 200 |
+| phase margin (Middlebrook injection) | 72.8 / 78.0 / 64.0 deg | 61.0 / 67.4 / 53.6 deg | >= 50 |
+| settle from enable, starts 0/1/2, -20 and 85 C, worst | 1.27 / 1.55 / 1.06 us | 1.31 / 1.95 / 1.20 us | <= 5 |
+| startup_state, all 18 runs | 1 | 1 | >= 1 |
+| overdriven start under mismatch, ss, -20 C, 3 samples: settle | 0.99 .. 999 (not settled) us | 0.81 .. 2.38 us | <= 5 |
+| wake from power-down, worst of -20 / 85 C | 1.19 / 1.30 / 1.04 us | 1.44 / 1.86 / 1.20 us | <= 5 |
+| smallest slope of f_slow, -20..85 C, 1.2 V | 0.138 / 0.117 / 0.165 MHz/C | 0.136 / 0.114 / 0.161 MHz/C | >= 0.1 |
+| local slope at the corner's supply and temperature | 0.149 / 0.115 / 0.184 MHz/C | 0.146 / 0.113 / 0.179 MHz/C | >= 0.1 |
+| error after two-point trim and K2 (fixed at tt) | 0.20 / 0.63 / 0.76 C | 0.24 / 0.67 / 0.70 C | <= 2 |
+| supply sensitivity, 1.08..1.32 V | 0.61 / 1.01 / 0.42 C/V | 0.86 / 0.92 / 0.64 C/V | <= 6 |
+| f_slow while converting (conv; schematic column from the CI run of bc7739f) | 45.2 / 32.0 / 65.5 MHz | 44.3 / 31.4 / 64.4 MHz | |
+| brown-out (ss): settle; supply ramp 1 us (ss): settle | 0.61 us; 1.33 us | 0.58 us; 1.66 us | <= 5 us |
+| ts_bias start from en, worst of -20 / 85 C | 0.10 / 0.21 / 0.07 us | 0.14 / 0.39 / 0.09 us | <= 1 us |
+| kick release / re-arm (detector) | 0.411..0.451 / 0.175..0.217 V | 0.407..0.449 / 0.171..0.213 V | <= 0.49 / >= 0.15 V |
+| amplifier offset under mismatch, 30 samples, mean -+ 3 sigma (printed) | -2.7 / +2.5 mV | -2.2 / +2.6 mV | |
+| model against transistors, worst of -20 / 27 / 85 C | 0.259 / 0.276 / 0.229 C | 0.043 / 0.034 / 0.099 C | <= 0.3 |
+| model at 27 C, every deck at 0.05 ns (model27) | 0.479 C | 0.309 C | <= 0.3 (unmet: signoff/pending) |
+| the same at 0.1 ns (model27_step01, the planted fault's row) | 0.242 C | 0.011 C | <= 0.3 |
+| model: rms resolution, NREF = 1000 (.noise estimate) | 0.147 C | 0.150 C | <= 0.3 (stretch) |
+| model: one 1000-cycle conversion at 27 C (printed) | 0.125 / - / - C | 0.31 / 0.31 / 0.19 C | |
+| planted faults caught | 4 of 4 | 4 of 4 | all |
+| crossings (signoff/crossings.toml): settle from the half-charged start at ff, wcs, 1.32 V, -20 C; loop margin there | 0.93 us; 74.4 deg | 1.15 us; 62.8 deg | <= 5 us; >= 50 |
+| crossings: wake and settle from the overdriven start at ss, bcs, 1.08 V, 85 C | 1.35 / 1.85 us | 1.72 / 1.57 us | <= 5 us |
+| logic bench ctrl: failed checks, unknown outputs, enable to done | 0, 0, 25.8 us | 0, 0, 25.8 us | 0, 0, <= 30 us |
+| flow: slack slow / fast library, routing violations | 0.333 / 0.104 ns, 0 | the same | >= 0, 0 |
+| standby current at the typical corner: analog power-down + logic leakage (315.6 nW / 1.2 V) | 1.9 + 263 = 265 nA | 1.9 + 263 = 265 nA | printed |
+
+The drawing moved the loop's margin most: 10 to 12 degrees lower at every corner (the drawn
+amplifier's wiring on o1 and out and RZ's extra heads; 53.6 deg at ff against 50), and slowed the
+reference's start (the kick node's wiring) and every wake by 0.16 to 0.56 us; f_slow is about
+1.8 % lower (the tap's drawn input and the core's shield). The beat of RO1 with RO2 that the five
+drawn blocks first made worse (settle at ss, -20 C 999 from every start) is gone with the core's
+shield and ring, and with it the model's largest term: its agreement moved from 0.23..0.28 C to
+0.03..0.10 C. CI: 3035 s wall and 5.43 core-hours (signoff/pending, ci_budget).
 
 The standby current is summed only at the typical corner: the kit's Liberty files are at 1.08 V
 125 C, 1.32 V -40 C and 1.2 V 25 C (and higher supplies), so the logic's leakage at the fast
-corner's 1.32 V, 85 C was not computed; the analog's 85.7 nA there is the row powerdown_current.
+corner's 1.32 V, 85 C was not computed; the analog's 74.2 nA there is the row powerdown_current.
 
 K2 = -9.0e-4 /C (trim/transfer.py), fitted at tt on the extracted core; tcurve prints the K2 each
-corner would fit: -9.12e-4 at tt, -1.02e-3 at ss, -6.85e-4 at ff in this run.
+corner would fit: -9.25e-4 at tt, -1.03e-3 at ss, -6.98e-4 at ff in the drawn run.
 
 ## The drawn analog
 
@@ -254,16 +263,12 @@ passives, from power-down and from the overdriven start), `make pulling`.
 
 `signoff` is the project's sign-off, a tool this project needs (`signoff help`). Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints. CI took 2202 s on 8 cores (`.ci/run` on a clean
-clone of commit a9d3f50 with an empty HOME, 2026-12-24): signoff/core.toml SIGNOFF PASS,
-signoff/bobtherm.toml SIGNOFF OPEN (42 of 44 spec items passed; the two failures,
-settle_mismatch_time and model_agree27, are on the pending list; faults 4 of 4 caught),
-signoff/crossings.toml SIGNOFF PASS (8 of 8 rows at its two crossings), pytest 317 passed, exit 0.
-Simulation summed from the run logs: 14187 s, 3.94 core-hours, over the budget of 30 minutes and
-3.3 core-hours (3.5 once every block is drawn): signoff/pending, ci_budget. The results table
-above is from the CI run of bc7739f, before ts_start's new detector and the settled-state starts;
-the figures of this version are in that run's build/signoff/*/spec/table.md and, for the changed
-parts, in docs/design-notes.md (crossings 0.93 us from the half-charged start and 74.4 deg at ff,
-wcs, 1.32 V, -20 C; 1.35 us wake and 1.85 us from the overdriven start at ss, bcs, 1.08 V, 85 C;
-kick release 0.41 to 0.45 V, re-arm at least 0.175 V; model27 0.479 C at 0.05 ns, 0.242 C at
-0.1 ns).
+the pending list, signoff/pending, which CI prints. CI took 3035 s on 8 cores (`.ci/run` on a clean
+clone of commit e37b2d1 with an empty HOME, 2026-12-24): signoff/core.toml and the five blocks'
+configurations (signoff/ts_amp.toml, ts_bias.toml, ts_start.toml, ts_vmid.toml, ts_lshift.toml)
+SIGNOFF PASS, signoff/bobtherm.toml SIGNOFF OPEN (43 of 44 spec items passed; the one failure,
+model_agree27, is on the pending list; faults 4 of 4 caught), signoff/crossings.toml SIGNOFF PASS,
+pytest 317 passed, exit 0. Simulation summed from the run logs: 19555 s, 5.43 core-hours, over the
+budget of 30 minutes and 3.5 core-hours with every block drawn (signoff/pending, ci_budget; on a
+2-core machine this CI would take about 2.7 hours, past its 120 minutes). The results table above
+is from this run.

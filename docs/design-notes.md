@@ -219,6 +219,20 @@ Runs (`signoff sim`, one thread a run, shared machine; the circuit of ad99136):
 The make states runs (10 keys, the circuit of ad99136) are build/states; the correct state's
 vfast at ff, wcs, 1.32 V, -20 C read 0.5912 V there (the lowest of the table).
 
+### Six drawn blocks (design review K8, L1), 2026-12-24
+
+The CI run of e37b2d1 (all six analog blocks extracted, capacitance only): 3035 s wall on 8 cores,
+19555 s summed from the run logs (5.43 core-hours), against 2202 s and 14187 s (3.94) for a9d3f50
+with only the core drawn. The sheet (s summed from run logs, a9d3f50 -> e37b2d1): settle 3386 ->
+4619, model 2778 -> 3991, conv 1208 -> 1525, wake 987 -> 1420, tcurve 939 -> 1177, supply 988 ->
+1153, loop 682 -> 841, crossings 213 -> 801; the block configurations add about 130 s. Single runs
+had put ts_vmid's and ts_lshift's extractions at 1 to 3 % (the drawn blocks' section); the other
+three (ts_amp 455.9 fF of wiring in about 390 capacitors, ts_bias, ts_start, and the core's 253 fF)
+made each whole-analog run about 35 % slower. Not cut in this step: the levers (a coarser
+capacitance threshold in a netlist of the project's own, `extracted = "path"`, which must keep at
+least half of Magic's capacitance and would need a long run to show it moves no figure; fewer
+corners on the longest benches) are the next step's; ci_budget stays on signoff/pending.
+
 ## Failures, causes, fixes
 
 ### Core and loop
@@ -999,6 +1013,11 @@ current drops 0.67 mV (-0.37 % of f_slow alone), and the model's RO2 block parts
 own RO2 by 0.15 % at 0.1 ns and 0.26 % at 0.05 ns, a gap whose cause was not found; at 0.025 ns
 the 27 C agreement is -0.21 C (Numerics). The row stays on signoff/pending with its figure; the
 planted fault ro2_seven_rings now fails model_agree27_step01, the same measure at 0.1 ns.
+On the six extractions with RO1 shielded (CI run of e37b2d1, 2026-12-24; no change to the model,
+so no new attempt): 0.309 C, still missed by 0.009 C; model_agree27_step01 0.011 C and
+model_agreement 0.034 to 0.099 C, where they were 0.24 and 0.23 to 0.28 C before: the beat of RO1
+with RO2 was the largest term between the model and its reference at 0.1 ns; what remains at 0.05
+ns is the step's own part (above).
 
 
 ### startup_state (settle.right_state, at least 1)

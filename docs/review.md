@@ -48,7 +48,7 @@ arithmetic, the logic's flow) that will. "Run" names a bench and corner of signo
 | K5 f_slow crosses the 50 MHz reference | the shared-supply bench of the assembled macro (plan step 6) | open: not built yet |
 | K6 the model's residual read over a window that is not whole periods | model/periods.py: every mean over whole periods; the rectification of unequal input ripple tested first (-0.117 mV at ss, -20 C); the extraction's couplings between RO2's nodes were already carried; the model's fourth attempt | met: CI of bc7739f 0.248 / 0.267 / 0.231 C (docs/design-notes.md, model 6) |
 | K7 smaller findings | conv's window from the controller's own gate (benches/conv_ctrl.sv, a test with en toggled); ts_vmid's follower sized for one tap (6.23 uA at fast, hot, low supply); the standby at the typical corner as the analog's power-down current plus the logic's leakage (rows powerdown_current_typ, logic_leakage_typ); the datasheet's claims stated with their runs | the kick current still follows ibs over its spread (not bounded); the extraction stays at nominal metal capacitance: both open, named in the closing note |
-| K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost) | unmet: CI of bc7739f 2096 s, 3.83 core-hours (signoff/pending, ci_budget) |
+| K8 CI has no room | a cost sheet from the recorded runs, then levers (docs/design-notes.md, CI cost); one drawn block's cost measured with single runs before the rest went in (ts_vmid and ts_lshift: settle and conv at ss 1 to 3 % slower) | unmet: CI of e37b2d1 with all six blocks drawn 3035 s, 5.43 core-hours (a9d3f50: 2202 s, 3.94); the sheet in docs/design-notes.md (CI cost, six drawn blocks); signoff/pending, ci_budget |
 | L1 3.0 core-hours could not be reached | the budget is 3.3 core-hours (aim 3.0) with the present rows; the sheet before the cuts | unmet as K8 |
 | L2 the sense rows could not see K1's case | no sense: the crossings are run closed-loop by `make loop-crossings` at the corners ss and ff with the other passive sections (benches/crossings.toml), setting supply and temperature per run; no typed-in state table is needed | 34 of 34 cases in the correct state within 5 us (docs/design-notes.md, closed-loop crossings) |
 | L3 drawing ts_start would disarm kick_disconnected | tests/faults/kick_disconnected.patch edits layout/ts_start.tcl too (MTN's and MTP's drains joined on Metal4, off PG, as the schematic's edit), DRC- and LVS-clean against the patched schematic; the fault's build is `make netlists layout`; vmid_bias_removed edits the level above only, ro2_seven_rings the core's netlist and model | caught: quick_state 0 at tt on the patched extraction (a scratch configuration holding the quick bench, its row and this fault alone); all four faults in CI (README, Results) |
