@@ -52,7 +52,7 @@ build/xschem/%.spice: design/xschem/%.sch
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/ts_*.tcl))
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || \
 	  { tail -n 20 build/layout/$*.log; exit 1; }

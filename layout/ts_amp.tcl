@@ -19,6 +19,7 @@
 set out build/layout/ts_amp
 file mkdir $out
 foreach f [glob -nocomplain $out/*.mag] { file delete $f }
+source layout/draw.tcl
 cd $out
 
 box 0 0 0 0
@@ -26,30 +27,7 @@ load ts_amp -silent
 snap internal
 set editcell ts_amp
 
-# ---- drawing helpers (all coordinates in um) ---------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pad {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-# Via from metal a to metal b (1..5) at (x, y): one cut each, 0.4 um pads between.
-proc vias {x y a b} {
-    for {set m $a} {$m <= $b} {incr m} { pad metal$m $x $y 0.4 }
-    for {set m $a} {$m < $b} {incr m} { pad via$m $x $y 0.26 }
-}
-proc topvia {x y} {
-    pad metal5 $x $y 0.9
-    pad metal6 $x $y 1.8
-    pad via5 $x $y 0.62
-}
-proc label_on {layer x y text} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
+# ---- drawing helpers: layout/draw.tcl (rect, pad, vias, topvia, label_on); device is this block's own ----
 # Place a generated device centred at (x, y) and return its pins, read back from the generated
 # cell: {cols gates}, cols = {xc ylo yhi} of each diffusion contact column (left to right),
 # gates = {xc yc} of each gate contact (left to right).

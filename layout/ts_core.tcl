@@ -25,51 +25,14 @@ set out build/layout/ts_core
 file mkdir $out
 # start clean: stale subcells on disk would be read back in place of the new ones
 foreach f [glob -nocomplain $out/*.mag] { file delete $f }
+source layout/draw.tcl
 cd $out
 
 box 0 0 0 0
 load ts_core -silent
 snap internal
 
-# ---- drawing helpers (all coordinates in um) ---------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-# A square pad of side s centred on (x, y).
-proc pad {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-# Via from metal a to metal b (1..5) at (x, y): one cut each, 0.4 um pads between.
-proc vias {x y a b} {
-    for {set m $a} {$m < $b} {incr m} {
-        if {$m > $a} { pad metal$m $x $y 0.4 }
-    }
-    pad metal$a $x $y 0.4
-    pad metal$b $x $y 0.4
-    for {set m $a} {$m < $b} {incr m} { pad via$m $x $y 0.26 }
-}
-# TopVia1 from Metal5 to TopMetal1 at (x, y).
-proc topvia {x y} {
-    pad metal5 $x $y 0.9
-    pad metal6 $x $y 1.8
-    pad via5 $x $y 0.62
-}
-# Place a generated device with its own origin at (x, y); returns nothing.
-proc device {gen name x y args} {
-    set g [magic::gencell_makecell sg13g2::$gen {*}$args]
-    global editcell
-    load $editcell
-    box 0 0 0 0
-    getcell $g child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-proc label_on {layer x y text} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
+# ---- drawing helpers: layout/draw.tcl (rect, pad, vias, topvia, device, label_on) ----------
 
 # ==== ring5: one five-stage ring ===========================================================
 # Stage k (k = 1..5) at x = 1 + 2 (k - 1): NMOS (origin y 1.95) under PMOS (origin y 6.1), one

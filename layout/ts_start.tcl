@@ -23,6 +23,7 @@ set out build/layout/ts_start
 file mkdir $out
 # start clean: stale subcells on disk would be read back in place of the new ones
 foreach f [glob -nocomplain $out/*.mag] { file delete $f }
+source layout/draw.tcl
 cd $out
 
 box 0 0 0 0
@@ -30,34 +31,7 @@ load ts_start -silent
 snap internal
 set editcell ts_start
 
-# ---- drawing helpers (all coordinates in um) ---------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pad {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-# Via stack from metal a to metal b at (x, y): 0.26 um cuts in 0.4 um pads.
-proc vias {x y a b} {
-    for {set m $a} {$m <= $b} {incr m} { pad metal$m $x $y 0.4 }
-    for {set m $a} {$m < $b} {incr m} { pad via$m $x $y 0.26 }
-}
-proc device {gen name x y args} {
-    set g [magic::gencell_makecell sg13g2::$gen {*}$args]
-    global editcell
-    load $editcell
-    box 0 0 0 0
-    getcell $g child 0 0 parent ${x}um ${y}um
-    identify $name
-    load $editcell
-}
-proc label_on {layer x y text} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
+# ---- drawing helpers: layout/draw.tcl (rect, pad, vias, topvia, device, label_on) ----------
 
 # ---- rows and tracks ----------------------------------------------------------------------
 set yNt 2.2                        ;# top of every NMOS diffusion (MN5's 2.4 um reach under the rail)

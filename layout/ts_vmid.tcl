@@ -12,6 +12,7 @@
 set out build/layout/ts_vmid
 file mkdir $out
 foreach f [glob -nocomplain $out/*.mag] { file delete $f }
+source layout/draw.tcl
 cd $out
 
 box 0 0 0 0
@@ -19,37 +20,7 @@ load ts_vmid -silent
 snap internal
 set editcell ts_vmid
 
-# ---- drawing helpers (um), as layout/ts_core.tcl's ----------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pad {layer x y s} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc vias {x y a b} {
-    for {set m $a} {$m <= $b} {incr m} { pad metal$m $x $y 0.4 }
-    for {set m $a} {$m < $b} {incr m} { pad via$m $x $y 0.26 }
-}
-proc topvia {x y} {
-    pad metal5 $x $y 0.9
-    pad metal6 $x $y 1.8
-    pad via5 $x $y 0.62
-}
-proc device {gen name x y args} {
-    set g [magic::gencell_makecell sg13g2::$gen {*}$args]
-    global editcell
-    load $editcell
-    box 0 0 0 0
-    getcell $g child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-proc label_on {layer x y text} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
+# ---- drawing helpers: layout/draw.tcl (rect, pad, vias, topvia, device, label_on) ----------
 
 # ---- tracks (Metal3, y) and the Metal4 verticals (x) that join a net's tracks --------------
 set yvss -6.7
