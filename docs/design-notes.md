@@ -903,7 +903,7 @@ for the ports and pass their Python tests, not run with ngspice).
     0.3/0.4 um device's contact. Fix: they start at the contact's centre (layout/ts_start.tcl).
 77. ts_start: its first bobtherm run after its [[cell]] entry still simulated its schematic, with
     the name also in cells.toml's [library] cells. Fix: the name left that list (as ts_core's had).
-    The cause was not pinned down: ts_amp, listed in both, was simulated extracted in the lead's
+    The cause was not pinned down: ts_amp, listed in both, was simulated extracted in a later
     check (`signoff sim signoff/bobtherm.toml amp_offset --corner tt`, its cells.spice). The list
     now holds no cell: every leaf block is a [[cell]] with its layout.
 78. ts_start: MN5 (the kick's pre-bias sink, 2.4/2) split into two 1.2 um fingers gave 10 % less
